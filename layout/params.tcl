@@ -21,8 +21,10 @@ set wta(bp_l) 4.0
 # vga_seg
 set seg(in_w) 2.0          ;# NIN, input copy
 set seg(in_l) 4.0
-set seg(p_w) 2.0           ;# every pfet finger of the offset and slope mirrors
-set seg(p_l) 4.0
+set seg(cas_w) 4.0         ;# NCAS, cascode of the input copy, sets no ratio
+set seg(cas_l) 2.0
+set seg(p_w) 1.0           ;# every pfet finger of the offset and slope mirrors
+set seg(p_l) 8.0
 set seg(off_count) 2       ;# POM and POFF
 set seg(diode_count) 2     ;# PD
 set seg(out_count) 3       ;# PO, slope = out_count / diode_count
