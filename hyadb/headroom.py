@@ -1,23 +1,11 @@
-import os
 import re
-import subprocess
-import tempfile
-from pathlib import Path
+
+from hyadb.ngspice import model_library, run
 
 LIMIT = 0.050  # volts past V_DSAT
 
 MODEL = {"n": "sky130_fd_pr__nfet_01v8_lvt", "p": "sky130_fd_pr__pfet_01v8_lvt"}
 VALUE = re.compile(r"^@m\.(\S+)\.m\S+\[(vds|vdsat)\]\s*=\s*(\S+)\s*$")
-
-
-def model_library():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise RuntimeError("PDK_ROOT is not set")
-    library = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise RuntimeError(f"no model library at {library}")
-    return library
 
 
 def operating_margins(circuit, devices, process, temperature):
@@ -41,16 +29,7 @@ def operating_margins(circuit, devices, process, temperature):
         ".endc",
         ".end",
     ])
-    with tempfile.TemporaryDirectory(prefix="margin_") as folder:
-        path = Path(folder) / "op.sp"
-        path.write_text(deck + "\n")
-        result = subprocess.run(
-            ["ngspice", "-b", str(path)], capture_output=True, text=True,
-            cwd=folder, timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-    if result.returncode != 0 or re.search(r"^Error", result.stdout, re.M):
-        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
-    return parse_margins(result.stdout, devices)
+    return parse_margins(run(deck, timeout=300), devices)
 
 
 def parse_margins(text, devices):
