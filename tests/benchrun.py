@@ -7,7 +7,6 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
-
 def run_deck(bench, cell_netlist, process="tt", temperature=27, vdd=1.2):
     """Run a bench deck from benches/ on the given cell netlist and return its figures."""
     body = (ROOT / "benches" / bench).read_text().splitlines()

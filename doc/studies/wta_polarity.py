@@ -1,10 +1,5 @@
-import os
-import re
-import subprocess
-import tempfile
-from pathlib import Path
+from hyadb.headroom import operating_margins
 
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 NFET, PFET = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"
 CORNERS = [("ss", -20), ("ff", 85)]
 WINNERS = [10e-9, 100e-9, 300e-9]
@@ -44,22 +39,13 @@ def margins(form, process, temperature, winner):
     inputs = [winner] + [0.6 * winner * share for share in (1, 0.5, 0.3, 0.2, 0.1)]
     if form is PMOS:
         sources = [f"I{k} in{k} 0 {value:.4e}" for k, value in enumerate(inputs, 1)]
-        kinds = {"xc1.xm1": PFET, "xc1.xm2": NFET, "xc1.xm3": PFET, "xc1.xmb": NFET, "xmt": PFET}
+        kinds = {"xc1.xm1": "p", "xc1.xm2": "n", "xc1.xm3": "p", "xc1.xmb": "n", "xmt": "p"}
     else:
         sources = [f"I{k} vdd in{k} {value:.4e}" for k, value in enumerate(inputs, 1)]
-        kinds = {"xc1.xm1": NFET, "xc1.xm2": PFET, "xc1.xm3": NFET, "xc1.xmb": PFET, "xmt": NFET}
+        kinds = {"xc1.xm1": "n", "xc1.xm2": "p", "xc1.xm3": "n", "xc1.xmb": "p", "xmt": "n"}
     cells = [f"XC{k} in{k} vc vdd bias 0 cell" for k in range(1, 7)]
-    probes = [f"print @m.{path}.m{model}[vds] @m.{path}.m{model}[vdsat]" for path, model in kinds.items()]
-    deck = "\n".join(["* wta polarity", f".lib {LIBRARY} {process}", f".temp {temperature}",
-                      "VDD vdd 0 1.2", form, *cells, *sources,
-                      ".control", "op", *probes, ".endc", ".end"])
-    with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "wta.sp"
-        path.write_text(deck + "\n")
-        text = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True).stdout
-    values = {(m.group(1), m.group(2)): abs(float(m.group(3)))
-              for m in re.finditer(r"^@m\.(\S+)\.m\S+\[(vds|vdsat)\] = (\S+)", text, re.M)}
-    return {path: values[(path, "vds")] - values[(path, "vdsat")] for path in kinds}
+    circuit = "\n".join(["VDD vdd 0 1.2", form, *cells, *sources])
+    return operating_margins(circuit, kinds, process, temperature)
 
 
 for name, form in (("PMOS", PMOS), ("NMOS", NMOS)):
