@@ -9,7 +9,7 @@ CELLS = vga_wta vga_seg
 LAYOUTS = $(CELLS:%=build/layout/%.mag)
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all layout netlist views test signoff clean
+.PHONY: all layout netlist views tables test signoff clean
 
 all: netlist layout
 
@@ -39,6 +39,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # copy the rebuilt netlists over the committed ones after a schematic change
 views: netlist
 	cp $(NETLISTS) netlist/schematic/
+
+# DEVICE TABLES
+# Outside CI: every sweep, noise run, mismatch sample and legal-size scan
+# takes some minutes on two workers.
+JOBS ?= 2
+
+tables:
+	$(PYTHON) -m hyadb.tables --jobs $(JOBS)
 
 # CHECKS
 test:

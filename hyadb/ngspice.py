@@ -15,8 +15,13 @@ def model_library():
     return library
 
 
-def run(deck, timeout=600):
-    """Run one deck in batch, in a folder of its own and on one thread, and return what it printed."""
+def attempt(deck, outputs=(), timeout=600):
+    """Run one deck in batch, in a folder of its own and on one thread.
+
+    Returns (failed, stdout, log, files): failed is true when ngspice exited
+    non-zero or printed an error, log holds stdout and stderr together, and files
+    maps each name in outputs that the deck wrote (wrdata) to its text.
+    """
     with tempfile.TemporaryDirectory(prefix="ngspice_") as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck if deck.endswith("\n") else deck + "\n")
@@ -24,6 +29,24 @@ def run(deck, timeout=600):
             ["ngspice", "-b", str(path)], capture_output=True, text=True,
             cwd=folder, timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.M):
-        raise RuntimeError(f"ngspice failed:\n{result.stdout}\n{result.stderr}")
-    return result.stdout
+        files = {}
+        for name in outputs:
+            written = Path(folder) / name
+            if written.is_file():
+                files[name] = written.read_text()
+    log = result.stdout + "\n" + result.stderr
+    failed = result.returncode != 0 or bool(re.search(r"^(Error|Fatal)", log, re.M))
+    return failed, result.stdout, log, files
+
+
+def run(deck, timeout=600, outputs=()):
+    """Run one deck and return what it printed, or with outputs also the files it wrote."""
+    failed, stdout, log, files = attempt(deck, outputs, timeout)
+    if failed:
+        raise RuntimeError(f"ngspice failed:\n{log}")
+    missing = [name for name in outputs if name not in files]
+    if missing:
+        raise RuntimeError(f"ngspice wrote no {', '.join(missing)}:\n{log}")
+    if outputs:
+        return stdout, files
+    return stdout

@@ -1,0 +1,86 @@
+Device tables
+=============
+
+Hyadb sizes from tables that ngspice extracts from the kit's own models (``libs.tech/combined/sky130.lib.spice``) at the seven corners of the specification. ``hyadb/tables.py`` writes them and reads them back, and ``make tables`` rebuilds every one outside CI. The figures below come from the run that made the committed tables, ``make tables JOBS=6``: 105 files, 4.64 MB, 345 s on six workers (33 minutes of ngspice time, so about 17 minutes on two cores).
+
+Sweeps
+------
+
+Each device is 1 um wide with one finger and carries the drain and source diffusions of the kit's xschem symbols, so the junction leakage is counted as in the cell netlists. V_GS is swept in 20 mV steps at each V_DS, and for the native at each V_SB with its body at ground. The lvt devices have their body on the source.
+
+================ ======================= ============== ============================== ====================
+device           L (um)                  V_GS (V)       V_DS (V)                       V_SB (V)
+================ ======================= ============== ============================== ====================
+nfet_01v8_lvt    0.5, 1, 2, 4, 8          -0.5 to 1.2    0.05, 0.1, 0.2, 0.3, 0.45,     0
+                                                         0.6, 0.9, 1.2
+pfet_01v8_lvt    0.35, 0.5, 1, 2, 4, 8    -0.5 to 1.2    as the nfet                    0
+nfet_03v3_nvt    0.5, 0.7, 0.908          -0.9 to 0.9    0.3, 0.6, 0.9, 1.2             0, 0.2, 0.4, 0.6
+================ ======================= ============== ============================== ====================
+
+Every point gives the drain current per um (the terminal current, junction leakage included), gm/I_D, g_ds/I_D, V_DSAT and V_TH. The pfet is stored as magnitudes (V_SG, V_SD, \|I_D\|, \|V_TH\|). The grid reaches below V_GS = 0 because the short pfet at ff_hot still conducts 0.17 uA per um there and reaches its gm/I_D peak near V_SG = -0.4 V. The sweep decks set abstol to 1 fA, because ngspice's default of 1 pA left gm/I_D a few percent jagged near 10 pA.
+
+A table is read with trilinear interpolation on its own grid, the current in its logarithm. A query outside the grid, at a length that is not tabled or at a corner that the specification does not name raises an error, so nothing is extrapolated.
+
+Off-state current
+-----------------
+
+Off-state current per um of width at V_GS = 0 and \|V_DS\| = 0.6 V at ff_hot (``tests/test_tables.py``, which holds each figure against a direct operating point):
+
+================ ======= ==================
+device           L (um)  current per um
+================ ======= ==================
+nfet_01v8_lvt    0.5     26 pA
+nfet_01v8_lvt    1       17 pA
+nfet_01v8_lvt    2       9.6 pA
+nfet_01v8_lvt    4       8.0 pA
+nfet_01v8_lvt    8       5.1 pA
+pfet_01v8_lvt    0.35    171 nA
+pfet_01v8_lvt    0.5     33 nA
+pfet_01v8_lvt    1       3.9 nA
+pfet_01v8_lvt    2       0.80 nA
+pfet_01v8_lvt    4       0.36 nA
+pfet_01v8_lvt    8       0.14 nA
+nfet_03v3_nvt    0.5     26 uA
+nfet_03v3_nvt    0.7     2.9 uA
+nfet_03v3_nvt    0.908   1.8 uA
+================ ======= ==================
+
+The pfet dominates by two to four decades, so every off or nA pfet must be long. The native is on at V_GS = 0 by design and has no off state in this sense.
+
+Noise
+-----
+
+``noise.csv`` of each device holds the drain-current noise at 3, 30 and 300 nA per um and \|V_DS\| = 0.6 V, at every length and corner. The thermal part is the density of the model's channel noise (white), and the flicker part is its density at 1 Hz with the exponent taken between 1 Hz and 1 kHz. Both are per um of width at that current density. At tt the exponent is 1.2 for the lvt nfet and 0.88 for the lvt pfet.
+
+Mismatch
+--------
+
+``mismatch.csv`` holds 40 pairs of 1 um wide devices at every length, from one ngspice run at the typical corner with mismatch on (``tt_mm``, seed 1, 27 C), at 30 nA and 1 uA per um. The kit draws only the threshold, so a pair's current error is gm/I_D times the threshold difference, which the table holds to 15% in weak inversion. The coefficient A_VT is the per-device threshold sigma times the root of the area:
+
+================ ================== ======================
+device           A_VT (mV um)       kit coefficient
+================ ================== ======================
+nfet_01v8_lvt    5.0 to 5.6         5.456
+pfet_01v8_lvt    10.1 to 12.4       10.89
+nfet_03v3_nvt    9.4 to 9.7         10.14 at W = 1 um
+================ ================== ======================
+
+With 40 samples a sigma carries about 11% of its own statistical error, which covers the spread between lengths.
+
+Legal sizes
+-----------
+
+Hyadb may choose a finger width of 0.42, 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 6 or 8 um, with 1, 2, 4 or 8 fingers, at every tabled length. Each of these 728 sizes is simulated at every corner (at \|V_GS\| = \|V_DS\| = 0.6 V), because whether ngspice refuses a size depends on the corner. 36 nfet_01v8_lvt and 17 pfet_01v8_lvt sizes are refused at one corner or more (negative Pclm, Dsub, Vsat, Delta or u0 in the BSIM4 parameter check), and ``legal_sizes.csv`` marks them with the corners and the first message. The case W = 5 um, nf = 4, L = 1 um of the nfet is refused at every corner. No native size is refused. ngspice names only the first refused device of a deck, so the scan takes one run per refusal.
+
+Checks
+------
+
+``tests/test_tables.py`` runs in CI:
+
+- one point of each device at ss_cold is simulated again and held to the committed table to 0.5%;
+- gm/I_D at its peak in weak inversion, at tt and ff_hot, against 1/(n U_T) with n from the table's own subthreshold slope, and for the lvt devices the peak falls from tt_cold to tt_hot;
+- g_ds of an nfet and a pfet against a finite difference of two operating points;
+- the off-state current of every device and length at ff_hot against a direct operating point;
+- the noise of a 2 um wide device against a second noise run;
+- A_VT against the kit's coefficient, and the current mismatch against gm/I_D times the threshold mismatch;
+- the refused size against ngspice, and lookups at, and just past, every grid edge, with garbled and missing files.
