@@ -29,12 +29,12 @@ Findings of the plan
      - Halving a middle or top slope mirror costs only 1.4 to 2.2 dB, so the planted fault need not fail the 2 dB row. The design input has no slope key to patch.
      - high
      - Plant the fault as a deliberate-test-bug patch to the sizing code on the bottom segment, whose offset is ahead of its slope mirror (3.6 to 4.3 dB).
-     - Planned: a test asserting 1 dB of margin for the faulted design, and the ``[[fault]]`` with fails = "spec:lin_err" (``hyadb:fault:slope_halved``).
+     - ``hyadb.pwl.halved_slope_deviation`` gives each segment's faulted figure, and ``python3 -m hyadb.pwl`` prints 4.06 dB for the bottom segment and 1.87 dB to 2.28 dB for the others (40 dB, six exact chords). Planned: the test asserting 1 dB of margin for the sized design, and the ``[[fault]]`` with fails = "spec:lin_err" (``hyadb:fault:slope_halved``).
    * - R4
      - A 4/1 pfet diode at 13.5 nA at ff_hot keeps 28 mV past V_DSAT and leaks 5.1 nA at V_SG = 0. L = 1 um load copies read 1.6 times their reference.
      - high
      - Size every nA device from the ff_hot tables with long L, keep the smallest current ten times above the leakage into its node, and trim the CMFB over the worst imbalance plus three sigma. Note that an idle segment of vga_seg still sources 0.97 nA into its WTA input at ff_hot on the extracted cell, which the sizing must keep under a tenth of the smallest winner.
-     - The segment testbench's ``seg_idle`` row. Planned: the leakage table test (``hyadb:tool:tables``) and the headroom invariant at ff_hot with vctrl at the bottom of the span (``hyadb:invariant:headroom``).
+     - The segment testbench's ``seg_idle`` row, and ``tests/test_tables.py`` (off-state current per um of every device and length at ff_hot, held against a direct operating point). Planned: the headroom invariant at ff_hot with vctrl at the bottom of the span (``hyadb:invariant:headroom``).
    * - R5
      - In a three-cell WTA II at 100, 60 and 20 nA the losing cells sit in triode with their followers off, so "every WTA device 50 mV past V_DSAT" fails at every control point.
      - medium
@@ -59,7 +59,7 @@ Findings of the plan
      - A half circuit at 0.9 uA gives 8.3 uVrms with flicker noise against 4 uVrms without, and the top bandwidth is 80 kHz, not the 40 kHz of R_L and 2 pF.
      - medium
      - Noise, leakage and mismatch in the tables, and bandwidth predicted with both r_o and the node capacitance.
-     - Planned: the prediction test for bw_khz and vn_in_uvrms (``hyadb:tool:predict``).
+     - The noise and mismatch tables (``tests/cases/tables``), each held once against a second simulation or the kit's coefficient in ``tests/test_tables.py``. Planned: the prediction test for bw_khz and vn_in_uvrms (``hyadb:tool:predict``).
    * - C1
      - A CMFB loop that oscillates at the top of the span passes every row of the specification. dc and ac linearise, thd runs at mid span where the loop is ten times slower, step watches imon outside the loop, and no row limits vocm.
      - high
@@ -69,7 +69,7 @@ Findings of the plan
      - Core compression alone leaves 1.72 dB against a least-squares line, six-segment ripple 0.43 dB, and both together 2.00 dB with ideal mirrors, before any copy error.
      - high
      - The chords are fitted to the tail current that gives a straight gain in dB through the core's tabulated compression, which brings the same model to 0.56 dB.
-     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice). Planned: the fitted target in ``hyadb/pwl.py`` with its test (``hyadb:tool:pwl``, ``hyadb:case:compression_budget``).
+     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), which uses ``hyadb.pwl.straight_gain``, and its test in ``tests/test_pwl.py``. Planned: the target through the core's tabulated gain law, from the sizing (``hyadb:case:compression_budget``).
 
 Findings of our own runs
 ------------------------

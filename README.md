@@ -20,7 +20,18 @@ On a fresh machine, from a clone of this repository:
     python3 -m pip install -e . && make signoff              # builds every netlist and layout and signs off the default design
     python3 -m pip install -e ".[test]" && make test         # passes the tests
 
-`make netlist` writes the cell netlists from the xschem schematics into `build/netlist/`, and `make views` copies them over the committed ones in `netlist/schematic/`. `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
+`make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make netlist` writes the cell netlists from the xschem schematics into `build/netlist/`, and `make views` copies them over the committed ones in `netlist/schematic/`. `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
+
+## The tool
+
+| module | role | state |
+|---|---|---|
+| hyadb/tables.py | device tables from ngspice sweeps at the seven corners (I_D per um, gm/I_D, g_ds/I_D, V_DSAT, V_TH over V_GS, V_DS and, for the native, V_SB), drain-current noise, mismatch from 40 fixed-seed pairs, the legal-size scan, and lookup that never extrapolates | built |
+| hyadb/pwl.py | exponential target or a target through the core's compression, chords, the analytic error from the breakpoints, equation 2.14, the least-squares deviation, finger-ratio slopes and the worst-segment breakpoint search, the halved-slope figure of each segment | built |
+| hyadb/headroom.py | V_DS past V_DSAT from ngspice operating points | WTA winner only |
+| spec, sizing, emit, predict | design input, sizing, views, predictions | not built yet |
+
+`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables and `doc/pwl.rst` the PWL law.
 
 ## Tools
 
@@ -39,4 +50,4 @@ Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest. Every request
 | benches/ | ngspice testbenches that signoff runs |
 | signoff/ | `vga.toml`, the locked `vga.limits.toml` and `pending` |
 | doc/ | design notes and the design review |
-| tests/ | pytest, with `cases/` for inputs we write, `fixtures/` for files from elsewhere and `faults/` for planted bugs |
+| tests/ | pytest, with `cases/` for inputs we write (the device tables among them), `fixtures/` for files from elsewhere and `faults/` for planted bugs |
