@@ -21,10 +21,15 @@ Every point gives the drain current per um (the terminal current, junction leaka
 
 A table is read with trilinear interpolation on its own grid, the current in its logarithm. A query outside the grid, at a length that is not tabled or at a corner that the specification does not name raises an error, so nothing is extrapolated.
 
+Width
+-----
+
+Every table is made at W = 1 um, and the current per um does not carry over to other widths, because the kit's narrow-width terms and width bins move the threshold. At W = 4 um and 0.6 V, an nfet with L = 4 um carries 1.35 times its table at V_GS = 0.4 V (tt), a pfet with L = 8 um 0.73 times at V_SG = 0.5 V (tt), and a pfet with L = 1 um leaks 0.32 times its table at ff_hot. The native agrees within 3%. These cases are listed misses in ``tests/test_tables.py``, and the width cases stay on the pending list until the tables cover the finger widths that the sizing chooses.
+
 Off-state current
 -----------------
 
-Off-state current per um of width at V_GS = 0 and \|V_DS\| = 0.6 V at ff_hot (``tests/test_tables.py``, which holds each figure against a direct operating point):
+Off-state current per um of width of the 1 um wide devices at V_GS = 0 and \|V_DS\| = 0.6 V at ff_hot (``tests/test_tables.py``, which holds each figure against a direct operating point):
 
 ================ ======= ==================
 device           L (um)  current per um
@@ -83,4 +88,5 @@ Checks
 - the off-state current of every device and length at ff_hot against a direct operating point;
 - the noise of a 2 um wide device against a second noise run;
 - A_VT against the kit's coefficient, and the current mismatch against gm/I_D times the threshold mismatch;
-- the refused size against ngspice, and lookups at, and just past, every grid edge, with garbled and missing files.
+- the refused size against ngspice, and lookups at, and just past, every grid edge, with garbled and missing files;
+- the current per um of 4 um wide devices against the tables, with four of the five cases listed as misses (see Width).

@@ -349,3 +349,44 @@ def test_vgs_at_skips_the_falling_part(tmp_path):
         table.vgs_at(0.5e-12, 0.6)
     with pytest.raises(OutOfTable, match="rising part"):
         table.vgs_at(2e-8, 0.6)
+
+
+# WIDTH SCALING
+
+# The tables hold 1 um wide devices. These cases hold the current per um of a
+# 4 um device at 0.6 V to its table within 10%. The kit's narrow-width terms and
+# width bins move it far more, so the misses are listed and wait for tables at
+# the finger widths the sizing chooses.
+WIDE = 4.0
+WIDTH_CASES = [
+    ("pfet_01v8_lvt", 1.0, "ff_hot", 0.0, "0.32 times the table: off-state current"),
+    ("nfet_01v8_lvt", 8.0, "ff_hot", 0.0, "0.69 times the table: off-state current"),
+    ("nfet_01v8_lvt", 4.0, "tt", 0.4, "1.35 times the table in weak inversion"),
+    ("pfet_01v8_lvt", 8.0, "tt", 0.5, "0.73 times the table in weak inversion"),
+    ("nfet_03v3_nvt", 0.7, "tt", 0.0, None),
+]
+
+
+@pytest.fixture(scope="module")
+def wide_currents():
+    currents = {}
+    for corner in sorted({case[2] for case in WIDTH_CASES}):
+        cases = [case for case in WIDTH_CASES if case[2] == corner]
+        lines = []
+        for k, (name, length, _, vgs, _) in enumerate(cases):
+            dev = DEVICES[name]
+            lines += [f"Vg{k} g{k} 0 {dev.polarity * vgs:g}", f"Vd{k} d{k} 0 {dev.polarity * 0.6:g}",
+                      tables.instance(dev, f"W{k}", f"d{k}", f"g{k}", "0", "0", WIDE, length)]
+        control = [".control", "op", "print " + " ".join(f"i(vd{k})" for k in range(len(cases))), ".endc", ".end"]
+        values = printed(run(op_deck(*tables.corners()[corner], "\n".join(lines + control))))
+        for k, case in enumerate(cases):
+            currents[case[:4]] = abs(values[f"i(vd{k})"]) / WIDE
+    return currents
+
+
+@pytest.mark.parametrize("name, length, corner, vgs", [
+    pytest.param(*case[:4], marks=[pytest.mark.xfail(strict=True, reason=case[4])] if case[4] else [],
+                 id=f"{case[0]}-L{case[1]:g}-{case[2]}") for case in WIDTH_CASES])
+def test_current_per_um_of_a_wider_device(wide_currents, name, length, corner, vgs):
+    tabled = load(name, length, corner)("id_per_um", vgs, 0.6)
+    assert wide_currents[(name, length, corner, vgs)] == pytest.approx(tabled, rel=0.10)
