@@ -350,13 +350,19 @@ def printed_values(text):
     return values
 
 
+def bias_gates(name, corner, densities, folder=TABLES):
+    """V_GS of every length at each current density per um, at |V_DS| = 0.6 V, from the sweeps."""
+    gates = {}
+    for length in device(name).lengths:
+        table = Table(table_path(name, length, corner, folder))
+        for density in densities:
+            gates[(length, density)] = table.vgs_at(density, NOISE_VDS)
+    return gates
+
+
 def extract_noise(name, corner, process, temperature, folder=TABLES):
     dev = device(name)
-    gates = {}
-    for length in dev.lengths:
-        table = Table(table_path(name, length, corner, folder))
-        for density in NOISE_DENSITIES:
-            gates[(length, density)] = table.vgs_at(density, NOISE_VDS)
+    gates = bias_gates(name, corner, NOISE_DENSITIES, folder)
     deck, labels = noise_deck(dev, corner, process, temperature, gates)
     stdout, files = run(deck, outputs=("noise.txt",))
     values = printed_values(stdout)
@@ -392,13 +398,13 @@ def mismatch_deck(dev, gates):
         for n in range(MISMATCH_SAMPLES):
             for side in "ab":
                 lines.append(instance(dev, f"M{k}_{n}{side}", "d", f"g{k}", "0", "0", WIDTH, length))
+    labels = [f"M{k}_{n}{side}" for k in range(len(dev.lengths))
+              for n in range(MISMATCH_SAMPLES) for side in "ab"]
     lines.append(".control")
     for j, density in enumerate(MISMATCH_DENSITIES):
         for k, length in enumerate(dev.lengths):
             lines.append(f"alter vg{k} dc = {p * gates[(length, density)]:.6g}")
         lines += ["op", f"echo bias {j}"]
-        labels = [f"M{k}_{n}{side}" for k in range(len(dev.lengths))
-                  for n in range(MISMATCH_SAMPLES) for side in "ab"]
         for start in range(0, len(labels), 20):
             lines.append("print " + " ".join(f"{path(dev, label)}[{q}]" for label in labels[start:start + 20]
                                              for q in ("id", "gm", "vth")))
@@ -408,11 +414,7 @@ def mismatch_deck(dev, gates):
 
 def extract_mismatch(name, folder=TABLES):
     dev = device(name)
-    gates = {}
-    for length in dev.lengths:
-        table = Table(table_path(name, length, "tt", folder))
-        for density in MISMATCH_DENSITIES:
-            gates[(length, density)] = table.vgs_at(density, NOISE_VDS)
+    gates = bias_gates(name, "tt", MISMATCH_DENSITIES, folder)
     stdout = run(mismatch_deck(dev, gates))
     parts = re.split(r"^bias (\d+)\s*$", stdout, flags=re.M)
     if len(parts) != 2 * len(MISMATCH_DENSITIES) + 1:
