@@ -15,6 +15,37 @@ def model_library():
     return library
 
 
+def corner_models(process, res="typ"):
+    """Model lines for a process corner with its resistor and capacitor corner.
+
+    The kit's combined library pairs every process section with nominal
+    passives, so the passive includes of the section are swapped for the
+    low or high ones, as the specification's corners ask.
+    """
+    if res == "typ":
+        return [f".lib {model_library()} {process}"]
+    if res not in ("low", "high"):
+        raise ValueError(f"resistor corner must be typ, low or high, got {res!r}")
+    library = model_library()
+    match = re.search(rf"^\.lib {re.escape(process)}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not match:
+        raise ValueError(f"the model library has no section {process!r}")
+    lines = []
+    for line in match.group(1).splitlines():
+        if not line.startswith(".include"):
+            if line.startswith("."):
+                lines.append(line)
+            continue
+        name = line.split()[1].strip("\"'")
+        name = name.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
+        name = name.replace("res_typical__cap_typical", f"res_{res}__cap_{res}")
+        lines.append(f".include {library.parent / name}")
+    swapped = sum(f"res_{res}" in line for line in lines)
+    if swapped < 2:
+        raise ValueError(f"section {process!r} names no nominal passives to swap")
+    return lines
+
+
 def attempt(deck, outputs=(), timeout=600):
     """Run one deck in batch, in a folder of its own and on one thread.
 
