@@ -53,9 +53,10 @@ DEVICES = {
     # V_GS = 0 and reaches deep weak inversion only near -0.4 V
     "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.5, 1.0, 2.0, 4.0, 8.0), (-0.5, 1.2, 0.02), LVT_VDS),
     "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 1.0, 2.0, 4.0, 8.0), (-0.5, 1.2, 0.02), LVT_VDS),
-    # the native follower sits between vctrl and a grounded body, with its drain at vdd
-    "nfet_03v3_nvt": Device("nfet_03v3_nvt", 1, (0.5, 0.7, 0.908), (-0.9, 0.9, 0.02),
-                            (0.3, 0.6, 0.9, 1.2), (0.0, 0.2, 0.4, 0.6)),
+    # the native follower sits between vctrl and a grounded body,
+    # and a pfet diode in its drain, so its V_DS falls to about 0.1 V at the top of the span
+    "nfet_03v3_nvt": Device("nfet_03v3_nvt", 1, (0.5, 0.7, 0.905), (-0.9, 0.9, 0.02),
+                            (0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2), (0.0, 0.2, 0.4, 0.6)),
 }
 
 
@@ -274,6 +275,15 @@ class Table:
                 value += weight * grid[tuple(index)]
         return math.exp(value) if quantity == "id_per_um" else value
 
+    def column(self, quantity, vds, vsb=0.0):
+        """A quantity along the whole V_GS axis at one V_DS and V_SB (current in its logarithm)."""
+        self._check("vds", vds, 1)
+        self._check("vsb", vsb, 0)
+        (b0, b1, fb), (d0, d1, fd) = self._bracket(self.axes[0], vsb), self._bracket(self.axes[1], vds)
+        grid = self.grid[quantity]
+        return ((1 - fb) * ((1 - fd) * grid[b0, d0] + fd * grid[b0, d1])
+                + fb * ((1 - fd) * grid[b1, d0] + fd * grid[b1, d1]))
+
     def vgs_at(self, id_per_um, vds, vsb=0.0):
         """V_GS that gives the current per um of width, on the rising part of the V_GS axis.
 
@@ -282,16 +292,15 @@ class Table:
         """
         if not id_per_um > 0:
             raise OutOfTable(f"{self.source.name}: current {id_per_um!r} A per um is not positive")
-        self._check("vds", vds, 1)
-        self._check("vsb", vsb, 0)
+        logs = self.column("id_per_um", vds, vsb)
         gates = self.axes[2]
-        currents = np.array([self("id_per_um", v, vds, vsb) for v in gates])
-        falls = np.flatnonzero(np.diff(currents) <= 0)
+        falls = np.flatnonzero(np.diff(logs) <= 0)
         first = falls[-1] + 1 if falls.size else 0
-        if id_per_um < currents[first] or id_per_um > currents[-1]:
+        target = math.log(id_per_um)
+        if target < logs[first] or target > logs[-1]:
             raise OutOfTable(f"{self.source.name}: {id_per_um:g} A per um is outside the rising part, "
-                             f"{currents[first]:g} to {currents[-1]:g}, at vds = {vds:g} V")
-        return float(np.interp(math.log(id_per_um), np.log(currents[first:]), gates[first:]))
+                             f"{math.exp(logs[first]):g} to {math.exp(logs[-1]):g}, at vds = {vds:g} V")
+        return float(np.interp(target, logs[first:], gates[first:]))
 
     def leakage(self, vds, vsb=0.0):
         """Off-state current per um of width at V_GS = 0."""
