@@ -1,31 +1,32 @@
-* vga_seg testbench: slope and breakpoint of one middle segment
+* vga_seg4 testbench: slope and breakpoint of a middle segment
 
 * out is held at the input node voltage of a winning WTA cell at 100 nA.
 VDD vdd 0 {vdd}
 * I_IN master, low-voltage cascode as in every segment copy
 IIN vdd vgin 0
-XMASTER master vgin 0 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1
-XMCAS vgin vcas master 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
-ICAS vdd vcas 50n
+XMASTER master vgin 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=8 nf=1
+XMCAS vgin vcas master 0 sky130_fd_pr__nfet_01v8_lvt L=2 W=8 nf=1
+ICAS vdd vcas 100n
 XCASBIAS vcas vcas 0 0 sky130_fd_pr__nfet_01v8_lvt L=8 W=0.5 nf=1
 IOFF ioff 0 0
 VOUT out 0 0.45
-XDUT vdd 0 vgin vcas ioff out vga_seg
+XDUT vdd 0 vgin vcas ioff out vga_seg4
 
 .control
 * SEGMENT DESIGN
-* spans 80 nA to 103.3 nA of I_IN, slope 3/2 (three output fingers on two diode fingers)
-let start = 80n
-let stop = 103.3n
-let slope = 1.5
-let offset = 60n
+* spans 153.03 nA to 178.39 nA of I_A, slope 4/3 (four output fingers on three
+* diode fingers), offset follower at 129.35 nA; from hyadb size designs/vga.toml
+let start = 153.03n
+let stop = 178.39n
+let slope = 4 / 3
+let offset = 129.35n
 alter ioff dc = $&offset
 
-dc iin 0 150n 0.5n
+dc iin 0 250n 0.5n
 let current = i(vout)
 meas dc low find current at=$&start
 meas dc high find current at=$&stop
-meas dc idle find current at=30n
+meas dc idle find current at=64.67n
 let measured = (high - low) / (stop - start)
 let knee = start - low / measured
 let slope_error = 100 * (measured / slope - 1)

@@ -93,5 +93,15 @@ Findings of our own runs
      - high
      - Low-voltage cascode on the input copy and on its master, biased from a long nfet diode, which brought the same testbench to -1.4% to -5.9%. The input node stays at the master's V_GS, so the control converter keeps its headroom.
      - The segment testbench (``seg_knee``).
+   * - X1
+     - The WTA output copy, held at 0.6 V, reads +6.65% at a 10 nA winner and -0.24% at 1 uA (tt), and +8.14% to +0.07% at ss_cold. The winner's input node moves from 0.31 V to 0.63 V over that sweep, so the law bends by about 0.6 dB over 40 dB. The testbench sampled only 300 nA and 30 nA winners.
+     - medium
+     - Not fixed in the cell yet. The WTA testbench now reads the copy error at the smallest and largest winner of the design (4 nA and 300 nA, on one ``set winners`` line) with the output at the core's tail voltage (0.35 V), and prints their difference. On the extracted vga_wta at tt the testbench reads +2.13% and -2.13%, a spread of 4.26% (0.37 dB), against a goal of 2%.
+     - The stretch row ``wta_copy_spread`` (``signoff sim signoff/vga.toml wta --corner tt``), the hand check of the copy figures on a stand-in in ``tests/test_bench_figures.py``, and the check of the bench's two winners against the sizing there. Planned: the 0.3 dB invariant (``hyadb:invariant:pwl_error``).
+   * - X2
+     - With 40 mismatch samples at tt, the WTA copy sigma is 3.6%, the segment slope sigma 5.8% and the knee sigma 7.5%, against corner errors within 1.7%. Amplified 3.6 to 4.8 times by the offset form, one sigma of knee error is about 2 dB in an upper segment.
+     - high
+     - ``hyadb.matching`` predicts a ratio pair's current sigma as gm/I_D times A_VT sqrt(1/p + 1/q) over sqrt(W L), from the tables, so that the sizing can set every ratio pair for a sigma target and trade it against the area row. Mismatch holds 0.9 dB of the 2 dB, and the cell rows take their sigma goals from it (copy 2%, hand-over 0.45%, slope 2%, knee 1%). The cells are not resized for it yet. On the extracted vga_wta at tt the copy sigma of a 300 nA winner in cell 1 is 2.54% and the hand-over sigma 1.01%. The segment rows were not run on the extracted cell, because the testbench still instantiates vga_seg. Forty seeds of the same testbench on the vga_seg schematic gave 6.40% slope sigma and 8.43% knee sigma.
+     - ``tests/test_matching.py`` holds the prediction for a 1/8 pfet pair at 100 nA (4.58%) against 40 sampled pairs (4.58%). The sampled stretch rows ``wta_copy_sigma``, ``wta_handover_sigma``, ``seg_slope_sigma`` and ``seg_knee_sigma``. Planned: the specification's gain_sigma and lin_err_mismatch rows (``hyadb:bench:mismatch``).
 
 Note that the segment's input copy and its offset cannot both be nfet sinks on one node, because two sinks on one node add. The offset copy is therefore a pfet on the slope diode's node, drawn at the finger size of its own master, and the input copy is cascoded so that its error is that of its master.

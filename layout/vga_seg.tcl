@@ -1,6 +1,22 @@
 source layout/params.tcl
 file mkdir build/layout
 
+# SEGMENT
+if {![info exists ::env(SEGMENT)]} {
+    error "vga_seg: SEGMENT is not set"
+}
+set segment $::env(SEGMENT)
+if {![string is integer -strict $segment] || $segment < 1 || $segment > $seg(count)} {
+    error "vga_seg: SEGMENT $segment is not one of 1 to $seg(count)"
+}
+set top vga_seg$segment
+array set seg [array get seg$segment]
+foreach key {off_count diode_count out_count} {
+    if {![string is integer -strict $seg($key)] || $seg($key) < 1} {
+        error "$top: $key must be a whole number of fingers, not $seg($key)"
+    }
+}
+
 # RULES
 set grid [magic::i2u 1]
 set rule $sky130::ruleset
@@ -183,7 +199,7 @@ foreach cell {vga_seg_top vga_seg_bottom vga_seg_input vga_seg_cascode} {
 
 # A drain via on a gate track sits beside the gate contact of its finger, so a short p_l is refused.
 if {[um [expr {$terminal(vga_seg_top) - $pad / 2.0 - $gate_half(vga_seg_top)}]] < [um $metal_space]} {
-    error "vga_seg: seg(p_l) is too short for a drain via beside the gate contact"
+    error "$top: p_l is too short for a drain via beside the gate contact"
 }
 
 # FINGER ORDER
@@ -198,6 +214,24 @@ set drain_net [dict create out out diode x copy x master ioff]
 set pitch [expr {$width(vga_seg_top) + $diff_space}]
 set slots [expr {max([llength $order(slope)], [llength $order(offset)])}]
 set cell_width [expr {($slots - 1) * $pitch + $width(vga_seg_top) + 2 * $well_surround}]
+
+# NCAS drain is placed under the drain of the PD finger nearest the centre, so x is one riser.
+set centre [expr {([llength $order(slope)] - 1) / 2.0}]
+set column {}
+for {set index 0} {$index < [llength $order(slope)]} {incr index} {
+    if {[lindex $order(slope) $index] ne "diode"} continue
+    if {$column eq {} || abs($index - $centre) < abs($column - $centre)} {set column $index}
+}
+
+# NIN sits right of NCAS. Where short pfets leave it no room, the cell is widened on both
+# sides, because the rows stay centred.
+set input_reach [expr {$column * $pitch - $terminal(vga_seg_bottom) + $terminal(vga_seg_cascode) \
+    + $width(vga_seg_cascode) / 2.0 + $diff_space + $width(vga_seg_input)}]
+set overflow [expr {($cell_width - ([llength $order(slope)] - 1) * $pitch) / 2.0 + $input_reach \
+    - ($cell_width - $implant_surround)}]
+if {$overflow > 0} {
+    set cell_width [expr {$cell_width + 2 * $grid * ceil($overflow / $grid)}]
+}
 foreach row {slope offset} {
     set first($row) [expr {($cell_width - ([llength $order($row)] - 1) * $pitch) / 2.0}]
 }
@@ -246,7 +280,7 @@ set cell_top [expr {max($row_y(offset) + $high(vga_seg_top,nwell), $track_y(offs
 
 # PFET ROWS
 # Drains on x in the upper row drop to the x track in metal2 across the rail and the lower row.
-load vga_seg
+load $top
 set x_span {}
 foreach row {slope offset} {
     set y $row_y($row)
@@ -283,18 +317,11 @@ foreach row {slope offset} {
 }
 
 # INPUT COPY AND CASCODE
-# NCAS drain is placed under the drain of the PD finger nearest the centre, so x is one riser.
-set centre [expr {([llength $order(slope)] - 1) / 2.0}]
-set column {}
-for {set index 0} {$index < [llength $order(slope)]} {incr index} {
-    if {[lindex $order(slope) $index] ne "diode"} continue
-    if {$column eq {} || abs($index - $centre) < abs($column - $centre)} {set column $index}
-}
 set column_x [expr {$first(slope) + $column * $pitch - $terminal(vga_seg_bottom)}]
 set cascode_x [expr {$column_x + $terminal(vga_seg_cascode)}]
 set input_x [expr {$cascode_x + ($width(vga_seg_cascode) + $width(vga_seg_input)) / 2.0 + $diff_space}]
 if {[um [expr {$input_x + $width(vga_seg_input) / 2.0}]] > [um [expr {$cell_width - $implant_surround}]]} {
-    error "vga_seg: NIN does not fit under the pfet rows"
+    error "$top: NIN does not fit under the pfet rows"
 }
 
 place vga_seg_cascode $cascode_x $cascode_y
@@ -338,6 +365,6 @@ port_label out metal2 $label_x $track_y(slope,out)
 
 # SAVE
 foreach cell {vga_seg_top vga_seg_bottom vga_seg_input vga_seg_cascode} {cellname delete $cell}
-puts [format "vga_seg: %.3f x %.3f um" $cell_width $cell_top]
-save build/layout/vga_seg.mag
+puts [format "%s: %.3f x %.3f um" $top $cell_width $cell_top]
+save build/layout/$top.mag
 quit -noprompt

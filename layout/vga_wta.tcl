@@ -306,6 +306,11 @@ port_label vdd 1 metal1 [expr {$cell_right / 2.0}] [expr {$vdd_y + 0.15}]
 port_label vss 2 metal1 [expr {$cell_right / 2.0}] 0.15
 port_label ibp [expr {$wta(cells) + 5}] metal2 [expr {$mirror - 0.5}] $ibp_y
 
+# The vc port is placed on the right half of the strap between its last two vias, away from the
+# via1 cuts that would take the label off metal2.
+set last_two [lrange [lsort -real $vc_right] end-1 end]
+port_label vc [expr {$wta(cells) + 6}] metal2 [expr {([lindex $last_two 0] + [lindex $last_two 1]) / 2.0}] $strap_y
+
 # SAVE
 box values 0 0 0 0
 save build/layout/$cell.mag

@@ -1,8 +1,31 @@
+import re
+
 import pytest
+
+from hyadb import sizing, spec
 
 from benchrun import ROOT, parse_figures, run_deck
 
 STANDIN = ROOT / "tests/cases/standin"
+WINNERS = re.compile(r"^set winners = \( (\S+) (\S+) \)\s*$", re.M)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def standin_wta(folder, body=None):
+    """The WTA stand-in with the common node vc as its last port, as in the cell.
+
+    The committed stand-in predates the vc port, so the port is added here
+    when it is missing.
+    """
+    text = body or (STANDIN / "vga_wta.spice").read_text()
+    header = re.search(r"^\.subckt vga_wta .*$", text, re.M)
+    if header is None:
+        raise ValueError("no vga_wta subcircuit in the stand-in")
+    if not header.group(0).split()[-1] == "vc":
+        text = text.replace(header.group(0), header.group(0) + " vc")
+    target = folder / "vga_wta.spice"
+    target.write_text(text)
+    return target
 
 
 # WTA BENCH ON ITS STAND-IN
@@ -13,8 +36,8 @@ def standin_wta_error(pattern):
     return 100 * (output / largest - 1), output
 
 
-def test_wta_error_against_hand_calculation():
-    figures = run_deck("wta.sp", STANDIN / "vga_wta.spice")
+def test_wta_error_against_hand_calculation(tmp_path):
+    figures = run_deck("wta.sp", standin_wta(tmp_path))
     wide = [300, 150, 60, 30, 15, 10]
     narrow = [30, 20, 12, 8, 5, 3]
     expected = [standin_wta_error(p)[0] for p in (wide, narrow, wide[::-1], narrow[::-1])]
@@ -24,8 +47,8 @@ def test_wta_error_against_hand_calculation():
     assert figures["wta_err_pct"][0] == pytest.approx(8.45, abs=0.01)
 
 
-def test_handover_error_against_hand_calculation():
-    figures = run_deck("wta.sp", STANDIN / "vga_wta.spice")
+def test_handover_error_against_hand_calculation(tmp_path):
+    figures = run_deck("wta.sp", standin_wta(tmp_path))
     alone = [100, 50, 40, 20, 10, 5]
     close = [100, 96, 40, 20, 10, 5]
     expected = []
@@ -36,14 +59,152 @@ def test_handover_error_against_hand_calculation():
     assert figures["handover_err_pct"] == pytest.approx(expected, abs=0.01)
 
 
+def test_single_value_figures_follow_the_first_pattern(tmp_path):
+    figures = run_deck("wta.sp", standin_wta(tmp_path))
+    assert figures["wta_err_cell1_pct"] == [figures["wta_err_pct"][0]]
+    assert figures["handover_err_cell1_pct"] == [figures["handover_err_pct"][0]]
+
+
+# COPY AT THE ENDS OF THE SPAN
+
+# out sinks the largest input times (1 + 0.1 / V * v(out)) plus 2 nA, so the copy
+# error reads the drain voltage and falls with the winner
+SLOPED_WTA = """* stand-in with a drain-dependent copy and a fixed excess
+.subckt vga_wta vdd vss in1 in2 in3 in4 in5 in6 out ibn ibp vc
+V1 in1 vss 0.3
+V2 in2 vss 0.3
+V3 in3 vss 0.3
+V4 in4 vss 0.3
+V5 in5 vss 0.3
+V6 in6 vss 0.3
+RBN ibn vss 1meg
+RBP ibp vdd 1meg
+RVC vc vss 1meg
+BOUT out vss I = max(max(max(i(v1), i(v2)), max(i(v3), i(v4))), max(i(v5), i(v6))) * (1 + 0.1 * v(out)) + 2n
+.ends
+"""
+
+
+def test_copy_errors_against_hand_calculation(tmp_path):
+    figures = run_deck("wta.sp", standin_wta(tmp_path, SLOPED_WTA))
+
+    # 10% per volt at 0.361 V and 0.229 V, plus 2 nA on 3.938 nA and on 300 nA
+    small, large = 3.61 + 100 * 2 / 3.938, 2.29 + 100 * 2 / 300
+    assert figures["copy_small_err_pct"] == pytest.approx([small], abs=0.01)
+    assert figures["copy_large_err_pct"] == pytest.approx([large], abs=0.01)
+    assert figures["copy_spread_pct"] == pytest.approx([small - large], abs=0.01)
+
+
+# SMALLEST AND LARGEST WINNER
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)", text.strip().lower())
+    if match is None:
+        raise ValueError(f"garbled number {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def bench_winners(text=None):
+    """Smallest and largest winner of the WTA bench, in A, in that order."""
+    text = text if text is not None else (ROOT / "benches/wta.sp").read_text()
+    found = WINNERS.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} winner lines in the WTA bench, expected one")
+    smallest, largest = (spice_number(value) for value in found[0])
+    if not 0 < smallest < largest:
+        raise ValueError(f"winners {found[0]} are not a smallest and a larger largest")
+    return smallest, largest
+
+
+def check_bench_winners(smallest, largest, text=None):
+    found = bench_winners(text)
+    assert found == pytest.approx((smallest, largest), rel=1e-3), (
+        f"bench winners {found} against the sizing's {(smallest, largest)}")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
+
+
+def test_bench_winners_match_the_design(design):
+    check_bench_winners(*design.exp_range)
+
+
+# SEGMENT OF THE SEGMENT BENCH
+
+SEGMENT_VALUE = re.compile(r"^let (start|stop|offset) = (\S+)\s*$", re.M)
+SEGMENT_SLOPE = re.compile(r"^let slope = (\d+) / (\d+)\s*$", re.M)
+SEGMENT_CELL = re.compile(r"^XDUT .* (vga_seg(\d+))\s*$", re.M)
+
+
+def bench_segment(text=None):
+    """Segment number, start, stop and offset in A, and slope fingers of the segment bench."""
+    text = text if text is not None else (ROOT / "benches/seg.sp").read_text()
+    values = {name: spice_number(value) for name, value in SEGMENT_VALUE.findall(text)}
+    slopes, cells = SEGMENT_SLOPE.findall(text), SEGMENT_CELL.findall(text)
+    if set(values) != {"start", "stop", "offset"} or len(slopes) != 1 or len(cells) != 1:
+        raise ValueError("the segment bench must set start, stop, offset and slope once and name one vga_segK")
+    return int(cells[0][1]), values, tuple(int(n) for n in slopes[0])
+
+
+def check_bench_segment(design, text=None):
+    number, values, slope = bench_segment(text)
+    k = number - 1
+    expected = {"start": design.pedestal + design.law.breakpoints[k],
+                "stop": design.pedestal + design.law.breakpoints[k + 1],
+                "offset": design.pedestal + design.law.offsets[k]}
+    assert slope == design.law.ratios[k], (slope, design.law.ratios[k])
+    for name, value in expected.items():
+        assert values[name] == pytest.approx(value, rel=1e-3), (name, values[name], value)
+
+
+def test_segment_bench_matches_the_design(design):
+    check_bench_segment(design)
+
+
+def test_segment_bench_just_off_fails(design):
+    text = (ROOT / "benches/seg.sp").read_text()
+    start = re.search(r"^let start = (\S+)$", text, re.M).group(1)
+    moved = text.replace(f"let start = {start}", f"let start = {spice_number(start) * 1.002:.6e}")
+    with pytest.raises(AssertionError):
+        check_bench_segment(design, moved)
+    with pytest.raises(AssertionError):
+        check_bench_segment(design, text.replace("let slope = 4 / 3", "let slope = 3 / 4"))
+    with pytest.raises(ValueError):
+        bench_segment(text.replace("let offset", "let knee"))
+
+
+def test_bench_winners_just_off_fail():
+    with pytest.raises(AssertionError):
+        check_bench_winners(4.01e-9, 300e-9)
+    with pytest.raises(AssertionError):
+        check_bench_winners(4e-9, 299e-9)
+
+
+def test_bench_winners_in_either_order():
+    with pytest.raises(AssertionError):
+        check_bench_winners(300e-9, 4e-9)
+    with pytest.raises(ValueError):
+        bench_winners("set winners = ( 300n 4n )\n")
+    assert bench_winners("set winners = ( 4n 300n )\n") == pytest.approx((4e-9, 300e-9))
+
+
+@pytest.mark.parametrize("text", ["", "set winners = ( 4n )\n", "set winners = ( 4x 300n )\n",
+                                  "set winners = ( 4n 300n )\nset winners = ( 4n 300n )\n"])
+def test_garbled_or_missing_winner_line_fails(text):
+    with pytest.raises(ValueError):
+        bench_winners(text)
+
+
 # SEGMENT BENCH ON ITS STAND-IN
 
 def test_segment_errors_against_hand_calculation():
-    figures = run_deck("seg.sp", STANDIN / "vga_seg.spice")
-    slope, offset, leak = 1.53, 0.95 * 60, 2.0
+    figures = run_deck("seg.sp", STANDIN / "vga_seg4.spice")
+    slope, offset, leak = 1.36, 0.95 * 129.35, 2.0
     knee = offset - leak / slope
-    assert figures["slope_err_pct"][0] == pytest.approx(100 * (slope / 1.5 - 1), abs=0.1)
-    assert figures["bp_err_pct"][0] == pytest.approx(100 * (knee / 60 - 1), abs=0.3)
+    assert figures["slope_err_pct"][0] == pytest.approx(100 * (slope / (4 / 3) - 1), abs=0.1)
+    assert figures["bp_err_pct"][0] == pytest.approx(100 * (knee / 129.35 - 1), abs=0.3)
     assert figures["idle_na"][0] == pytest.approx(leak, abs=0.01)
 
 

@@ -30,7 +30,7 @@ def wta_circuit(winner):
         "IBP ibp 0 20n",
         sources,
         "VOUT out 0 0.6",
-        "XDUT vdd 0 in1 in2 in3 in4 in5 in6 out ibn ibp vga_wta",
+        "XDUT vdd 0 in1 in2 in3 in4 in5 in6 out ibn ibp vc vga_wta",
     ])
 
 

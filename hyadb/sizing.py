@@ -1,0 +1,513 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from hyadb import control, core, follower, matching, pwl, tables
+
+VDD = 1.2
+CORNERS = tuple(tables.corners())
+TYPICAL = "tt"
+TAIL_TOP = 1.2e-6             # A, core tail at maximum gain
+TAIL_UNITS = 4                # core tail devices per WTA input device
+RANGE_MARGIN_DB = 3.0         # generator range above the block's range and its worst compression
+SPAN_LOW = 0.10               # V, bottom of the vctrl span
+SPAN_MARGIN = 0.05            # V, kept below the ss_cold tracking limit of the follower
+SPAN_TOP = 0.55               # V, the highest span top we ask for
+PEDESTAL_FLOOR = 10e-9        # A, least follower current at the bottom offset tap
+MAX_FINGERS = 8               # slope fingers on either side
+MARGIN = 0.050                # V past V_DSAT
+SEGMENT_CELL = "vga_seg{}"
+
+# WTA, in um
+WTA = dict(in_w=4.0, in_l=8.0, out_w=4.0, out_l=8.0, fp_w=4.0, fp_l=2.0, fn_w=4.0, fn_l=2.0, fn_count=2,
+           cb_w=2.0, cb_l=4.0, tail_w=2.0, tail_l=4.0, bp_w=2.0, bp_l=4.0)
+WTA_TAIL = 100e-9             # A into ibn
+WTA_CELL = 20e-9              # A out of ibp
+CASCODE_CURRENTS = (50e-9, 75e-9, 100e-9, 150e-9, 200e-9)   # A into the vcas diode, least first
+CASCODE_WIDTHS = (4.0, 8.0)   # um, the input copy's cascode
+CASCODE_DIODE = (0.5, 8.0)    # um, W and L of the vcas diode
+GUARD = 0.020                 # V, kept above MARGIN by the sizing's own prediction
+# The 2 um diode fingers in the follower's drain sit about 28 mV further from
+# vdd at ss_cold than the 1 um tables predict, so the follower keeps more.
+FOLLOWER_GUARD = 0.050        # V
+
+# segment, in um
+SEGMENT = dict(in_w=8.0, in_l=8.0, cas_w=4.0, cas_l=2.0, p_w=2.0, p_l=8.0, off_count=4)
+
+# the converter's diode, master and cascode match the segment's offset diode, input copy and cascode
+CONTROL_DEVICES = {
+    "diode": control.Fet("pfet_01v8_lvt", SEGMENT["off_count"], SEGMENT["p_w"], SEGMENT["p_l"]),
+    "master": control.Fet("nfet_01v8_lvt", 1, SEGMENT["in_w"], SEGMENT["in_l"]),
+    "cascode": control.Fet("nfet_01v8_lvt", 1, SEGMENT["cas_w"], SEGMENT["cas_l"]),
+}
+
+
+@dataclass
+class Design:
+    spec: object
+    core: dict
+    ctrl: dict
+    bias: dict
+    wta: dict
+    segments: list            # template values of each segment
+    law: pwl.Law              # in I_IN, amperes
+    span: tuple               # vctrl at the bottom and the top, V
+    pedestal: float           # I_A at the bottom of the span, A
+    exp_range: tuple          # winner current at the span ends, A
+    range_db: float           # generator range
+    compression_db: dict      # corner -> dB
+    taps: list                # offset taps, V
+    target: object = None     # winner current against I_IN, at tt
+    control_curve: tuple = () # vctrl and I_IN at tt
+    tail_curve: tuple = ()    # winner and tail current at tt
+    points: dict = field(default_factory=dict)    # name -> vctrl of a checked operating point
+    branches: dict = field(default_factory=dict)  # corner -> branch -> A
+    split: dict = field(default_factory=dict)     # lin_err term -> dB
+    sigma: dict = field(default_factory=dict)     # ratio pair -> percent
+
+    @property
+    def segment_count(self):
+        return len(self.segments)
+
+    @property
+    def cells(self):
+        names = [SEGMENT_CELL.format(k) for k in range(1, self.segment_count + 1)]
+        return ["vga_bias", "vga_ctrl", *names, "vga_wta", "vga_core"]
+
+
+# WTA NODES
+
+def winner_nodes(current, corner):
+    """vc and the drain of the winning input device, from the cell's follower loop.
+
+    Both followers' bodies sit at the rails and the lvt tables hold V_SB = 0
+    only, so body effect is left out. The two thresholds move the same way
+    and their shifts largely cancel in the drain node.
+    """
+    unit = tables.load("nfet_01v8_lvt", WTA["in_l"], corner)
+    pfollow = tables.load("pfet_01v8_lvt", WTA["fp_l"], corner)
+    nfollow = tables.load("nfet_01v8_lvt", WTA["fn_l"], corner)
+    drain, follower_node = 0.45, 0.75
+    for _ in range(12):
+        vc = unit.vgs_at(current / WTA["in_w"], vds=drain)
+        follower_node = vc + nfollow.vgs_at(WTA_TAIL / (WTA["fn_count"] * WTA["fn_w"]), vds=VDD - vc)
+        drain = follower_node - pfollow.vgs_at(WTA_CELL * WTA["cb_w"] / WTA["bp_w"] / WTA["fp_w"],
+                                               vds=follower_node)
+    return vc, drain
+
+
+def copy_ratio(current, drain, corner):
+    """A vc-gated unit copy with its drain at drain, against the winner."""
+    unit = tables.load("nfet_01v8_lvt", WTA["in_l"], corner)
+    vc, node = winner_nodes(current, corner)
+    return unit("id_per_um", vc, drain) / unit("id_per_um", vc, node)
+
+
+def _grid(low, high, count=25):
+    return np.geomspace(low, high, count)
+
+
+def copy_curve(currents, drains, corner):
+    """copy_ratio over a grid of winner currents, each with its own copy drain."""
+    return np.array([copy_ratio(i, d, corner) for i, d in zip(currents, drains)])
+
+
+# GAIN LAW
+
+def tail_curve(core_sizes, exp_low, exp_top, corner=TYPICAL, count=25):
+    """Winner current, tail current, tail node and core gain on a grid over the range.
+
+    The copy into the tail is taken at the tail node's voltage, which falls as
+    the pair's V_GS rises, while the winner's drain rises with its current.
+    """
+    winners = _grid(exp_low, exp_top, count)
+    tails = TAIL_UNITS * winners
+    vin = core_sizes["vref"]
+    for _ in range(3):
+        nodes = np.array([vin - core.pair_point(core_sizes, i, corner, vin, vin)["vgs"] for i in tails])
+        tails = TAIL_UNITS * winners * copy_curve(winners, nodes, corner)
+    gains = np.array([core.gain_db(core_sizes, i, corner) for i in tails])
+    return winners, tails, nodes, gains
+
+
+def law_target(winners, gains, gates, inputs):
+    """Winner current against I_IN that makes the core gain a straight line in vctrl.
+
+    gates and inputs sample the control converter: I_IN (I_A less its value at
+    the bottom of the span) at each vctrl.
+    """
+    if np.any(np.diff(gains) <= 0):
+        raise ValueError("the core gain must rise with the tail current over the whole range")
+    if np.any(np.diff(inputs) <= 0):
+        raise ValueError("the control current must rise with vctrl over the whole span")
+    low, high = gates[0], gates[-1]
+    levels = gains[0] + (gains[-1] - gains[0]) * (gates - low) / (high - low)
+    logs = np.interp(levels, gains, np.log(winners))
+
+    def target(x):
+        return np.exp(np.interp(np.asarray(x, dtype=float), inputs, logs))
+
+    return target
+
+
+# CASCODE BIAS
+
+def cascode_margin(current, cascode_width, top_current, corner):
+    """V_DS past V_DSAT of the cascoded input copy at its largest current, from the tables."""
+    diode = tables.load("nfet_01v8_lvt", CASCODE_DIODE[1], corner)
+    cascode = tables.load("nfet_01v8_lvt", SEGMENT["cas_l"], corner)
+    copy = tables.load("nfet_01v8_lvt", SEGMENT["in_l"], corner)
+    vcas = core.diode_vgs(diode, current / CASCODE_DIODE[0])
+    node = vcas - cascode.vgs_at(top_current / cascode_width, 0.4)
+    gate = core.diode_vgs(copy, top_current / SEGMENT["in_w"])
+    return node - copy("vdsat", gate, max(node, 0.05))
+
+
+def cascode_bias(top_currents):
+    """Least vcas current, then the narrower cascode, that keeps the input copy's margin at every corner.
+
+    top_currents maps a corner to I_A at the top of the span.
+    """
+    for current in CASCODE_CURRENTS:
+        for width in CASCODE_WIDTHS:
+            if all(cascode_margin(current, width, top, corner) >= MARGIN + GUARD
+                   for corner, top in top_currents.items()):
+                return current, width
+    raise ValueError(f"no vcas current up to {CASCODE_CURRENTS[-1] * 1e9:g} nA keeps the input copy "
+                     f"{(MARGIN + GUARD) * 1e3:g} mV past V_DSAT")
+
+
+# SEGMENTS
+
+def segment_sizes(law):
+    """Template values of each segment: slope p/q as p output fingers on q diode fingers."""
+    sizes = []
+    for p, q in law.ratios:
+        sizes.append({**SEGMENT, "diode_count": q, "out_count": p})
+    return sizes
+
+
+def middle_points(law, inputs, gates):
+    """vctrl at both span ends and in the middle of every segment."""
+    points = {"bottom": float(gates[0]), "top": float(gates[-1])}
+    bounds = law.breakpoints
+    for k in range(len(bounds) - 1):
+        middle = 0.5 * (bounds[k] + bounds[k + 1])
+        points[f"segment{k + 1}"] = float(np.interp(middle, inputs, gates))
+    return points
+
+
+# CONTROL PATH
+
+def control_curve(ctrl, count=81):
+    """vctrl over the span and I_IN of the sized converter at tt."""
+    gates = np.linspace(*ctrl.span, count)
+    currents = np.array([ctrl.current(v) for v in gates])
+    return gates, currents - currents[0]
+
+
+def follower_margin(ctrl, gate, corner):
+    """V_DS past V_DSAT of a converter follower with its gate at gate, from the nvt tables."""
+    passive = core.passive_corners()[corner]
+    ohms = ctrl.resistance * core.SHEET[passive] / core.SHEET["nom"]
+    point = follower.solve(gate, ohms, corner, ctrl.follower.width, ctrl.follower.length,
+                           control.diode_drain(corner, ctrl.diode))
+    table = tables.load(follower.DEVICE, ctrl.follower.length, corner)
+    return point.vds - table("vdsat", gate - point.source, point.vds, point.source)
+
+
+def size_control(pedestal, x_top, offsets=None):
+    """Converter for I_A from pedestal to pedestal + x_top over the widest span the ss_cold follower allows.
+
+    The span top walks down in 10 mV steps from SPAN_TOP until the converter
+    sizes, which keeps it below the ss_cold tracking limit less its margin,
+    and the vctrl follower keeps its V_DS margin at ss_cold.
+    """
+    refusals = []
+    for step in range(int(round((SPAN_TOP - SPAN_LOW) / 0.01))):
+        high = round(SPAN_TOP - 0.01 * step, 3)
+        try:
+            ctrl = control.size_ctrl(SPAN_LOW, high, pedestal, pedestal + x_top, offsets=offsets, **CONTROL_DEVICES)
+        except ValueError as error:  # OutOfTable is one
+            refusals.append(f"{high:.2f} V: {error}")
+            continue
+        margin = follower_margin(ctrl, high, "ss_cold")
+        if margin >= MARGIN + FOLLOWER_GUARD:
+            return ctrl
+        refusals.append(f"{high:.2f} V: the vctrl follower keeps {margin * 1e3:.0f} mV past V_DSAT at ss_cold")
+    raise ValueError("no span top suits the follower:\n" + "\n".join(refusals[-3:]))
+
+
+# SIZING
+
+def generator_range(spec, exp_top):
+    """Core and range of the winner current: the block's range, the worst compression and a margin."""
+    range_db = spec.gain.range_db + RANGE_MARGIN_DB
+    for _ in range(4):
+        exp_low = exp_top / 10 ** (range_db / 20)
+        budget = core.Budget(k=TAIL_UNITS, i_exp_min=exp_low, i_exp_max=exp_top, unit_w=WTA["in_w"],
+                             unit_l=WTA["in_l"], vref=spec.output.common_mode_v,
+                             vin_cm=spec.output.common_mode_v, c_load=spec.output.load_pf * 1e-12)
+        core_sizes = core.size_core(budget)
+        compression = {c: core.compression_db(core_sizes, c, TAIL_UNITS * exp_low, TAIL_UNITS * exp_top)
+                       for c in CORNERS}
+        wanted = spec.gain.range_db + max(compression.values()) + RANGE_MARGIN_DB
+        if abs(wanted - range_db) < 0.1:
+            break
+        range_db = wanted
+    return core_sizes, range_db, exp_low, compression
+
+
+def size(spec):
+    exp_top = TAIL_TOP / TAIL_UNITS
+    core_sizes, range_db, exp_low, compression = generator_range(spec, exp_top)
+    winners, tails, nodes, gains = tail_curve(core_sizes, exp_low, exp_top)
+
+    # The I_IN scale puts the geometric middle of the chord slopes near one, so
+    # the finger ratios centre on 1/1.
+    segments = spec.gain.segments
+    step = 10 ** (range_db / 20 / segments)
+    x_top = exp_low * (step - 1) * segments * step ** ((segments - 1) / 2)
+
+    # The bottom chord's offset lies below the span, so the pedestal of I_A
+    # must carry it and still leave the bottom tap its floor current.
+    pedestal = 0.3 * x_top
+    for _ in range(6):
+        ctrl = size_control(pedestal, x_top)
+        gates, inputs = control_curve(ctrl)
+        target = law_target(winners, gains, gates, inputs)
+        law = pwl.search(target, 0.0, float(inputs[-1]), segments, max_fingers=MAX_FINGERS)
+        pedestal_now = ctrl.i_a[0]
+        if pedestal_now + law.offsets[0] >= PEDESTAL_FLOOR:
+            break
+        pedestal = 1.1 * (PEDESTAL_FLOOR - law.offsets[0])
+    else:
+        raise ValueError("the pedestal of I_A cannot carry the bottom chord's offset")
+    offsets = [float(ctrl.i_a[0] + offset) for offset in law.offsets]
+    cascode_current, cascode_width = cascode_bias({c: follower_current(ctrl, ctrl.span[1], c) for c in CORNERS})
+    devices = {**CONTROL_DEVICES, "cascode": control.Fet("nfet_01v8_lvt", 1, cascode_width, SEGMENT["cas_l"])}
+    ctrl = control.size_ctrl(*ctrl.span, pedestal, pedestal + x_top, offsets=offsets, **devices)
+
+    design = Design(
+        spec=spec, core=core_sizes, ctrl=ctrl, bias=None, wta={**WTA, "cells": segments},
+        segments=[{**seg, "cas_w": cascode_width} for seg in segment_sizes(law)], law=law, span=ctrl.span,
+        pedestal=float(ctrl.i_a[0]),
+        exp_range=(exp_low, exp_top), range_db=range_db, compression_db=compression, taps=list(ctrl.taps),
+    )
+    design.target, design.control_curve, design.tail_curve = target, (gates, inputs), (winners, tails)
+    design.points = middle_points(law, inputs, gates)
+    design.bias = control.size_bias(design.taps, {"ibn": WTA_TAIL, "ibp": WTA_CELL, "icm": core_sizes["icm"],
+                                                  "vcas": cascode_current})
+    design.branches = branch_table(design)
+    design.sigma = ratio_sigmas(design)
+    design.split = error_split(design)
+    return design
+
+
+# BRANCH TABLE
+
+BRANCHES = (
+    "core tail and loads",
+    "core load reference",
+    "CMFB",
+    "segment outputs",
+    "segment input copies",
+    "offset followers",
+    "control follower and I_A master",
+    "WTA tail and cell bias",
+    "bias string and references",
+)
+
+
+def follower_current(ctrl, gate, corner):
+    """A converter follower's current at a corner, its resistor at the corner's sheet resistance."""
+    passive = core.passive_corners()[corner]
+    ohms = ctrl.resistance * core.SHEET[passive] / core.SHEET["nom"]
+    return follower.current(gate, ohms, corner, ctrl.follower.width, ctrl.follower.length,
+                            control.diode_drain(corner, ctrl.diode))
+
+
+def generator_at(design, gate, corner):
+    """I_A, the offsets, every segment's output and the winner at one vctrl and corner."""
+    i_a = follower_current(design.ctrl, gate, corner)
+    offsets = [follower_current(design.ctrl, tap, corner) for tap in design.taps]
+    outputs = [p / q * max(0.0, i_a - offset) for (p, q), offset in zip(design.law.ratios, offsets)]
+    return i_a, offsets, outputs, max(outputs)
+
+
+def branch_currents(design, corner):
+    """Supply current of each branch at the top of the span, in A, predicted from the tables."""
+    i_a, offsets, outputs, winner = generator_at(design, design.span[1], corner)
+    passive = core.passive_corners()[corner]
+    scale = core.SHEET["nom"] / core.SHEET[passive]
+    sizes, bias = design.core, design.bias
+    icm = bias.predicted["icm"] * scale
+    string = VDD / sum(r.value for _, _, r in bias.string) * scale
+    return {
+        "core tail and loads": TAIL_UNITS * winner,
+        "core load reference": winner,
+        "CMFB": icm * (sizes["cm_tail_count"] * 1.5 + sizes["trim_count"]),
+        "segment outputs": sum(outputs),
+        "segment input copies": design.segment_count * i_a,
+        "offset followers": sum(offsets),
+        "control follower and I_A master": 2 * i_a,
+        "WTA tail and cell bias": (WTA_TAIL + WTA_CELL * (1 + design.segment_count)) * scale,
+        "bias string and references": string + sum(bias.predicted.values()) * scale + bias.reference * scale,
+    }
+
+
+def branch_table(design):
+    return {corner: branch_currents(design, corner) for corner in CORNERS}
+
+
+# ERROR BUDGET
+
+def offset_amplification(law, pedestal):
+    """Lift of a relative copy error at each segment's first point, (pedestal + I_IN) / (I_IN - X0).
+
+    The segment subtracts its offset from a copy of I_A, pedestal included, so
+    an error of either copy is divided by what is left at the knee.
+    """
+    gains = []
+    for start, offset in zip(law.breakpoints[:-1], law.offsets):
+        gains.append(float((pedestal + start) / (start - offset)))
+    return gains
+
+
+def ratio_sigmas(design, corner=TYPICAL):
+    """Predicted current sigma in percent of every ratio pair, at the middle of its segment."""
+    sigmas = {}
+    i_mid = design.pedestal + 0.5 * design.law.breakpoints[-1]
+    wta = design.wta
+    for k, ((p, q), seg) in enumerate(zip(design.law.ratios, design.segments), 1):
+        middle = 0.5 * (design.law.breakpoints[k - 1] + design.law.breakpoints[k])
+        segment_input = design.pedestal + middle
+        offset = design.pedestal + design.law.offsets[k - 1]
+        diode = segment_input - offset
+        sigmas[f"seg{k} input copy"] = matching.pair_sigma_pct(
+            "nfet_01v8_lvt", seg["in_w"], seg["in_l"], segment_input, corner)
+        sigmas[f"seg{k} offset copy"] = matching.ratio_sigma_pct(
+            "pfet_01v8_lvt", seg["p_w"], seg["p_l"], offset / seg["off_count"], seg["off_count"],
+            seg["off_count"], corner)
+        sigmas[f"seg{k} slope"] = matching.ratio_sigma_pct(
+            "pfet_01v8_lvt", seg["p_w"], seg["p_l"], diode / q, p, q, corner)
+    winner = math.sqrt(design.exp_range[0] * design.exp_range[1])
+    sigmas["WTA output copy"] = matching.pair_sigma_pct("nfet_01v8_lvt", wta["in_w"], wta["in_l"], winner, corner)
+    sigmas["I_A copy"] = matching.pair_sigma_pct("pfet_01v8_lvt", design.ctrl.diode.width, design.ctrl.diode.length,
+                                                 i_mid, corner)
+    return sigmas
+
+
+def predicted_gain(design, corner, count=41):
+    """vctrl and the core's gain in dB over the span at a corner, from the quantized law and the tables.
+
+    The generator is taken at the corner from the follower model and the
+    finger ratios. The copy into the tail is taken at tt's shape.
+    """
+    gates = np.linspace(*design.span, count)
+    winners = np.array([generator_at(design, v, corner)[3] for v in gates])
+    copies = np.interp(np.log(winners), np.log(design.tail_curve[0]), design.tail_curve[1] / design.tail_curve[0])
+    gains = np.array([core.gain_db(design.core, copy * winner, corner) for copy, winner in zip(copies, winners)])
+    return gates, gains
+
+
+def error_split(design):
+    """The linear-in-dB error of the sized law, split into the budget's terms, in dB."""
+    law = design.law
+    x = np.linspace(0.0, law.breakpoints[-1], 401)
+    gates = np.interp(x, design.control_curve[1], design.control_curve[0])
+    level = 20 * np.log10(pwl.transfer(x, law.slopes, law.offsets) / design.target(x))
+    ripple = pwl.deviation_db(gates, level)
+    corners = {}
+    for corner in CORNERS:
+        gates_c, gains = predicted_gain(design, corner)
+        corners[corner] = pwl.deviation_db(gates_c, gains)
+
+    # one sigma of knee error, lifted at each segment's first point, held on 40 samples
+    mismatch = 0.0
+    amplification = offset_amplification(law, design.pedestal)
+    for k, lift in enumerate(amplification, 1):
+        knee = math.hypot(design.sigma[f"seg{k} input copy"], design.sigma[f"seg{k} offset copy"],
+                          design.sigma["I_A copy"])
+        spread = math.hypot(lift * knee, design.sigma[f"seg{k} slope"], design.sigma["WTA output copy"])
+        mismatch = max(mismatch, 2.2 * 20 * math.log10(1 + spread / 100))
+    # Sigma falls as the root of gate area at a fixed current in weak inversion,
+    # so the area that would meet the mismatch term scales with the square of the miss.
+    target = design.spec.gain.lin_err_split.mismatch_db
+    area_factor = (mismatch / target) ** 2 if mismatch > target else 1.0
+    return {"ripple": ripple, "corners": corners, "worst corner": max(corners.values()),
+            "compression and copy": max(corners.values()) - ripple, "mismatch": mismatch,
+            "amplification": amplification, "mismatch area factor": area_factor}
+
+
+# REPORT
+
+def _table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+             for row in [header, *rows]]
+    return lines
+
+
+def report(design):
+    """The sizing as text: law, span, devices, branch table, error budget and ratio sigmas."""
+    from hyadb import emit  # emit renders through this module's callers
+
+    spec, law = design.spec, design.law
+    lines = ["GAIN LAW",
+             f"generator range {design.range_db:.2f} dB (block {spec.gain.range_db:g} dB, worst compression "
+             f"{max(design.compression_db.values()):.2f} dB, margin {RANGE_MARGIN_DB:g} dB)",
+             f"winner current {design.exp_range[0] * 1e9:.2f} nA to {design.exp_range[1] * 1e9:.1f} nA, "
+             f"core tail {TAIL_UNITS} units",
+             f"vctrl span {design.span[0]:.3f} V to {design.span[1]:.3f} V, I_A from {design.pedestal * 1e9:.1f} nA",
+             ""]
+    rows = []
+    amplification = design.split["amplification"]
+    for k in range(design.segment_count):
+        p, q = law.ratios[k]
+        rows.append((k + 1, f"{law.breakpoints[k] * 1e9:.1f}", f"{law.breakpoints[k + 1] * 1e9:.1f}",
+                     f"{p}/{q}", f"{law.offsets[k] * 1e9:.2f}", f"{design.taps[k]:.4f}",
+                     f"{design.points[f'segment{k + 1}']:.4f}", f"{amplification[k]:.2f}",
+                     f"{law.peaks_db[k]:.3f}"))
+    lines += _table(("segment", "I_IN from nA", "to nA", "slope", "X0 nA", "tap V", "middle V",
+                     "offset lift", "peak dB"), rows)
+
+    lines += ["", "LINEAR-IN-dB BUDGET (dB)"]
+    split = spec.gain.lin_err_split
+    rows = [("ripple, quantized law at tt", f"{design.split['ripple']:.3f}", f"{split.ripple_db:g}"),
+            ("compression residue and corner copy", f"{design.split['compression and copy']:.3f}",
+             f"{split.compression_db + split.corner_copy_db:g}"),
+            ("mismatch, worst of 40 samples", f"{design.split['mismatch']:.3f}", f"{split.mismatch_db:g}")]
+    lines += _table(("term", "predicted", "budget"), rows)
+    if design.split["mismatch area factor"] > 1:
+        lines.append(f"the mismatch term needs {design.split['mismatch area factor']:.0f} times the gate area of "
+                     f"every ratio pair, against the area split of {spec.area.split.segments_um2:g} um2 for the "
+                     "segments, so it is not met")
+    lines += _table(("corner", "predicted lin_err dB"),
+                    [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
+
+    lines += ["", "RATIO PAIRS (predicted current sigma at tt, %)"]
+    lines += _table(("pair", "sigma"), [(name, f"{value:.2f}") for name, value in design.sigma.items()])
+
+    lines += ["", "BRANCH TABLE AT THE TOP OF THE SPAN (uA)"]
+    header = ("branch", *CORNERS)
+    rows = [(branch, *(f"{design.branches[c][branch] * 1e6:.3f}" for c in CORNERS)) for branch in BRANCHES]
+    totals = {c: sum(design.branches[c].values()) for c in CORNERS}
+    rows.append(("total", *(f"{totals[c] * 1e6:.3f}" for c in CORNERS)))
+    lines += _table(header, rows)
+    worst = max(totals, key=totals.get)
+    lines.append(f"worst corner {worst}: {totals[worst] * 1e6:.2f} uA against {spec.supply.worst_corner_ua:g} uA")
+
+    lines += ["", "DEVICES"]
+    from hyadb.invariants import devices
+    rows = []
+    for cell, text in emit.netlists(design).items():
+        if cell == "vga":
+            continue
+        for device in devices(text):
+            size = (f"L={device.length:g}" if device.model.startswith("res")
+                    else f"W={device.width:g} L={device.length:g} nf={device.fingers}")
+            rows.append((cell, device.name[1:], device.model, size))
+    lines += _table(("cell", "device", "model", "size (um)"), rows)
+    return "\n".join(lines) + "\n"

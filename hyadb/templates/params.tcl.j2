@@ -1,0 +1,34 @@
+# DEVICE SIZES (um)
+
+# vga_wta
+set wta(cells) {{ wta.cells }}
+set wta(in_w) {{ wta.in_w | um }}          ;# M1, input device of each cell
+set wta(in_l) {{ wta.in_l | um }}
+set wta(out_w) {{ wta.out_w | um }}         ;# MO, output copy into imon
+set wta(out_l) {{ wta.out_l | um }}
+set wta(fp_w) {{ wta.fp_w | um }}          ;# M2, pfet follower
+set wta(fp_l) {{ wta.fp_l | um }}
+set wta(fn_w) {{ wta.fn_w | um }}          ;# M3, nfet follower
+set wta(fn_l) {{ wta.fn_l | um }}
+set wta(fn_count) {{ wta.fn_count }}
+set wta(cb_w) {{ wta.cb_w | um }}          ;# MB, cell bias source
+set wta(cb_l) {{ wta.cb_l | um }}
+set wta(tail_w) {{ wta.tail_w | um }}        ;# MT and its diode MBN
+set wta(tail_l) {{ wta.tail_l | um }}
+set wta(bp_w) {{ wta.bp_w | um }}          ;# MBP, cell bias diode
+set wta(bp_l) {{ wta.bp_l | um }}
+
+# vga_seg1 to vga_seg{{ segments | length }}, slope = out_count / diode_count
+set seg(count) {{ segments | length }}
+{% for seg in segments %}
+{% set k = loop.index %}
+set seg{{ k }}(in_w) {{ seg.in_w | um }}
+set seg{{ k }}(in_l) {{ seg.in_l | um }}
+set seg{{ k }}(cas_w) {{ seg.cas_w | um }}
+set seg{{ k }}(cas_l) {{ seg.cas_l | um }}
+set seg{{ k }}(p_w) {{ seg.p_w | um }}
+set seg{{ k }}(p_l) {{ seg.p_l | um }}
+set seg{{ k }}(off_count) {{ seg.off_count }}
+set seg{{ k }}(diode_count) {{ seg.diode_count }}
+set seg{{ k }}(out_count) {{ seg.out_count }}
+{% endfor %}

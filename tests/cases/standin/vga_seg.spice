@@ -1,10 +1,0 @@
-* Stand-in for vga_seg: a kit input copy with its cascode, drain held at the
-* master's own drain voltage so that it copies exactly, then
-* out = 1.53 * max(0, I_IN - 0.95 * I_OFF) + 2 nA
-.subckt vga_seg vdd vss vgin vcas ioff out
-XNIN xn vgin vss vss sky130_fd_pr__nfet_01v8_lvt L=4 W=2 nf=1
-XNCAS x vcas xn vss sky130_fd_pr__nfet_01v8_lvt L=2 W=4 nf=1
-EIN x vss vgin vss 1
-VOFF vdd ioff 0.5
-BOUT vdd out I = 1.53 * max(0, -i(ein) - 0.95 * i(voff)) + 2n
-.ends
