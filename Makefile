@@ -35,14 +35,15 @@ build/layout/vga_seg%.mag: layout/vga_seg.tcl layout/params.tcl
 	$(run_magic)
 
 # VIEWS FROM THE SIZING
-# hyadb writes every netlist and layout/params.tcl from the design input. The
-# committed views are held equal to these by signoff's rebuilt check.
+# hyadb writes every netlist, layout/params.tcl and the sizing report
+# doc/sizing.txt from the design input. The committed views are held equal to
+# these by signoff's rebuilt check.
 DESIGN = designs/vga.toml
 
 netlist:
 	rm -rf build/views
 	mkdir -p build
-	$(PYTHON) -m hyadb.cli size $(DESIGN) --out build/views > build/sizing.txt || { cat build/sizing.txt; exit 1; }
+	$(PYTHON) -m hyadb.cli size $(DESIGN) --out build/views
 
 # write the views over the committed ones after a change to the sizing
 views:

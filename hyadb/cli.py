@@ -20,7 +20,6 @@ def size(arguments):
     design = sizing.size(request)
     for path in emit.write(design, arguments.out):
         print(f"wrote {path}")
-    print(sizing.report(design).rstrip("\n"))
     return 0
 
 

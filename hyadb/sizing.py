@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -33,7 +34,7 @@ GUARD = 0.020                 # V, kept above MARGIN by the sizing's own predict
 FOLLOWER_GUARD = 0.050        # V
 
 # segment, in um
-SEGMENT = dict(in_w=8.0, in_l=8.0, cas_w=4.0, cas_l=2.0, p_w=2.0, p_l=8.0, off_count=4)
+SEGMENT = dict(in_w=8.0, in_l=8.0, cas_w=4.0, cas_l=2.0, p_w=1.0, p_l=8.0, off_count=8)
 
 # the converter's diode, master and cascode match the segment's offset diode, input copy and cascode
 CONTROL_DEVICES = {
@@ -499,15 +500,28 @@ def report(design):
     worst = max(totals, key=totals.get)
     lines.append(f"worst corner {worst}: {totals[worst] * 1e6:.2f} uA against {spec.supply.worst_corner_ua:g} uA")
 
-    lines += ["", "DEVICES"]
+    lines += ["", "DEVICES (repeated instances of one size counted together)"]
+    lines += _table(("cell", "devices", "count", "model", "W um", "L um", "nf"), device_rows(design))
+    return "\n".join(lines) + "\n"
+
+
+def device_rows(design):
+    """One row per cell, instance family and size: the family is the name without its index."""
+    from hyadb import emit
     from hyadb.invariants import devices
-    rows = []
+
+    rows, seen = [], {}
     for cell, text in emit.netlists(design).items():
         if cell == "vga":
             continue
         for device in devices(text):
-            size = (f"L={device.length:g}" if device.model.startswith("res")
-                    else f"W={device.width:g} L={device.length:g} nf={device.fingers}")
-            rows.append((cell, device.name[1:], device.model, size))
-    lines += _table(("cell", "device", "model", "size (um)"), rows)
-    return "\n".join(lines) + "\n"
+            family = re.sub(r"(_?\d+[a-h]?)$", "", device.name[1:]) or device.name[1:]
+            width = "" if device.model.startswith("res") else f"{device.width:g}"
+            nf = "" if device.model.startswith("res") else str(device.fingers)
+            key = (cell, family, device.model, width, f"{device.length:g}", nf)
+            if key in seen:
+                seen[key][2] += 1
+            else:
+                seen[key] = [cell, family, 1, device.model, width, f"{device.length:g}", nf]
+                rows.append(seen[key])
+    return [tuple(row) for row in rows]

@@ -218,3 +218,30 @@ def test_parser_keeps_repeated_names_in_order():
 def test_parser_rejects_garbled_value():
     with pytest.raises(ValueError):
         parse_figures("slope_err_pct = 1.2.3\n")
+
+
+# COPY SPREAD GOAL
+
+def copy_spread_goal(text=None):
+    """The (min, max) goal on the WTA copy spread, from the sign-off configuration."""
+    import tomllib
+    data = tomllib.loads(text if text is not None else (ROOT / "signoff/vga.toml").read_text())
+    goals = [g for g in data.get("goal", []) if g.get("figure") == "spec.wta_copy_spread"]
+    if len(goals) != 1 or "min" not in goals[0] or "max" not in goals[0]:
+        raise ValueError("the copy spread needs one goal with a min and a max")
+    return goals[0]["min"], goals[0]["max"]
+
+
+def test_copy_spread_goal_is_centred_on_what_the_sizing_absorbs(design):
+    winners, tails = design.tail_curve
+    copies = tails / (sizing.TAIL_UNITS * winners)
+    absorbed = 100 * (copies[0] - copies[-1])
+    low, high = copy_spread_goal()
+    assert (low + high) / 2 == pytest.approx(absorbed, abs=0.1), (low, high, absorbed)
+
+
+def test_copy_spread_goal_garbled_fails():
+    with pytest.raises(ValueError):
+        copy_spread_goal('[[goal]]\nfigure = "spec.wta_copy_spread"\nmax = 7.3\n')
+    with pytest.raises(ValueError):
+        copy_spread_goal("")

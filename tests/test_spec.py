@@ -68,7 +68,7 @@ def test_default_loads():
     assert request.supply == spec.Supply(1.2, 10, 8.5)
     assert request.output == spec.Output(2, 0.70, 20)
     assert request.area.limit_um2 == 40000
-    assert request.area.split == spec.AreaSplit(16000, 8000, 5000, 9500, 1500)
+    assert request.area.split == spec.AreaSplit(12000, 7000, 6000, 13500, 1500)
 
 
 def test_default_split_meets_its_limits():
@@ -202,9 +202,9 @@ def test_error_split_just_past_its_limit():
 
 
 def test_area_split_just_past_its_limit():
-    rejected(design(area__split__core_um2=16001), "area.split", "area.limit_um2")
+    rejected(design(area__split__core_um2=12001), "area.split", "area.limit_um2")
     rejected(design(area__limit_um2=39999), "area.split", "area.limit_um2")
-    request = spec.parse(design(area__split__core_um2=15999), "case.toml")
+    request = spec.parse(design(area__split__core_um2=11999), "case.toml")
     assert request.area.split.total_um2 == 39999
 
 
@@ -336,7 +336,7 @@ def test_size_hands_the_spec_on(out, tmp_path, monkeypatch, capsys):
         calls["write"] = (design, root)
         return [Path(root) / "netlist/schematic/vga.spice", Path(root) / "layout/params.tcl"]
 
-    sizing = types.SimpleNamespace(size=size, report=lambda design: f"report of {design}\n")
+    sizing = types.SimpleNamespace(size=size)
     emit = types.SimpleNamespace(write=write)
     for name, module in (("sizing", sizing), ("emit", emit)):
         monkeypatch.setitem(sys.modules, f"hyadb.{name}", module)
@@ -351,5 +351,4 @@ def test_size_hands_the_spec_on(out, tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out.splitlines() == [
         f"wrote {root / 'netlist/schematic/vga.spice'}",
         f"wrote {root / 'layout/params.tcl'}",
-        "report of design",
     ]
