@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs, which changed the architecture, are listed as W1 and S1. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, S1, X1, X2 and X3. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -19,7 +19,7 @@ Findings of the plan
      - A 40/1 pair with 4/1 loads and 2 MOhm per side gives 29.0 dB of range at tt and 28.3 dB at ss_cold for a 66:1 tail sweep. The devices' r_o shunt the load and cost 4 to 7 dB at the top.
      - high
      - Gain law with g_ds, pair L of 2 um or more, loads and tail L of 4 um or more, a low gain window, and a generator range of 30 dB plus the worst-corner compression plus margin, taken from the bottom.
-     - Planned: the prediction test of Hyadb's top and bottom gain against ngspice within 1 dB (``hyadb:tool:predict``), and signoff gain_range at seven corners (``vga:spec:gain_range``).
+     - ``tests/test_core.py`` holds Hyadb's gain at the top and bottom tail current against an ngspice run of the emitted vga_core within 1 dB at tt, ss_cold and ff_hot (worst -0.71 dB at ff_hot). Planned: signoff gain_range at seven corners (``vga:spec:gain_range``).
    * - R2
      - An lvt mirror at 100 nA moves 4% per 100 mV of V_DS at L = 1 um. The offset form multiplies an unshared copy error by 3.6 to 4.8 in the upper segments, so 1% costs 0.32 dB.
      - high
@@ -34,27 +34,27 @@ Findings of the plan
      - A 4/1 pfet diode at 13.5 nA at ff_hot keeps 28 mV past V_DSAT and leaks 5.1 nA at V_SG = 0. L = 1 um load copies read 1.6 times their reference.
      - high
      - Size every nA device from the ff_hot tables with long L, keep the smallest current ten times above the leakage into its node, and trim the CMFB over the worst imbalance plus three sigma. Note that an idle segment of vga_seg still sources 0.97 nA into its WTA input at ff_hot on the extracted cell, which the sizing must keep under a tenth of the smallest winner.
-     - The segment testbench's ``seg_idle`` row, and ``tests/test_tables.py`` (off-state current per um of every device and length at ff_hot, held against a direct operating point). Planned: the headroom invariant at ff_hot with vctrl at the bottom of the span (``hyadb:invariant:headroom``).
+     - The segment testbench's ``seg_idle`` row (1.11 nA at ff_hot on the extracted vga_seg4), ``tests/test_tables.py`` (off-state current per um of every device and length at ff_hot, held against a direct operating point), and the headroom invariant on the emitted top netlist at ff_hot with vctrl at the bottom of the span (``tests/test_invariants.py``). The idle leakage enters a losing WTA input, not the winner's node, and the hand-over row holds the WTA's choice against a rival 4% below the winner.
    * - R5
      - In a three-cell WTA II at 100, 60 and 20 nA the losing cells sit in triode with their followers off, so "every WTA device 50 mV past V_DSAT" fails at every control point.
      - medium
      - The margin is judged on the winning cell, its followers and bias source, the tail and the output copy. Losing cells and idle segments are exempt by role and listed.
-     - ``tests/test_headroom.py`` on the vga_wta schematic at ss_cold and ff_hot for winners of 10, 100 and 300 nA, with a starved copy that must fail. Planned: the same on the emitted top netlist (``hyadb:invariant:headroom``).
+     - ``tests/test_invariants.py`` on the emitted top netlist at all seven corners, with vctrl at both span ends and in the middle of each segment, and a copy with a starved winning input device that must fail. ``tests/test_headroom.py`` keeps the cell-level check of vga_wta at ss_cold and ff_hot.
    * - R6
      - A 2/0.9 native follower with 2.5 MOhm has a gain of 0.61 to 0.77 V/V, sticks near 0.55 V at ss_cold and draws a pedestal of 20 to 72 nA.
      - medium
      - Model the followers with body effect, place taps in current, cap the span at the ss_cold headroom less a margin, and budget 1.2 uA for the control path.
-     - Planned: the follower sweep at ss_cold and ff_hot (``hyadb:cell:vga_ctrl``, ``hyadb:study:crossing``) and signoff supply_current.
+     - ``tests/test_follower.py`` sweeps the follower at ss_cold and ff_hot against Hyadb's model (within 0.8%). The span is capped where the ss_cold follower keeps its V_DS margin (0.51 V). Planned: the crossing study (``hyadb:study:crossing``) and signoff supply_current.
    * - R7
      - With 0.70 V in and 0.60 V out the pair keeps 0.12 V of V_DS at ff_hot and 27 nA, and 27 mV at 0.50 V out, where the minimum gain drops by 1.9 dB.
      - medium
      - Output common mode at 0.70 V, held within 50 mV.
-     - The own rows ``vocm_min`` and ``vocm_max`` (pending with the dc bench), and the pair's margin in the headroom invariant (``hyadb:invariant:headroom``).
+     - The pair's margin at ff_hot at the bottom of the span and ss_cold at the top in ``tests/test_invariants.py``, and ``tests/test_core.py``. Planned: the own rows ``vocm_min`` and ``vocm_max`` (pending with the dc bench).
    * - R8
      - The supply table left out the load reference branch, follower pedestals and V_lo copies, and the 1.18 rise of resistor currents at the low-resistor corner, so ff_hot came to 9.1 to 9.6 uA.
      - medium
      - Full branch list at every corner at the top of the span, designed to 8.5 uA at the worst simulated corner, with the resistor caveat in the datasheet.
-     - Planned: the budget invariant at ff_cold and ff_hot (``hyadb:invariant:budget``) and signoff supply_current.
+     - ``hyadb size`` prints the branch table at every corner (worst 7.22 uA at ff_hot), and ``tests/test_invariants.py`` holds the emitted netlist's supply at the top of the span to 8.5 uA at ff_cold and ff_hot and the table's total to ngspice within 20%. Planned: signoff supply_current.
    * - R9
      - A half circuit at 0.9 uA gives 8.3 uVrms with flicker noise against 4 uVrms without, and the top bandwidth is 80 kHz, not the 40 kHz of R_L and 2 pF.
      - medium
@@ -69,7 +69,7 @@ Findings of the plan
      - Core compression alone leaves 1.72 dB against a least-squares line, six-segment ripple 0.43 dB, and both together 2.00 dB with ideal mirrors, before any copy error.
      - high
      - The chords are fitted to the tail current that gives a straight gain in dB through the core's tabulated compression, which brings the same model to 0.56 dB.
-     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), which uses ``hyadb.pwl.straight_gain``, and its test in ``tests/test_pwl.py``. Planned: the target through the core's tabulated gain law, from the sizing (``hyadb:case:compression_budget``).
+     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), and its test in ``tests/test_pwl.py``. The sizing now fits the chords to the core's gain law from the tables at tt, and predicts 0.42 dB to 0.89 dB of linear-in-dB error over the seven corners before mismatch (``doc/sizing.txt``). Planned: signoff lin_err (``vga:spec:lin_err``).
 
 Findings of our own runs
 ------------------------
@@ -96,12 +96,17 @@ Findings of our own runs
    * - X1
      - The WTA output copy, held at 0.6 V, reads +6.65% at a 10 nA winner and -0.24% at 1 uA (tt), and +8.14% to +0.07% at ss_cold. The winner's input node moves from 0.31 V to 0.63 V over that sweep, so the law bends by about 0.6 dB over 40 dB. The testbench sampled only 300 nA and 30 nA winners.
      - medium
-     - Not fixed in the cell yet. The WTA testbench now reads the copy error at the smallest and largest winner of the design (4 nA and 300 nA, on one ``set winners`` line) with the output at the core's tail voltage (0.35 V), and prints their difference. On the extracted vga_wta at tt the testbench reads +2.13% and -2.13%, a spread of 4.26% (0.37 dB), against a goal of 2%.
-     - The stretch row ``wta_copy_spread`` (``signoff sim signoff/vga.toml wta --corner tt``), the hand check of the copy figures on a stand-in in ``tests/test_bench_figures.py``, and the check of the bench's two winners against the sizing there. Planned: the 0.3 dB invariant (``hyadb:invariant:pwl_error``).
+     - Carried into the chord target. Hyadb predicts the tail copy from the tables at the core's tail node against the winner's own drain node (``hyadb.sizing.copy_ratio``), 5.2% at 10 nA to -0.2% at 1 uA with the output at 0.6 V (tt), and fits the chords to the winner current that gives the straight gain, so the bend of the design's span (5.8% between 3.94 nA and 300 nA) is absorbed at tt. The WTA testbench now reads the copy at the design's smallest and largest winner with the output at the core's tail node at each end (0.361 V and 0.229 V). On the extracted vga_wta the spread is 6.24% at tt and 5.84% to 6.96% over the seven corners (``signoff run``), so 0.44% to 1.16% is left, at most 0.1 dB.
+     - The stretch row ``wta_copy_spread`` with its goal of 4.3% to 7.3% about what the sizing absorbs, and the test in ``tests/test_bench_figures.py`` that holds the goal's centre to the sizing and the testbench's two winners to the design. Planned: the 0.3 dB invariant, which must show the bend absorbed (``hyadb:invariant:pwl_error``).
    * - X2
      - With 40 mismatch samples at tt, the WTA copy sigma is 3.6%, the segment slope sigma 5.8% and the knee sigma 7.5%, against corner errors within 1.7%. Amplified 3.6 to 4.8 times by the offset form, one sigma of knee error is about 2 dB in an upper segment.
      - high
-     - ``hyadb.matching`` predicts a ratio pair's current sigma as gm/I_D times A_VT sqrt(1/p + 1/q) over sqrt(W L), from the tables, so that the sizing can set every ratio pair for a sigma target and trade it against the area row. Mismatch holds 0.9 dB of the 2 dB, and the cell rows take their sigma goals from it (copy 2%, hand-over 0.45%, slope 2%, knee 1%). The cells are not resized for it yet. On the extracted vga_wta at tt the copy sigma of a 300 nA winner in cell 1 is 2.54% and the hand-over sigma 1.01%. The segment rows were not run on the extracted cell, because the testbench still instantiates vga_seg. Forty seeds of the same testbench on the vga_seg schematic gave 6.40% slope sigma and 8.43% knee sigma.
-     - ``tests/test_matching.py`` holds the prediction for a 1/8 pfet pair at 100 nA (4.58%) against 40 sampled pairs (4.58%). The sampled stretch rows ``wta_copy_sigma``, ``wta_handover_sigma``, ``seg_slope_sigma`` and ``seg_knee_sigma``. Planned: the specification's gain_sigma and lin_err_mismatch rows (``hyadb:bench:mismatch``).
+     - Not met. ``hyadb.matching`` predicts each ratio pair's current sigma from the tabled A_VT and gm/I_D, and the sizing prints it for every pair with the lift of each segment's first point and the worst-of-40 linear-in-dB error that follows. With the cells resized in this issue (input copy 8/8, offset pair in eight 1/8 fingers a side, slope mirror in 1/8 fingers) it predicts 6.2 dB against the 0.9 dB mismatch term, which would take 48 times the gate area of every ratio pair. The extracted cells give a copy sigma of 2.54% and a hand-over sigma of 1.01% for vga_wta, and a slope sigma of 4.61% and a knee sigma of 3.07% for vga_seg4 (40 samples, tt, ``signoff run``), against predictions of 4.29% (slope) and 3.36% (knee).
+     - The sampled stretch rows ``wta_copy_sigma``, ``wta_handover_sigma``, ``seg_slope_sigma`` and ``seg_knee_sigma``, whose goals stand in ``signoff/pending``. ``tests/test_matching.py`` holds the prediction for a 1/8 pfet pair at 100 nA (4.58%) against 40 sampled pairs (4.58%). Planned: the specification's gain_sigma and lin_err_mismatch rows (``hyadb:bench:mismatch``).
+   * - X3
+     - The converter delivers I_A with its pedestal (76.9 nA at the bottom of the span), and every segment subtracts its offset from a copy of I_A. A copy error is therefore lifted by (pedestal + I_IN) / (I_IN - X0) at a segment's first point, 3.4 to 9.3 in the sized law, where I_IN / (I_IN - X0) would be 1.1 to 5.8 in segments 2 to 6.
+     - medium
+     - None yet. Subtracting the V_lo follower's current once, ahead of the input copies, as the plan's converter does, is not enough, because every offset comes from a follower of the same kind and carries the same pedestal. The lift falls only with a smaller pedestal against the span, which the bottom segment's tap (it must stay above 0 V) and the ss_cold span top both bound, or with offsets drawn as differences of tap voltages rather than follower currents.
+     - Found by reasoning from the sizing report (``doc/sizing.txt``, offset lift column). Listed as ``hyadb:case:mismatch``.
 
 Note that the segment's input copy and its offset cannot both be nfet sinks on one node, because two sinks on one node add. The offset copy is therefore a pfet on the slope diode's node, drawn at the finger size of its own master, and the input copy is cascoded so that its error is that of its master.

@@ -17,7 +17,11 @@ def size(arguments):
     # imported here so that a rejected design input is reported without them
     from hyadb import emit, sizing
 
-    design = sizing.size(request)
+    try:
+        design = sizing.size(request)
+    except ValueError as error:
+        print(f"hyadb: {error}", file=sys.stderr)
+        return 2
     for path in emit.write(design, arguments.out):
         print(f"wrote {path}")
     return 0

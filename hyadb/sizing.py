@@ -29,8 +29,9 @@ CASCODE_CURRENTS = (50e-9, 75e-9, 100e-9, 150e-9, 200e-9)   # A into the vcas di
 CASCODE_WIDTHS = (4.0, 8.0)   # um, the input copy's cascode
 CASCODE_DIODE = (0.5, 8.0)    # um, W and L of the vcas diode
 GUARD = 0.020                 # V, kept above MARGIN by the sizing's own prediction
-# The 2 um diode fingers in the follower's drain sit about 28 mV further from
-# vdd at ss_cold than the 1 um tables predict, so the follower keeps more.
+# The follower's drain diode, one device of eight 1 um fingers, sits about 35 mV
+# further from vdd at ss_cold than the 1 um tables predict, so the follower
+# keeps more than the margin in the sizing's own prediction.
 FOLLOWER_GUARD = 0.050        # V
 
 # segment, in um
@@ -301,6 +302,11 @@ def size(spec):
     design.bias = control.size_bias(design.taps, {"ibn": WTA_TAIL, "ibp": WTA_CELL, "icm": core_sizes["icm"],
                                                   "vcas": cascode_current})
     design.branches = branch_table(design)
+    worst = max(design.branches, key=lambda corner: sum(design.branches[corner].values()))
+    total = sum(design.branches[worst].values()) * 1e6
+    if total > spec.supply.worst_corner_ua:
+        raise ValueError(f"{spec.source}: supply.worst_corner_ua of {spec.supply.worst_corner_ua:g} uA cannot be "
+                         f"met, the sized block draws {total:.2f} uA at {worst} at the top of the span")
     design.sigma = ratio_sigmas(design)
     design.split = error_split(design)
     return design
@@ -442,6 +448,32 @@ def error_split(design):
             "amplification": amplification, "mismatch area factor": area_factor}
 
 
+def sigma_targets(design):
+    """Per ratio pair: (predicted sigma %, target sigma %, gate-area factor to meet the target).
+
+    The mismatch term must hold on the worst of 40 samples, 2.2 sigma, so a
+    segment's current at its first point may spread by s. Knee, slope, WTA copy
+    and the rest share s equally in quadrature, and the knee's share is divided
+    by the segment's lift and shared again by the input copy, the offset copy and
+    the I_A copy. Sigma falls as the root of gate area at a fixed current, so the
+    area factor is the square of the miss.
+    """
+    term = design.spec.gain.lin_err_split.mismatch_db
+    spread = 100 * (10 ** (term / 2.2 / 20) - 1)
+    share = spread / 2
+    targets = {}
+    lifts = design.split["amplification"]
+    for k, lift in enumerate(lifts, 1):
+        knee = share / lift / math.sqrt(3)
+        targets[f"seg{k} input copy"] = knee
+        targets[f"seg{k} offset copy"] = knee
+        targets[f"seg{k} slope"] = share
+    targets["WTA output copy"] = share
+    targets["I_A copy"] = share / max(lifts) / math.sqrt(3)
+    return {name: (design.sigma[name], target, max(1.0, (design.sigma[name] / target) ** 2))
+            for name, target in targets.items()}
+
+
 # REPORT
 
 def _table(header, rows):
@@ -488,8 +520,21 @@ def report(design):
     lines += _table(("corner", "predicted lin_err dB"),
                     [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
 
-    lines += ["", "RATIO PAIRS (predicted current sigma at tt, %)"]
-    lines += _table(("pair", "sigma"), [(name, f"{value:.2f}") for name, value in design.sigma.items()])
+    lines += ["", "RATIO PAIRS (current sigma at tt, %, and the gate area that the target needs)"]
+    rows = [(name, f"{predicted:.2f}", f"{target:.2f}", f"{factor:.1f}")
+            for name, (predicted, target, factor) in sigma_targets(design).items()]
+    lines += _table(("pair", "predicted", "target", "area factor"), rows)
+
+    lines += ["", "AREA SPLIT (um2, drawn gate and resistor body against each share)"]
+    shares = spec.area.split
+    groups = {"core": ("vga_core",), "ctrl": ("vga_ctrl",), "bias": ("vga_bias",),
+              "segments": tuple(SEGMENT_CELL.format(k) for k in range(1, design.segment_count + 1)),
+              "wta": ("vga_wta",)}
+    drawn = drawn_area(design)
+    rows = [(group, f"{sum(drawn[c] for c in cells):.0f}", f"{getattr(shares, group + '_um2'):g}")
+            for group, cells in groups.items()]
+    rows.append(("total", f"{sum(drawn.values()):.0f}", f"{spec.area.limit_um2:g}"))
+    lines += _table(("cells", "gate and body", "share"), rows)
 
     lines += ["", "BRANCH TABLE AT THE TOP OF THE SPAN (uA)"]
     header = ("branch", *CORNERS)
@@ -503,6 +548,24 @@ def report(design):
     lines += ["", "DEVICES (repeated instances of one size counted together)"]
     lines += _table(("cell", "devices", "count", "model", "W um", "L um", "nf"), device_rows(design))
     return "\n".join(lines) + "\n"
+
+
+def drawn_area(design):
+    """Cell -> sum of W * L of its transistors and resistor bodies, in um2."""
+    from hyadb import emit
+    from hyadb.invariants import devices
+
+    areas = {}
+    for cell, text in emit.netlists(design).items():
+        if cell == "vga":
+            continue
+        total = 0.0
+        for device in devices(text):
+            width = float(device.model.rsplit("_", 1)[1].replace("p", ".")) if device.model.startswith("res") \
+                else device.width
+            total += width * device.length
+        areas[cell] = total
+    return areas
 
 
 def device_rows(design):

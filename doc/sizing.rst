@@ -1,0 +1,38 @@
+Sizing of the block
+===================
+
+``hyadb size designs/vga.toml`` sizes every cell of ``vga`` from the design input and the device tables, and writes the netlists, ``layout/params.tcl`` and the report ``doc/sizing.txt``. The figures below come from that report for the default design. The steps run in this order.
+
+Gain law and range
+------------------
+
+- The core's tail is four WTA input units on vc, so it carries four times the winner current. The winner runs up to 300 nA, which puts the tail at 1.2 uA at the top of the span.
+- The core is sized first (``doc/core.rst``). Its compression between the ends of the tail range is taken from the tables at all seven corners, and the generator spans the block's 30 dB plus the worst compression (4.64 dB at ss_cold) plus 3 dB, which is 37.6 dB. The winner therefore starts at 3.94 nA.
+- The WTA's output copy is predicted at the core's tail node against the winner's own drain node. The chord target is the winner current that makes the core's gain in dB a straight line in vctrl at tt, through both the compression and this copy.
+
+Control path and span
+---------------------
+
+- The span starts at 0.10 V. Its top walks down in 10 mV steps from 0.55 V until the converter sizes and the vctrl follower keeps 50 mV past V_DSAT at ss_cold with a further 50 mV of guard. The guard covers the follower's drain diode, which sits 36 mV further from vdd in ngspice than the 1 um tables predict, so the follower keeps 70 mV there rather than the predicted 103 mV. The top lands at 0.51 V.
+- R_c is set so that I_A rises by the law's full I_IN over the span at tt. The native still carries 76.9 nA at the bottom of the span, and that pedestal rides in every segment's input copy and offset (case X3 of ``doc/design_review.rst``).
+- The offset of each segment is a follower current at a tap of the string, placed by inverting the follower model at tt. The knee of a segment therefore falls where vctrl equals its tap at every corner, whatever the resistor and the follower's V_GS.
+
+Law and segments
+----------------
+
+- The breakpoint search of ``hyadb.pwl`` quantizes each chord's slope to a ratio of up to eight fingers and judges a set of breakpoints by its worst segment. The slopes are 1/6, 1/3, 2/3, 4/3, 8/3 and 6/1.
+- Each segment is drawn from unit devices: the input copy 8/8 with an 8/2 cascode, the offset pair in eight 1/8 pfet fingers a side, and the slope mirror in 1/8 fingers. The offset pair is sparse on purpose. With four 2/8 fingers a side, its copy sat at the slope diode's V_SG and read the slope -2.4% and the knee -2.7% at ff_hot on the extracted vga_seg4. Eight 1/8 fingers give -1.3% and -1.2%.
+- The cascode bias is the least current, then the narrower cascode, that keeps the input copy 70 mV past V_DSAT at its largest current at every corner. That is 100 nA into the 0.5/8 diode, with an 8/2 cascode.
+
+Budgets
+-------
+
+- The branch table gives the supply current of each branch at the top of the span at every corner, from the tables and the follower model, with resistor-defined currents scaled by the corner's sheet resistance. The worst is 7.22 uA at ff_hot, against the design target of 8.5 uA. ngspice gives 7.67 uA for the emitted netlist there (``tests/test_invariants.py``).
+- The linear-in-dB budget of 2 dB is split in the design input into ripple (0.5 dB), compression residue (0.3 dB), corner copy error (0.3 dB) and mismatch (0.9 dB). The report puts the quantized law's ripple at 0.56 dB and the whole error before mismatch at 0.42 dB to 0.89 dB over the corners. The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, held on the worst of 40 samples as 2.2 sigma, and comes to 6.2 dB. It is not met.
+- The area limit is split between the cells in the design input. The six segments are drawn at 2218 um2 each, 13.3k um2 against a share of 13.5k um2, and vga_wta at 1355 um2.
+
+Checks
+------
+
+- ``tests/test_invariants.py`` holds every size to the 5 nm grid, the kit's minimums and the legal-size scan, every judged device 50 mV past V_DSAT at seven corners and eight control points on the emitted netlist, and the supply at the top of the span at ff_cold and ff_hot.
+- Losing WTA cells and the segments that do not carry the output at a control point are exempt by role. Everything else is judged, which includes the core, the converter, the followers and the bias.

@@ -4,12 +4,16 @@ Hyadb sizes linear-in-dB variable-gain amplifiers for microwatt front ends on SK
 
 ## Cells
 
+Every cell is sized by Hyadb and netlisted from its templates. Sizes, the gain law, the error budget and the branch table of the default design are in `doc/sizing.txt`, which `hyadb size` writes.
+
 | cell | contents | state |
 |---|---|---|
-| vga_wta | six-input NMOS WTA II (super-source follower), shared tail, output copy | schematic, layout, testbench |
-| vga_seg | one segment: cascoded input copy, offset copy, slope mirror | schematic, layout, testbench |
-| vga_core, vga_ctrl, vga_bias | V-I core, control converter, bias | not built yet |
-| vga | top cell | not drawn yet |
+| vga_wta | six-input NMOS WTA II (super-source follower), shared tail, output copy into imon, common node vc | netlist, layout, testbench |
+| vga_seg1 to vga_seg6 | one segment each: cascoded input copy, offset copy, slope mirror of its own finger ratio | netlist, layout; vga_seg4 has the testbench |
+| vga_core | subthreshold nfet pair, tail of four vc-gated units, PMOS loads with a replica-held reference, xhigh_po loads, CMFB trimming the outputs | netlist |
+| vga_ctrl | native followers that turn vctrl and the offset taps into I_A and the offsets, I_A master | netlist |
+| vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA, the cascodes and the CMFB | netlist |
+| vga | top cell | netlist, not drawn yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, which CI prints.
 
@@ -17,21 +21,29 @@ Everything that is not built or not met yet is listed in `signoff/pending`, whic
 
 On a fresh machine, from a clone of this repository:
 
-    python3 -m pip install -e . && make signoff              # builds every netlist and layout and signs off the default design
+    python3 -m pip install -e . && make signoff              # sizes the default design, builds every netlist and layout, and signs it off
     python3 -m pip install -e ".[test]" && make test         # passes the tests
 
-`make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make netlist` writes the cell netlists from the xschem schematics into `build/netlist/`, and `make views` copies them over the committed ones in `netlist/schematic/`. `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
+`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `layout/params.tcl`, `doc/sizing.txt`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
 
 ## The tool
 
+`hyadb size DESIGN` reads a design input such as `designs/vga.toml` (gain range, segment count or `auto`, linear-in-dB error limit and its split, supply budget, load, output common mode, area and its split) and writes every view of the block in a few seconds.
+
 | module | role | state |
 |---|---|---|
+| hyadb/spec.py | reads and checks the design input | built |
 | hyadb/tables.py | device tables from ngspice sweeps at the seven corners (I_D per um, gm/I_D, g_ds/I_D, V_DSAT, V_TH over V_GS, V_DS and, for the native, V_SB), drain-current noise, mismatch from 40 fixed-seed pairs, the legal-size scan, and lookup that never extrapolates | built |
-| hyadb/pwl.py | exponential target or a target through the core's compression, chords, the analytic error from the breakpoints, equation 2.14, the least-squares deviation, finger-ratio slopes and the worst-segment breakpoint search, the halved-slope figure of each segment | built |
-| hyadb/headroom.py | V_DS past V_DSAT from ngspice operating points | WTA winner only |
-| spec, sizing, emit, predict | design input, sizing, views, predictions | not built yet |
+| hyadb/pwl.py | exponential target or a target through the core's compression, chords, the analytic error from the breakpoints, equation 2.14, the least-squares deviation, finger-ratio slopes and the worst-segment breakpoint search | built |
+| hyadb/core.py | gain law of the core from gm/I_D and both g_ds, its compression, and the core's sizing | built |
+| hyadb/follower.py, hyadb/control.py | native follower with body effect, sizing of the control converter and the bias cell | built |
+| hyadb/matching.py | current sigma of a ratio pair from the tabled A_VT and gm/I_D | built |
+| hyadb/sizing.py | the whole block: generator range, span, law, segments, cascode bias, branch table, error budget, ratio sigmas | built |
+| hyadb/emit.py | jinja2 templates in `hyadb/templates/` for the netlists and `layout/params.tcl` | netlists and params; xschem views and the datasheet not yet |
+| hyadb/invariants.py, hyadb/headroom.py | sizes on the grid and in the legal-size scan, V_DS past V_DSAT from ngspice operating points of the emitted netlist | built |
+| predict | a predicted figure for every row | not built yet |
 
-`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables and `doc/pwl.rst` the PWL law.
+`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core and `doc/control.rst` the control converter and the bias.
 
 ## Tools
 
@@ -44,10 +56,11 @@ Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest. Every request
 | folder | contents |
 |---|---|
 | hyadb/ | the sizing tool |
-| xschem/ | schematics, symbols and xschemrc |
-| netlist/schematic/ | SPICE netlists of the cells, written by xschem |
+| designs/ | design inputs (`vga.toml`) |
+| xschem/ | xschemrc (no schematic yet) |
+| netlist/schematic/ | SPICE netlists of the cells and the top, written by Hyadb |
 | layout/ | Magic Tcl scripts and `params.tcl` (the .mag and GDS go to build/) |
 | benches/ | ngspice testbenches that signoff runs |
 | signoff/ | `vga.toml`, the locked `vga.limits.toml` and `pending` |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the sizing report |
 | tests/ | pytest, with `cases/` for inputs we write (the device tables among them), `fixtures/` for files from elsewhere and `faults/` for planted bugs |
