@@ -67,6 +67,7 @@ class Design:
     branches: dict = field(default_factory=dict)  # corner -> branch -> A
     split: dict = field(default_factory=dict)     # lin_err term -> dB
     sigma: dict = field(default_factory=dict)     # ratio pair -> percent
+    copy_errors: dict = field(default_factory=dict)  # corner -> [(slope %, knee %) of each segment]
 
     @property
     def segment_count(self):
@@ -308,6 +309,7 @@ def size(spec):
         raise ValueError(f"{spec.source}: supply.worst_corner_ua of {spec.supply.worst_corner_ua:g} uA cannot be "
                          f"met, the sized block draws {total:.2f} uA at {worst} at the top of the span")
     design.sigma = ratio_sigmas(design)
+    design.copy_errors = {corner: segment_copy_errors(design, corner) for corner in CORNERS}
     design.split = error_split(design)
     return design
 
@@ -336,10 +338,16 @@ def follower_current(ctrl, gate, corner):
 
 
 def generator_at(design, gate, corner):
-    """I_A, the offsets, every segment's output and the winner at one vctrl and corner."""
+    """I_A, the offsets, every segment's output and the winner at one vctrl and corner.
+
+    Each segment's slope and knee carry their predicted copy errors at the
+    corner, where the sizing has worked them out.
+    """
     i_a = follower_current(design.ctrl, gate, corner)
     offsets = [follower_current(design.ctrl, tap, corner) for tap in design.taps]
-    outputs = [p / q * max(0.0, i_a - offset) for (p, q), offset in zip(design.law.ratios, offsets)]
+    errors = design.copy_errors.get(corner, [(0.0, 0.0)] * design.segment_count)
+    outputs = [p / q * (1 + slope / 100) * max(0.0, i_a - offset * (1 + knee / 100))
+               for (p, q), offset, (slope, knee) in zip(design.law.ratios, offsets, errors)]
     return i_a, offsets, outputs, max(outputs)
 
 
@@ -520,6 +528,11 @@ def report(design):
     lines += _table(("corner", "predicted lin_err dB"),
                     [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
 
+    lines += ["", "SEGMENT COPY ERRORS (slope % / knee %, output at the winner's node in mid segment)"]
+    rows = [(corner, *(f"{slope:+.2f} / {knee:+.2f}" for slope, knee in design.copy_errors[corner]))
+            for corner in CORNERS]
+    lines += _table(("corner", *(f"seg{k}" for k in range(1, design.segment_count + 1))), rows)
+
     lines += ["", "RATIO PAIRS (current sigma at tt, %, and the gate area that the target needs)"]
     rows = [(name, f"{predicted:.2f}", f"{target:.2f}", f"{factor:.1f}")
             for name, (predicted, target, factor) in sigma_targets(design).items()]
@@ -588,3 +601,49 @@ def device_rows(design):
                 seen[key] = [cell, family, 1, device.model, width, f"{device.length:g}", nf]
                 rows.append(seen[key])
     return [tuple(row) for row in rows]
+
+
+# SEGMENT COPIES AT THEIR NODE VOLTAGES
+
+def segment_errors(design, number, corner, output_node=0.45, count=41):
+    """Slope and knee errors in percent of one segment, as its testbench reads them, from the g_ds tables.
+
+    The slope diode's copy drives the WTA input node at output_node, while the
+    offset copy sits on the slope diode's own node, so each copies its diode
+    at another V_SD. The input copy is cascoded and taken as exact.
+    """
+    seg, (p, q) = design.segments[number - 1], design.law.ratios[number - 1]
+    table = tables.load("pfet_01v8_lvt", seg["p_l"], corner)
+    offset = design.pedestal + design.law.offsets[number - 1]
+    master = core.diode_vgs(table, offset / (seg["off_count"] * seg["p_w"]))
+    master_current = table("id_per_um", master, master)
+
+    def output(i_a):
+        diode_current = max(i_a - offset, 1e-12)
+        for _ in range(60):
+            vsg = core.diode_vgs(table, diode_current / (q * seg["p_w"]))
+            copied = offset * table("id_per_um", master, vsg) / master_current
+            step = max(i_a - copied, 1e-12)
+            if abs(step - diode_current) < 1e-15:
+                break
+            diode_current = 0.5 * (diode_current + step)
+        vsg = core.diode_vgs(table, diode_current / (q * seg["p_w"]))
+        return p / q * diode_current * table("id_per_um", vsg, VDD - output_node) / table("id_per_um", vsg, vsg)
+
+    start = design.pedestal + design.law.breakpoints[number - 1]
+    stop = design.pedestal + design.law.breakpoints[number]
+    low, high = output(start), output(stop)
+    slope = (high - low) / (stop - start)
+    knee = start - low / slope
+    return 100 * (slope / (p / q) - 1), 100 * (knee / offset - 1)
+
+
+def segment_copy_errors(design, corner):
+    """(slope %, knee %) of every segment at a corner, its output at the winner's node in mid segment."""
+    errors = []
+    for number in range(1, design.segment_count + 1):
+        middle = 0.5 * (design.law.breakpoints[number - 1] + design.law.breakpoints[number])
+        (p, q), offset = design.law.ratios[number - 1], design.law.offsets[number - 1]
+        _, node = winner_nodes(p / q * (middle - offset), corner)
+        errors.append(segment_errors(design, number, corner, node))
+    return errors

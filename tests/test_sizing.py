@@ -149,3 +149,16 @@ def test_law_error_of_the_sized_design_against_equation_2_14(design):
     # other half.
     exact = pwl.peak_error_db(design.range_db, design.segment_count)
     assert exact / 2 <= design.law.worst_db < exact
+
+
+# SEGMENT COPIES AGAINST THE SEGMENT TESTBENCH
+
+@pytest.mark.parametrize("corner, process, temperature", [("tt", "tt", 27), ("ff_hot", "ff", 85)])
+def test_segment_copy_errors_against_the_testbench(design, corner, process, temperature):
+    from benchrun import run_deck
+
+    figures = run_deck("seg.sp", ROOT / "netlist/schematic/vga_seg4.spice", process, temperature)
+    slope, knee = sizing.segment_errors(design, 4, corner, output_node=0.45)
+    for predicted, simulated in ((slope, figures["slope_err_pct"][0]), (knee, figures["bp_err_pct"][0])):
+        assert predicted == pytest.approx(simulated, abs=0.5), (corner, predicted, simulated)
+        assert predicted * simulated > 0, (corner, predicted, simulated)
