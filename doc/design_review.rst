@@ -34,7 +34,7 @@ Findings of the plan
      - A 4/1 pfet diode at 13.5 nA at ff_hot keeps 28 mV past V_DSAT and leaks 5.1 nA at V_SG = 0. L = 1 um load copies read 1.6 times their reference.
      - high
      - Size every nA device from the ff_hot tables with long L, keep the smallest current ten times above the leakage into its node, and trim the CMFB over the worst imbalance plus three sigma. Note that an idle segment of vga_seg still sources 0.97 nA into its WTA input at ff_hot on the extracted cell, which the sizing must keep under a tenth of the smallest winner.
-     - The segment testbench's ``seg_idle`` row (1.11 nA at ff_hot on the extracted vga_seg4), ``tests/test_tables.py`` (off-state current per um of every device and length at ff_hot, held against a direct operating point), and the headroom invariant on the emitted top netlist at ff_hot with vctrl at the bottom of the span (``tests/test_invariants.py``). The idle leakage enters a losing WTA input, not the winner's node, and the hand-over row holds the WTA's choice against a rival 4% below the winner.
+     - The segment testbench's ``seg_idle`` row (1.11 nA at ff_hot on the extracted vga_seg4), ``tests/test_tables.py`` (off-state current per um of every device and length at ff_hot, held against a direct operating point), and the headroom invariant on the emitted top netlist at ff_hot with vctrl at the bottom of the span (``tests/test_invariants.py``). In the block the idle outputs are larger than the cell's own figure, because the offset copy leaves saturation and its V_SD becomes the slope mirror's V_SG. At ff_hot and the bottom of the span ngspice puts 3.23 nA into losing cell 5 against a 5.13 nA winner (Hyadb predicts 3.29 nA and 5.11 nA), so the tenth asked here is not met. The current enters a losing WTA input, not the winner's node, and imon still follows the winner. Listed as ``hyadb:case:idle_segments``.
    * - R5
      - In a three-cell WTA II at 100, 60 and 20 nA the losing cells sit in triode with their followers off, so "every WTA device 50 mV past V_DSAT" fails at every control point.
      - medium

@@ -2,6 +2,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
+from scipy.optimize import brentq
+
 import numpy as np
 
 from hyadb import control, core, follower, matching, pwl, tables
@@ -29,6 +31,8 @@ CASCODE_CURRENTS = (50e-9, 75e-9, 100e-9, 150e-9, 200e-9)   # A into the vcas di
 CASCODE_WIDTHS = (4.0, 8.0)   # um, the input copy's cascode
 CASCODE_DIODE = (0.5, 8.0)    # um, W and L of the vcas diode
 GUARD = 0.020                 # V, kept above MARGIN by the sizing's own prediction
+LOSER_NODE = 0.05             # V, input node of a losing WTA cell, which its device pulls near vss
+IDLE = 1.1                    # a segment is idle once its offset exceeds its input by this factor
 # The follower's drain diode, one device of eight 1 um fingers, sits about 35 mV
 # further from vdd at ss_cold than the 1 um tables predict, so the follower
 # keeps more than the margin in the sizing's own prediction.
@@ -528,6 +532,11 @@ def report(design):
     lines += _table(("corner", "predicted lin_err dB"),
                     [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
 
+    smallest, leak, ratio = idle_leakage(design)
+    lines += ["", f"At ff_hot and the bottom of the span the winner carries {smallest * 1e9:.2f} nA. A segment whose "
+              f"offset lies 10% or more above I_A still sources up to {leak * 1e9:.2f} nA into its own losing WTA "
+              f"input, {ratio:.1f} times less, through a slope mirror whose V_SG is the offset copy's V_SD."]
+
     lines += ["", "SEGMENT COPY ERRORS (slope % / knee %, output at the winner's node in mid segment)"]
     rows = [(corner, *(f"{slope:+.2f} / {knee:+.2f}" for slope, knee in design.copy_errors[corner]))
             for corner in CORNERS]
@@ -647,3 +656,37 @@ def segment_copy_errors(design, corner):
         _, node = winner_nodes(p / q * (middle - offset), corner)
         errors.append(segment_errors(design, number, corner, node))
     return errors
+
+
+def idle_output(design, number, corner, input_current, offset_current, node):
+    """Output of a segment at or below its knee, from the pfet tables.
+
+    The slope diode's node settles where the offset copy, pulled out of
+    saturation, and the diode together carry the input. Below the table's
+    lowest V_DS a device's current is taken as linear in V_DS.
+    """
+    seg, (p, q) = design.segments[number - 1], design.law.ratios[number - 1]
+    table = tables.load("pfet_01v8_lvt", seg["p_l"], corner)
+    floor = table.axes[1][0]
+
+    def current(vsg, vsd):
+        if vsd >= floor:
+            return table("id_per_um", vsg, vsd)
+        return table("id_per_um", vsg, floor) * vsd / floor
+
+    gate = core.diode_vgs(table, offset_current / (seg["off_count"] * seg["p_w"]))
+
+    def excess(drop):
+        return (seg["off_count"] * seg["p_w"] * current(gate, drop)
+                + q * seg["p_w"] * current(drop, drop) - input_current)
+
+    drop = brentq(excess, 1e-5, 0.6, xtol=1e-7)
+    return p * seg["p_w"] * table("id_per_um", drop, VDD - node)
+
+
+def idle_leakage(design, corner="ff_hot"):
+    """Smallest winner, the largest output of an idle segment at the bottom of the span, and their ratio."""
+    i_a, offsets, _, smallest = generator_at(design, design.span[0], corner)
+    idle = [idle_output(design, k, corner, i_a, offset, LOSER_NODE)
+            for k, offset in enumerate(offsets, 1) if offset > IDLE * i_a]
+    return smallest, max(idle), smallest / max(idle)

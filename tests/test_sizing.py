@@ -162,3 +162,9 @@ def test_segment_copy_errors_against_the_testbench(design, corner, process, temp
     for predicted, simulated in ((slope, figures["slope_err_pct"][0]), (knee, figures["bp_err_pct"][0])):
         assert predicted == pytest.approx(simulated, abs=0.5), (corner, predicted, simulated)
         assert predicted * simulated > 0, (corner, predicted, simulated)
+
+    # the testbench's idle point: input at half the offset, output at 0.45 V
+    if corner == "ff_hot":
+        offset = design.pedestal + design.law.offsets[3]
+        idle = sizing.idle_output(design, 4, corner, offset / 2, offset, 0.45) * 1e9
+        assert idle == pytest.approx(figures["idle_na"][0], rel=0.3), (idle, figures["idle_na"][0])
