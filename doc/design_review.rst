@@ -69,7 +69,7 @@ Findings of the plan
      - Core compression alone leaves 1.72 dB against a least-squares line, six-segment ripple 0.43 dB, and both together 2.00 dB with ideal mirrors, before any copy error.
      - high
      - The chords are fitted to the tail current that gives a straight gain in dB through the core's tabulated compression, which brings the same model to 0.56 dB.
-     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), and its test in ``tests/test_pwl.py``. The sizing now fits the chords to the core's gain law from the tables at tt, and predicts 0.34 dB to 0.87 dB of linear-in-dB error over the seven corners before mismatch (``doc/sizing.txt``). Planned: signoff lin_err (``vga:spec:lin_err``).
+     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), and its test in ``tests/test_pwl.py``. The sizing now fits the chords to the core's gain law from the tables at tt, and predicts 0.35 dB to 0.83 dB of linear-in-dB error over the seven corners before mismatch (``doc/sizing.txt``). Planned: signoff lin_err (``vga:spec:lin_err``).
 
 Findings of our own runs
 ------------------------

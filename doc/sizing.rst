@@ -28,7 +28,7 @@ Budgets
 -------
 
 - The branch table gives the supply current of each branch at the top of the span at every corner, from the tables and the follower model, with resistor-defined currents scaled by the corner's sheet resistance. The worst is 7.22 uA at ff_hot, against the design target of 8.5 uA. ngspice gives 7.67 uA for the emitted netlist there (``tests/test_invariants.py``).
-- The linear-in-dB budget of 2 dB is split in the design input into ripple (0.5 dB), compression residue (0.3 dB), corner copy error (0.3 dB) and mismatch (0.9 dB). The report puts the quantized law's ripple at 0.56 dB and the whole error before mismatch at 0.34 dB to 0.87 dB over the corners. The latter includes each segment's slope and knee error at every corner, predicted from the g_ds tables with the offset copy on the slope diode's node and the slope copy at the winner's node. For vga_seg4 at ff_hot, with its output held at 0.45 V as in its testbench, this gives -1.64% and -1.17% against -1.33% and -1.22% from its testbench on the extracted cell. The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, held on the worst of 40 samples as 2.2 sigma, and comes to 6.2 dB. It is not met.
+- The linear-in-dB budget of 2 dB is split in the design input into ripple (0.5 dB), compression residue (0.3 dB), corner copy error (0.3 dB) and mismatch (0.9 dB). The report puts the quantized law's ripple at 0.56 dB and the whole error before mismatch at 0.35 dB to 0.83 dB over the corners. The latter includes each segment's slope and knee error at every corner, predicted from the g_ds tables with the offset copy on the slope diode's node and the slope copy at the winner's node. For vga_seg4 at ff_hot, with its output held at 0.45 V as in its testbench, this gives -1.64% and -1.17% against -1.33% and -1.22% from its testbench on the extracted cell. The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, held on the worst of 40 samples as 2.2 sigma, and comes to 6.2 dB. It is not met.
 - The area limit is split between the cells in the design input. The six segments are drawn at 2218 um2 each, 13.3k um2 against a share of 13.5k um2, and vga_wta at 1355 um2.
 
 Checks

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from hyadb import tables
 from hyadb.emit import RESISTOR_WIDTHS, render, um
-from hyadb.ngspice import model_library
+from hyadb.ngspice import corner_models
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -65,30 +65,10 @@ def passive_corners(limits=tables.LIMITS):
 
 
 def model_lines(corner):
-    """Model library lines of one corner, with the resistor and capacitor corner swapped in.
-
-    The kit's ss and ff sections carry nominal passives, so the section is copied
-    with its parameter files replaced, as the sign-off corners ask.
-    """
+    """Model library lines and temperature of one corner, its resistor and capacitor corner included."""
     process, temperature = tables.corners()[corner]
     passive = passive_corners()[corner]
-    library = model_library()
-    if passive == "nom":
-        return [f".lib {library} {process}", f".temp {temperature:g}"]
-    text = library.read_text()
-    match = re.search(rf"^\.lib {process}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not match:
-        raise ValueError(f"no section {process} in {library}")
-    body = match[1].replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
-    body = body.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
-    if f"res_{passive}" not in body:
-        raise ValueError(f"section {process} of {library} names no passive corner")
-    lines = []
-    for line in body.splitlines():
-        if line.startswith(".include "):
-            line = f".include {library.parent / line.split(None, 1)[1].strip()}"
-        lines.append(line)
-    return lines + [f".temp {temperature:g}"]
+    return [*corner_models(process, "typ" if passive == "nom" else passive), f".temp {temperature:g}"]
 
 
 # DEVICES

@@ -421,12 +421,14 @@ def ratio_sigmas(design, corner=TYPICAL):
 def predicted_gain(design, corner, count=41):
     """vctrl and the core's gain in dB over the span at a corner, from the quantized law and the tables.
 
-    The generator is taken at the corner from the follower model and the
-    finger ratios. The copy into the tail is taken at tt's shape.
+    The generator is taken at the corner from the follower model, the finger
+    ratios and the segments' copy errors, and the copy into the tail at the
+    corner's own tail node.
     """
     gates = np.linspace(*design.span, count)
     winners = np.array([generator_at(design, v, corner)[3] for v in gates])
-    copies = np.interp(np.log(winners), np.log(design.tail_curve[0]), design.tail_curve[1] / design.tail_curve[0])
+    grid, tails, _, _ = tail_curve(design.core, 0.8 * winners.min(), 1.2 * winners.max(), corner, count=15)
+    copies = np.interp(np.log(winners), np.log(grid), tails / grid)
     gains = np.array([core.gain_db(design.core, copy * winner, corner) for copy, winner in zip(copies, winners)])
     return gates, gains
 
