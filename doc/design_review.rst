@@ -54,7 +54,7 @@ Findings of the plan
      - The supply table left out the load reference branch, follower pedestals and V_lo copies, and the 1.18 rise of resistor currents at the low-resistor corner, so ff_hot came to 9.1 to 9.6 uA.
      - medium
      - Full branch list at every corner at the top of the span, designed to 8.5 uA at the worst simulated corner, with the resistor caveat in the datasheet.
-     - ``hyadb size`` prints the branch table at every corner (worst 7.22 uA at ff_hot), and ``tests/test_invariants.py`` holds the emitted netlist's supply at the top of the span to 8.5 uA at ff_cold and ff_hot and the table's total to ngspice within 20%. Planned: signoff supply_current.
+     - ``hyadb size`` prints the branch table at every corner (worst 7.54 uA at ff_hot, 7.67 uA in ngspice). The bias cell's outputs follow its native reference, 0.58 to 1.62 times their tt value, rather than the sheet resistance, and the table scales them so. ``tests/test_invariants.py`` holds the emitted netlist's supply at the top of the span to 8.5 uA at ff_cold and ff_hot and the table's total to ngspice within 20%. Planned: signoff supply_current.
    * - R9
      - A half circuit at 0.9 uA gives 8.3 uVrms with flicker noise against 4 uVrms without, and the top bandwidth is 80 kHz, not the 40 kHz of R_L and 2 pF.
      - medium
@@ -96,12 +96,12 @@ Findings of our own runs
    * - X1
      - The WTA output copy, held at 0.6 V, reads +6.65% at a 10 nA winner and -0.24% at 1 uA (tt), and +8.14% to +0.07% at ss_cold. The winner's input node moves from 0.31 V to 0.63 V over that sweep, so the law bends by about 0.6 dB over 40 dB. The testbench sampled only 300 nA and 30 nA winners.
      - medium
-     - Carried into the chord target. Hyadb predicts the tail copy from the tables at the core's tail node against the winner's own drain node (``hyadb.sizing.copy_ratio``), 5.2% at 10 nA to -0.2% at 1 uA with the output at 0.6 V (tt), and fits the chords to the winner current that gives the straight gain, so the bend of the design's span (5.8% between 3.94 nA and 300 nA) is absorbed at tt. The WTA testbench now reads the copy at the design's smallest and largest winner with the output at the core's tail node at each end (0.361 V and 0.229 V). On the extracted vga_wta the spread is 6.24% at tt and 5.84% to 6.96% over the seven corners (``signoff run``), so 0.44% to 1.16% is left, at most 0.1 dB.
+     - Carried into the chord target. Hyadb predicts the tail copy from the tables at the core's tail node against the winner's own drain node (``hyadb.sizing.copy_ratio``), 5.2% at 10 nA to -0.2% at 1 uA with the output at 0.6 V (tt), and fits the chords to the winner current that gives the straight gain, so the bend of the design's span (5.8% between 3.94 nA and 300 nA) is absorbed at tt. The WTA testbench now reads the copy at the design's smallest and largest winner with the output at the core's tail node at each end (0.361 V and 0.229 V). On the extracted vga_wta the spread is 6.24% at tt and 5.84% to 6.96% over the seven corners (``signoff run``). The absorbed 5.8% rests on the tables at the core's tail node and the winner's drain, which both read high without body effect (73 mV and 104 mV at the bottom of the span, tt). The same tables at ngspice's nodes give 7.0%, so about 1.2% more than the sizing's figure is left, about 0.1 dB (``hyadb:case:body_effect``).
      - The stretch row ``wta_copy_spread`` with its goal of 4.3% to 7.3% about what the sizing absorbs, and the test in ``tests/test_bench_figures.py`` that holds the goal's centre to the sizing and the testbench's two winners to the design. Planned: the 0.3 dB invariant, which must show the bend absorbed (``hyadb:invariant:pwl_error``).
    * - X2
      - With 40 mismatch samples at tt, the WTA copy sigma is 3.6%, the segment slope sigma 5.8% and the knee sigma 7.5%, against corner errors within 1.7%. Amplified 3.6 to 4.8 times by the offset form, one sigma of knee error is about 2 dB in an upper segment.
      - high
-     - Not met. ``hyadb.matching`` predicts each ratio pair's current sigma from the tabled A_VT and gm/I_D, and the sizing prints it for every pair with the lift of each segment's first point and the worst-of-40 linear-in-dB error that follows. With the cells resized in this issue (input copy 8/8, offset pair in eight 1/8 fingers a side, slope mirror in 1/8 fingers) it predicts 6.2 dB against the 0.9 dB mismatch term, which would take 48 times the gate area of every ratio pair. The extracted cells give a copy sigma of 2.54% and a hand-over sigma of 1.01% for vga_wta, and a slope sigma of 4.61% and a knee sigma of 3.07% for vga_seg4 (40 samples, tt, ``signoff run``), against predictions of 4.29% (slope) and 3.36% (knee).
+     - Not met. ``hyadb.matching`` predicts each ratio pair's current sigma from the tabled A_VT and gm/I_D, and the sizing prints it for every pair with the lift of each segment's first point and the worst-of-40 linear-in-dB error that follows. With the cells resized in this issue (input copy 8/8, offset pair in eight 1/8 fingers a side, slope mirror in 1/8 fingers) it predicts 7.0 dB against the 0.9 dB mismatch term, which would take 85 times the gate area of every ratio pair. The largest term is the converter's follower pair (the vctrl follower against a segment's offset follower, 1/0.905 natives): its threshold difference moves a knee by 4 to 8% of the offset current, a third of a segment at one sigma. Forty sampled follower pairs at vga_seg4's tap give 5.5 nA against the predicted 5.2 nA. The extracted cells give a copy sigma of 2.54% and a hand-over sigma of 1.01% for vga_wta, and a slope sigma of 4.61% and a knee sigma of 3.07% for vga_seg4 (40 samples, tt, ``signoff run``), against predictions of 4.29% (slope) and 3.36% (knee).
      - The sampled stretch rows ``wta_copy_sigma``, ``wta_handover_sigma``, ``seg_slope_sigma`` and ``seg_knee_sigma``, whose goals stand in ``signoff/pending``. ``tests/test_matching.py`` holds the prediction for a 1/8 pfet pair at 100 nA (4.58%) against 40 sampled pairs (4.58%). Planned: the specification's gain_sigma and lin_err_mismatch rows (``hyadb:bench:mismatch``).
    * - X3
      - The converter delivers I_A with its pedestal (76.9 nA at the bottom of the span), and every segment subtracts its offset from a copy of I_A. A copy error is therefore lifted by (pedestal + I_IN) / (I_IN - X0) at a segment's first point, 3.4 to 9.3 in the sized law, where I_IN / (I_IN - X0) would be 1.1 to 5.8 in segments 2 to 6.

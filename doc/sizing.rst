@@ -22,14 +22,14 @@ Law and segments
 
 - The breakpoint search of ``hyadb.pwl`` quantizes each chord's slope to a ratio of up to eight fingers and judges a set of breakpoints by its worst segment. The slopes are 1/6, 1/3, 2/3, 4/3, 8/3 and 6/1.
 - Each segment is drawn from unit devices: the input copy 8/8 with an 8/2 cascode, the offset pair in eight 1/8 pfet fingers a side, and the slope mirror in 1/8 fingers. The offset pair is sparse on purpose. With four 2/8 fingers a side, its copy sat at the slope diode's V_SG and read the slope -2.4% and the knee -2.7% at ff_hot on the extracted vga_seg4. Eight 1/8 fingers give -1.3% and -1.2%.
-- The cascode bias is the least current, then the narrower cascode, that keeps the input copy 70 mV past V_DSAT at its largest current at every corner. That is 100 nA into the 0.5/8 diode, with an 8/2 cascode.
+- The bias cell's reference is a native follower too, so its outputs span 0.58 (ss_cold) to 1.62 (ff_hot) times their tt value, and the WTA's bias, the CMFB and the cascode bias follow it. The cascode bias is the current and cascode width that give the largest least margin, over every corner, of the input copy at the top of the span and of the master's cascode at the bottom. A larger current starves the master's cascode at ff_hot and a smaller one the copy at ss_cold. The tables put the best at 100 nA (tt) into the 0.5/8 diode with an 8/2 cascode, with 58 mV at worst, and ngspice keeps every device of the emitted netlist 50 mV past V_DSAT at all corners.
 
 Budgets
 -------
 
-- The branch table gives the supply current of each branch at the top of the span at every corner, from the tables and the follower model, with resistor-defined currents scaled by the corner's sheet resistance. The worst is 7.22 uA at ff_hot, against the design target of 8.5 uA. ngspice gives 7.67 uA for the emitted netlist there (``tests/test_invariants.py``).
-- The linear-in-dB budget of 2 dB is split in the design input into ripple (0.5 dB), compression residue (0.3 dB), corner copy error (0.3 dB) and mismatch (0.9 dB). The report puts the quantized law's ripple at 0.56 dB and the whole error before mismatch at 0.35 dB to 0.83 dB over the corners. The latter includes each segment's slope and knee error at every corner, predicted from the g_ds tables with the offset copy on the slope diode's node and the slope copy at the winner's node. For vga_seg4 at ff_hot, with its output held at 0.45 V as in its testbench, this gives -1.64% and -1.17% against -1.33% and -1.22% from its testbench on the extracted cell. The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, held on the worst of 40 samples as 2.2 sigma, and comes to 6.2 dB. It is not met.
-- The area limit is split between the cells in the design input. The six segments are drawn at 2218 um2 each, 13.3k um2 against a share of 13.5k um2, and vga_wta at 1355 um2.
+- The branch table gives the supply current of each branch at the top of the span at every corner, from the tables and the follower model. The string follows the corner's sheet resistance, and the bias cell's outputs follow its native reference. The worst is 7.54 uA at ff_hot, against the design target of 8.5 uA. ngspice gives 7.67 uA for the emitted netlist there, 6.38 uA at ff_cold against 6.43 uA, and 5.60 uA at tt against 5.61 uA (``tests/test_invariants.py`` holds them within 20%).
+- The linear-in-dB budget of 2 dB is split in the design input into ripple (0.5 dB), compression residue (0.3 dB), corner copy error (0.3 dB) and mismatch (0.9 dB). The report puts the quantized law's ripple at 0.56 dB and the whole error before mismatch at 0.35 dB to 0.83 dB over the corners. The latter includes each segment's slope and knee error at every corner, predicted from the g_ds tables with the offset copy on the slope diode's node and the slope copy at the winner's node. For vga_seg4 at ff_hot, with its output held at 0.45 V as in its testbench, this gives -1.64% and -1.17% against -1.33% and -1.22% from its testbench on the extracted cell. The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, each lifted by the offset form, and held on the worst of 40 samples as 2.2 sigma. It comes to 7.0 dB and is not met. The largest term is the converter's follower pair, the vctrl follower against a segment's offset follower, whose threshold difference of about 20 mV moves a knee by about a third of a segment. Forty sampled pairs at vga_seg4's tap give a sigma of 5.5 nA against the predicted 5.2 nA (``tests/test_sizing.py``). The ripple also exceeds its 0.5 dB term by 0.06 dB.
+- The area limit is split between the cells in the design input, and the report sets each cell's gate and resistor area beside its share. The drawn cells are several times their gate area. In ``signoff run`` the six segments measure 2218 um2 each, 13.3k um2 against a share of 13.5k um2, and vga_wta 1355 um2.
 
 Checks
 ------

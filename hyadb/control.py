@@ -62,12 +62,12 @@ def effective_width(width):
     return width - 0.056 - 0.0672 * max(0.69 - width, 0.0)
 
 
-def resistance(length, width=0.35):
+def resistance(length, width=0.35, sheet=SHEET):
     """Resistance of one xhigh_po section in ohm, heads included, without voltage or temperature terms."""
     if length < SHORTEST:
         raise ValueError(f"xhigh_po section of {length:g} um is below {SHORTEST:g} um")
     inner = effective_width(width)
-    return 2 * HEAD / (inner + 1.41) + SHEET * (length - 0.0592) / inner
+    return 2 * HEAD / (inner + 1.41) + sheet * (length - 0.0592) / inner
 
 
 def resistor_for(value, width=0.35, longest=LONGEST):

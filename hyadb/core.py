@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from hyadb import tables
+from hyadb import control, tables
 from hyadb.emit import RESISTOR_WIDTHS, render, um
 from hyadb.ngspice import corner_models
 
@@ -17,9 +17,7 @@ FINGER = 1.0                                  # um, the width of the table devic
 
 # xhigh_po body and head, from the kit's model equations
 SHEET = {"low": 1700.0, "nom": 2000.0, "high": 2300.0}   # ohm per square
-HEAD = 188.2
 LENGTH_TRIM = 0.0592
-WIDTH_TRIM = 0.056
 
 
 @dataclass(frozen=True)
@@ -74,12 +72,8 @@ def model_lines(corner):
 # DEVICES
 
 def resistance(width, length, passive="nom"):
-    """xhigh_po resistance at low voltage, from the kit's model equations."""
-    width = float(width)
-    effective = width - WIDTH_TRIM - 0.0672 * max(0.69 - width, 0.0)
-    body = SHEET[passive] * (length - LENGTH_TRIM) / effective
-    head = HEAD / (effective + 1.41)
-    return body + 2 * head
+    """xhigh_po resistance at low voltage at a resistor corner, from the kit's model equations."""
+    return control.resistance(float(length), float(width), SHEET[passive])
 
 
 def diode_vgs(table, id_per_um):
@@ -281,8 +275,8 @@ def size_core(budget=Budget()):
 
 def effective_length(width, ohms, passive="nom"):
     """Drawn length of one xhigh_po segment of the given resistance."""
-    effective = width - WIDTH_TRIM - 0.0672 * max(0.69 - width, 0.0)
-    head = 2 * HEAD / (effective + 1.41)
+    effective = control.effective_width(width)
+    head = 2 * control.HEAD / (effective + 1.41)
     return (ohms - head) * effective / SHEET[passive] + LENGTH_TRIM
 
 

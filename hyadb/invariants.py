@@ -1,10 +1,9 @@
-import math
 import re
 from dataclasses import dataclass
 
 from hyadb import tables
+from hyadb.emit import GRID
 
-GRID = 0.005                  # um
 KIT_MINIMUM = {               # (least W per finger, least L) in um
     "nfet_01v8_lvt": (0.42, 0.15),
     "pfet_01v8_lvt": (0.42, 0.35),
@@ -27,8 +26,13 @@ class Device:
 
 
 def devices(text):
-    """Every kit device of a netlist text, by cell, with continuation lines joined."""
+    """Every kit device of a netlist text, by cell, with continuation lines joined.
+
+    An instance line that names neither a kit device nor a subcircuit of the
+    text fails, so that a mistyped model is never passed over.
+    """
     found, cell = [], None
+    cells = set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
     for number, line in enumerate(text.replace("\n+", " ").splitlines(), 1):
         words = line.split()
         if not words or line.startswith("*"):
@@ -41,6 +45,8 @@ def devices(text):
             continue
         match = DEVICE_LINE.match(line)
         if not match:
+            if words[0][0] in "xX" and not cells & set(words[1:]):
+                raise ValueError(f"line {number}: {words[0]} names no kit device and no cell of the netlist")
             continue
         if cell is None:
             raise ValueError(f"line {number}: device {words[0]} outside a subcircuit")

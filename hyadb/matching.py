@@ -155,5 +155,38 @@ def sampled_pair_sigma_pct(name, width, length, current, vds=0.6, samples=SAMPLE
     return 100 * float(np.std(copy_errors(name, text, current, samples), ddof=1))
 
 
+def follower_pair_deck(width, length, resistance, gate, drain=0.75, samples=SAMPLES, seed=SEED):
+    """Native follower pairs at the typical corner with mismatch on, each on its own ideal resistor."""
+    dev = tables.device("nfet_03v3_nvt")
+    lines = tables.deck_head("native follower pairs", "tt_mm", 27) + [
+        f".option seed={seed}", f"VG g 0 {gate:.6g}", f"VDR dr 0 {drain:g}"]
+    for n in range(samples):
+        for side in "ab":
+            lines += [f"VM{side}{n} dr d{side}{n} 0",
+                      tables.instance(dev, f"F{side}{n}", f"d{side}{n}", "g", f"s{side}{n}", "0", width, length),
+                      f"R{side}{n} s{side}{n} 0 {resistance:.6g}"]
+    lines += [".control", "op"]
+    probes = [f"i(vm{side}{n})" for n in range(samples) for side in "ab"]
+    lines += ["print " + " ".join(probes[start:start + 20]) for start in range(0, len(probes), 20)]
+    lines += [".endc", ".end"]
+    return "\n".join(lines)
+
+
+def sampled_follower_shift(width, length, resistance, gate, drain=0.75, samples=SAMPLES, seed=SEED):
+    """Sigma in A of the current difference of sampled follower pairs with their gates tied, one ngspice run."""
+    width, length, resistance = (_positive(k, v) for k, v in (("width", width), ("length", length),
+                                                              ("resistance", resistance)))
+    if samples < 2:
+        raise ValueError("a sigma needs at least two samples")
+    values = tables.printed_values(run(follower_pair_deck(width, length, resistance, gate, drain, samples, seed)))
+    try:
+        pairs = np.array([[values[f"i(vm{side}{n})"] for side in "ab"] for n in range(samples)])
+    except KeyError as missing:
+        raise ValueError(f"follower pairs: no current {missing} in the ngspice output") from None
+    if np.any(pairs <= 0):
+        raise ValueError("follower pairs: a follower carries no current")
+    return float(np.std(pairs[:, 0] - pairs[:, 1], ddof=1))
+
+
 __all__ = ["OutOfTable", "pair_sigma_pct", "ratio_sigma_pct", "first_point_sigma_db",
-           "sampled_pair_sigma_pct", "gm_id", "threshold_coefficient", "tabled_length"]
+           "sampled_pair_sigma_pct", "sampled_follower_shift", "gm_id", "threshold_coefficient", "tabled_length"]

@@ -27,7 +27,7 @@ WTA = dict(in_w=4.0, in_l=8.0, out_w=4.0, out_l=8.0, fp_w=4.0, fp_l=2.0, fn_w=4.
            cb_w=2.0, cb_l=4.0, tail_w=2.0, tail_l=4.0, bp_w=2.0, bp_l=4.0)
 WTA_TAIL = 100e-9             # A into ibn
 WTA_CELL = 20e-9              # A out of ibp
-CASCODE_CURRENTS = (50e-9, 75e-9, 100e-9, 150e-9, 200e-9)   # A into the vcas diode, least first
+CASCODE_CURRENTS = (50e-9, 75e-9, 100e-9, 125e-9, 150e-9, 200e-9)   # A into the vcas diode
 CASCODE_WIDTHS = (4.0, 8.0)   # um, the input copy's cascode
 CASCODE_DIODE = (0.5, 8.0)    # um, W and L of the vcas diode
 GUARD = 0.020                 # V, kept above MARGIN by the sizing's own prediction
@@ -77,20 +77,16 @@ class Design:
     def segment_count(self):
         return len(self.segments)
 
-    @property
-    def cells(self):
-        names = [SEGMENT_CELL.format(k) for k in range(1, self.segment_count + 1)]
-        return ["vga_bias", "vga_ctrl", *names, "vga_wta", "vga_core"]
-
 
 # WTA NODES
 
-def winner_nodes(current, corner):
+def winner_nodes(current, corner, scale=1.0):
     """vc and the drain of the winning input device, from the cell's follower loop.
 
     Both followers' bodies sit at the rails and the lvt tables hold V_SB = 0
     only, so body effect is left out. The two thresholds move the same way
-    and their shifts largely cancel in the drain node.
+    and their shifts largely cancel in the drain node. scale is the bias
+    cell's output at the corner against its tt value.
     """
     unit = tables.load("nfet_01v8_lvt", WTA["in_l"], corner)
     pfollow = tables.load("pfet_01v8_lvt", WTA["fp_l"], corner)
@@ -98,16 +94,16 @@ def winner_nodes(current, corner):
     drain, follower_node = 0.45, 0.75
     for _ in range(12):
         vc = unit.vgs_at(current / WTA["in_w"], vds=drain)
-        follower_node = vc + nfollow.vgs_at(WTA_TAIL / (WTA["fn_count"] * WTA["fn_w"]), vds=VDD - vc)
-        drain = follower_node - pfollow.vgs_at(WTA_CELL * WTA["cb_w"] / WTA["bp_w"] / WTA["fp_w"],
+        follower_node = vc + nfollow.vgs_at(scale * WTA_TAIL / (WTA["fn_count"] * WTA["fn_w"]), vds=VDD - vc)
+        drain = follower_node - pfollow.vgs_at(scale * WTA_CELL * WTA["cb_w"] / WTA["bp_w"] / WTA["fp_w"],
                                                vds=follower_node)
     return vc, drain
 
 
-def copy_ratio(current, drain, corner):
+def copy_ratio(current, drain, corner, scale=1.0):
     """A vc-gated unit copy with its drain at drain, against the winner."""
     unit = tables.load("nfet_01v8_lvt", WTA["in_l"], corner)
-    vc, node = winner_nodes(current, corner)
+    vc, node = winner_nodes(current, corner, scale)
     return unit("id_per_um", vc, drain) / unit("id_per_um", vc, node)
 
 
@@ -115,14 +111,14 @@ def _grid(low, high, count=25):
     return np.geomspace(low, high, count)
 
 
-def copy_curve(currents, drains, corner):
+def copy_curve(currents, drains, corner, scale=1.0):
     """copy_ratio over a grid of winner currents, each with its own copy drain."""
-    return np.array([copy_ratio(i, d, corner) for i, d in zip(currents, drains)])
+    return np.array([copy_ratio(i, d, corner, scale) for i, d in zip(currents, drains)])
 
 
 # GAIN LAW
 
-def tail_curve(core_sizes, exp_low, exp_top, corner=TYPICAL, count=25):
+def tail_curve(core_sizes, exp_low, exp_top, corner=TYPICAL, count=25, scale=1.0):
     """Winner current, tail current, tail node and core gain on a grid over the range.
 
     The copy into the tail is taken at the tail node's voltage, which falls as
@@ -133,7 +129,7 @@ def tail_curve(core_sizes, exp_low, exp_top, corner=TYPICAL, count=25):
     vin = core_sizes["vref"]
     for _ in range(3):
         nodes = np.array([vin - core.pair_point(core_sizes, i, corner, vin, vin)["vgs"] for i in tails])
-        tails = TAIL_UNITS * winners * copy_curve(winners, nodes, corner)
+        tails = TAIL_UNITS * winners * copy_curve(winners, nodes, corner, scale)
     gains = np.array([core.gain_db(core_sizes, i, corner) for i in tails])
     return winners, tails, nodes, gains
 
@@ -158,31 +154,73 @@ def law_target(winners, gains, gates, inputs):
     return target
 
 
+# BIAS CELL
+
+def bias_currents(core_sizes, cascode_current):
+    return {"ibn": WTA_TAIL, "ibp": WTA_CELL, "icm": core_sizes["icm"], "vcas": cascode_current}
+
+
+def bias_scale(bias, corner):
+    """The bias cell's reference current at a corner against its value at tt.
+
+    The reference is a native follower on an xhigh_po resistor, so it follows
+    the native's V_GS as well as the sheet resistance.
+    """
+    passive = core.passive_corners()[corner]
+    ohms = bias.resistor.value * core.SHEET[passive] / core.SHEET["nom"]
+    current = follower.current(bias.reference_tap, ohms, corner, bias.follower.width, bias.follower.length,
+                               control.diode_drain(corner, bias.diode))
+    return current / bias.reference
+
+
 # CASCODE BIAS
 
-def cascode_margin(current, cascode_width, top_current, corner):
-    """V_DS past V_DSAT of the cascoded input copy at its largest current, from the tables."""
+def cascode_margin(current, cascode_width, span_currents, corner):
+    """Least V_DS past V_DSAT of the cascoded copy and of its master's cascode, from the tables.
+
+    span_currents holds I_A at the bottom and the top of the span. The copy is
+    tightest at the top, where its cascode's V_GS is largest, and the master's
+    cascode at the bottom, where the master's own V_GS is smallest.
+    """
     diode = tables.load("nfet_01v8_lvt", CASCODE_DIODE[1], corner)
     cascode = tables.load("nfet_01v8_lvt", SEGMENT["cas_l"], corner)
     copy = tables.load("nfet_01v8_lvt", SEGMENT["in_l"], corner)
     vcas = core.diode_vgs(diode, current / CASCODE_DIODE[0])
-    node = vcas - cascode.vgs_at(top_current / cascode_width, 0.4)
-    gate = core.diode_vgs(copy, top_current / SEGMENT["in_w"])
-    return node - copy("vdsat", gate, max(node, 0.05))
+    margins = []
+    for index, i_a in enumerate(span_currents):
+        cascode_gate = cascode.vgs_at(i_a / cascode_width, 0.2)
+        node = vcas - cascode_gate
+        gate = core.diode_vgs(copy, i_a / SEGMENT["in_w"])
+        if index:
+            margins.append(node - copy("vdsat", gate, max(node, 0.05)))
+        else:
+            drop = max(gate - node, 0.05)
+            margins.append(gate - node - cascode("vdsat", cascode_gate, drop))
+    return min(margins)
 
 
-def cascode_bias(top_currents):
-    """Least vcas current, then the narrower cascode, that keeps the input copy's margin at every corner.
+def cascode_bias(span_currents, scales):
+    """vcas current and cascode width with the largest least margin of both cascoded nfets over every corner.
 
-    top_currents maps a corner to I_A at the top of the span.
+    span_currents maps a corner to I_A at the bottom and the top of the span,
+    and scales to the bias cell's output at the corner against its tt value.
+    The bias cell's reference is a native follower, so the vcas diode's current
+    spans about 0.6 to 1.6 times its tt value over the corners. A larger
+    current starves the master's cascode at ff_hot and a smaller one the copy
+    at ss_cold, so the choice is the best of both, and it must still keep
+    MARGIN by the tables.
     """
+    best = None
     for current in CASCODE_CURRENTS:
         for width in CASCODE_WIDTHS:
-            if all(cascode_margin(current, width, top, corner) >= MARGIN + GUARD
-                   for corner, top in top_currents.items()):
-                return current, width
-    raise ValueError(f"no vcas current up to {CASCODE_CURRENTS[-1] * 1e9:g} nA keeps the input copy "
-                     f"{(MARGIN + GUARD) * 1e3:g} mV past V_DSAT")
+            least = min(cascode_margin(current * scales[corner], width, ends, corner)
+                        for corner, ends in span_currents.items())
+            if best is None or least > best[0] + 1e-4:
+                best = (least, current, width)
+    if best[0] < MARGIN:
+        raise ValueError(f"no vcas current up to {CASCODE_CURRENTS[-1] * 1e9:g} nA keeps the input copy and its "
+                         f"master's cascode {MARGIN * 1e3:g} mV past V_DSAT (best {best[0] * 1e3:.0f} mV)")
+    return best[1], best[2]
 
 
 # SEGMENTS
@@ -292,7 +330,12 @@ def size(spec):
     else:
         raise ValueError("the pedestal of I_A cannot carry the bottom chord's offset")
     offsets = [float(ctrl.i_a[0] + offset) for offset in law.offsets]
-    cascode_current, cascode_width = cascode_bias({c: follower_current(ctrl, ctrl.span[1], c) for c in CORNERS})
+
+    # the bias cell's reference is a native follower too, so its outputs move with the corner
+    bias = control.size_bias(ctrl.taps, bias_currents(core_sizes, CASCODE_CURRENTS[0]))
+    scales = {corner: bias_scale(bias, corner) for corner in CORNERS}
+    ends = {c: tuple(follower_current(ctrl, v, c) for v in ctrl.span) for c in CORNERS}
+    cascode_current, cascode_width = cascode_bias(ends, scales)
     devices = {**CONTROL_DEVICES, "cascode": control.Fet("nfet_01v8_lvt", 1, cascode_width, SEGMENT["cas_l"])}
     ctrl = control.size_ctrl(*ctrl.span, pedestal, pedestal + x_top, offsets=offsets, **devices)
 
@@ -304,8 +347,8 @@ def size(spec):
     )
     design.target, design.control_curve, design.tail_curve = target, (gates, inputs), (winners, tails)
     design.points = middle_points(law, inputs, gates)
-    design.bias = control.size_bias(design.taps, {"ibn": WTA_TAIL, "ibp": WTA_CELL, "icm": core_sizes["icm"],
-                                                  "vcas": cascode_current})
+    design.bias = control.size_bias(design.taps, bias_currents(core_sizes, cascode_current))
+    design.copy_errors = {corner: segment_copy_errors(design, corner) for corner in CORNERS}
     design.branches = branch_table(design)
     worst = max(design.branches, key=lambda corner: sum(design.branches[corner].values()))
     total = sum(design.branches[worst].values()) * 1e6
@@ -313,7 +356,6 @@ def size(spec):
         raise ValueError(f"{spec.source}: supply.worst_corner_ua of {spec.supply.worst_corner_ua:g} uA cannot be "
                          f"met, the sized block draws {total:.2f} uA at {worst} at the top of the span")
     design.sigma = ratio_sigmas(design)
-    design.copy_errors = {corner: segment_copy_errors(design, corner) for corner in CORNERS}
     design.split = error_split(design)
     return design
 
@@ -356,13 +398,21 @@ def generator_at(design, gate, corner):
 
 
 def branch_currents(design, corner):
-    """Supply current of each branch at the top of the span, in A, predicted from the tables."""
+    """Supply current of each branch at the top of the span, in A, predicted from the tables.
+
+    The string follows the sheet resistance. The bias cell's outputs follow its
+    native reference (bias_scale), and so do the WTA's tail and cell bias and
+    the CMFB, which they feed.
+    """
     i_a, offsets, outputs, winner = generator_at(design, design.span[1], corner)
     passive = core.passive_corners()[corner]
-    scale = core.SHEET["nom"] / core.SHEET[passive]
+    sheet = core.SHEET["nom"] / core.SHEET[passive]
+    scale = bias_scale(design.bias, corner)
     sizes, bias = design.core, design.bias
     icm = bias.predicted["icm"] * scale
-    string = VDD / sum(r.value for _, _, r in bias.string) * scale
+    string = VDD / sum(r.value for _, _, r in bias.string) * sheet
+    sourced = sum(bias.predicted[name] for name in control.SOURCED)
+    feed = bias.units["ibp"] * bias.reference
     return {
         "core tail and loads": TAIL_UNITS * winner,
         "core load reference": winner,
@@ -372,7 +422,7 @@ def branch_currents(design, corner):
         "offset followers": sum(offsets),
         "control follower and I_A master": 2 * i_a,
         "WTA tail and cell bias": (WTA_TAIL + WTA_CELL * (1 + design.segment_count)) * scale,
-        "bias string and references": string + sum(bias.predicted.values()) * scale + bias.reference * scale,
+        "bias string and references": string + (sourced + feed + bias.reference) * scale,
     }
 
 
@@ -383,25 +433,35 @@ def branch_table(design):
 # ERROR BUDGET
 
 def offset_amplification(law, pedestal):
-    """Lift of a relative copy error at each segment's first point, (pedestal + I_IN) / (I_IN - X0).
+    """Lift of a relative copy error at each segment's first point: (input side, offset side).
 
     The segment subtracts its offset from a copy of I_A, pedestal included, so
-    an error of either copy is divided by what is left at the knee.
+    an error of the input copy is divided by what is left at the knee as
+    (pedestal + I_IN) / (I_IN - X0), and an error of the offset copy as
+    (pedestal + X0) / (I_IN - X0).
     """
-    gains = []
+    lifts = []
     for start, offset in zip(law.breakpoints[:-1], law.offsets):
-        gains.append(float((pedestal + start) / (start - offset)))
-    return gains
+        left = start - offset
+        lifts.append((float((pedestal + start) / left), float((pedestal + offset) / left)))
+    return lifts
 
 
 def ratio_sigmas(design, corner=TYPICAL):
-    """Predicted current sigma in percent of every ratio pair, at the middle of its segment."""
+    """Predicted current sigma in percent of every ratio pair, at the first point of its segment.
+
+    The converter's follower pair (the vctrl follower against a segment's offset
+    follower) shifts the knee by its threshold difference times the slope of
+    I_A against vctrl. It is given in percent of the offset current. The
+    resistors' own mismatch is not counted.
+    """
     sigmas = {}
-    i_mid = design.pedestal + 0.5 * design.law.breakpoints[-1]
-    wta = design.wta
+    wta, ctrl = design.wta, design.ctrl
+    native = math.sqrt(2) * matching.threshold_coefficient(follower.DEVICE, ctrl.follower.length) \
+        / math.sqrt(ctrl.follower.width * ctrl.follower.length)
     for k, ((p, q), seg) in enumerate(zip(design.law.ratios, design.segments), 1):
-        middle = 0.5 * (design.law.breakpoints[k - 1] + design.law.breakpoints[k])
-        segment_input = design.pedestal + middle
+        start = design.law.breakpoints[k - 1]
+        segment_input = design.pedestal + start
         offset = design.pedestal + design.law.offsets[k - 1]
         diode = segment_input - offset
         sigmas[f"seg{k} input copy"] = matching.pair_sigma_pct(
@@ -409,13 +469,19 @@ def ratio_sigmas(design, corner=TYPICAL):
         sigmas[f"seg{k} offset copy"] = matching.ratio_sigma_pct(
             "pfet_01v8_lvt", seg["p_w"], seg["p_l"], offset / seg["off_count"], seg["off_count"],
             seg["off_count"], corner)
+        sigmas[f"seg{k} follower pair"] = 100 * native * control_slope(design, design.taps[k - 1]) / offset
         sigmas[f"seg{k} slope"] = matching.ratio_sigma_pct(
             "pfet_01v8_lvt", seg["p_w"], seg["p_l"], diode / q, p, q, corner)
     winner = math.sqrt(design.exp_range[0] * design.exp_range[1])
     sigmas["WTA output copy"] = matching.pair_sigma_pct("nfet_01v8_lvt", wta["in_w"], wta["in_l"], winner, corner)
-    sigmas["I_A copy"] = matching.pair_sigma_pct("pfet_01v8_lvt", design.ctrl.diode.width, design.ctrl.diode.length,
-                                                 i_mid, corner)
+    sigmas["I_A copy"] = matching.pair_sigma_pct("pfet_01v8_lvt", ctrl.diode.width, ctrl.diode.length,
+                                                 design.pedestal + 0.5 * design.law.breakpoints[-1], corner)
     return sigmas
+
+
+def control_slope(design, gate, step=0.005):
+    """dI_A / dvctrl of the converter at tt, in A per V."""
+    return (design.ctrl.current(gate + step) - design.ctrl.current(gate - step)) / (2 * step)
 
 
 def predicted_gain(design, corner, count=41):
@@ -427,7 +493,8 @@ def predicted_gain(design, corner, count=41):
     """
     gates = np.linspace(*design.span, count)
     winners = np.array([generator_at(design, v, corner)[3] for v in gates])
-    grid, tails, _, _ = tail_curve(design.core, 0.8 * winners.min(), 1.2 * winners.max(), corner, count=15)
+    grid, tails, _, _ = tail_curve(design.core, 0.8 * winners.min(), 1.2 * winners.max(), corner, count=15,
+                                   scale=bias_scale(design.bias, corner))
     copies = np.interp(np.log(winners), np.log(grid), tails / grid)
     gains = np.array([core.gain_db(design.core, copy * winner, corner) for copy, winner in zip(copies, winners)])
     return gates, gains
@@ -445,45 +512,51 @@ def error_split(design):
         gates_c, gains = predicted_gain(design, corner)
         corners[corner] = pwl.deviation_db(gates_c, gains)
 
-    # one sigma of knee error, lifted at each segment's first point, held on 40 samples
+    # one sigma of each segment's current at its first point, held on the worst of 40 samples
     mismatch = 0.0
     amplification = offset_amplification(law, design.pedestal)
-    for k, lift in enumerate(amplification, 1):
-        knee = math.hypot(design.sigma[f"seg{k} input copy"], design.sigma[f"seg{k} offset copy"],
-                          design.sigma["I_A copy"])
-        spread = math.hypot(lift * knee, design.sigma[f"seg{k} slope"], design.sigma["WTA output copy"])
+    for k, (lift_in, lift_off) in enumerate(amplification, 1):
+        spread = math.hypot(lift_in * design.sigma[f"seg{k} input copy"], lift_in * design.sigma["I_A copy"],
+                            lift_off * design.sigma[f"seg{k} offset copy"],
+                            lift_off * design.sigma[f"seg{k} follower pair"],
+                            design.sigma[f"seg{k} slope"], design.sigma["WTA output copy"])
         mismatch = max(mismatch, 2.2 * 20 * math.log10(1 + spread / 100))
     # Sigma falls as the root of gate area at a fixed current in weak inversion,
-    # so the area that would meet the mismatch term scales with the square of the miss.
+    # so the area that would meet the mismatch term scales with the square of
+    # the miss in spread, not in dB.
     target = design.spec.gain.lin_err_split.mismatch_db
-    area_factor = (mismatch / target) ** 2 if mismatch > target else 1.0
+    area_factor = max(1.0, (spread_of(mismatch) / spread_of(target)) ** 2)
     return {"ripple": ripple, "corners": corners, "worst corner": max(corners.values()),
             "compression and copy": max(corners.values()) - ripple, "mismatch": mismatch,
             "amplification": amplification, "mismatch area factor": area_factor}
+
+
+def spread_of(db, samples_sigma=2.2):
+    """One sigma of current spread, in percent, that gives db on the worst of 40 samples."""
+    return 100 * (10 ** (db / samples_sigma / 20) - 1)
 
 
 def sigma_targets(design):
     """Per ratio pair: (predicted sigma %, target sigma %, gate-area factor to meet the target).
 
     The mismatch term must hold on the worst of 40 samples, 2.2 sigma, so a
-    segment's current at its first point may spread by s. Knee, slope, WTA copy
-    and the rest share s equally in quadrature, and the knee's share is divided
-    by the segment's lift and shared again by the input copy, the offset copy and
-    the I_A copy. Sigma falls as the root of gate area at a fixed current, so the
-    area factor is the square of the miss.
+    segment's current at its first point may spread by one sigma s. The knee,
+    the slope, the WTA copy and what is left share s equally in quadrature. The
+    knee's share is split again between the input copy, the I_A copy, the offset
+    copy and the follower pair, each divided by its own lift. Sigma falls as the
+    root of gate area at a fixed current, so the area factor is the square of
+    the miss.
     """
-    term = design.spec.gain.lin_err_split.mismatch_db
-    spread = 100 * (10 ** (term / 2.2 / 20) - 1)
-    share = spread / 2
+    share = spread_of(design.spec.gain.lin_err_split.mismatch_db) / 2
     targets = {}
     lifts = design.split["amplification"]
-    for k, lift in enumerate(lifts, 1):
-        knee = share / lift / math.sqrt(3)
-        targets[f"seg{k} input copy"] = knee
-        targets[f"seg{k} offset copy"] = knee
+    for k, (lift_in, lift_off) in enumerate(lifts, 1):
+        targets[f"seg{k} input copy"] = share / 2 / lift_in
+        targets[f"seg{k} offset copy"] = share / 2 / lift_off
+        targets[f"seg{k} follower pair"] = share / 2 / lift_off
         targets[f"seg{k} slope"] = share
     targets["WTA output copy"] = share
-    targets["I_A copy"] = share / max(lifts) / math.sqrt(3)
+    targets["I_A copy"] = share / 2 / max(lift_in for lift_in, _ in lifts)
     return {name: (design.sigma[name], target, max(1.0, (design.sigma[name] / target) ** 2))
             for name, target in targets.items()}
 
@@ -499,8 +572,6 @@ def _table(header, rows):
 
 def report(design):
     """The sizing as text: law, span, devices, branch table, error budget and ratio sigmas."""
-    from hyadb import emit  # emit renders through this module's callers
-
     spec, law = design.spec, design.law
     lines = ["GAIN LAW",
              f"generator range {design.range_db:.2f} dB (block {spec.gain.range_db:g} dB, worst compression "
@@ -515,22 +586,25 @@ def report(design):
         p, q = law.ratios[k]
         rows.append((k + 1, f"{law.breakpoints[k] * 1e9:.1f}", f"{law.breakpoints[k + 1] * 1e9:.1f}",
                      f"{p}/{q}", f"{law.offsets[k] * 1e9:.2f}", f"{design.taps[k]:.4f}",
-                     f"{design.points[f'segment{k + 1}']:.4f}", f"{amplification[k]:.2f}",
+                     f"{design.points[f'segment{k + 1}']:.4f}",
+                     f"{amplification[k][0]:.2f} / {amplification[k][1]:.2f}",
                      f"{law.peaks_db[k]:.3f}"))
     lines += _table(("segment", "I_IN from nA", "to nA", "slope", "X0 nA", "tap V", "middle V",
-                     "offset lift", "peak dB"), rows)
+                     "lift in / off", "peak dB"), rows)
 
     lines += ["", "LINEAR-IN-dB BUDGET (dB)"]
     split = spec.gain.lin_err_split
-    rows = [("ripple, quantized law at tt", f"{design.split['ripple']:.3f}", f"{split.ripple_db:g}"),
-            ("compression residue and corner copy", f"{design.split['compression and copy']:.3f}",
-             f"{split.compression_db + split.corner_copy_db:g}"),
-            ("mismatch, worst of 40 samples", f"{design.split['mismatch']:.3f}", f"{split.mismatch_db:g}")]
-    lines += _table(("term", "predicted", "budget"), rows)
+    terms = [("ripple, quantized law at tt", design.split["ripple"], split.ripple_db),
+             ("compression residue and corner copy", design.split["compression and copy"],
+              split.compression_db + split.corner_copy_db),
+             ("mismatch, worst of 40 samples", design.split["mismatch"], split.mismatch_db)]
+    rows = [(name, f"{value:.3f}", f"{budget:g}", "over" if value > budget else "")
+            for name, value, budget in terms]
+    lines += _table(("term", "predicted", "budget", ""), rows)
     if design.split["mismatch area factor"] > 1:
-        lines.append(f"the mismatch term needs {design.split['mismatch area factor']:.0f} times the gate area of "
-                     f"every ratio pair, against the area split of {spec.area.split.segments_um2:g} um2 for the "
-                     "segments, so it is not met")
+        lines.append(f"the mismatch term would need {design.split['mismatch area factor']:.0f} times the gate area "
+                     "of every ratio pair at once (each pair's own factor is listed below), against the area split "
+                     f"of {spec.area.split.segments_um2:g} um2 for the segments, so it is not met")
     lines += _table(("corner", "predicted lin_err dB"),
                     [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
 
@@ -655,7 +729,7 @@ def segment_copy_errors(design, corner):
     for number in range(1, design.segment_count + 1):
         middle = 0.5 * (design.law.breakpoints[number - 1] + design.law.breakpoints[number])
         (p, q), offset = design.law.ratios[number - 1], design.law.offsets[number - 1]
-        _, node = winner_nodes(p / q * (middle - offset), corner)
+        _, node = winner_nodes(p / q * (middle - offset), corner, bias_scale(design.bias, corner))
         errors.append(segment_errors(design, number, corner, node))
     return errors
 

@@ -163,3 +163,14 @@ def test_branch_table_total_against_ngspice(margins, design, corner):
     predicted = sum(design.branches[corner].values()) * 1e6
     simulated = margins[corner]["top"][1]
     assert predicted == pytest.approx(simulated, rel=0.2), (predicted, simulated)
+
+
+def test_mistyped_model_fails():
+    line = LINE.format(l=0.5, w=1, nf=1).replace("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr_nfet_01v8_lvt")
+    with pytest.raises(ValueError, match="names no kit device"):
+        invariants.devices(cell(line))
+
+
+def test_instance_of_a_cell_of_the_netlist_passes():
+    text = cell(LINE.format(l=0.5, w=1, nf=1)) + "\n.subckt top a b\nXprobe a b probe\n.ends"
+    assert [device.name for device in invariants.devices(text)] == ["XM1"]

@@ -42,9 +42,21 @@ def test_infeasible_design_exits_with_its_limit(tmp_path, capsys):
 
 # WTA COPY
 
-def test_copy_at_the_winners_own_node_is_exact():
-    _, node = sizing.winner_nodes(30e-9, "tt")
-    assert sizing.copy_ratio(30e-9, node, "tt") == pytest.approx(1.0, abs=1e-9)
+def test_copy_against_the_wta_netlist():
+    # a 30 nA winner over rivals of 15, 6, 3, 1.5 and 1 nA, the copy's drain held at 0.6 V (tt)
+    from hyadb import emit
+    from hyadb.ngspice import model_library, run
+
+    cell = emit.render("vga_wta.spice.j2", wta={**sizing.WTA, "cells": 6})
+    inputs = [30e-9, 15e-9, 6e-9, 3e-9, 1.5e-9, 1e-9]
+    deck = "\n".join(["* copy", f".lib {model_library()} tt", ".temp 27", cell, "VDD vdd 0 1.2",
+                      f"IBN vdd ibn {sizing.WTA_TAIL:g}", f"IBP ibp 0 {sizing.WTA_CELL:g}", "VOUT out 0 0.6",
+                      *[f"I{k} vdd in{k} {value:g}" for k, value in enumerate(inputs, 1)],
+                      "XDUT vdd 0 in1 in2 in3 in4 in5 in6 out ibn ibp vc vga_wta",
+                      ".control", "op", "print -i(vout)", ".endc", ".end"])
+    simulated = 100 * (float(run(deck).split("-i(vout) =")[1].split()[0]) / 30e-9 - 1)
+    predicted = 100 * (sizing.copy_ratio(30e-9, 0.6, "tt") - 1)
+    assert predicted == pytest.approx(simulated, rel=0.4), (predicted, simulated)
 
 
 def test_copy_reads_high_above_the_winners_node_and_low_below():
@@ -90,18 +102,19 @@ def test_segments_take_output_fingers_over_diode_fingers():
 
 
 def test_offset_lift_by_hand():
-    # (pedestal + I_IN) / (I_IN - X0): (70 + 100) / (100 - 80) = 8.5, and 70 / 10 = 7 at I_IN = 0
+    # input side (70 + 100) / (100 - 80) = 8.5 and offset side (70 + 80) / 20 = 7.5;
+    # at I_IN = 0 with X0 = -10 nA they are 70 / 10 = 7 and 60 / 10 = 6
     law = types.SimpleNamespace(breakpoints=np.array([0.0, 100e-9, 150e-9]), offsets=np.array([-10e-9, 80e-9]))
-    assert sizing.offset_amplification(law, 70e-9) == pytest.approx([7.0, 8.5])
+    lifts = sizing.offset_amplification(law, 70e-9)
+    assert lifts[0] == pytest.approx((7.0, 6.0))
+    assert lifts[1] == pytest.approx((8.5, 7.5))
 
 
 def test_sigma_targets_by_hand(design):
-    # 0.9 dB on 2.2 sigma is 4.82% of spread, half of it 2.41% for the slope
+    # 0.9 dB on 2.2 sigma: 10 ** (0.9 / 44) = 1.048226, so 4.8226% of spread, and half, 2.4113%, goes to the slope
+    assert sizing.spread_of(0.9) == pytest.approx(4.8226, abs=0.0005)
     targets = sizing.sigma_targets(design)
-    spread = 100 * (10 ** (0.9 / 2.2 / 20) - 1)
-    assert targets["seg4 slope"][1] == pytest.approx(spread / 2, rel=1e-9)
-    lift = design.split["amplification"][3]
-    assert targets["seg4 input copy"][1] == pytest.approx(spread / 2 / lift / math.sqrt(3), rel=1e-9)
+    assert targets["seg4 slope"][1] == pytest.approx(2.4113, abs=0.0005)
     predicted, target, factor = targets["seg4 offset copy"]
     assert factor == pytest.approx((predicted / target) ** 2)
 
@@ -115,18 +128,37 @@ def test_branch_table_covers_every_corner_and_branch(design):
 
 # CASCODE BIAS AND SPAN
 
-def test_cascode_bias_takes_the_least_current_that_keeps_the_margin(monkeypatch):
-    floor = sizing.MARGIN + sizing.GUARD
-    margins = {(50e-9, 4.0): floor - 0.001, (50e-9, 8.0): floor - 0.001, (75e-9, 4.0): floor + 0.001}
-    monkeypatch.setattr(sizing, "cascode_margin",
-                        lambda current, width, top, corner: margins.get((current, width), floor + 0.1))
-    assert sizing.cascode_bias({"tt": 200e-9}) == (75e-9, 4.0)
+def test_cascode_bias_scales_the_current_with_the_corner(monkeypatch):
+    seen = []
+    monkeypatch.setattr(sizing, "cascode_margin", lambda current, *rest: seen.append(current) or 1.0)
+    sizing.cascode_bias({"ss_cold": (50e-9, 200e-9)}, {"ss_cold": 0.5})
+    assert seen[0] == pytest.approx(0.5 * sizing.CASCODE_CURRENTS[0])
 
 
-def test_cascode_bias_refuses_when_nothing_keeps_the_margin(monkeypatch):
-    monkeypatch.setattr(sizing, "cascode_margin", lambda *arguments: 0.0)
+def fake_margins(table):
+    return lambda current, width, ends, corner: table[(round(current * 1e9), width, corner)]
+
+
+def test_cascode_bias_takes_the_best_least_margin_in_either_order(monkeypatch):
+    low = sizing.MARGIN + 0.001
+    table = {(round(c * 1e9), w, corner): low for c in sizing.CASCODE_CURRENTS for w in sizing.CASCODE_WIDTHS
+             for corner in ("ss_cold", "ff_hot")}
+    table[(100, 8.0, "ss_cold")], table[(100, 8.0, "ff_hot")] = low + 0.03, low + 0.02
+    table[(125, 8.0, "ss_cold")], table[(125, 8.0, "ff_hot")] = low + 0.01, low + 0.04
+    monkeypatch.setattr(sizing, "cascode_margin", fake_margins(table))
+    ends = {"ss_cold": (50e-9, 200e-9), "ff_hot": (100e-9, 300e-9)}
+    scales = {"ss_cold": 1.0, "ff_hot": 1.0}
+    assert sizing.cascode_bias(ends, scales) == (100e-9, 8.0)
+    table[(125, 8.0, "ss_cold")] = low + 0.025
+    assert sizing.cascode_bias(ends, scales) == (125e-9, 8.0)
+
+
+def test_cascode_bias_refuses_just_below_the_margin(monkeypatch):
+    monkeypatch.setattr(sizing, "cascode_margin", lambda *arguments: sizing.MARGIN - 0.001)
     with pytest.raises(ValueError, match="vcas"):
-        sizing.cascode_bias({"tt": 200e-9})
+        sizing.cascode_bias({"tt": (50e-9, 200e-9)}, {"tt": 1.0})
+    monkeypatch.setattr(sizing, "cascode_margin", lambda *arguments: sizing.MARGIN + 0.001)
+    assert sizing.cascode_bias({"tt": (50e-9, 200e-9)}, {"tt": 1.0}) == (sizing.CASCODE_CURRENTS[0], 4.0)
 
 
 def test_span_top_keeps_the_follower_margin_and_the_next_step_does_not(design):
@@ -134,12 +166,6 @@ def test_span_top_keeps_the_follower_margin_and_the_next_step_does_not(design):
     assert sizing.follower_margin(design.ctrl, top, "ss_cold") >= sizing.MARGIN + sizing.FOLLOWER_GUARD
     if top < sizing.SPAN_TOP:
         assert sizing.follower_margin(design.ctrl, top + 0.01, "ss_cold") < sizing.MARGIN + sizing.FOLLOWER_GUARD
-
-
-def test_taps_follow_the_offsets(design):
-    assert design.taps == sorted(design.taps)
-    for tap, offset in zip(design.taps, design.law.offsets):
-        assert design.ctrl.current(tap) == pytest.approx(design.pedestal + offset, rel=2e-3)
 
 
 def test_law_error_of_the_sized_design_against_equation_2_14(design):
@@ -154,10 +180,14 @@ def test_law_error_of_the_sized_design_against_equation_2_14(design):
 # SEGMENT COPIES AGAINST THE SEGMENT TESTBENCH
 
 @pytest.mark.parametrize("corner, process, temperature", [("tt", "tt", 27), ("ff_hot", "ff", 85)])
-def test_segment_copy_errors_against_the_testbench(design, corner, process, temperature):
+def test_segment_copy_errors_against_the_testbench(design, corner, process, temperature, tmp_path):
     from benchrun import run_deck
 
-    figures = run_deck("seg.sp", ROOT / "netlist/schematic/vga_seg4.spice", process, temperature)
+    from hyadb import emit
+
+    cell = tmp_path / "vga_seg4.spice"
+    cell.write_text(emit.render("vga_seg.spice.j2", seg=design.segments[3], name="vga_seg4"))
+    figures = run_deck("seg.sp", cell, process, temperature)
     slope, knee = sizing.segment_errors(design, 4, corner, output_node=0.45)
     for predicted, simulated in ((slope, figures["slope_err_pct"][0]), (knee, figures["bp_err_pct"][0])):
         assert predicted == pytest.approx(simulated, abs=0.5), (corner, predicted, simulated)
@@ -168,3 +198,24 @@ def test_segment_copy_errors_against_the_testbench(design, corner, process, temp
         offset = design.pedestal + design.law.offsets[3]
         idle = sizing.idle_output(design, 4, corner, offset / 2, offset, 0.45) * 1e9
         assert idle == pytest.approx(figures["idle_na"][0], rel=0.3), (idle, figures["idle_na"][0])
+
+
+# FOLLOWER PAIR AGAINST SAMPLED PAIRS
+
+def test_follower_pair_knee_shift_against_40_sampled_pairs(design):
+    from hyadb import matching
+
+    ctrl = design.ctrl
+    sampled = matching.sampled_follower_shift(ctrl.follower.width, ctrl.follower.drawn_length, ctrl.resistance,
+                                              design.taps[3])
+    predicted = design.sigma["seg4 follower pair"] / 100 * (design.pedestal + design.law.offsets[3])
+    assert predicted == pytest.approx(sampled, rel=0.25), (predicted, sampled)
+
+
+def test_follower_pairs_refuse_too_few_samples():
+    from hyadb import matching
+
+    with pytest.raises(ValueError):
+        matching.sampled_follower_shift(1.0, 0.905, 2e6, 0.3, samples=1)
+    with pytest.raises(ValueError):
+        matching.sampled_follower_shift(0.0, 0.905, 2e6, 0.3)

@@ -1,6 +1,6 @@
 {% import "devices.j2" as dev %}
 .subckt {{ name }} vdd vss vgin vcas ioff out
-*.PININFO vdd:B vss:B vgin:I ioff:I vcas:I out:O
+*.PININFO vdd:B vss:B vgin:I vcas:I ioff:I out:O
 {{ dev.fet("NCAS", "x", "vcas", "xn", "vss", "nfet_01v8_lvt", seg.cas_w, seg.cas_l) }}
 {{ dev.fet("NIN", "xn", "vgin", "vss", "vss", "nfet_01v8_lvt", seg.in_w, seg.in_l) }}
 {% for finger in range(1, seg.off_count + 1) %}
