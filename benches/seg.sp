@@ -14,19 +14,19 @@ XDUT vdd 0 vgin vcas ioff out vga_seg4
 
 .control
 * SEGMENT DESIGN
-* spans 153.03 nA to 178.39 nA of I_A, slope 4/3 (four output fingers on three
-* diode fingers), offset follower at 129.35 nA; from hyadb size designs/vga.toml
-let start = 153.03n
-let stop = 178.39n
+* spans 152.00 nA to 178.96 nA of I_A, slope 4/3 (four output fingers on three
+* diode fingers), offset follower at 128.82 nA; from hyadb size designs/vga.toml
+let start = 152.00n
+let stop = 178.96n
 let slope = 4 / 3
-let offset = 129.35n
+let offset = 128.82n
 alter ioff dc = $&offset
 
 dc iin 0 250n 0.5n
 let current = i(vout)
 meas dc low find current at=$&start
 meas dc high find current at=$&stop
-meas dc idle find current at=64.67n
+meas dc idle find current at=64.41n
 let measured = (high - low) / (stop - start)
 let knee = start - low / measured
 let slope_error = 100 * (measured / slope - 1)

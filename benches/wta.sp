@@ -67,7 +67,7 @@ end
 * smallest and largest winner of the design, with the rivals of the wide pattern,
 * and the copy's drain at the core's tail node at each end of the span (tt), where
 * it sits in the block
-set winners = ( 3.938n 300n )
+set winners = ( 3.830n 300n )
 set tails = ( 0.361 0.229 )
 set shares = ( 1 0.5 0.2 0.1 0.05 0.0333 )
 

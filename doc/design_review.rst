@@ -34,7 +34,7 @@ Findings of the plan
      - A 4/1 pfet diode at 13.5 nA at ff_hot keeps 28 mV past V_DSAT and leaks 5.1 nA at V_SG = 0. L = 1 um load copies read 1.6 times their reference.
      - high
      - Size every nA device from the ff_hot tables with long L, keep the smallest current ten times above the leakage into its node, and trim the CMFB over the worst imbalance plus three sigma. Note that an idle segment of vga_seg still sources 0.97 nA into its WTA input at ff_hot on the extracted cell, which the sizing must keep under a tenth of the smallest winner.
-     - The segment testbench's ``seg_idle`` row (1.11 nA at ff_hot on the extracted vga_seg4), ``tests/test_tables.py`` (off-state current per um of every device and length at ff_hot, held against a direct operating point), and the headroom invariant on the emitted top netlist at ff_hot with vctrl at the bottom of the span (``tests/test_invariants.py``). In the block the idle outputs are larger than the cell's own figure, because the offset copy leaves saturation and its V_SD becomes the slope mirror's V_SG. At ff_hot and the bottom of the span ngspice puts 3.23 nA into losing cell 5 against a 5.13 nA winner (Hyadb predicts 3.29 nA and 5.11 nA), so the tenth asked here is not met. The current enters a losing WTA input, not the winner's node, and imon still follows the winner. Listed as ``hyadb:case:idle_segments``.
+     - The segment testbench's ``seg_idle`` row (1.11 nA at ff_hot on the extracted vga_seg4), ``tests/test_tables.py`` (off-state current per um of every device and length at ff_hot, held against a direct operating point), and the headroom invariant on the emitted top netlist at ff_hot with vctrl at the bottom of the span (``tests/test_invariants.py``). In the block the idle outputs are larger than the cell's own figure, because the offset copy leaves saturation and its V_SD becomes the slope mirror's V_SG. At ff_hot and the bottom of the span ngspice puts 2.46 nA into losing cell 6 against a 4.98 nA winner (Hyadb predicts 2.47 nA and 5.00 nA), so the tenth asked here is not met. The current enters a losing WTA input, not the winner's node, and imon still follows the winner. Listed as ``hyadb:case:idle_segments``.
    * - R5
      - In a three-cell WTA II at 100, 60 and 20 nA the losing cells sit in triode with their followers off, so "every WTA device 50 mV past V_DSAT" fails at every control point.
      - medium
@@ -54,7 +54,7 @@ Findings of the plan
      - The supply table left out the load reference branch, follower pedestals and V_lo copies, and the 1.18 rise of resistor currents at the low-resistor corner, so ff_hot came to 9.1 to 9.6 uA.
      - medium
      - Full branch list at every corner at the top of the span, designed to 8.5 uA at the worst simulated corner, with the resistor caveat in the datasheet.
-     - ``hyadb size`` prints the branch table at every corner (worst 7.54 uA at ff_hot, 7.67 uA in ngspice). The bias cell's outputs follow its native reference, 0.58 to 1.62 times their tt value, rather than the sheet resistance, and the table scales them so. ``tests/test_invariants.py`` holds the emitted netlist's supply at the top of the span to 8.5 uA at ff_cold and ff_hot and the table's total to ngspice within 20%. Planned: signoff supply_current.
+     - ``hyadb size`` prints the branch table at every corner (worst 7.62 uA at ff_hot, 7.74 uA in ngspice). The bias cell's outputs follow its native reference, 0.58 to 1.62 times their tt value, rather than the sheet resistance, and the table scales them so. ``tests/test_invariants.py`` holds the emitted netlist's supply at the top of the span to 8.5 uA at ff_cold and ff_hot and the table's total to ngspice within 20%. Planned: signoff supply_current.
    * - R9
      - A half circuit at 0.9 uA gives 8.3 uVrms with flicker noise against 4 uVrms without, and the top bandwidth is 80 kHz, not the 40 kHz of R_L and 2 pF.
      - medium
@@ -69,7 +69,7 @@ Findings of the plan
      - Core compression alone leaves 1.72 dB against a least-squares line, six-segment ripple 0.43 dB, and both together 2.00 dB with ideal mirrors, before any copy error.
      - high
      - The chords are fitted to the tail current that gives a straight gain in dB through the core's tabulated compression, which brings the same model to 0.56 dB.
-     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), and its test in ``tests/test_pwl.py``. The sizing now fits the chords to the core's gain law from the tables at tt, and predicts 0.35 dB to 0.83 dB of linear-in-dB error over the seven corners before mismatch (``doc/sizing.txt``). Planned: signoff lin_err (``vga:spec:lin_err``).
+     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), and its test in ``tests/test_pwl.py``. The sizing now fits the chords to the core's gain law from the tables at tt, and predicts 0.39 dB to 0.85 dB of linear-in-dB error over the seven corners before mismatch (``doc/sizing.txt``). Planned: signoff lin_err (``vga:spec:lin_err``).
 
 Findings of our own runs
 ------------------------
@@ -96,15 +96,15 @@ Findings of our own runs
    * - X1
      - The WTA output copy, held at 0.6 V, reads +6.65% at a 10 nA winner and -0.24% at 1 uA (tt), and +8.14% to +0.07% at ss_cold. The winner's input node moves from 0.31 V to 0.63 V over that sweep, so the law bends by about 0.6 dB over 40 dB. The testbench sampled only 300 nA and 30 nA winners.
      - medium
-     - Carried into the chord target. Hyadb predicts the tail copy from the tables at the core's tail node against the winner's own drain node (``hyadb.sizing.copy_ratio``), 5.2% at 10 nA to -0.2% at 1 uA with the output at 0.6 V (tt), and fits the chords to the winner current that gives the straight gain, so the bend of the design's span (5.8% between 3.94 nA and 300 nA) is absorbed at tt. The WTA testbench now reads the copy at the design's smallest and largest winner with the output at the core's tail node at each end (0.361 V and 0.229 V). On the extracted vga_wta the spread is 6.24% at tt and 5.84% to 6.96% over the seven corners (``signoff run``). The absorbed 5.8% rests on the tables at the core's tail node and the winner's drain, which both read high without body effect (73 mV and 104 mV at the bottom of the span, tt). The same tables at ngspice's nodes give 7.0%, so about 1.2% more than the sizing's figure is left, about 0.1 dB (``hyadb:case:body_effect``).
-     - The stretch row ``wta_copy_spread`` with its goal of 4.3% to 7.3% about what the sizing absorbs, and the test in ``tests/test_bench_figures.py`` that holds the goal's centre to the sizing and the testbench's two winners to the design. Planned: the 0.3 dB invariant, which must show the bend absorbed (``hyadb:invariant:pwl_error``).
+     - Carried into the chord target. Hyadb predicts the tail copy from the tables at the core's tail node against the winner's own drain node (``hyadb.sizing.copy_ratio``), 5.2% at 10 nA to -0.2% at 1 uA with the output at 0.6 V (tt), and fits the chords to the winner current that gives the straight gain, so the bend of the design's span (6.5% between 3.83 nA and 300 nA) is absorbed at tt. The WTA testbench now reads the copy at the design's smallest and largest winner with the output at the core's tail node at each end (0.361 V and 0.229 V). On the extracted vga_wta the spread is 6.28% at tt and 5.88% to 7.00% over the seven corners (``signoff run``), so 0.2% at tt and at most 0.6% over the corners is left, under 0.1 dB. The tables carry a V_SB axis for the lvt devices, because without it the tail node and the winner's drain read 73 mV and 104 mV high at the bottom of the span (tt). With it the tail node agrees with ngspice within 3 mV, and the winner's drain still reads 44 mV high, from its 4 um devices (``hyadb:case:width_scaling``).
+     - The stretch row ``wta_copy_spread`` with its goal of 5.0% to 8.0% about what the sizing absorbs, and the test in ``tests/test_bench_figures.py`` that holds the goal's centre to the sizing and the testbench's two winners to the design. Planned: the 0.3 dB invariant, which must show the bend absorbed (``hyadb:invariant:pwl_error``).
    * - X2
      - With 40 mismatch samples at tt, the WTA copy sigma is 3.6%, the segment slope sigma 5.8% and the knee sigma 7.5%, against corner errors within 1.7%. Amplified 3.6 to 4.8 times by the offset form, one sigma of knee error is about 2 dB in an upper segment.
      - high
-     - Not met. ``hyadb.matching`` predicts each ratio pair's current sigma from the tabled A_VT and gm/I_D, and the sizing prints it for every pair with the lift of each segment's first point and the worst-of-40 linear-in-dB error that follows. With the cells resized in this issue (input copy 8/8, offset pair in eight 1/8 fingers a side, slope mirror in 1/8 fingers) it predicts 7.0 dB against the 0.9 dB mismatch term, which would take 85 times the gate area of every ratio pair. The largest term is the converter's follower pair (the vctrl follower against a segment's offset follower, 1/0.905 natives): its threshold difference moves a knee by 4 to 8% of the offset current, a third of a segment at one sigma. Forty sampled follower pairs at vga_seg4's tap give 5.5 nA against the predicted 5.2 nA. The extracted cells give a copy sigma of 2.54% and a hand-over sigma of 1.01% for vga_wta, and a slope sigma of 4.61% and a knee sigma of 3.07% for vga_seg4 (40 samples, tt, ``signoff run``), against predictions of 4.29% (slope) and 3.36% (knee).
+     - Not met. ``hyadb.matching`` predicts each ratio pair's current sigma from the tabled A_VT and gm/I_D, and the sizing prints it for every pair with the lift of each segment's first point and the worst-of-40 linear-in-dB error that follows. With the cells resized in this issue (input copy 8/8, offset pair in eight 1/8 fingers a side, slope mirror in 1/8 fingers) it predicts 7.3 dB against the 0.9 dB mismatch term, which would take 94 times the gate area of every ratio pair. The largest term is the converter's follower pair (the vctrl follower against a segment's offset follower, 1/0.905 natives): its threshold difference moves a knee by 4 to 8% of the offset current, a third of a segment at one sigma. Forty sampled follower pairs at vga_seg4's tap give 5.5 nA against the predicted 5.2 nA. The extracted cells give a copy sigma of 2.54% and a hand-over sigma of 1.01% for vga_wta, and a slope sigma of 4.61% and a knee sigma of 3.07% for vga_seg4 (40 samples, tt, ``signoff run``), against predictions of 4.29% (slope) and 3.36% (knee).
      - The sampled stretch rows ``wta_copy_sigma``, ``wta_handover_sigma``, ``seg_slope_sigma`` and ``seg_knee_sigma``, whose goals stand in ``signoff/pending``. ``tests/test_matching.py`` holds the prediction for a 1/8 pfet pair at 100 nA (4.58%) against 40 sampled pairs (4.58%). Planned: the specification's gain_sigma and lin_err_mismatch rows (``hyadb:bench:mismatch``).
    * - X3
-     - The converter delivers I_A with its pedestal (76.9 nA at the bottom of the span), and every segment subtracts its offset from a copy of I_A. A copy error is therefore lifted by (pedestal + I_IN) / (I_IN - X0) at a segment's first point, 3.4 to 9.3 in the sized law, where I_IN / (I_IN - X0) would be 1.1 to 5.8 in segments 2 to 6.
+     - The converter delivers I_A with its pedestal (76.5 nA at the bottom of the span), and every segment subtracts its offset from a copy of I_A. A copy error is therefore lifted by (pedestal + I_IN) / (I_IN - X0) at a segment's first point, 3.5 to 9.8 in the sized law, where I_IN / (I_IN - X0) would be 1.1 to 6.2 in segments 2 to 6.
      - medium
      - None yet. Subtracting the V_lo follower's current once, ahead of the input copies, as the plan's converter does, is not enough, because every offset comes from a follower of the same kind and carries the same pedestal. The lift falls only with a smaller pedestal against the span, which the bottom segment's tap (it must stay above 0 V) and the ss_cold span top both bound, or with offsets drawn as differences of tap voltages rather than follower currents.
      - Found by reasoning from the sizing report (``doc/sizing.txt``, offset lift column). Listed as ``hyadb:case:mismatch``.

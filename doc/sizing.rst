@@ -1,34 +1,36 @@
 Sizing of the block
 ===================
 
-``hyadb size designs/vga.toml`` sizes every cell of ``vga`` from the design input and the device tables, and writes the netlists, ``layout/params.tcl`` and the report ``doc/sizing.txt``. The figures below come from that report for the default design. The steps run in this order.
+``hyadb size designs/vga.toml`` sizes every cell of ``vga`` from the design input and the device tables, and writes the netlists, ``layout/params.tcl`` and the report ``doc/sizing.txt``. The figures below come from that report for the default design unless a run is named. The steps run in this order.
 
 Gain law and range
 ------------------
 
 - The core's tail is four WTA input units on vc, so it carries four times the winner current. The winner runs up to 300 nA, which puts the tail at 1.2 uA at the top of the span.
-- The core is sized first (``doc/core.rst``). Its compression between the ends of the tail range is taken from the tables at all seven corners, and the generator spans the block's 30 dB plus the worst compression (4.64 dB at ss_cold) plus 3 dB, which is 37.6 dB. The winner therefore starts at 3.94 nA.
+- The core is sized first (``doc/core.rst``). Its compression between the ends of the tail range is taken from the tables at all seven corners, and the generator spans the block's 30 dB plus the worst compression (4.89 dB at ss_cold) plus 3 dB, which is 37.9 dB. The winner therefore starts at 3.83 nA.
 - The WTA's output copy is predicted at the core's tail node against the winner's own drain node. The chord target is the winner current that makes the core's gain in dB a straight line in vctrl at tt, through both the compression and this copy.
+- The pair's source and the WTA followers' sources sit off their bodies' rails, so the lvt tables carry a V_SB axis. With it the tail node comes out at 0.364 V and 0.227 V at the ends of the span (tt), against 0.362 V and 0.230 V in ngspice.
 
 Control path and span
 ---------------------
 
 - The span starts at 0.10 V. Its top walks down in 10 mV steps from 0.55 V until the converter sizes and the vctrl follower keeps 50 mV past V_DSAT at ss_cold with a further 50 mV of guard. The guard covers the follower's drain diode, which sits 36 mV further from vdd in ngspice than the 1 um tables predict, so the follower keeps 70 mV there rather than the predicted 103 mV. The top lands at 0.51 V.
-- R_c is set so that I_A rises by the law's full I_IN over the span at tt. The native still carries 76.9 nA at the bottom of the span, and that pedestal rides in every segment's input copy and offset (case X3 of ``doc/design_review.rst``).
+- R_c is set so that I_A rises by the law's full I_IN over the span at tt. The native still carries 76.5 nA at the bottom of the span, and that pedestal rides in every segment's input copy and offset (case X3 of ``doc/design_review.rst``).
 - The offset of each segment is a follower current at a tap of the string, placed by inverting the follower model at tt. The knee of a segment therefore falls where vctrl equals its tap at every corner, whatever the resistor and the follower's V_GS.
 
 Law and segments
 ----------------
 
-- The breakpoint search of ``hyadb.pwl`` quantizes each chord's slope to a ratio of up to eight fingers and judges a set of breakpoints by its worst segment. The slopes are 1/6, 1/3, 2/3, 4/3, 8/3 and 6/1.
+- The breakpoint search of ``hyadb.pwl`` quantizes each chord's slope to a finger ratio and judges a set of breakpoints by its worst segment. A slope with many diode fingers runs its diode sparse, and at ff_hot the offset copy on the diode's node then leaves saturation. With up to eight fingers the search took 5/8 for the third segment, which Hyadb predicts at -7.7% of slope at ff_hot. The finger limit therefore steps down until every segment's predicted slope error is within the segment testbench's 2% at every corner, which gives seven. The slopes are 1/6, 1/3, 2/3, 4/3, 3/1 and 7/1.
 - Each segment is drawn from unit devices: the input copy 8/8 with an 8/2 cascode, the offset pair in eight 1/8 pfet fingers a side, and the slope mirror in 1/8 fingers. The offset pair is sparse on purpose. With four 2/8 fingers a side, its copy sat at the slope diode's V_SG and read the slope -2.4% and the knee -2.7% at ff_hot on the extracted vga_seg4. Eight 1/8 fingers give -1.3% and -1.2%.
-- The bias cell's reference is a native follower too, so its outputs span 0.58 (ss_cold) to 1.62 (ff_hot) times their tt value, and the WTA's bias, the CMFB and the cascode bias follow it. The cascode bias is the current and cascode width that give the largest least margin, over every corner, of the input copy at the top of the span and of the master's cascode at the bottom. A larger current starves the master's cascode at ff_hot and a smaller one the copy at ss_cold. The tables put the best at 100 nA (tt) into the 0.5/8 diode with an 8/2 cascode, with 58 mV at worst, and ngspice keeps every device of the emitted netlist 50 mV past V_DSAT at all corners.
+- The bias cell's reference is a native follower too, so its outputs span 0.58 (ss_cold) to 1.62 (ff_hot) times their tt value, and the WTA's bias, the CMFB and the cascode bias follow it. The cascode bias is the current and cascode width that give the largest least margin, over every corner, of the input copy at the top of the span and of the master's cascode at the bottom. A larger current starves the master's cascode at ff_hot and a smaller one the copy at ss_cold. The tables put the best at 100 nA (tt) into the 0.5/8 diode with an 8/2 cascode, and ngspice keeps every device of the emitted netlist 50 mV past V_DSAT at all corners.
 
 Budgets
 -------
 
-- The branch table gives the supply current of each branch at the top of the span at every corner, from the tables and the follower model. The string follows the corner's sheet resistance, and the bias cell's outputs follow its native reference. The worst is 7.54 uA at ff_hot, against the design target of 8.5 uA. ngspice gives 7.67 uA for the emitted netlist there, 6.38 uA at ff_cold against 6.43 uA, and 5.60 uA at tt against 5.61 uA (``tests/test_invariants.py`` holds them within 20%).
-- The linear-in-dB budget of 2 dB is split in the design input into ripple (0.5 dB), compression residue (0.3 dB), corner copy error (0.3 dB) and mismatch (0.9 dB). The report puts the quantized law's ripple at 0.56 dB and the whole error before mismatch at 0.35 dB to 0.83 dB over the corners. The latter includes each segment's slope and knee error at every corner, predicted from the g_ds tables with the offset copy on the slope diode's node and the slope copy at the winner's node. For vga_seg4 at ff_hot, with its output held at 0.45 V as in its testbench, this gives -1.64% and -1.17% against -1.33% and -1.22% from its testbench on the extracted cell. The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, each lifted by the offset form, and held on the worst of 40 samples as 2.2 sigma. It comes to 7.0 dB and is not met. The largest term is the converter's follower pair, the vctrl follower against a segment's offset follower, whose threshold difference of about 20 mV moves a knee by about a third of a segment. Forty sampled pairs at vga_seg4's tap give a sigma of 5.5 nA against the predicted 5.2 nA (``tests/test_sizing.py``). The ripple also exceeds its 0.5 dB term by 0.06 dB.
+- The branch table gives the supply current of each branch at the top of the span at every corner, from the tables and the follower model. The string follows the corner's sheet resistance, and the bias cell's outputs follow its native reference. The worst is 7.62 uA at ff_hot, against the design target of 8.5 uA. ngspice gives 7.74 uA for the emitted netlist there, 6.45 uA at ff_cold against 6.50 uA, and 5.66 uA at tt against 5.67 uA (``tests/test_invariants.py`` holds them within 20%).
+- The linear-in-dB budget of 2 dB is split in the design input into ripple (0.5 dB), compression residue (0.3 dB), corner copy error (0.3 dB) and mismatch (0.9 dB). The report puts the quantized law's ripple at 0.62 dB, over its term, and the whole error before mismatch at 0.39 dB to 0.85 dB over the corners. The latter includes each segment's slope and knee error at every corner, predicted from the g_ds tables with the offset copy on the slope diode's node and the slope copy at the winner's node. For vga_seg4 at ff_hot, with its output held at 0.45 V as in its testbench, this gives -1.64% and -1.17% against -1.33% and -1.22% from its testbench on the extracted cell.
+- The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, each lifted by the offset form, and held on the worst of 40 samples as 2.2 sigma. It comes to 7.3 dB and is not met. The largest term is the converter's follower pair, the vctrl follower against a segment's offset follower, whose threshold difference of about 20 mV moves a knee by about a third of a segment. Forty sampled pairs at vga_seg4's tap give a sigma of 5.5 nA against the predicted 5.2 nA (``tests/test_sizing.py``).
 - The area limit is split between the cells in the design input, and the report sets each cell's gate and resistor area beside its share. The drawn cells are several times their gate area. In ``signoff run`` the six segments measure 2218 um2 each, 13.3k um2 against a share of 13.5k um2, and vga_wta 1355 um2.
 
 Checks
@@ -36,3 +38,4 @@ Checks
 
 - ``tests/test_invariants.py`` holds every size to the 5 nm grid, the kit's minimums and the legal-size scan, every judged device 50 mV past V_DSAT at seven corners and eight control points on the emitted netlist, and the supply at the top of the span at ff_cold and ff_hot.
 - Losing WTA cells and the segments that do not carry the output at a control point are exempt by role. Everything else is judged, which includes the core, the converter, the followers and the bias.
+- At ff_hot and the bottom of the span a segment whose offset lies well above I_A still sources up to 2.47 nA into its losing WTA input (ngspice 2.46 nA in cell 6), against a winner of 5.00 nA (ngspice 4.98 nA), because the offset copy's small V_SD is the slope mirror's V_SG. The current enters a losing cell, and imon follows the winner.

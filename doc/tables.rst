@@ -1,21 +1,24 @@
 Device tables
 =============
 
-Hyadb sizes from tables that ngspice extracts from the kit's own models (``libs.tech/combined/sky130.lib.spice``) at the seven corners of the specification. ``hyadb/tables.py`` writes them and reads them back, and ``make tables`` rebuilds every one outside CI. The figures below come from the run that made the committed tables, ``make tables JOBS=6``: 105 files, 4.64 MB, 345 s on six workers (33 minutes of ngspice time, so about 17 minutes on two cores).
+Hyadb sizes from tables that ngspice extracts from the kit's own models (``libs.tech/combined/sky130.lib.spice``) at the seven corners of the specification. ``hyadb/tables.py`` writes them and reads them back, and ``make tables`` rebuilds every one outside CI. The figures below come from the run that made the committed tables, ``make tables JOBS=6``: 105 files, 4.64 MB, 345 s on six workers (33 minutes of ngspice time, so about 17 minutes on two cores). The V_SB axes of the lvt devices, the native's lower V_DS points and its length of 0.905 um were added later by re-running the sweeps (and, for the native, its noise, mismatch and legal-size scan) alone, which took about a minute on six workers and brought the tables to 14 MB.
 
 Sweeps
 ------
 
-Each device is 1 um wide with one finger and carries the drain and source diffusions of the kit's xschem symbols, so the junction leakage is counted as in the cell netlists. V_GS is swept in 20 mV steps at each V_DS, and for the native at each V_SB with its body at ground. The lvt devices have their body on the source.
+Each device is 1 um wide with one finger and carries the drain and source diffusions of the kit's xschem symbols, so the junction leakage is counted as in the cell netlists. V_GS is swept in 20 mV steps at each V_DS and each V_SB, with the body at its rail (vss for the nfets, vdd for the pfet).
 
 ================ ======================= ============== ============================== ====================
 device           L (um)                  V_GS (V)       V_DS (V)                       V_SB (V)
 ================ ======================= ============== ============================== ====================
-nfet_01v8_lvt    0.5, 1, 2, 4, 8          -0.5 to 1.2    0.05, 0.1, 0.2, 0.3, 0.45,     0
+nfet_01v8_lvt    0.5, 1, 2, 4, 8          -0.5 to 1.2    0.05, 0.1, 0.2, 0.3, 0.45,     0, 0.3, 0.6
                                                          0.6, 0.9, 1.2
-pfet_01v8_lvt    0.35, 0.5, 1, 2, 4, 8    -0.5 to 1.2    as the nfet                    0
-nfet_03v3_nvt    0.5, 0.7, 0.908          -0.9 to 0.9    0.3, 0.6, 0.9, 1.2             0, 0.2, 0.4, 0.6
+pfet_01v8_lvt    0.35, 0.5, 1, 2, 4, 8    -0.5 to 1.2    as the nfet                    0, 0.3, 0.6, 0.9
+nfet_03v3_nvt    0.5, 0.7, 0.905          -0.9 to 0.9    0.1, 0.2, 0.3, 0.45, 0.6,      0, 0.2, 0.4, 0.6
+                                                         0.9, 1.2
 ================ ======================= ============== ============================== ====================
+
+The V_SB axes serve the devices whose source sits off its body's rail: the core's pair on the tail node, the WTA's followers on vc and one V_SG below vdd, and the native followers. The native's V_DS reaches down to 0.1 V because its drain sits on a pfet diode and comes within about 0.1 V of its source at the top of the span. Its top length is 0.905 um, on the 5 nm grid, the longest its model bins take.
 
 Every point gives the drain current per um (the terminal current, junction leakage included), gm/I_D, g_ds/I_D, V_DSAT and V_TH. The pfet is stored as magnitudes (V_SG, V_SD, \|I_D\|, \|V_TH\|). The grid reaches below V_GS = 0 because the short pfet at ff_hot still conducts 0.17 uA per um there and reaches its gm/I_D peak near V_SG = -0.4 V. The sweep decks set abstol to 1 fA, because ngspice's default of 1 pA left gm/I_D a few percent jagged near 10 pA.
 
@@ -47,7 +50,7 @@ pfet_01v8_lvt    4       0.36 nA
 pfet_01v8_lvt    8       0.14 nA
 nfet_03v3_nvt    0.5     26 uA
 nfet_03v3_nvt    0.7     2.9 uA
-nfet_03v3_nvt    0.908   1.8 uA
+nfet_03v3_nvt    0.905   1.8 uA
 ================ ======= ==================
 
 The pfet dominates by two to four decades, so every off or nA pfet must be long. The native is on at V_GS = 0 by design and has no off state in this sense.

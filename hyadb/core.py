@@ -92,19 +92,23 @@ def diode_vgs(table, id_per_um):
 
 
 def pair_point(sizes, i_tail, corner, vin_cm, vout_cm):
-    """V_GS, V_DS, gm/I_D and g_ds/I_D of one pair device, with its source on the tail node."""
+    """V_GS, V_DS, gm/I_D and g_ds/I_D of one pair device, with its source on the tail node.
+
+    The pair's body is at vss, so its V_SB is the tail node's voltage.
+    """
     table = tables.load(NFET, sizes["pair_l"], corner)
     density = i_tail / 2 / (sizes["pair_count"] * sizes["pair_w"])
     vgs = table.vgs_at(density, 0.3)
     for _ in range(40):
-        vds = vout_cm - (vin_cm - vgs)
-        step = table.vgs_at(density, vds)
+        tail = vin_cm - vgs
+        step = table.vgs_at(density, vout_cm - tail, max(tail, 0.0))
         if abs(step - vgs) < 1e-6:
             break
-        vgs = step
+        vgs = 0.5 * (vgs + step)
+    tail = max(vin_cm - vgs, 0.0)
     vds = vout_cm - (vin_cm - vgs)
-    return {"vgs": vgs, "vds": vds, "vdsat": table("vdsat", vgs, vds),
-            "gm_id": table("gm_id", vgs, vds), "gds_id": table("gds_id", vgs, vds)}
+    return {"vgs": vgs, "vds": vds, "vdsat": table("vdsat", vgs, vds, tail),
+            "gm_id": table("gm_id", vgs, vds, tail), "gds_id": table("gds_id", vgs, vds, tail)}
 
 
 def load_point(sizes, i_tail, corner, vout_cm):

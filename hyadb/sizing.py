@@ -19,6 +19,8 @@ SPAN_MARGIN = 0.05            # V, kept below the ss_cold tracking limit of the 
 SPAN_TOP = 0.55               # V, the highest span top we ask for
 PEDESTAL_FLOOR = 10e-9        # A, least follower current at the bottom offset tap
 MAX_FINGERS = 8               # slope fingers on either side
+LEAST_FINGERS = 4
+SLOPE_GOAL = 2.0              # %, the segment testbench's own goal on the slope
 MARGIN = 0.050                # V past V_DSAT
 SEGMENT_CELL = "vga_seg{}"
 
@@ -72,6 +74,7 @@ class Design:
     split: dict = field(default_factory=dict)     # lin_err term -> dB
     sigma: dict = field(default_factory=dict)     # ratio pair -> percent
     copy_errors: dict = field(default_factory=dict)  # corner -> [(slope %, knee %) of each segment]
+    fingers: int = MAX_FINGERS  # most fingers on either side of a slope
 
     @property
     def segment_count(self):
@@ -83,20 +86,21 @@ class Design:
 def winner_nodes(current, corner, scale=1.0):
     """vc and the drain of the winning input device, from the cell's follower loop.
 
-    Both followers' bodies sit at the rails and the lvt tables hold V_SB = 0
-    only, so body effect is left out. The two thresholds move the same way
-    and their shifts largely cancel in the drain node. scale is the bias
-    cell's output at the corner against its tt value.
+    The nfet follower's source sits at vc and the pfet follower's one V_SG
+    below vdd, both off their bodies' rails, so each is looked up at its V_SB.
+    scale is the bias cell's output at the corner against its tt value.
     """
     unit = tables.load("nfet_01v8_lvt", WTA["in_l"], corner)
     pfollow = tables.load("pfet_01v8_lvt", WTA["fp_l"], corner)
     nfollow = tables.load("nfet_01v8_lvt", WTA["fn_l"], corner)
     drain, follower_node = 0.45, 0.75
-    for _ in range(12):
+    for _ in range(20):
         vc = unit.vgs_at(current / WTA["in_w"], vds=drain)
-        follower_node = vc + nfollow.vgs_at(scale * WTA_TAIL / (WTA["fn_count"] * WTA["fn_w"]), vds=VDD - vc)
-        drain = follower_node - pfollow.vgs_at(scale * WTA_CELL * WTA["cb_w"] / WTA["bp_w"] / WTA["fp_w"],
-                                               vds=follower_node)
+        follower_node = vc + nfollow.vgs_at(scale * WTA_TAIL / (WTA["fn_count"] * WTA["fn_w"]), vds=VDD - vc,
+                                            vsb=vc)
+        step = follower_node - pfollow.vgs_at(scale * WTA_CELL * WTA["cb_w"] / WTA["bp_w"] / WTA["fp_w"],
+                                              vds=follower_node, vsb=VDD - follower_node)
+        drain = 0.5 * (drain + step)
     return vc, drain
 
 
@@ -305,9 +309,34 @@ def generator_range(spec, exp_top):
 
 
 def size(spec):
+    """The sized design, with the most slope fingers whose segments keep their slope at every corner.
+
+    A slope with many diode fingers runs its diode sparse, so at ff_hot the
+    offset copy on the diode's node leaves saturation and the slope falls. The
+    finger limit steps down from MAX_FINGERS until every segment's predicted
+    slope error at every corner is within SLOPE_GOAL.
+    """
     exp_top = TAIL_TOP / TAIL_UNITS
     core_sizes, range_db, exp_low, compression = generator_range(spec, exp_top)
-    winners, tails, nodes, gains = tail_curve(core_sizes, exp_low, exp_top)
+    curve = tail_curve(core_sizes, exp_low, exp_top)
+    refused = []
+    for fingers in range(MAX_FINGERS, LEAST_FINGERS - 1, -1):
+        design = assemble(spec, core_sizes, range_db, exp_low, compression, curve, fingers)
+        worst = max(abs(slope) for errors in design.copy_errors.values() for slope, _ in errors)
+        if worst <= SLOPE_GOAL:
+            design.fingers = fingers
+            design.sigma = ratio_sigmas(design)
+            design.split = error_split(design)
+            return design
+        refused.append(f"{fingers} fingers: {worst:.2f}%")
+    raise ValueError(f"no finger limit keeps every segment's slope within {SLOPE_GOAL:g}% at every corner: "
+                     + ", ".join(refused))
+
+
+def assemble(spec, core_sizes, range_db, exp_low, compression, curve, fingers):
+    """Law, converter, segments, bias and branch table for one finger limit."""
+    exp_top = TAIL_TOP / TAIL_UNITS
+    winners, tails, _, gains = curve
 
     # The I_IN scale puts the geometric middle of the chord slopes near one, so
     # the finger ratios centre on 1/1.
@@ -322,9 +351,8 @@ def size(spec):
         ctrl = size_control(pedestal, x_top)
         gates, inputs = control_curve(ctrl)
         target = law_target(winners, gains, gates, inputs)
-        law = pwl.search(target, 0.0, float(inputs[-1]), segments, max_fingers=MAX_FINGERS)
-        pedestal_now = ctrl.i_a[0]
-        if pedestal_now + law.offsets[0] >= PEDESTAL_FLOOR:
+        law = pwl.search(target, 0.0, float(inputs[-1]), segments, max_fingers=fingers)
+        if ctrl.i_a[0] + law.offsets[0] >= PEDESTAL_FLOOR:
             break
         pedestal = 1.1 * (PEDESTAL_FLOOR - law.offsets[0])
     else:
@@ -355,8 +383,6 @@ def size(spec):
     if total > spec.supply.worst_corner_ua:
         raise ValueError(f"{spec.source}: supply.worst_corner_ua of {spec.supply.worst_corner_ua:g} uA cannot be "
                          f"met, the sized block draws {total:.2f} uA at {worst} at the top of the span")
-    design.sigma = ratio_sigmas(design)
-    design.split = error_split(design)
     return design
 
 
@@ -579,6 +605,8 @@ def report(design):
              f"winner current {design.exp_range[0] * 1e9:.2f} nA to {design.exp_range[1] * 1e9:.1f} nA, "
              f"core tail {TAIL_UNITS} units",
              f"vctrl span {design.span[0]:.3f} V to {design.span[1]:.3f} V, I_A from {design.pedestal * 1e9:.1f} nA",
+             f"slopes of up to {design.fingers} fingers a side, the most that keep every segment's slope within "
+             f"{SLOPE_GOAL:g}% at every corner",
              ""]
     rows = []
     amplification = design.split["amplification"]

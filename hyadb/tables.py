@@ -40,7 +40,7 @@ class Device:
     lengths: tuple
     vgs: tuple                                # start, stop, step
     vds: tuple
-    vsb: tuple = (0.0,)                       # body at ground when more than one
+    vsb: tuple = (0.0,)                       # body at the rail when more than one
 
     @property
     def model(self):
@@ -48,11 +48,17 @@ class Device:
 
 
 LVT_VDS = (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2)
+# the pair's source sits at the tail node and the WTA followers' sources at vc
+# and one V_SG below vdd, all off their rails; the pfet follower's source can
+# sit more than 0.6 V below vdd at ff_hot
+NFET_VSB = (0.0, 0.3, 0.6)
+PFET_VSB = (0.0, 0.3, 0.6, 0.9)
 DEVICES = {
     # V_GS starts at -0.5 V, because the short pfet at ff_hot conducts 0.17 uA per um at
     # V_GS = 0 and reaches deep weak inversion only near -0.4 V
-    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.5, 1.0, 2.0, 4.0, 8.0), (-0.5, 1.2, 0.02), LVT_VDS),
-    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 1.0, 2.0, 4.0, 8.0), (-0.5, 1.2, 0.02), LVT_VDS),
+    "nfet_01v8_lvt": Device("nfet_01v8_lvt", 1, (0.5, 1.0, 2.0, 4.0, 8.0), (-0.5, 1.2, 0.02), LVT_VDS, NFET_VSB),
+    "pfet_01v8_lvt": Device("pfet_01v8_lvt", -1, (0.35, 0.5, 1.0, 2.0, 4.0, 8.0), (-0.5, 1.2, 0.02), LVT_VDS,
+                            PFET_VSB),
     # the native follower sits between vctrl and a grounded body,
     # and a pfet diode in its drain, so its V_DS falls to about 0.1 V at the top of the span
     "nfet_03v3_nvt": Device("nfet_03v3_nvt", 1, (0.5, 0.7, 0.905), (-0.9, 0.9, 0.02),

@@ -64,8 +64,8 @@ set seg5(cas_l) 2
 set seg5(p_w) 1
 set seg5(p_l) 8
 set seg5(off_count) 8
-set seg5(diode_count) 3
-set seg5(out_count) 8
+set seg5(diode_count) 1
+set seg5(out_count) 3
 set seg6(in_w) 8
 set seg6(in_l) 8
 set seg6(cas_w) 8
@@ -74,4 +74,4 @@ set seg6(p_w) 1
 set seg6(p_l) 8
 set seg6(off_count) 8
 set seg6(diode_count) 1
-set seg6(out_count) 6
+set seg6(out_count) 7

@@ -88,8 +88,8 @@ BOUT out vss I = max(max(max(i(v1), i(v2)), max(i(v3), i(v4))), max(i(v5), i(v6)
 def test_copy_errors_against_hand_calculation(tmp_path):
     figures = run_deck("wta.sp", standin_wta(tmp_path, SLOPED_WTA))
 
-    # 10% per volt at 0.361 V and 0.229 V, plus 2 nA on 3.938 nA and on 300 nA
-    small, large = 3.61 + 100 * 2 / 3.938, 2.29 + 100 * 2 / 300
+    # 10% per volt at 0.361 V and 0.229 V, plus 2 nA on 3.83 nA and on 300 nA
+    small, large = 3.61 + 100 * 2 / 3.83, 2.29 + 100 * 2 / 300
     assert figures["copy_small_err_pct"] == pytest.approx([small], abs=0.01)
     assert figures["copy_large_err_pct"] == pytest.approx([large], abs=0.01)
     assert figures["copy_spread_pct"] == pytest.approx([small - large], abs=0.01)
@@ -201,10 +201,10 @@ def test_garbled_or_missing_winner_line_fails(text):
 
 def test_segment_errors_against_hand_calculation():
     figures = run_deck("seg.sp", STANDIN / "vga_seg4.spice")
-    slope, offset, leak = 1.36, 0.95 * 129.35, 2.0
+    slope, offset, leak = 1.36, 0.95 * 128.82, 2.0
     knee = offset - leak / slope
     assert figures["slope_err_pct"][0] == pytest.approx(100 * (slope / (4 / 3) - 1), abs=0.1)
-    assert figures["bp_err_pct"][0] == pytest.approx(100 * (knee / 129.35 - 1), abs=0.3)
+    assert figures["bp_err_pct"][0] == pytest.approx(100 * (knee / 128.82 - 1), abs=0.3)
     assert figures["idle_na"][0] == pytest.approx(leak, abs=0.01)
 
 

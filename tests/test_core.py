@@ -235,11 +235,12 @@ def test_gain_against_hand_calculation():
     i_tail = BUDGET.i_tail_max
     table = tables.load(core.NFET, SIZES["pair_l"], "tt")
     density = i_tail / 2 / SIZES["pair_count"]
+    # the source sits at the tail node, 0.7 V - V_GS, above the grounded body
     vgs = table.vgs_at(density, 0.3)
-    for _ in range(40):
-        vgs = table.vgs_at(density, vgs)
-    gm = i_tail / 2 * table("gm_id", vgs, vgs)
-    gds_n = i_tail / 2 * table("gds_id", vgs, vgs)
+    for _ in range(60):
+        vgs = 0.5 * (vgs + table.vgs_at(density, vgs, 0.7 - vgs))
+    gm = i_tail / 2 * table("gm_id", vgs, vgs, 0.7 - vgs)
+    gds_n = i_tail / 2 * table("gds_id", vgs, vgs, 0.7 - vgs)
     ptable = tables.load(core.PFET, SIZES["load_l"], "tt")
     vsg = core.diode_vgs(ptable, i_tail / SIZES["k"] / SIZES["diode_count"])
     gds_p = i_tail / 2 * ptable("gds_id", vsg, 1.2 - 0.7)

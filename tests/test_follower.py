@@ -167,9 +167,11 @@ def test_unknown_device_raises():
         follower.current(0.2, RESISTANCE, "tt", WIDTH, LENGTH, VDD, device="nokit")
 
 
-def test_device_without_body_axis_raises():
+def test_source_past_the_body_axis_raises():
+    # the lvt nfet's V_SB axis ends at 0.6 V, which a 1.2 V gate drives its source past
+    assert follower.current(0.9, RESISTANCE, "tt", WIDTH, 1.0, VDD, device="nfet_01v8_lvt") > 0
     with pytest.raises(OutOfTable, match="V_SB"):
-        follower.current(0.2, RESISTANCE, "tt", WIDTH, 1.0, VDD, device="nfet_01v8_lvt")
+        follower.current(1.2, RESISTANCE, "tt", WIDTH, 1.0, VDD, device="nfet_01v8_lvt")
 
 
 @pytest.mark.parametrize("current", [0.0, -1e-9, float("nan")])

@@ -219,3 +219,39 @@ def test_follower_pairs_refuse_too_few_samples():
         matching.sampled_follower_shift(1.0, 0.905, 2e6, 0.3, samples=1)
     with pytest.raises(ValueError):
         matching.sampled_follower_shift(0.0, 0.905, 2e6, 0.3)
+
+
+# FINGER LIMIT
+
+def fake_sizing(monkeypatch, slopes):
+    """Stand-ins around size(): slopes maps a finger limit to its worst predicted slope error in %."""
+    monkeypatch.setattr(sizing, "generator_range", lambda spec, top: ({}, 38.0, 4e-9, {}))
+    monkeypatch.setattr(sizing, "tail_curve", lambda *arguments, **keywords: None)
+    monkeypatch.setattr(sizing, "ratio_sigmas", lambda design: {})
+    monkeypatch.setattr(sizing, "error_split", lambda design: {})
+
+    def assemble(spec, core_sizes, range_db, exp_low, compression, curve, fingers):
+        errors = {"tt": [(0.1, 0.0)], "ff_hot": [(-slopes[fingers], 0.0)]}
+        return types.SimpleNamespace(copy_errors=errors, fingers=None)
+
+    monkeypatch.setattr(sizing, "assemble", assemble)
+
+
+def test_finger_limit_steps_down_until_the_slope_holds(monkeypatch):
+    goal = sizing.SLOPE_GOAL
+    fake_sizing(monkeypatch, {8: goal + 0.01, 7: goal - 0.01, 6: 0.5, 5: 0.5, 4: 0.5})
+    assert sizing.size(None).fingers == 7
+    fake_sizing(monkeypatch, {8: goal - 0.01, 7: goal + 0.01, 6: 0.5, 5: 0.5, 4: 0.5})
+    assert sizing.size(None).fingers == 8
+
+
+def test_finger_limit_refuses_when_no_limit_holds(monkeypatch):
+    fake_sizing(monkeypatch, dict.fromkeys(range(4, 9), sizing.SLOPE_GOAL + 0.01))
+    with pytest.raises(ValueError, match="finger limit"):
+        sizing.size(None)
+
+
+def test_sized_design_keeps_every_slope(design):
+    worst = max(abs(slope) for errors in design.copy_errors.values() for slope, _ in errors)
+    assert worst <= sizing.SLOPE_GOAL
+    assert max(max(ratio) for ratio in design.law.ratios) <= design.fingers

@@ -29,10 +29,10 @@ def printed(text):
 
 # RE-EXTRACTION OF COMMITTED POINTS
 
-# one point of each device at ss_cold, the native with its source lifted
+# one point of each device at ss_cold, each with its source lifted off its body
 POINTS = [
-    ("nfet_01v8_lvt", 4.0, 0.0, 0.6, 0.4),
-    ("pfet_01v8_lvt", 8.0, 0.0, 0.6, 0.5),
+    ("nfet_01v8_lvt", 4.0, 0.3, 0.6, 0.4),
+    ("pfet_01v8_lvt", 8.0, 0.6, 0.6, 0.5),
     ("nfet_03v3_nvt", 0.7, 0.4, 0.9, 0.1),
 ]
 
@@ -251,7 +251,8 @@ def test_grid_edge_and_just_past():
     assert table("vth", 1.2, 1.2) > 0
     assert table("vth", -0.5, 0.05) > 0
     for vgs, vds, vsb, axis in [(1.201, 0.6, 0.0, "vgs"), (-0.501, 0.6, 0.0, "vgs"),
-                                (0.4, 0.049, 0.0, "vds"), (0.4, 1.201, 0.0, "vds"), (0.4, 0.6, 0.001, "vsb")]:
+                                (0.4, 0.049, 0.0, "vds"), (0.4, 1.201, 0.0, "vds"), (0.4, 0.6, 0.601, "vsb"),
+                                (0.4, 0.6, -0.001, "vsb")]:
         with pytest.raises(OutOfTable, match=axis):
             table("gm_id", vgs, vds, vsb)
 
