@@ -2,9 +2,8 @@ import math
 import re
 from dataclasses import dataclass, field
 
-from scipy.optimize import brentq
-
 import numpy as np
+from scipy.optimize import brentq
 
 from hyadb import control, core, follower, matching, pwl, tables
 
@@ -15,7 +14,6 @@ TAIL_TOP = 1.2e-6             # A, core tail at maximum gain
 TAIL_UNITS = 4                # core tail devices per WTA input device
 RANGE_MARGIN_DB = 3.0         # generator range above the block's range and its worst compression
 SPAN_LOW = 0.10               # V, bottom of the vctrl span
-SPAN_MARGIN = 0.05            # V, kept below the ss_cold tracking limit of the follower
 SPAN_TOP = 0.55               # V, the highest span top we ask for
 PEDESTAL_FLOOR = 10e-9        # A, least follower current at the bottom offset tap
 MAX_FINGERS = 8               # slope fingers on either side
@@ -32,7 +30,6 @@ WTA_CELL = 20e-9              # A out of ibp
 CASCODE_CURRENTS = (50e-9, 75e-9, 100e-9, 125e-9, 150e-9, 200e-9)   # A into the vcas diode
 CASCODE_WIDTHS = (4.0, 8.0)   # um, the input copy's cascode
 CASCODE_DIODE = (0.5, 8.0)    # um, W and L of the vcas diode
-GUARD = 0.020                 # V, kept above MARGIN by the sizing's own prediction
 LOSER_NODE = 0.05             # V, input node of a losing WTA cell, which its device pulls near vss
 IDLE = 1.1                    # a segment is idle once its offset exceeds its input by this factor
 # The follower's drain diode, one device of eight 1 um fingers, sits about 35 mV
@@ -55,8 +52,8 @@ CONTROL_DEVICES = {
 class Design:
     spec: object
     core: dict
-    ctrl: dict
-    bias: dict
+    ctrl: object              # control.ControlSizing
+    bias: object              # control.BiasSizing
     wta: dict
     segments: list            # template values of each segment
     law: pwl.Law              # in I_IN, amperes
@@ -184,7 +181,10 @@ def cascode_margin(current, cascode_width, span_currents, corner):
 
     span_currents holds I_A at the bottom and the top of the span. The copy is
     tightest at the top, where its cascode's V_GS is largest, and the master's
-    cascode at the bottom, where the master's own V_GS is smallest.
+    cascode at the bottom, where the master's own V_GS is smallest. The
+    cascode is looked up without body effect. With it the tables ask 150 nA,
+    which ngspice refuses at ff_hot (the master's cascode keeps 50 mV), because
+    the 8 um cascodes and the 0.5 um diode depart from the 1 um tables.
     """
     diode = tables.load("nfet_01v8_lvt", CASCODE_DIODE[1], corner)
     cascode = tables.load("nfet_01v8_lvt", SEGMENT["cas_l"], corner)
