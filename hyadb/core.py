@@ -4,9 +4,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from hyadb import control, tables
+from hyadb import control, headroom, tables
 from hyadb.emit import RESISTOR_WIDTHS, render, um
-from hyadb.ngspice import corner_models
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -64,9 +63,7 @@ def passive_corners(limits=tables.LIMITS):
 
 def model_lines(corner):
     """Model library lines and temperature of one corner, its resistor and capacitor corner included."""
-    process, temperature = tables.corners()[corner]
-    passive = passive_corners()[corner]
-    return [*corner_models(process, "typ" if passive == "nom" else passive), f".temp {temperature:g}"]
+    return headroom.corner_setup(corner)[0]
 
 
 # DEVICES
