@@ -66,8 +66,16 @@ def attempt(deck, outputs=(), timeout=600):
             if written.is_file():
                 files[name] = written.read_text()
     log = result.stdout + "\n" + result.stderr
-    failed = result.returncode != 0 or bool(re.search(r"^(Error|Fatal)", log, re.M))
-    return failed, result.stdout, log, files
+    return result.returncode != 0 or printed_error(log), result.stdout, log, files
+
+
+def printed_error(log):
+    """True when a line of the log starts with Error or Fatal.
+
+    A sweep's progress counter ends in a carriage return, and the message that
+    follows it shares its line, so a carriage return also starts a line here.
+    """
+    return bool(re.search(r"^(Error|Fatal)", log.replace("\r", "\n"), re.M))
 
 
 def run(deck, timeout=600, outputs=()):

@@ -231,6 +231,11 @@ def peak_error_db(range_db, segments):
 
 def deviation_db(x, level_db):
     """Largest distance of level_db from its least-squares straight line against x."""
+    return float(np.max(np.abs(residuals_db(x, level_db))))
+
+
+def residuals_db(x, level_db):
+    """Signed distance of level_db from its least-squares straight line against x, at every x."""
     x = np.asarray(x, dtype=float)
     level_db = np.asarray(level_db, dtype=float)
     if x.ndim != 1 or x.size < 2:
@@ -247,7 +252,7 @@ def deviation_db(x, level_db):
     # centred and scaled to keep the fit well conditioned for x in amperes
     unit = (x - x.mean()) / (x[-1] - x[0])
     line = np.polyval(np.polyfit(unit, level_db, 1), unit)
-    return float(np.max(np.abs(level_db - line)))
+    return level_db - line
 
 
 # FINGER RATIOS
