@@ -24,7 +24,7 @@ Findings of the plan
      - An lvt mirror at 100 nA moves 4% per 100 mV of V_DS at L = 1 um. The offset form multiplies an unshared copy error by 3.6 to 4.8 in the upper segments, so 1% costs 0.32 dB.
      - high
      - Mirrors at L of 4 um or more. In vga_seg the input copy is cascoded against a cascoded master (S1), and the offset copy lands on the slope diode's own node at the finger size of its master. The segment pfets are 1/8, which took the worst knee error of the segment testbench on the schematic from -5.9% with 2/4 to -1.7%, both at ff_hot.
-     - The segment testbench (``seg_slope``, ``seg_knee``) at seven corners on the extracted cell. Planned: the 0.3 dB invariant and the per-segment slope and offset extraction from the imon sweep (``hyadb:invariant:pwl_error``).
+     - The segment testbench (``seg_slope``, ``seg_knee``) at seven corners on the extracted cell. At tt each segment's slope and knee are also fitted from the block's vctrl sweep on the schematic netlist (``tests/test_transfer.py``), and each segment's own output agrees with the predicted copy errors within 0.1 point.
    * - R3
      - Halving a middle or top slope mirror costs only 1.4 to 2.2 dB, so the planted fault need not fail the 2 dB row. The design input has no slope key to patch.
      - high
@@ -97,7 +97,7 @@ Findings of our own runs
      - The WTA output copy, held at 0.6 V, reads +6.65% at a 10 nA winner and -0.24% at 1 uA (tt), and +8.14% to +0.07% at ss_cold. The winner's input node moves from 0.31 V to 0.63 V over that sweep, so the law bends by about 0.6 dB over 40 dB. The testbench sampled only 300 nA and 30 nA winners.
      - medium
      - Carried into the chord target. Hyadb predicts the tail copy from the tables at the core's tail node against the winner's own drain node (``hyadb.sizing.copy_ratio``), 5.2% at 10 nA to -0.2% at 1 uA with the output at 0.6 V (tt), and fits the chords to the winner current that gives the straight gain, so the bend of the design's span (6.5% between 3.83 nA and 300 nA) is absorbed at tt. The WTA testbench now reads the copy at the design's smallest and largest winner with the output at the core's tail node at each end (0.361 V and 0.229 V). On the extracted vga_wta the spread is 6.28% at tt and 5.88% to 7.00% over the seven corners (``signoff run``), so 0.2% at tt and at most 0.6% over the corners is left, under 0.1 dB. The tables carry a V_SB axis for the lvt devices, because without it the tail node and the winner's drain read 73 mV and 104 mV high at the bottom of the span (tt). With it the tail node agrees with ngspice within 3 mV, and the winner's drain still reads 44 mV high, from its 4 um devices (``hyadb:case:width_scaling``).
-     - The stretch row ``wta_copy_spread`` with its goal of 5.0% to 8.0% about what the sizing absorbs, and the test in ``tests/test_bench_figures.py`` that holds the goal's centre to the sizing and the testbench's two winners to the design. Planned: the 0.3 dB invariant, which must show the bend absorbed (``hyadb:invariant:pwl_error``).
+     - The stretch row ``wta_copy_spread`` with its goal of 5.0% to 8.0% about what the sizing absorbs, and the test in ``tests/test_bench_figures.py`` that holds the goal's centre to the sizing and the testbench's two winners to the design. The 0.3 dB invariant at tt (``tests/test_transfer.py``): the copy into imon bends by 0.61 dB over the span and 0.065 dB of it is left from a straight line, and the law agrees with the simulated transfer to 0.140 dB.
    * - X2
      - With 40 mismatch samples at tt, the WTA copy sigma is 3.6%, the segment slope sigma 5.8% and the knee sigma 7.5%, against corner errors within 1.7%. Amplified 3.6 to 4.8 times by the offset form, one sigma of knee error is about 2 dB in an upper segment.
      - high

@@ -33,6 +33,45 @@ Budgets
 - The mismatch term is predicted from the ratio pairs' sigma at each segment's first point, each lifted by the offset form, and held on the worst of 40 samples as 2.2 sigma. It comes to 7.3 dB and is not met. The largest term is the converter's follower pair, the vctrl follower against a segment's offset follower, whose threshold difference of about 20 mV moves a knee by about a third of a segment. Forty sampled pairs at vga_seg4's tap give a sigma of 5.5 nA against the predicted 5.2 nA (``tests/test_sizing.py``).
 - The area limit is split between the cells in the design input, and the report sets each cell's gate and resistor area beside its share. The drawn cells are several times their gate area. In ``signoff run`` the six segments measure 2218 um2 each, 13.3k um2 against a share of 13.5k um2, and vga_wta 1355 um2.
 
+Transfer against the law
+------------------------
+
+The law's error is computed from the breakpoints alone, so we hold it against the block's simulated dc transfer. The invariant is that both curves, each taken as its distance from its own straight line in dB, agree to 0.3 dB at every point of the span.
+
+- The emitted schematic netlist of the block is swept in vctrl over the span in 2 mV steps (206 points), with inp = inn = 0.70 V and imon held at 0.6 V as in the port table. imon, the drain current of the converter's I_A master and that of every WTA input device are saved.
+- The analytic curve is the law's max-of-lines output at the I_IN that the sized converter gives at each vctrl at tt.
+- Both curves are turned to dB and each is taken as its signed distance from its own least-squares line against vctrl. The figure is the largest pointwise difference between the two distances.
+- Each segment's slope and knee are fitted from imon against the simulated I_A over the middle half of the region where that segment's WTA input carries the most. The slope is compared with p/q and the knee with the segment's offset in I_A (pedestal plus X0).
+
+In ``pytest tests/test_transfer.py`` at tt the worst difference is 0.140 dB at vctrl = 0.314 V, just past the hand-over from segment 3 to segment 4 at 0.310 V, so the invariant holds. The difference steps up at every hand-over and decays along the segment. To find the term behind it, the same comparison is made against refined analytic curves. The sized generator is the sizing's own model of the segments at tt, with the follower model and each segment's predicted slope and knee error, and two of its rows keep only one kind of error.
+
+============================================================ ========= ==========
+analytic curve                                               worst dB  at vctrl V
+============================================================ ========= ==========
+law (the invariant)                                          0.140     0.314
+law with the sizing's model of the WTA copy into imon        0.135     0.314
+sized generator with the WTA copy model                      0.087     0.384
+sized generator with its knee errors alone, WTA copy model   0.077     0.246
+sized generator with its slope errors alone, WTA copy model  0.137     0.316
+============================================================ ========= ==========
+
+The WTA copy into imon reads +8.39% at the bottom of the span and +1.04% at the top, a bend of 0.61 dB, but only 0.065 dB of it is left from its own straight line. The bend is therefore absorbed. The residue comes from the segments' knee errors (-0.16% to -0.67% at tt), which the offset form lifts at each segment's first point, so every segment starts a little early and high.
+
+The same run gives the segment fits below, in percent. The imon columns carry the WTA copy's own gain, which is a level in dB and leaves the linear-in-dB error alone. The columns of each segment's own output (its WTA input device) are fitted the same way and agree with the sizing's predicted copy errors at tt within 0.1 point.
+
+======= ======= ============ ============ =========== =========== ============ ============
+segment slope   imon slope   imon knee    own slope   own knee    sized slope  sized knee
+======= ======= ============ ============ =========== =========== ============ ============
+1       1/6     +6.68        -1.57        +0.53       -0.63       +0.56        -0.67
+2       1/3     +4.78        -1.22        +0.08       -0.45       +0.04        -0.42
+3       2/3     +3.27        -1.04        -0.10       -0.41       -0.15        -0.40
+4       4/3     +1.81        -0.92        -0.26       -0.40       -0.32        -0.38
+5       3/1     +0.05        -0.54        -0.84       -0.17       -0.80        -0.16
+6       7/1     -1.10        -0.45        -1.05       -0.20       -1.04        -0.18
+======= ======= ============ ============ =========== =========== ============ ============
+
+The test holds every imon slope within 10% of p/q and every knee within the segment cell's 2.5% goal, and each segment's own output within 0.5 point of the prediction. ``python3 -m hyadb.transfer`` prints the same report. Only tt is run, and the other corners are not.
+
 Checks
 ------
 

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,7 +26,7 @@ DESIGN = Path(__file__).resolve().parent.parent / "designs" / "vga.toml"
 @dataclass(frozen=True)
 class Sweep:
     vctrl: np.ndarray         # V
-    imon: np.ndarray          # A into the imon pin
+    imon: np.ndarray          # A sunk at the imon pin
     i_a: np.ndarray           # A, the converter's I_A master
     inputs: np.ndarray        # A, each WTA input device, one row per segment
 
@@ -122,8 +123,7 @@ def parse(text, span, segments, step=STEP):
 def simulate(design, corner=sizing.TYPICAL, netlist=None, step=STEP):
     """The block's dc transfer over the design's span at one corner, on the emitted schematic netlist."""
     netlist = emit.assembled(design) if netlist is None else netlist
-    _, files = run(deck(netlist, corner, design.span, design.segment_count, step), timeout=600,
-                   outputs=(OUTPUT,))
+    _, files = run(deck(netlist, corner, design.span, design.segment_count, step), outputs=(OUTPUT,))
     return parse(files[OUTPUT], design.span, design.segment_count, step)
 
 
@@ -138,8 +138,14 @@ def analytic(design, vctrl):
     return pwl.transfer(np.interp(vctrl, gates, inputs), design.law.slopes, design.law.offsets)
 
 
-def modelled(design, vctrl, corner=sizing.TYPICAL):
-    """The sizing's own generator at each vctrl: the follower model and the segments' predicted copy errors."""
+def modelled(design, vctrl, corner=sizing.TYPICAL, keep=("slope", "knee")):
+    """The sizing's own generator at each vctrl: the follower model and the segments' predicted copy errors.
+
+    keep names the copy errors that stay in, slope, knee or both.
+    """
+    errors = [(slope if "slope" in keep else 0.0, knee if "knee" in keep else 0.0)
+              for slope, knee in design.copy_errors[corner]]
+    design = dataclasses.replace(design, copy_errors={corner: errors})
     return np.array([sizing.generator_at(design, float(gate), corner)[3] for gate in np.ravel(vctrl)])
 
 
@@ -256,19 +262,23 @@ def segment_faults(fits, slope_bound=SLOPE_BOUND, knee_bound=KNEE_BOUND):
 def report(design, sweep, corner=sizing.TYPICAL):
     """The comparisons and the segment table as text."""
     law = analytic(design, sweep.vctrl)
-    rows = [("imon against the law", compare(sweep.vctrl, sweep.imon, law)),
-            ("imon against the law with the WTA copy model",
-             compare(sweep.vctrl, sweep.imon, with_copy(design, law, corner))),
-            ("imon against the sized generator with the WTA copy model",
-             compare(sweep.vctrl, sweep.imon, with_copy(design, modelled(design, sweep.vctrl, corner), corner)))]
+    curves = [("imon against the law", law),
+              ("imon against the law with the WTA copy model", with_copy(design, law, corner))]
+    for name, keep in (("imon against the sized generator with the WTA copy model", ("slope", "knee")),
+                       ("the same with the segments' knee errors alone", ("knee",)),
+                       ("the same with the segments' slope errors alone", ("slope",))):
+        curves.append((name, with_copy(design, modelled(design, sweep.vctrl, corner, keep), corner)))
+    rows = [(name, compare(sweep.vctrl, sweep.imon, curve)) for name, curve in curves]
     lines = [f"{name}: worst {row.worst:.3f} dB at vctrl {row.at:.3f} V" for name, row in rows]
     winner = sweep.inputs.max(axis=0)
-    bend = pwl.residuals_db(sweep.vctrl, level_db(sweep.imon / winner))
+    copy = level_db(sweep.imon / winner)
+    bend = pwl.residuals_db(sweep.vctrl, copy)
     lines += [f"imon over the winner: {100 * (sweep.imon[0] / winner[0] - 1):+.2f}% to "
-              f"{100 * (sweep.imon[-1] / winner[-1] - 1):+.2f}%, {np.max(np.abs(bend)):.3f} dB from its own line",
+              f"{100 * (sweep.imon[-1] / winner[-1] - 1):+.2f}% ({abs(copy[0] - copy[-1]):.2f} dB), "
+              f"{np.max(np.abs(bend)):.3f} dB from its own line",
               "",
               "segment  slope  imon slope %  imon knee %  own slope %  own knee %  sized slope %  sized knee %  points"]
-    predicted = design.copy_errors.get(corner, [(math.nan, math.nan)] * design.segment_count)
+    predicted = design.copy_errors[corner]
     for number, (fit, own, (slope, knee)) in enumerate(
             zip(segment_fits(sweep, design), segment_fits(sweep, design, own=True), predicted), 1):
         p, q = design.law.ratios[number - 1]

@@ -143,6 +143,20 @@ def test_analytic_curve_by_hand():
         transfer.analytic(design, [0.3, 0.51])
 
 
+
+def test_sized_generator_keeps_the_copy_errors_asked_for(design):
+    # At segment 4's middle the knee error k moves its output by -4/3 * X0 * k / 100
+    # with X0 the offset follower's current, and without copy errors the
+    # generator is the law.
+    middle = design.points["segment4"]
+    (p, q), (_, knee) = design.law.ratios[3], design.copy_errors["tt"][3]
+    offset = sizing.follower_current(design.ctrl, design.taps[3], "tt")
+    bare = transfer.modelled(design, [middle], keep=())[0]
+    kneed = transfer.modelled(design, [middle], keep=("knee",))[0]
+    assert kneed - bare == pytest.approx(-p / q * offset * knee / 100, rel=1e-6)
+    assert bare == pytest.approx(transfer.analytic(design, [middle])[0], rel=0.005)
+    assert transfer.modelled(design, [middle])[0] != kneed
+
 # SEGMENT FITS
 
 def synthetic_sweep(first=(0.52, 39.2e-9), second=(2.0, 100e-9), points=101):
