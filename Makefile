@@ -35,9 +35,10 @@ build/layout/vga_seg%.mag: layout/vga_seg.tcl layout/params.tcl
 	$(run_magic)
 
 # VIEWS FROM THE SIZING
-# hyadb writes every netlist, layout/params.tcl and the sizing report
-# doc/sizing.txt from the design input. The committed views are held equal to
-# these by signoff's rebuilt check.
+# hyadb writes every netlist, the xschem schematics and symbols,
+# layout/params.tcl and the sizing report doc/sizing.txt from the design
+# input. The committed views are held equal to these by signoff's rebuilt
+# check.
 DESIGN = designs/vga.toml
 
 netlist:

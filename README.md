@@ -24,7 +24,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m pip install -e . && make signoff              # sizes the default design, builds every netlist and layout, and signs it off
     python3 -m pip install -e ".[test]" && make test         # passes the tests
 
-`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `layout/params.tcl`, `doc/sizing.txt`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
+`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `xschem/*.sch` and `*.sym`, `layout/params.tcl`, `doc/sizing.txt`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
 
 ## The tool
 
@@ -39,9 +39,11 @@ On a fresh machine, from a clone of this repository:
 | hyadb/follower.py, hyadb/control.py | native follower with body effect, sizing of the control converter and the bias cell | built |
 | hyadb/matching.py | current sigma of a ratio pair from the tabled A_VT and gm/I_D | built |
 | hyadb/sizing.py | the whole block: generator range, span, law, segments, cascode bias, branch table, error budget, ratio sigmas | built |
-| hyadb/emit.py | jinja2 templates in `hyadb/templates/` for the netlists and `layout/params.tcl` | netlists and params; xschem views and the datasheet not yet |
+| hyadb/emit.py, hyadb/xschem.py | jinja2 templates in `hyadb/templates/` for the netlists and `layout/params.tcl`, and the xschem schematic and symbol of every cell drawn from those netlists | netlists, params and xschem views; the datasheet not yet |
 | hyadb/invariants.py, hyadb/headroom.py | sizes on the grid and in the legal-size scan, V_DS past V_DSAT from ngspice operating points of the emitted netlist | built |
 | predict | a predicted figure for every row | not built yet |
+
+The xschem views are drawn from Hyadb's own netlists, with the kit's symbols and a lab_pin label on every pin in place of wires, and the generator note stands on the first line, inside the `v {}` header. xschem keeps the note when a view is saved, though it moves it to the header's second line. `tests/test_xschem.py` netlists every schematic with xschem in batch and holds it to Hyadb's netlist of the cell, with the ports in the same order and every instance with the same model, nodes and parameters, and netgen must match the two with no property error. The bias and control templates write no pin directions, so every port of these two cells is drawn as an iopin.
 
 `python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core and `doc/control.rst` the control converter and the bias.
 
@@ -57,7 +59,7 @@ Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest. Every request
 |---|---|
 | hyadb/ | the sizing tool |
 | designs/ | design inputs (`vga.toml`) |
-| xschem/ | xschemrc (no schematic yet) |
+| xschem/ | the hand-written xschemrc, and the schematic and symbol of every cell and the top, written by Hyadb |
 | netlist/schematic/ | SPICE netlists of the cells and the top, written by Hyadb |
 | layout/ | Magic Tcl scripts and `params.tcl` (the .mag and GDS go to build/) |
 | benches/ | ngspice testbenches that signoff runs |
