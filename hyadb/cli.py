@@ -19,10 +19,11 @@ def size(arguments):
 
     try:
         design = sizing.size(request)
+        written = emit.write(design, arguments.out)
     except ValueError as error:
         print(f"hyadb: {error}", file=sys.stderr)
         return 2
-    for path in emit.write(design, arguments.out):
+    for path in written:
         print(f"wrote {path}")
     return 0
 

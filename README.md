@@ -24,7 +24,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m pip install -e . && make signoff              # sizes the default design, builds every netlist and layout, and signs it off
     python3 -m pip install -e ".[test]" && make test         # passes the tests
 
-`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `layout/params.tcl`, `doc/sizing.txt`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
+`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `layout/params.tcl`, `doc/sizing.txt`, `cace/vga.yaml`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
 
 ## The tool
 
@@ -39,9 +39,15 @@ On a fresh machine, from a clone of this repository:
 | hyadb/follower.py, hyadb/control.py | native follower with body effect, sizing of the control converter and the bias cell | built |
 | hyadb/matching.py | current sigma of a ratio pair from the tabled A_VT and gm/I_D | built |
 | hyadb/sizing.py | the whole block: generator range, span, law, segments, cascode bias, branch table, error budget, ratio sigmas | built |
-| hyadb/emit.py | jinja2 templates in `hyadb/templates/` for the netlists and `layout/params.tcl` | netlists and params; xschem views and the datasheet not yet |
+| hyadb/emit.py | jinja2 templates in `hyadb/templates/` for the netlists, `layout/params.tcl` and the datasheet | netlists, params and the datasheet; xschem views not yet |
+| hyadb/datasheet.py | the CACE datasheet `cace/vga.yaml`: every row of the specification and the project's own rows with its limit, unit, testbench and conditions, taken from the sized design and the corner list | built; no CACE runner yet |
 | hyadb/invariants.py, hyadb/headroom.py | sizes on the grid and in the legal-size scan, V_DS past V_DSAT from ngspice operating points of the emitted netlist | built |
 | predict | a predicted figure for every row | not built yet |
+
+The datasheet is written in CACE's format 5.2. It names each row with its testbench and figure, the seven corners of the specification, the control voltages (the span for the dc rows, five even points for the bandwidth, both span ends for the common-mode step, mid span for thd and the mid-span gain, the top for noise and the segment middles for the control step), the load and the input common mode. Stretch rows are written with `fail: false`. Cell-bench rows are left out, because they are judged on the cells. We note two points for the runner that is still to come:
+
+- CACE scales a limit to SI by its unit before it compares, so the units are written in its notation (`µA`, `µm²`) and each figure must be handed to CACE in SI, not as the testbench prints it.
+- CACE has no sigma among its calculations, so the `gain_sigma` row names a `gain_mid_db_sigma` result that the runner must compute from the samples.
 
 `python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core and `doc/control.rst` the control converter and the bias.
 
@@ -49,7 +55,7 @@ On a fresh machine, from a clone of this repository:
 
 The project needs ngspice 45, xschem 3.4, Magic 8.3, netgen and OpenVAF, with the SKY130 PDK under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which is installed on the design machines. Sign-off is `signoff run signoff/vga.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
-Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest. Every requested package and tool is served at the requested version, so none is replaced. CACE is not installed yet.
+Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest, and CACE 2.13 from PyPI (the `cace` extra, also pulled in by `test`), whose own reader loads `cace/vga.yaml` in the tests. Every requested package and tool is served at the requested version, so none is replaced. CACE does not drive the testbenches yet.
 
 ## Layout of the repository
 
@@ -61,6 +67,7 @@ Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest. Every request
 | netlist/schematic/ | SPICE netlists of the cells and the top, written by Hyadb |
 | layout/ | Magic Tcl scripts and `params.tcl` (the .mag and GDS go to build/) |
 | benches/ | ngspice testbenches that signoff runs |
+| cace/ | the CACE datasheet `vga.yaml`, written by Hyadb |
 | signoff/ | `vga.toml`, the locked `vga.limits.toml` and `pending` |
 | doc/ | design notes, the design review and the sizing report |
 | tests/ | pytest, with `cases/` for inputs we write (the device tables among them), `fixtures/` for files from elsewhere and `faults/` for planted bugs |
