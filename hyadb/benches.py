@@ -19,7 +19,7 @@ CM_STEP = 0.05        # V, common-mode input step
 THD_OUTPUT = 0.1      # V peak to peak, differential output
 THD_SAMPLES = 256     # per cycle of 1 kHz
 THD_ORDERS = 10       # highest harmonic counted
-STEP_STOP = 100e-6    # s, end of each control step run
+STEP_STOP = 300e-6    # s, end of each control step run
 
 
 @dataclass(frozen=True)
@@ -37,7 +37,7 @@ class Conditions:
     cm_step: float = CM_STEP
     thd_output: float = THD_OUTPUT
     thd_samples: int = THD_SAMPLES
-    thd_step: str = f"{1e6 / THD_SAMPLES:.5f}u"
+    thd_step: str = f"{1e3 / THD_SAMPLES:.5f}u"  # a period of 1 kHz over THD_SAMPLES
     thd_orders: int = THD_ORDERS
     step_stop: str = f"{STEP_STOP * 1e6:g}u"
 

@@ -45,12 +45,14 @@ def render(template, **values):
 def netlists(design):
     """Cell name -> netlist text of every cell and the top, without the generator line."""
     from hyadb import control, core  # they render through this module
+    from hyadb.sizing import COMP
 
     segments = range(1, design.segment_count + 1)
     texts = {
         "vga_bias": control.render_bias(design.bias),
         "vga_ctrl": control.render_ctrl(design.ctrl),
         "vga_wta": render("vga_wta.spice.j2", wta=design.wta),
+        "vga_comp": render("vga_comp.spice.j2", units=[row["units"] for row in design.compensation], unit=COMP),
         "vga_core": core.render_core(design.core),
     }
     for k, seg in zip(segments, design.segments):

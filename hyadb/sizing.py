@@ -26,10 +26,22 @@ SEGMENT_CELL = "vga_seg{}"
 WTA = dict(in_w=4.0, in_l=8.0, out_w=4.0, out_l=8.0, fp_w=4.0, fp_l=2.0, fn_w=4.0, fn_l=2.0, fn_count=2,
            cb_w=2.0, cb_l=4.0, tail_w=2.0, tail_l=4.0, bp_w=2.0, bp_l=4.0)
 WTA_TAIL = 100e-9             # A into ibn
+
+# The winning cell closes a loop from its input node through both followers
+# and vc back to its input device. vc carries the gates of the core's tail, so
+# its pole sits near 150 kHz, and the loop would cross unity at 1.6 MHz to
+# 3.2 MHz with a negative phase margin (ngspice, tt). A MOS capacitor on each
+# input node makes that node the dominant pole and puts the crossing at
+# COMP_UNITY for the largest current that the cell passes at any corner.
+COMP_UNITY = 70e3             # Hz
+FOLLOWER_GAIN = 0.65          # V/V from the input node to vc, both followers
+COMP = dict(w=8.0, l=8.0, nf=8)  # pfet_01v8_lvt unit, gate on the input node, the rest on vdd
+COX = 8.2e-15                 # F/um2 of pfet_01v8_lvt gate oxide in inversion
 WTA_CELL = 20e-9              # A out of ibp
 CASCODE_CURRENTS = (50e-9, 75e-9, 100e-9, 125e-9, 150e-9, 200e-9)   # A into the vcas diode
 CASCODE_WIDTHS = (4.0, 8.0)   # um, the input copy's cascode
 CASCODE_DIODE = (0.5, 8.0)    # um, W and L of the vcas diode
+WINNER_NODE = 0.45            # V, input node of a winning WTA cell near 100 nA
 LOSER_NODE = 0.05             # V, input node of a losing WTA cell, which its device pulls near vss
 IDLE = 1.1                    # a segment is idle once its offset exceeds its input by this factor
 # The follower's drain diode, one device of eight 1 um fingers, sits about 35 mV
@@ -72,6 +84,7 @@ class Design:
     sigma: dict = field(default_factory=dict)     # ratio pair -> percent
     copy_errors: dict = field(default_factory=dict)  # corner -> [(slope %, knee %) of each segment]
     fingers: int = MAX_FINGERS  # most fingers on either side of a slope
+    compensation: list = field(default_factory=list)  # per WTA input: largest current, gm, capacitor units
 
     @property
     def segment_count(self):
@@ -377,6 +390,7 @@ def assemble(spec, core_sizes, range_db, exp_low, compression, curve, fingers):
     design.points = middle_points(law, inputs, gates)
     design.bias = control.size_bias(design.taps, bias_currents(core_sizes, cascode_current))
     design.copy_errors = {corner: segment_copy_errors(design, corner) for corner in CORNERS}
+    design.compensation = compensation(design)
     design.branches = branch_table(design)
     worst = max(design.branches, key=lambda corner: sum(design.branches[corner].values()))
     total = sum(design.branches[worst].values()) * 1e6
@@ -399,6 +413,34 @@ BRANCHES = (
     "WTA tail and cell bias",
     "bias string and references",
 )
+
+
+def compensation(design):
+    """Per WTA input: the largest current it passes, its input device's gm there, and the capacitor units.
+
+    Each cell's largest current is its segment's output at the segment's right
+    breakpoint, or at the top of the span for the last, at the corner that
+    gives the most. The loop crosses unity near gm * FOLLOWER_GAIN / C.
+    """
+    gates, inputs = design.control_curve
+    ends = [float(np.interp(bound, inputs, gates)) for bound in design.law.breakpoints[1:]]
+    ends[-1] = design.span[1]
+    unit = COX * COMP["w"] * COMP["l"]
+    rows = []
+    for k, gate in enumerate(ends):
+        current, gm = 0.0, 0.0
+        for corner in CORNERS:
+            output = generator_at(design, gate, corner)[2][k]
+            if output <= 0:
+                continue
+            current = max(current, output)
+            gm = max(gm, output * matching.gm_id("nfet_01v8_lvt", WTA["in_w"], WTA["in_l"], output, corner,
+                                                 vds=WINNER_NODE))
+        if gm <= 0:
+            raise ValueError(f"segment {k + 1} passes no current at its right end at any corner")
+        need = gm * FOLLOWER_GAIN / (2 * math.pi * COMP_UNITY)
+        rows.append({"current": current, "gm": gm, "capacitance": need, "units": max(1, math.ceil(need / unit))})
+    return rows
 
 
 def follower_current(ctrl, gate, corner):
@@ -655,7 +697,7 @@ def report(design):
     shares = spec.area.split
     groups = {"core": ("vga_core",), "ctrl": ("vga_ctrl",), "bias": ("vga_bias",),
               "segments": tuple(SEGMENT_CELL.format(k) for k in range(1, design.segment_count + 1)),
-              "wta": ("vga_wta",)}
+              "wta": ("vga_wta", "vga_comp")}
     drawn = drawn_area(design)
     rows = [(group, f"{sum(drawn[c] for c in cells):.0f}", f"{getattr(shares, group + '_um2'):g}")
             for group, cells in groups.items()]

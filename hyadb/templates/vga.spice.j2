@@ -9,5 +9,6 @@ Xctrl vdd vss vctrl {{ taps }}vcas vgin {{ offsets }}vga_ctrl
 Xseg{{ k }} vdd vss vgin vcas ioff{{ k }} in{{ k }} vga_seg{{ k }}
 {% endfor %}
 Xwta vdd vss {{ inputs }}imon ibn ibp vc vga_wta
+Xcomp vdd {{ inputs | trim }} vga_comp
 Xcore vdd vss inp inn outp outn vc vref icm vga_core
 .ends

@@ -3,14 +3,15 @@
 {{ common.fixture(b, 'dc %g pwl(0 %g 10u %g 10.01u %g %s %g)' % (first, first, first, first, b.step_stop, first)) }}
 .control
 * CONTROL STEP ACROSS EVERY HAND-OVER, UP AND DOWN
-* imon must stay within 1% of its final value
+* imon must stay within 1% of its final value. The new winner's input node
+* slews up from near vss with its compensation capacitor, so the run is long.
 set middles = ( {% for v in b.middles %}{{ v }} {% endfor %})
 let count = {{ b.middles | length }}
 let k = 1
 while k < count
   let next = k + 1
-  foreach direction up down
-    if $direction eq up
+  foreach down 0 1
+    if $down = 0
       set from = "$middles[$&k]"
       set to = "$middles[$&next]"
     else

@@ -6,7 +6,7 @@
 alter vd ac = 1
 ac lin 1 1k 1k
 let gain = mag(v(outp) - v(outn))
-let amplitude = {{ b.thd_output / 2 }} / gain[0]
+let amplitude = {{ b.thd_output / 2 }} / gain
 alter vd ac = 0
 alter @vd[sin] = [ 0 $&amplitude 1k 0 0 0 ]
 
