@@ -72,6 +72,70 @@ segment slope   imon slope   imon knee    own slope   own knee    sized slope  s
 
 The test holds every imon slope within 10% of p/q and every knee within the segment cell's 2.5% goal, and each segment's own output within 0.5 point of the prediction. ``python3 -m hyadb.transfer`` prints the same report. Only tt is run, and the other corners are not.
 
+Predicted figures
+-----------------
+
+``hyadb.predict`` gives a figure for each row that the dc, ac, noise and thd testbenches print, from the sizing and the device tables alone. It is held against ngspice on the emitted schematic netlist to 1 dB for figures in dB and to 20% of the simulated value for the others. A prediction that misses is kept as an expected failure with its measured miss and listed as pending.
+
+======================== ===================================================================================
+figure                   prediction
+======================== ===================================================================================
+gain, range, lin_err     20 log10(gm R_out) at the tail current that the generator and the tail copy give at each vctrl, with R_out the load resistor in parallel with the r_o of the pair, the load and the trim
+supply                   the branch table at the top of the span
+output common mode       vref, which the CMFB holds at the resistors' midpoint
+bandwidth                1 / (2 pi R_out C) with 2 pF of load and 0.15 pF of node capacitance
+thd                      HD3 = a^2 / 12 of the pair's tanh law, a = V_in (gm/I_D) / 2, with V_in the input peak for 100 mVpp at the predicted mid-span gain
+noise                    sqrt(2 i_n^2) / gm, where i_n^2 is one output's noise current from the noise tables (pair, load, trim copies) and 4kT / R_L, over 20 Hz to 20 kHz
+gain sigma               the tail's 4:1 copy, the winning segment's copy errors at mid span lifted by the offset form, and the pair's offset, each taken to dB through the gain's slope in ln I_T
+area                     drawn gate and resistor area, a lower bound and not the cell area
+======================== ===================================================================================
+
+``python3 -m hyadb.predict tt ss_cold ff_hot`` gives the table below. The same figures are held in ``pytest tests/test_predict.py``, which ran in 4 min 5 s on one core. The bandwidth and the ac gain are given at the five control points, from the bottom of the span to the top.
+
+============ ========= ============================== ============================== ==============================
+figure       corner    predicted                      ngspice                        worst difference
+============ ========= ============================== ============================== ==============================
+range_db     tt        33.57                          33.51                          +0.06 dB
+range_db     ss_cold   33.90                          33.72                          +0.18 dB
+range_db     ff_hot    33.06                          33.30                          -0.24 dB
+lin_err_db   tt        0.53                           0.50                           +0.03 dB
+lin_err_db   ss_cold   0.86                           0.84                           +0.01 dB
+lin_err_db   ff_hot    0.34                           0.39                           -0.05 dB
+idd_max_ua   tt        5.67                           5.66                           +0.1%
+idd_max_ua   ss_cold   4.28                           4.18                           +2.2%
+idd_max_ua   ff_hot    7.62                           7.74                           -1.6%
+gain_mid_db  tt        9.21                           9.37                           -0.17 dB
+gain_mid_db  ss_cold   9.90                           10.03                          -0.13 dB
+gain_mid_db  ff_hot    8.26                           8.58                           -0.31 dB
+vocm_min_v   tt        0.700                          0.697                          +0.4%
+vocm_min_v   ss_cold   0.700                          0.695                          +0.7%
+vocm_min_v   ff_hot    0.700                          0.698                          +0.3%
+vocm_max_v   tt        0.700                          0.698                          +0.3%
+vocm_max_v   ss_cold   0.700                          0.698                          +0.3%
+vocm_max_v   ff_hot    0.700                          0.699                          +0.2%
+gain_db      tt        -7.9 1.2 9.2 17.8 25.7         -7.6 1.4 9.4 17.9 25.9         -0.25 dB
+gain_db      ss_cold   -7.7 1.8 9.9 18.4 26.2         -7.5 2.0 10.1 18.4 26.2        -0.26 dB
+gain_db      ff_hot    -8.1 0.3 8.3 16.8 25.0         -8.1 0.5 8.5 17.2 25.2         -0.35 dB
+bw_khz       tt        41.2 41.5 42.3 44.5 50.2       43.9 44.1 45.0 47.4 53.4       -6.3%
+bw_khz       ss_cold   36.0 36.3 37.1 39.2 44.6       38.0 38.3 39.0 41.3 47.1       -5.4%
+bw_khz       ff_hot    48.2 48.6 49.4 51.8 57.8       51.9 52.0 52.9 55.5 62.0       -7.0%
+vn_in_uvrms  tt        10.53                          10.47                          +0.6%
+vn_in_uvrms  ss_cold   9.79                           9.76                           +0.3%
+vn_in_uvrms  ff_hot    11.42                          11.40                          +0.1%
+thd_pct      tt        0.47                           no figure                      not held
+thd_pct      ss_cold   0.52                           no figure                      not held
+thd_pct      ff_hot    0.42                           no figure                      not held
+============ ========= ============================== ============================== ==============================
+
+Every figure that ngspice gave is within its tolerance at the three corners, so no prediction is listed as a miss. The bandwidth is predicted 5% to 7% low at every point and corner. The thd testbench as emitted stops in ngspice (``indexing a scalar (gain)``) before it prints a figure, so the thd prediction is not held yet, and its test cases are expected failures of that kind alone.
+
+The figures below have no simulated counterpart yet.
+
+- The mid-span gain sigma is predicted at 1.29 dB (tt) against the 0.5 dB stretch row. The winning segment's copy errors give 1.27 dB of it, mostly the converter's follower pair, the tail copy 0.19 dB and the pair's offset 0.002 dB. No mismatch testbench of the block has run.
+- The drawn gate and resistor area is 4450 um2. It is a lower bound, because the drawn segments measure about nine times their gate area and vga_wta about three times, and the top cell is not drawn.
+- The WTA's settling after a control step is not predicted. It is a large-signal slew of nA nodes through the WTA's compensation, which is being changed.
+- The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. The ac testbench in the same run printed 399.6 us and 399.7 us of settling at the two span ends (tt), against a limit of 100 us, with 19.8 mV and 73.9 mV of ripple against 2 mV, so the common-mode loop does not settle in that testbench.
+
 Checks
 ------
 

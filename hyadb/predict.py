@@ -1,0 +1,476 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from hyadb import benches, core, emit, headroom, matching, pwl, sizing, tables
+from hyadb.ngspice import run
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs/vga.toml"
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (20.0, 20e3)        # Hz, as in the noise testbench
+DB_LIMIT = 1.0                   # dB, absolute
+RELATIVE_LIMIT = 0.20            # of the simulated figure
+
+# figure -> (row, testbench, dB or relative)
+FIGURES = {
+    "range_db": ("gain_range", "dc", "db"),
+    "lin_err_db": ("lin_err", "dc", "db"),
+    "idd_max_ua": ("supply_current", "dc", "relative"),
+    "gain_mid_db": ("gain_mid", "dc", "db"),
+    "vocm_min_v": ("vocm_min", "dc", "relative"),
+    "vocm_max_v": ("vocm_max", "dc", "relative"),
+    "gain_db": ("ac_gain", "ac", "db"),
+    "bw_khz": ("bandwidth", "ac", "relative"),
+    "thd_pct": ("thd", "thd", "relative"),
+    "vn_in_uvrms": ("noise", "noise", "relative"),
+    "gain_sigma_db": ("gain_sigma", "mismatch", "db"),
+    "area_um2": ("area", "layout", "relative"),
+}
+
+# figures each testbench prints, with their count
+PRINTED = {
+    "dc": {"range_db": 1, "lin_err_db": 1, "idd_max_ua": 1, "gain_mid_db": 1, "vocm_min_v": 1, "vocm_max_v": 1},
+    "ac": {"gain_db": benches.AC_POINTS, "bw_khz": benches.AC_POINTS, "cm_settle_us": 2, "cm_ripple_mv": 2},
+    "noise": {"vn_in_uvrms": 1},
+    "thd": {"thd_pct": 1, "swing_mvpp": 1},
+}
+
+# rows that are given no prediction, and why
+UNPREDICTED = {
+    "wta_settling": "large-signal slewing of the WTA's nA nodes through its compensation, which is being changed",
+    "cm_settling": "needs a model of the CMFB loop's poles, which the sizing does not hold",
+    "cm_ripple": "needs a model of the CMFB loop's poles, which the sizing does not hold",
+    "lin_err_mismatch": "predicted by the sizing's budget as the worst of 40 samples (the sizing report)",
+}
+
+
+# OPERATING POINTS
+
+def tail_currents(design, corner, gates):
+    """Core tail current at each vctrl, as in sizing.predicted_gain.
+
+    The winner comes from the generator at the corner (follower model, finger
+    ratios and the segments' copy errors), and its copy into the tail is taken
+    at the corner's own tail node.
+    """
+    gates = np.atleast_1d(np.asarray(gates, dtype=float))
+    winners = np.array([sizing.generator_at(design, v, corner)[3] for v in gates])
+    grid, tails, _, _ = sizing.tail_curve(design.core, 0.8 * winners.min(), 1.2 * winners.max(), corner, count=15,
+                                          scale=sizing.bias_scale(design.bias, corner))
+    return winners * np.interp(np.log(winners), np.log(grid), tails / grid)
+
+
+def core_gain(design, corner, i_tail):
+    """Low-frequency gain in dB, gm / (1/R_L + g_ds of the pair, load and trim) from the tables."""
+    conditions = benches.conditions(design)
+    return core.gain_db(design.core, i_tail, corner, vin_cm=conditions.common_mode)
+
+
+def gain_slope(design, corner, i_tail, step=0.01):
+    """d(gain in dB) / d(ln I_tail), 8.69 dB in deep weak inversion and less with compression."""
+    high = core_gain(design, corner, i_tail * (1 + step))
+    low = core_gain(design, corner, i_tail * (1 - step))
+    return (high - low) / (math.log1p(step) - math.log1p(-step))
+
+
+# DC FIGURES
+
+def dc_figures(design, corner):
+    """range_db, lin_err_db and gain_mid_db of the dc testbench's sweep points.
+
+    The gain at each vctrl is 20 log10(gm R_out) at the predicted tail current,
+    the range is its highest less its lowest and the error its largest distance
+    from the least-squares line in vctrl.
+    """
+    conditions = benches.conditions(design)
+    gates = np.arange(conditions.start, conditions.stop + conditions.dc_step / 2, conditions.dc_step)
+    gains = np.array([core_gain(design, corner, i) for i in tail_currents(design, corner, gates)])
+    middle = core_gain(design, corner, tail_currents(design, corner, [conditions.middle])[0])
+    return {"range_db": float(gains.max() - gains.min()), "lin_err_db": pwl.deviation_db(gates, gains),
+            "gain_mid_db": middle}
+
+
+def supply_ua(design, corner):
+    """Sum of the branch table at the top of the span, where every branch carries its most."""
+    return 1e6 * sum(sizing.branch_currents(design, corner).values())
+
+
+def output_common_mode(design):
+    """The CMFB holds the resistors' midpoint at vref, so both outputs sit at vref over the span."""
+    return design.core["vref"]
+
+
+# AC FIGURES
+
+def ac_figures(design, corner):
+    """gain_db and bw_khz at the ac testbench's five points.
+
+    The bandwidth is gm / A / (2 pi C) = 1 / (2 pi R_out C), with C the load
+    and the sizing's node capacitance on each output.
+    """
+    conditions = benches.conditions(design)
+    capacitance = design.spec.output.load_pf * 1e-12 + core.Budget().c_node
+    tails = tail_currents(design, corner, conditions.points)
+    return {"gain_db": [core_gain(design, corner, i) for i in tails],
+            "bw_khz": [core.bandwidth_hz(design.core, i, corner, capacitance) / 1e3 for i in tails]}
+
+
+# DISTORTION
+
+def thd_pct(design, corner):
+    """Third harmonic of the pair's tanh law at mid span, HD3 = a^2 / 12.
+
+    In weak inversion I_out = I_T tanh(v_id (gm/I_D) / 2). For v_id = V sin(wt)
+    and a = V (gm/I_D) / 2, the cube term of tanh gives a^3 / 12 at 3w against
+    a at w. V is the input amplitude that gives the testbench's output swing at
+    the predicted mid-span gain, and gm/I_D is the table's at the pair's point.
+    The higher harmonics are neglected.
+    """
+    conditions = benches.conditions(design)
+    i_tail = tail_currents(design, corner, [conditions.middle])[0]
+    gain = 10 ** (core_gain(design, corner, i_tail) / 20)
+    amplitude = conditions.thd_output / 2 / gain
+    pair = core.pair_point(design.core, i_tail, corner, conditions.common_mode, design.core["vref"])
+    a = amplitude * pair["gm_id"] / 2
+    return 100 * a * a / 12
+
+
+# NOISE
+
+def noise_density(name, length, corner, density):
+    """Thermal density, flicker density at 1 Hz (both A^2/Hz per um) and flicker exponent at a current density.
+
+    Log-log interpolation between the table's three densities; outside them
+    the table gives no figure.
+    """
+    rows = sorted(tables.noise(name, length, corner), key=lambda row: row["density"])
+    densities = np.log([row["density"] for row in rows])
+    if not densities[0] - 1e-6 <= math.log(density) <= densities[-1] + 1e-6:
+        raise tables.OutOfTable(f"{name} L = {length:g} um: {density:g} A per um is outside the noise table")
+    point = math.log(density)
+    thermal = math.exp(np.interp(point, densities, np.log([row["sid_thermal_per_um"] for row in rows])))
+    flicker = math.exp(np.interp(point, densities, np.log([row["sid_flicker_1hz_per_um"] for row in rows])))
+    exponent = float(np.interp(point, densities, [row["flicker_exponent"] for row in rows]))
+    return thermal, flicker, exponent
+
+
+def band_integral(thermal, flicker, exponent, band=NOISE_BAND):
+    """Integral of thermal + flicker / f^exponent over the band, in A^2."""
+    low, high = band
+    if abs(exponent - 1) < 1e-9:
+        pink = flicker * math.log(high / low)
+    else:
+        pink = flicker * (high ** (1 - exponent) - low ** (1 - exponent)) / (1 - exponent)
+    return thermal * (high - low) + pink
+
+
+def devices_noise(name, length, corner, count, width, current):
+    """Band noise in A^2 of count devices in parallel, each of width um carrying current."""
+    thermal, flicker, exponent = noise_density(name, length, corner, current / width)
+    return count * width * band_integral(thermal, flicker, exponent)
+
+
+def vn_in_uvrms(design, corner):
+    """Input-referred noise at the top of the span, sqrt(2 i_n^2 / gm^2).
+
+    i_n^2 is the drain noise current of one output, integrated over the band:
+    the pair's side, its load, the CMFB's trim source and sink and 4kT/R_L.
+    Referred through the gain gm R_out of each side, the output's R_out drops
+    out, and the two sides add.
+    """
+    sizes = design.core
+    conditions = benches.conditions(design)
+    i_tail = tail_currents(design, corner, [conditions.stop])[0]
+    half = i_tail / 2
+    pair = core.pair_point(sizes, i_tail, corner, conditions.common_mode, sizes["vref"])
+    gm = half * pair["gm_id"]
+    trim = sizes["icm"] * sizing.bias_scale(design.bias, corner) * sizes["cm_tail_count"] / 2
+
+    current = devices_noise(core.NFET, sizes["pair_l"], corner, sizes["pair_count"], sizes["pair_w"],
+                            half / sizes["pair_count"])
+    current += devices_noise(core.PFET, sizes["load_l"], corner, sizes["load_count"], sizes["load_w"],
+                             half / sizes["load_count"])
+    current += devices_noise(core.PFET, sizes["cm_mirror_l"], corner, sizes["trim_count"], sizes["cm_mirror_w"],
+                             trim)
+    current += devices_noise(core.NFET, sizes["cm_sink_l"], corner, sizes["trim_count"], sizes["cm_sink_w"], trim)
+    r_load = sizes["res_segments"] * core.resistance(sizes["res_w"], sizes["res_l"], core.passive_corners()[corner])
+    current += 4 * BOLTZMANN * corner_kelvin(corner) / r_load * (NOISE_BAND[1] - NOISE_BAND[0])
+    return 1e6 * math.sqrt(2 * current) / gm
+
+
+def corner_kelvin(corner, limits=tables.LIMITS):
+    lines, _ = headroom.corner_setup(corner, limits)
+    return float(lines[-1].split()[1]) + 273.15
+
+
+# MISMATCH
+
+def gain_sigma_db(design, corner="tt"):
+    """One sigma of the mid-span gain over mismatch, in dB, and its terms.
+
+    tail: the four tail units against the winner's input device, a 4:1 mirror,
+    gm/I_D A_VT sqrt(1/4 + 1) / sqrt(W L). generator: the winning segment's
+    current at mid span, each copy error lifted by the offset form as in
+    sizing.ratio_sigmas but at I_A of mid span. Both move the tail current and
+    so the gain by d(gain)/d(ln I_T) times their relative sigma. pair: a
+    threshold offset V_os of the pair only moves its tanh off centre, which
+    lowers the gain by 8.69 x^2 dB with x = V_os (gm/I_D) / 2, so it is given
+    at one sigma of V_os.
+    """
+    middle = benches.conditions(design).middle
+    i_a, offsets, outputs, winner = sizing.generator_at(design, middle, corner)
+    number = int(np.argmax(outputs))
+    (p, q), segment, offset = design.law.ratios[number], design.segments[number], offsets[number]
+    left = i_a - offset
+    ctrl, wta, sizes = design.ctrl, design.wta, design.core
+
+    native = math.sqrt(2) * matching.threshold_coefficient("nfet_03v3_nvt", ctrl.follower.length) \
+        / math.sqrt(ctrl.follower.width * ctrl.follower.length)
+    generator = math.hypot(
+        i_a / left * matching.pair_sigma_pct(core.NFET, segment["in_w"], segment["in_l"], i_a, corner),
+        i_a / left * matching.pair_sigma_pct(core.PFET, ctrl.diode.width, ctrl.diode.length, i_a, corner),
+        offset / left * matching.ratio_sigma_pct(core.PFET, segment["p_w"], segment["p_l"],
+                                                 offset / segment["off_count"], segment["off_count"],
+                                                 segment["off_count"], corner),
+        100 * native * sizing.control_slope(design, design.taps[number]) / left,
+        matching.ratio_sigma_pct(core.PFET, segment["p_w"], segment["p_l"], left / q, p, q, corner),
+    )
+    tail = matching.ratio_sigma_pct(core.NFET, wta["in_w"], wta["in_l"], winner, sizes["k"], 1, corner)
+
+    i_tail = tail_currents(design, corner, [middle])[0]
+    slope = gain_slope(design, corner, i_tail)
+    pair = core.pair_point(sizes, i_tail, corner, sizes["vref"], sizes["vref"])
+    offset_sigma = math.sqrt(2) * matching.threshold_coefficient(core.NFET, sizes["pair_l"]) \
+        / math.sqrt(sizes["pair_count"] * sizes["pair_w"] * sizes["pair_l"])
+    x = offset_sigma * pair["gm_id"] / 2
+    terms = {"tail": slope * math.log1p(tail / 100), "generator": slope * math.log1p(generator / 100),
+             "pair": 20 * math.log10(math.e) * x * x}
+    return math.sqrt(sum(v * v for v in terms.values())), terms
+
+
+# AREA
+
+def area_um2(design):
+    """Drawn gate and resistor body area of every cell (sizing.drawn_area).
+
+    This is a lower bound, not the cell area: the drawn segments measure about
+    nine times their gate area and vga_wta three times, and vga is not drawn.
+    """
+    return float(sum(sizing.drawn_area(design).values()))
+
+
+# EVERY FIGURE
+
+def predict(design, corner):
+    """Figure -> predicted value at one corner; gain_db and bw_khz are lists over the ac points."""
+    figures = dc_figures(design, corner)
+    figures["idd_max_ua"] = supply_ua(design, corner)
+    figures["vocm_min_v"] = figures["vocm_max_v"] = output_common_mode(design)
+    figures.update(ac_figures(design, corner))
+    figures["thd_pct"] = thd_pct(design, corner)
+    figures["vn_in_uvrms"] = vn_in_uvrms(design, corner)
+    figures["gain_sigma_db"] = gain_sigma_db(design, "tt")[0]
+    figures["area_um2"] = area_um2(design)
+    return figures
+
+
+# SIMULATION
+
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_bench(text, bench):
+    """Figures of one testbench's output, each a list in printed order.
+
+    Every figure the testbench prints must be there exactly as often as it
+    prints it, and finite.
+    """
+    expected = PRINTED[bench]
+    found = {name: [] for name in expected}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match or match.group(1) not in expected:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{bench}: garbled figure {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{bench}: {match.group(1)} is {value}")
+        found[match.group(1)].append(value)
+    for name, count in expected.items():
+        if len(found[name]) != count:
+            raise ValueError(f"{bench}: {len(found[name])} values of {name} printed, {count} expected")
+    return found
+
+
+def bench_deck(design, bench, corner):
+    """An emitted testbench with the corner's models, vdd and the block's schematic netlist."""
+    text = benches.render(design, "hyadb size designs/vga.toml")[bench]
+    title, body = text.split("\n", 1)
+    models, vdd = headroom.corner_setup(corner)
+    # ngspice runs BSIM4 on two OpenMP threads unless told otherwise, whatever
+    # OMP_NUM_THREADS says, so the deck asks for one before the testbench's own control.
+    single = [".control", "set num_threads=1", ".endc"]
+    return "\n".join([title, *models, f".param vdd={vdd}", *single, emit.assembled(design), body])
+
+
+def simulate(design, bench, corner):
+    """Run one emitted testbench at a corner in ngspice and read its figures."""
+    return read_bench(run(bench_deck(design, bench, corner), timeout=600), bench)
+
+
+def first_error(text):
+    """The first line of an ngspice log that starts with Error, or else its first line."""
+    for line in text.replace("\r", "\n").splitlines():
+        if line.startswith(("Error", "Fatal")):
+            return line.strip()
+    return text.strip().splitlines()[0] if text.strip() else "no output"
+
+
+# COMPARISON
+
+@dataclass(frozen=True)
+class Comparison:
+    row: str
+    figure: str
+    predicted: float
+    simulated: float
+    difference: float       # dB, or a fraction of the simulated figure
+    limit: float
+    point: int              # index of the worst point of a list figure
+
+    @property
+    def within(self):
+        return abs(self.difference) <= self.limit
+
+    @property
+    def excess(self):
+        return abs(self.difference) / self.limit
+
+
+def _values(mapping, figure, side):
+    if figure not in mapping or mapping[figure] is None:
+        raise ValueError(f"no {side} {figure}")
+    try:
+        values = np.atleast_1d(np.asarray(mapping[figure], dtype=float))
+    except (TypeError, ValueError):
+        raise ValueError(f"{side} {figure} is not a number: {mapping[figure]!r}") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{side} {figure} is not a finite value or list: {mapping[figure]!r}")
+    return values
+
+
+def compare(predicted, simulated, figures):
+    """One Comparison per figure, at its worst point.
+
+    dB figures are held to DB_LIMIT absolute, the others to RELATIVE_LIMIT of
+    the simulated figure. A missing, non-finite or unknown figure raises.
+    """
+    if not figures:
+        raise ValueError("no figures to compare")
+    results = []
+    for figure in figures:
+        if figure not in FIGURES:
+            raise ValueError(f"unknown figure {figure!r}")
+        row, _, kind = FIGURES[figure]
+        guess, truth = _values(predicted, figure, "predicted"), _values(simulated, figure, "simulated")
+        if guess.size != truth.size:
+            raise ValueError(f"{figure}: {guess.size} predicted values against {truth.size} simulated")
+        if kind == "db":
+            differences, limit = guess - truth, DB_LIMIT
+        else:
+            if np.any(truth == 0):
+                raise ValueError(f"simulated {figure} is zero, so no relative difference")
+            differences, limit = (guess - truth) / np.abs(truth), RELATIVE_LIMIT
+        worst = int(np.argmax(np.abs(differences)))
+        results.append(Comparison(row, figure, float(guess[worst]), float(truth[worst]),
+                                  float(differences[worst]), limit, worst))
+    return results
+
+
+def misses(comparisons):
+    """Rows outside their tolerance, farthest first."""
+    if not comparisons:
+        raise ValueError("no comparisons to judge")
+    return [c.row for c in sorted(comparisons, key=lambda c: c.excess, reverse=True) if not c.within]
+
+
+# REPORT
+
+def _numbers(values):
+    return " ".join(f"{value:.4g}" for value in np.atleast_1d(values))
+
+
+def table(predicted, simulated, comparisons):
+    """Lines of row, figure, predicted, simulated, worst difference and verdict.
+
+    A list figure shows every point, and its difference is that of its worst point.
+    """
+    judged = {c.figure: c for c in comparisons}
+    lines = []
+    for figure, (row, _, kind) in FIGURES.items():
+        guess = predicted[figure]
+        if figure in judged:
+            c = judged[figure]
+            difference = f"{c.difference:+.2f} dB" if kind == "db" else f"{100 * c.difference:+.1f}%"
+            lines.append((row, figure, _numbers(guess), _numbers(simulated[figure]), difference,
+                          "within" if c.within else "MISS"))
+        else:
+            lines.append((row, figure, _numbers(guess), "-", "-", "not simulated"))
+    for row, reason in UNPREDICTED.items():
+        lines.append((row, "-", "-", "-", "-", "not predicted"))
+    widths = [max(len(cell) for cell in column) for column in zip(*lines, HEADER)]
+    return ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
+            for line in [HEADER, *lines]]
+
+
+HEADER = ("row", "figure", "predicted", "simulated", "difference", "verdict")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hyadb.predict",
+                                     description="predicted figures of the block beside ngspice's")
+    parser.add_argument("corners", nargs="*", default=["tt"])
+    parser.add_argument("--benches", default="dc,ac,noise,thd",
+                        help="testbenches to run, comma separated, or none")
+    arguments = parser.parse_args(argv)
+    chosen = [] if arguments.benches == "none" else arguments.benches.split(",")
+    unknown = [name for name in chosen if name not in PRINTED]
+    if unknown:
+        parser.error(f"no testbench {', '.join(unknown)}")
+
+    from hyadb import spec
+    design = sizing.size(spec.load(DESIGN))
+    status = 0
+    for corner in arguments.corners:
+        predicted = predict(design, corner)
+        simulated, failed = {}, []
+        for bench in chosen:
+            try:
+                simulated.update(simulate(design, bench, corner))
+            except (RuntimeError, ValueError) as error:
+                failed.append(f"{bench}: {first_error(str(error))}")
+        figures = [f for f, (_, bench, _) in FIGURES.items() if f in simulated]
+        comparisons = compare(predicted, simulated, figures) if figures else []
+        print(f"CORNER {corner}")
+        print("\n".join(table(predicted, simulated, comparisons)))
+        for line in failed:
+            print(f"testbench failed, {line}")
+        missed = misses(comparisons) if comparisons else []
+        if missed:
+            print(f"misses at {corner}: {', '.join(missed)}")
+        if failed or missed:
+            status = 1
+        print()
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())
