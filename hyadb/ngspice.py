@@ -56,6 +56,8 @@ def attempt(deck, outputs=(), timeout=600):
     with tempfile.TemporaryDirectory(prefix="ngspice_") as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck if deck.endswith("\n") else deck + "\n")
+        # ngspice evaluates the models on two threads unless its init file says otherwise
+        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
         result = subprocess.run(
             ["ngspice", "-b", str(path)], capture_output=True, text=True,
             cwd=folder, timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"},

@@ -12,18 +12,16 @@ SIMULATED = ("range_db", "lin_err_db", "idd_max_ua", "gain_mid_db", "vocm_min_v"
 
 # LISTED MISSES
 # (corner, figure) -> the measured miss, each also a row of signoff/pending
-MISSES = {}
-
-# The emitted thd testbench stops in ngspice before it prints a figure, so
-# every corner of its row is held as an expected failure of that kind alone.
-THD_BENCH = ("the emitted thd testbench stops in ngspice (Error: indexing a scalar (gain), "
-             "then &amplitude: no such variable), so it prints no thd_pct to hold the prediction against")
+# The hand law a^2 / 12 of the pair alone reads about 30% above the block,
+# whose loads and CMFB take part of the swing.
+MISSES = {
+    ("tt", "thd_pct"): "predicted 0.47% against ngspice 0.37%, +27%",
+    ("ss_cold", "thd_pct"): "predicted 0.52% against ngspice 0.39%, +33%",
+    ("ff_hot", "thd_pct"): "predicted 0.42% against ngspice 0.32%, +31%",
+}
 
 
 def case(corner, figure):
-    if predict.FIGURES[figure][1] == "thd":
-        return pytest.param(corner, figure, marks=pytest.mark.xfail(raises=RuntimeError, strict=True,
-                                                                     reason=THD_BENCH))
     if (corner, figure) in MISSES:
         return pytest.param(corner, figure, marks=pytest.mark.xfail(strict=True, reason=MISSES[corner, figure]))
     return pytest.param(corner, figure)

@@ -1,0 +1,108 @@
+import re
+
+import numpy as np
+
+from hyadb import headroom, ngspice
+
+LEAST_MARGIN = 45.0  # degrees
+
+
+def loop_deck(netlist, corner, vctrl, cell):
+    """The winning cell's loop broken at its follower's gate, with ac injected there."""
+    models, vdd = headroom.corner_setup(corner)
+    follower = re.compile(rf"^(XM2_{cell} \S+) in{cell} ", re.M)
+    if not follower.search(netlist):
+        raise ValueError(f"no follower XM2_{cell} on in{cell} in the netlist")
+    broken = follower.sub(rf"\1 loop{cell} ", netlist)
+    header = re.compile(r"^\.subckt vga_wta .*$", re.M)
+    if not header.search(broken):
+        raise ValueError("no vga_wta subcircuit in the netlist")
+
+    # the inductor carries the operating point, the capacitor the test signal
+    broken = header.sub(lambda m: "\n".join([m.group(0), f"LBREAK in{cell} loop{cell} 1e12",
+                                             f"CINJECT loop{cell} inject 1", "VINJECT inject 0 dc 0 ac 1"]),
+                        broken)
+    return "\n".join([
+        "* vga_wta loop gain", *models, broken,
+        f"VDD vdd 0 {vdd}", "VCM cm 0 0.7", f"VCTRL vctrl 0 {vctrl:.4f}", "VMON imon 0 0.6",
+        "CP outp 0 2p", "CN outn 0 2p", "XDUT vdd 0 cm cm outp outn vctrl imon vga",
+        ".control", "ac dec 20 100 100meg",
+        f"let loop = -v(xdut.in{cell}) / v(xdut.xwta.loop{cell})",
+        "set nobreak", "print real(loop) imag(loop)", ".endc", ".end"])
+
+
+def parse_loop(text):
+    """Frequency and complex loop gain from the printed table."""
+    block = re.search(r"Index\s+frequency\s+real\(loop\)\s+imag\(loop\)\s*\n-+\n(.*?)(?:\n\s*\n|\Z)", text, re.S)
+    if block is None:
+        raise ValueError("no loop table in the ngspice output")
+    rows = []
+    for line in block.group(1).splitlines():
+        if line.startswith("Note:"):
+            break
+        fields = line.split()
+        if len(fields) != 4:
+            raise ValueError(f"unparsed line {line!r}")
+        rows.append([float(field) for field in fields[1:]])
+    if len(rows) < 2:
+        raise ValueError("the loop table has fewer than two rows")
+    rows = np.array(rows)
+    return rows[:, 0], rows[:, 1] + 1j * rows[:, 2]
+
+
+def phase_margin(frequency, loop):
+    """Unity-gain frequency and phase margin in degrees of a loop that starts with positive real gain.
+
+    A loop that never reaches unity gain within the sweep returns None for both,
+    because the cell is then not the winner.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop)
+    if frequency.ndim != 1 or frequency.size < 2 or loop.shape != frequency.shape:
+        raise ValueError("frequency and loop must be flat and of one length, at least two points")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise ValueError("frequency and loop must be finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise")
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        return None, None
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0:
+        raise ValueError("the loop gain stays above unity over the whole sweep")
+    k = below[0]
+
+    # unwrapped phase from the low-frequency start, interpolated at unity in log f
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase -= 360 * np.round(phase[0] / 360)
+    step = (np.log(magnitude[k - 1]) - 0) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    unity = float(np.exp(np.log(frequency[k - 1]) + step * (np.log(frequency[k]) - np.log(frequency[k - 1]))))
+    at_unity = phase[k - 1] + step * (phase[k] - phase[k - 1])
+    return unity, float(180 + at_unity)
+
+
+def winning_loop(netlist, corner, vctrl, cell):
+    return phase_margin(*parse_loop(ngspice.run(loop_deck(netlist, corner, vctrl, cell))))
+
+
+def worst(margins):
+    """The least phase margin of (label, unity, margin) rows, skipping cells that do not win."""
+    judged = [row for row in margins if row[2] is not None]
+    if not judged:
+        raise ValueError("no point has a winning loop")
+    return min(judged, key=lambda row: row[2])
+
+
+def test_points(design):
+    """vctrl in the middle of each segment and three quarters along it, with the cell that wins there.
+
+    The three-quarter point keeps the cell winning at every corner, where the
+    hand-over moves by some mV, and is near its largest current.
+    """
+    gates, inputs = design.control_curve
+    points = []
+    for k in range(1, design.segment_count + 1):
+        middle = design.points[f"segment{k}"]
+        right = min(float(np.interp(design.law.breakpoints[k], inputs, gates)), design.span[1])
+        points += [(middle, k), (round(middle + 0.5 * (right - middle), 4), k)]
+    return points

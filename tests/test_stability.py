@@ -1,0 +1,112 @@
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+import pytest
+
+from benchrun import ROOT
+from hyadb import emit, sizing, spec, stability
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
+
+
+@pytest.fixture(scope="module")
+def margins(design):
+    netlist = emit.assembled(design)
+    jobs = [(corner, vctrl, cell) for corner in CORNERS for vctrl, cell in stability.test_points(design)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda job: stability.winning_loop(emit.assembled(design), *job), jobs))
+    return [(f"{corner} vctrl={vctrl:.3f} cell {cell}", *result) for (corner, vctrl, cell), result in zip(jobs, results)]
+
+
+# THE SIZED BLOCK
+
+def test_every_winning_loop_keeps_its_phase_margin(margins):
+    label, unity, margin = stability.worst(margins)
+    assert margin >= stability.LEAST_MARGIN, f"{label}: {margin:.1f} degrees at {unity / 1e3:.0f} kHz"
+
+
+def test_every_test_point_has_its_cell_winning(margins):
+    lost = [label for label, unity, margin in margins if margin is None]
+    assert lost == []
+
+
+# PHASE MARGIN BY HAND
+
+def two_pole(gain, first, second, frequency):
+    s = 1j * frequency
+    return gain / ((1 + s / first) / 1 * (1 + s / second))
+
+
+def test_two_pole_margin_against_hand_calculation():
+    # A = 100, poles at 1 kHz and 100 kHz: |L| = 1 near f = 78.6 kHz, where the
+    # phase is -(atan(78.6) + atan(0.786)) = -(89.27 + 38.17) = -127.4 degrees,
+    # so the margin is 52.6 degrees.
+    frequency = np.logspace(1, 7, 2001)
+    unity, margin = stability.phase_margin(frequency, two_pole(100, 1e3, 1e5, frequency))
+    assert unity == pytest.approx(78.6e3, rel=0.01)
+    assert margin == pytest.approx(52.6, abs=0.3)
+
+
+def test_single_pole_keeps_ninety_degrees():
+    frequency = np.logspace(1, 7, 601)
+    unity, margin = stability.phase_margin(frequency, 100 / (1 + 1j * frequency / 1e3))
+    assert unity == pytest.approx(100e3, rel=0.01)
+    assert margin == pytest.approx(90.6, abs=0.3)
+
+
+def test_loop_below_unity_is_not_a_winner():
+    frequency = np.logspace(1, 7, 61)
+    assert stability.phase_margin(frequency, 0.01 / (1 + 1j * frequency / 1e3)) == (None, None)
+
+
+@pytest.mark.parametrize("first, second, passes", [(1e3, 1.43e5, True), (1e3, 1.34e5, False)])
+def test_limit_just_either_side(first, second, passes):
+    # the second pole that leaves exactly 45 degrees sits near 1.384e5 Hz for A = 200,
+    # where the margin moves by about 0.55 degrees for 3% of that pole
+    frequency = np.logspace(1, 7, 4001)
+    _, margin = stability.phase_margin(frequency, two_pole(200, first, second, frequency))
+    assert (margin >= stability.LEAST_MARGIN) is passes
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_picks_the_least_margin_in_either_order(order):
+    rows = [("a", 1e5, 62.0), ("b", 2e5, 47.5), ("c", None, None)][::order]
+    assert stability.worst(rows)[0] == "b"
+
+
+def test_worst_refuses_no_winner():
+    with pytest.raises(ValueError, match="no point"):
+        stability.worst([("a", None, None)])
+
+
+@pytest.mark.parametrize("frequency, loop, words", [
+    ([1e3], [10 + 0j], "at least two"),
+    ([1e3, 2e3], [10 + 0j, np.nan], "finite"),
+    ([2e3, 1e3], [10 + 0j, 0.1 + 0j], "rise"),
+    ([1e3, 2e3], [10 + 0j, 5 + 0j], "stays above unity"),
+])
+def test_garbled_loop_fails(frequency, loop, words):
+    with pytest.raises(ValueError, match=words):
+        stability.phase_margin(np.array(frequency), np.array(loop))
+
+
+def test_missing_table_fails():
+    with pytest.raises(ValueError, match="no loop table"):
+        stability.parse_loop("Error: no such vector loop\n")
+
+
+def test_unparsed_row_fails():
+    text = ("Index   frequency       real(loop)      imag(loop)\n" + "-" * 20 + "\n"
+            "0\t1.0e+02\t9.1e+01\t-9.6e+00\n1\t1.1e+02\tnan?\n")
+    with pytest.raises(ValueError, match="unparsed"):
+        stability.parse_loop(text)
+
+
+def test_netlist_without_the_follower_fails(design):
+    with pytest.raises(ValueError, match="no follower"):
+        stability.loop_deck(".subckt vga_wta a b\n.ends\n", "tt", 0.3, 1)
