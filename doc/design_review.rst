@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, S1, X1, X2 and X3. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -29,7 +29,7 @@ Findings of the plan
      - Halving a middle or top slope mirror costs only 1.4 to 2.2 dB, so the planted fault need not fail the 2 dB row. The design input has no slope key to patch.
      - high
      - Plant the fault as a deliberate-test-bug patch to the sizing code on the bottom segment, whose offset is ahead of its slope mirror (3.6 to 4.3 dB).
-     - ``hyadb.pwl.halved_slope_deviation`` gives each segment's faulted figure, and ``python3 -m hyadb.pwl`` prints 4.06 dB for the bottom segment and 1.87 dB to 2.28 dB for the others (40 dB, six exact chords). Planned: the test asserting 1 dB of margin for the sized design, and the ``[[fault]]`` with fails = "spec:lin_err" (``hyadb:fault:slope_halved``).
+     - ``hyadb.pwl.halved_slope_deviation`` gives each segment's faulted figure, and ``python3 -m hyadb.pwl`` prints 4.06 dB for the bottom segment and 1.87 dB to 2.28 dB for the others (40 dB, six exact chords). ``tests/test_faults.py`` predicts the sized design with its bottom slope halved at 3.81 dB (tt), 1.81 dB past the row, and the ``[[fault]]`` slope_halved (``tests/faults/slope_halved.patch``, fails = "spec:lin_err") plants it in the sizing. A plain ngspice run of the faulted dc testbench gave 3.66 dB at tt.
    * - R4
      - A 4/1 pfet diode at 13.5 nA at ff_hot keeps 28 mV past V_DSAT and leaks 5.1 nA at V_SG = 0. L = 1 um load copies read 1.6 times their reference.
      - high
@@ -49,27 +49,27 @@ Findings of the plan
      - With 0.70 V in and 0.60 V out the pair keeps 0.12 V of V_DS at ff_hot and 27 nA, and 27 mV at 0.50 V out, where the minimum gain drops by 1.9 dB.
      - medium
      - Output common mode at 0.70 V, held within 50 mV.
-     - The pair's margin at ff_hot at the bottom of the span and ss_cold at the top in ``tests/test_invariants.py``, and ``tests/test_core.py``. Planned: the own rows ``vocm_min`` and ``vocm_max`` (pending with the dc bench).
+     - The pair's margin at ff_hot at the bottom of the span and ss_cold at the top in ``tests/test_invariants.py``, and ``tests/test_core.py``. The own rows ``vocm_min`` and ``vocm_max``, 0.695 V to 0.698 V on the schematic at six corners (``doc/benches.rst``).
    * - R8
      - The supply table left out the load reference branch, follower pedestals and V_lo copies, and the 1.18 rise of resistor currents at the low-resistor corner, so ff_hot came to 9.1 to 9.6 uA.
      - medium
      - Full branch list at every corner at the top of the span, designed to 8.5 uA at the worst simulated corner, with the resistor caveat in the datasheet.
-     - ``hyadb size`` prints the branch table at every corner (worst 7.62 uA at ff_hot, 7.74 uA in ngspice). The bias cell's outputs follow its native reference, 0.58 to 1.62 times their tt value, rather than the sheet resistance, and the table scales them so. ``tests/test_invariants.py`` holds the emitted netlist's supply at the top of the span to 8.5 uA at ff_cold and ff_hot and the table's total to ngspice within 20%. Planned: signoff supply_current.
+     - ``hyadb size`` prints the branch table at every corner (worst 7.62 uA at ff_hot, 7.74 uA in ngspice). The bias cell's outputs follow its native reference, 0.58 to 1.62 times their tt value, rather than the sheet resistance, and the table scales them so. ``tests/test_invariants.py`` holds the emitted netlist's supply at the top of the span to 8.5 uA at ff_cold and ff_hot and the table's total to ngspice within 20%. signoff supply_current gives 4.25 uA to 6.52 uA on the schematic at six corners, and 7.74 uA at ff_hot in a plain ngspice run (``tests/test_predict.py``).
    * - R9
      - A half circuit at 0.9 uA gives 8.3 uVrms with flicker noise against 4 uVrms without, and the top bandwidth is 80 kHz, not the 40 kHz of R_L and 2 pF.
      - medium
      - Noise, leakage and mismatch in the tables, and bandwidth predicted with both r_o and the node capacitance.
-     - The noise and mismatch tables (``tests/cases/tables``), each held once against a second simulation or the kit's coefficient in ``tests/test_tables.py``. Planned: the prediction test for bw_khz and vn_in_uvrms (``hyadb:tool:predict``).
+     - The noise and mismatch tables (``tests/cases/tables``), each held once against a second simulation or the kit's coefficient in ``tests/test_tables.py``. ``tests/test_predict.py`` holds the predicted bandwidth at the five points (5% to 7% low) and the noise (within 0.6%) against ngspice at tt, ss_cold and ff_hot.
    * - C1
      - A CMFB loop that oscillates at the top of the span passes every row of the specification. dc and ac linearise, thd runs at mid span where the loop is ten times slower, step watches imon outside the loop, and no row limits vocm.
      - high
      - Own binding rows at every corner: vocm_min at least 0.65 V, vocm_max at most 0.75 V, and the settling (100 us to 1%) and residual ripple (2 mVpp) of the output common mode after a 50 mV common-mode input step at both span ends. The CMFB must be stable at I_T = 1.2 uA.
-     - The rows ``vocm_min``, ``vocm_max``, ``cm_settling`` and ``cm_ripple`` in ``signoff/vga.toml``, failing and pending until the dc and ac benches and vga_core exist.
+     - The rows ``vocm_min``, ``vocm_max``, ``cm_settling`` and ``cm_ripple`` in ``signoff/vga.toml``, On the schematic the common mode settles within 4.1 us at both span ends and seven corners, with under 1e-6 mV of ripple (``doc/benches.rst``). They stay pending until the top cell is drawn. The first run of the ac testbench did show 20 mV to 74 mV of common-mode ripple, but its source was the WTA loop (W2), not the CMFB. A loop-gain run of the CMFB alone, broken at its sense input, gave 75 degrees at 95 kHz (tt, bottom of the span).
    * - C2
      - Core compression alone leaves 1.72 dB against a least-squares line, six-segment ripple 0.43 dB, and both together 2.00 dB with ideal mirrors, before any copy error.
      - high
      - The chords are fitted to the tail current that gives a straight gain in dB through the core's tabulated compression, which brings the same model to 0.56 dB.
-     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), and its test in ``tests/test_pwl.py``. The sizing now fits the chords to the core's gain law from the tables at tt, and predicts 0.39 dB to 0.85 dB of linear-in-dB error over the seven corners before mismatch (``doc/sizing.txt``). Planned: signoff lin_err (``vga:spec:lin_err``).
+     - ``python3 doc/studies/compression_budget.py`` (numeric model, no ngspice), and its test in ``tests/test_pwl.py``. The sizing now fits the chords to the core's gain law from the tables at tt, and predicts 0.39 dB to 0.85 dB of linear-in-dB error over the seven corners before mismatch (``doc/sizing.txt``). signoff lin_err on the schematic gives 0.37 dB to 0.78 dB (ss_cold) at six corners (``doc/benches.rst``).
 
 Findings of our own runs
 ------------------------
@@ -88,6 +88,11 @@ Findings of our own runs
      - high
      - vga_wta is the NMOS form of the same cell (input nfet on vss, pfet follower, nfet follower into vc, pfet cell bias). Its least margin is 123 mV at ss_cold and 300 nA. The segments therefore source their current into the WTA, with a pfet slope mirror, and vc can drive the core's tail copy directly.
      - ``python3 doc/studies/wta_polarity.py`` compares both forms. ``tests/test_headroom.py`` holds the NMOS form.
+   * - W2
+     - The first transient of the whole block (the ac testbench's common-mode step, tt) found vc swinging between 0.19 V and 0.33 V with an 18 us period at the bottom of the span, and the output common mode with it. The winning cell's loop (input node, both followers, vc, input device) crossed unity at 1.6 MHz to 3.2 MHz with a phase margin below zero, because vc carries the gates of the core's tail and sets a pole near 150 kHz.
+     - high
+     - A bank of pfet_01v8_lvt capacitors (8/8, nf = 8) on each WTA input node, in the new cell vga_comp. Each bank makes its input node the dominant pole and is sized from the input device's gm at the largest current that the cell passes at any corner, for a crossing near 70 kHz (``hyadb.sizing.compensation``). The loop now keeps 49 degrees at ss_cold and 67 degrees at tt at the top of the span. It costs 44 units (2816 um2 of gate) and slows the hand-over, because a new winner's input node slews up from near vss into its bank (69 us to 156 us against the 20 us stretch row).
+     - ``tests/test_stability.py`` breaks the winning cell's loop at its follower's gate and holds 45 degrees of phase margin at the middle and three quarters along every segment at tt, ss_cold and ff_hot, with its own cases against a hand calculation. The ac testbench's common-mode step (``cm_settling``, ``cm_ripple``) and the step testbench would show an oscillation again. Listed: ``hyadb:case:wta_settling``.
    * - S1
      - With a plain input copy in vga_seg, the copy's drain sits at 0.63 V to 1.0 V against its master's 0.37 V to 0.48 V, and the segment testbench on the schematic read a knee error of -6.5% at ss_cold to -16.4% at ff_hot.
      - high

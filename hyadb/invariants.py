@@ -98,7 +98,7 @@ def size_faults(text):
 
 # DEVICES JUDGED AT EACH OPERATING POINT
 
-INSTANCES = {"vga_bias": "xbias", "vga_ctrl": "xctrl", "vga_wta": "xwta", "vga_core": "xcore"}
+INSTANCES = {"vga_bias": "xbias", "vga_ctrl": "xctrl", "vga_wta": "xwta", "vga_core": "xcore", "vga_comp": "xcomp"}
 KINDS = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p", "nfet_03v3_nvt": "nvt"}
 WTA_CELL_DEVICE = re.compile(r"^XM(?:1|2|B)_(\d+)$|^XM3_(\d+)[a-h]$")
 SEGMENT = re.compile(r"^vga_seg(\d+)$")
@@ -125,9 +125,9 @@ def winning_cell(point, segments):
 def roles(text, point, segments):
     """(judged, exempt) at a point: path -> kind, and path -> the reason it is not judged.
 
-    The losing WTA cells sit in triode with their followers off, and idle
-    segments carry no current in their diode, both by design. Everything else
-    carries signal or bias and is judged.
+    The losing WTA cells sit in triode with their followers off, idle segments
+    carry no current in their diode, and the compensation capacitors conduct no
+    current, all by design. Everything else carries signal or bias and is judged.
     """
     winner = winning_cell(point, segments)
     judged, exempt = {}, {}
@@ -137,7 +137,9 @@ def roles(text, point, segments):
         path = instance_path(device)
         segment = SEGMENT.match(device.cell)
         cell = WTA_CELL_DEVICE.match(device.name) if device.cell == "vga_wta" else None
-        if cell and int(cell.group(1) or cell.group(2)) != winner:
+        if device.cell == "vga_comp":
+            exempt[path] = "compensation capacitor, source and drain on vdd"
+        elif cell and int(cell.group(1) or cell.group(2)) != winner:
             exempt[path] = "losing WTA cell"
         elif segment and int(segment.group(1)) != winner:
             exempt[path] = "idle or passed-over segment"

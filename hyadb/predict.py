@@ -2,13 +2,14 @@ import argparse
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from hyadb import benches, core, emit, headroom, matching, pwl, sizing, tables
-from hyadb.ngspice import run
+from hyadb.ngspice import model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs/vga.toml"
@@ -319,6 +320,31 @@ def bench_deck(design, bench, corner):
     # OMP_NUM_THREADS says, so the deck asks for one before the testbench's own control.
     single = [".control", "set num_threads=1", ".endc"]
     return "\n".join([title, *models, f".param vdd={vdd}", *single, emit.assembled(design), body])
+
+
+def sampled_deck(design, seed):
+    """The emitted dc testbench at tt with the kit's mismatch section and one seed."""
+    text = benches.render(design, "hyadb size designs/vga.toml")["dc"]
+    title, body = text.split("\n", 1)
+    models, vdd = headroom.corner_setup("tt")
+    if models[0] != f".lib {model_library()} tt":
+        raise ValueError(f"tt loads {models[0]!r}, not the kit's tt section")
+    single = [".control", "set num_threads=1", ".endc"]
+    return "\n".join([title, f".lib {model_library()} tt_mm", *models[1:], f".option seed={seed}",
+                      f".param vdd={vdd}", *single, emit.assembled(design), body])
+
+
+def sampled_dc(design, samples=40, first_seed=1, workers=2):
+    """gain_mid_db and lin_err_db of the dc testbench on fixed-seed mismatch samples at tt."""
+    if samples < 2:
+        raise ValueError("a sigma needs at least two samples")
+    seeds = range(first_seed, first_seed + samples)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = list(pool.map(lambda seed: read_bench(run(sampled_deck(design, seed), timeout=600), "dc"), seeds))
+    gains = np.array([figures["gain_mid_db"] for figures in runs])
+    errors = np.array([figures["lin_err_db"] for figures in runs])
+    return {"gain_sigma_db": float(np.std(gains, ddof=1)), "lin_err_worst_db": float(errors.max()),
+            "gains": gains, "errors": errors}
 
 
 def simulate(design, bench, corner):

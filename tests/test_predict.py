@@ -1,6 +1,7 @@
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from hyadb import predict, sizing, spec
@@ -62,6 +63,39 @@ def test_prediction_against_ngspice(corner, figure, predicted, simulated):
     (result,) = predict.compare(predicted(corner), simulated(bench, corner), [figure])
     assert result.within, (f"{result.row} at {corner}: predicted {result.predicted:.4g} against ngspice "
                            f"{result.simulated:.4g} (point {result.point}), difference {result.difference:+.3g}")
+
+
+# SAMPLED AGAINST PREDICTED
+# Forty fixed-seed mismatch samples of the dc testbench at tt, in ngspice's
+# default mode. The gain sigma is a figure in dB, so it is held to 1 dB.
+
+@pytest.fixture(scope="module")
+def sampled(design):
+    return predict.sampled_dc(design)
+
+
+def test_gain_sigma_against_forty_samples(predicted, sampled):
+    (result,) = predict.compare(predicted("tt"), {"gain_sigma_db": sampled["gain_sigma_db"]}, ["gain_sigma_db"])
+    assert result.within, (f"predicted {result.predicted:.3g} dB against {result.simulated:.3g} dB "
+                           f"over 40 samples")
+
+
+@pytest.mark.xfail(strict=True, reason="predicted 7.34 dB against 5.01 dB on the worst of 40 samples (tt), 2.3 dB high; "
+                                       "the sizing adds the lifted copy errors of every pair at one segment's first point")
+def test_worst_sampled_lin_err_against_the_sizing(design, sampled):
+    predicted = design.split["mismatch"]
+    assert abs(predicted - sampled["lin_err_worst_db"]) <= predict.DB_LIMIT, (
+        f"predicted {predicted:.2f} dB against {sampled['lin_err_worst_db']:.2f} dB")
+
+
+def test_every_sample_gives_its_figures(sampled):
+    assert len(sampled["gains"]) == 40
+    assert np.all(np.isfinite(sampled["gains"])) and np.all(np.isfinite(sampled["errors"]))
+
+
+def test_sampled_deck_refuses_one_sample(design):
+    with pytest.raises(ValueError, match="at least two"):
+        predict.sampled_dc(design, samples=1)
 
 
 # HAND CALCULATIONS

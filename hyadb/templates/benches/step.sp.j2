@@ -19,7 +19,7 @@ while k < count
       set to = "$middles[$&k]"
     end
     alter @vctrl[pwl] = [ 0 $from 10u $from 10.01u $to {{ b.step_stop }} $to ]
-    tran 0.1u {{ b.step_stop }}
+    tran 1u {{ b.step_stop }}
     let current = -i(vmon)
     meas tran final find current at={{ b.step_stop }}
     let outside = abs(current - final) gt 0.01 * abs(final)

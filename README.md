@@ -9,11 +9,12 @@ Every cell is sized by Hyadb and netlisted from its templates. Sizes, the gain l
 | cell | contents | state |
 |---|---|---|
 | vga_wta | six-input NMOS WTA II (super-source follower), shared tail, output copy into imon, common node vc | netlist, layout, testbench |
+| vga_comp | a bank of pfet capacitors on each WTA input, which keeps the winning cell's loop stable | netlist |
 | vga_seg1 to vga_seg6 | one segment each: cascoded input copy, offset copy, slope mirror of its own finger ratio | netlist, layout; vga_seg4 has the testbench |
 | vga_core | subthreshold nfet pair, tail of four vc-gated units, PMOS loads with a replica-held reference, xhigh_po loads, CMFB trimming the outputs | netlist |
 | vga_ctrl | native followers that turn vctrl and the offset taps into I_A and the offsets, I_A master | netlist |
 | vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA, the cascodes and the CMFB | netlist |
-| vga | top cell | netlist, not drawn yet |
+| vga | top cell | netlist and the five testbenches of the specification on the schematic; not drawn yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, which CI prints.
 
@@ -42,7 +43,10 @@ On a fresh machine, from a clone of this repository:
 | hyadb/emit.py, hyadb/xschem.py | jinja2 templates in `hyadb/templates/` for the netlists, the testbenches, `layout/params.tcl` and the datasheet, and the xschem schematic and symbol of every cell drawn from those netlists | built |
 | hyadb/datasheet.py | the CACE datasheet `cace/vga.yaml`: every row of the specification and the project's own rows with its limit, unit, testbench and conditions, taken from the sized design and the corner list | built; no CACE runner yet |
 | hyadb/invariants.py, hyadb/headroom.py | sizes on the grid and in the legal-size scan, V_DS past V_DSAT from ngspice operating points of the emitted netlist | built |
-| predict | a predicted figure for every row | not built yet |
+| hyadb/benches.py | the five testbenches of the block (dc, ac, thd, noise, step), written from templates with the sized span and control points | built |
+| hyadb/predict.py | a predicted figure for every row that the testbenches print, held against ngspice to 1 dB or 20% | built |
+| hyadb/transfer.py | the analytic PWL error from the breakpoints against the simulated imon transfer, and each segment's slope and knee fitted from it | built |
+| hyadb/stability.py | phase margin of the WTA's winning loop, broken at its follower's gate | built |
 
 The xschem views are drawn from Hyadb's own netlists, with the kit's symbols and a lab_pin label on every pin in place of wires, and the generator note stands on the first line, inside the `v {}` header. xschem keeps the note when a view is saved, though it moves it to the header's second line. `tests/test_xschem.py` netlists every schematic with xschem in batch and holds it to Hyadb's netlist of the cell, with the ports in the same order and every instance with the same model, nodes and parameters, and netgen must match the two with no property error. The bias and control templates write no pin directions, so every port of these two cells is drawn as an iopin.
 
@@ -51,7 +55,7 @@ The datasheet is written in CACE's format 5.2. It names each row with its testbe
 - CACE scales a limit to SI by its unit before it compares, so the units are written in its notation (`µA`, `µm²`) and each figure must be handed to CACE in SI, not as the testbench prints it.
 - CACE has no sigma among its calculations, so the `gain_sigma` row names a `gain_mid_db_sigma` result that the runner must compute from the samples.
 
-`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core and `doc/control.rst` the control converter and the bias.
+`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core, `doc/control.rst` the control converter and the bias, `doc/sizing.rst` the whole sizing with its predictions, and `doc/benches.rst` the testbenches with their figures on the schematic.
 
 ## Tools
 
