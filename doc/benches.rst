@@ -43,3 +43,21 @@ Hand-over settling
 ------------------
 
 The control step misses its 20 us stretch row at every corner. At a hand-over the new winner's input node has been held near vss as a loser, and it must slew up by about 0.35 V into its compensation capacitor (see the design review, W3) with only the few nA that its segment has over the old winner. From the middle of segment 3 to the middle of segment 4 at tt, imon reached -17% in 10 us, stayed there while the node slewed, and settled to 1% after about 140 us. The loop itself is not slow: once the node has arrived, imon settles within a few us.
+
+Crossings
+---------
+
+``python3 doc/studies/crossing.py`` runs the dc and ac testbenches once, outside CI, at the crossings that the specification's corners leave out: ss with fast passives at -20 C, ff with slow passives at 85 C, and the mixed process corners sf and fs at -20 C and 85 C with typical passives.
+
+============================ =========== ============ ============== ============== ==========
+crossing                     range dB    lin_err dB   supply uA      bandwidth kHz  vocm V
+============================ =========== ============ ============== ============== ==========
+ss, fast passives, -20 C     33.93       0.87         5.51           51.5 to 62.7   0.695
+ff, slow passives, 85 C      33.17       0.37         5.89           38.4 to 46.5   0.698
+sf, -20 C                    27.83       1.76         4.81           44.1 to 51.3   0.696
+sf, 85 C                     22.27       3.77         6.63           44.4 to 52.4   0.697
+fs, -20 C                    34.85       0.98         4.65           43.7 to 53.9   0.698
+fs, 85 C                     30.55       2.26         5.75           43.8 to 52.2   0.699
+============================ =========== ============ ============== ============== ==========
+
+The passive crossings hold every row, and the common mode settles within 4.1 us at all six. The mixed process corners do not. At sf and 85 C the converter's I_A at the bottom of the span reads 124 nA against 77 nA at tt, and the winner 16.4 nA against 4.1 nA, so the bottom of the law is lost. At fs and 85 C an idle segment's WTA input (cell 6) sits at 0.47 V and carries the output at the bottom of the span. Both stand in ``signoff/pending`` as cases to mend.

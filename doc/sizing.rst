@@ -122,19 +122,28 @@ bw_khz       ff_hot    48.2 48.6 49.4 51.8 57.8       51.9 52.0 52.9 55.5 62.0  
 vn_in_uvrms  tt        10.53                          10.47                          +0.6%
 vn_in_uvrms  ss_cold   9.79                           9.76                           +0.3%
 vn_in_uvrms  ff_hot    11.42                          11.40                          +0.1%
-thd_pct      tt        0.47                           no figure                      not held
-thd_pct      ss_cold   0.52                           no figure                      not held
-thd_pct      ff_hot    0.42                           no figure                      not held
+thd_pct      tt        0.466                          0.373                          +25%, missed
+thd_pct      ss_cold   0.518                          0.408                          +27%, missed
+thd_pct      ff_hot    0.425                          0.341                          +24%, missed
+gain_sigma   tt        1.29 dB                        1.41 dB over 40 samples        -0.12 dB
 ============ ========= ============================== ============================== ==============================
 
-Every figure that ngspice gave is within its tolerance at the three corners, so no prediction is listed as a miss. The bandwidth is predicted 5% to 7% low at every point and corner. The thd testbench as emitted stops in ngspice (``indexing a scalar (gain)``) before it prints a figure, so the thd prediction is not held yet, and its test cases are expected failures of that kind alone.
+Every figure but thd is within its tolerance at the three corners. The thd prediction reads 24% to 27% high, because the hand law a^2 / 12 takes the pair alone, and it stands as a listed miss. The bandwidth is predicted 5% to 7% low at every point and corner.
 
-The figures below have no simulated counterpart yet.
+The gain sigma is held against 40 fixed-seed mismatch samples of the dc testbench at tt, run in ngspice's default mode (``hyadb.predict.sampled_dc``), which give 1.41 dB against the predicted 1.29 dB and the 0.5 dB stretch row. Of that, the winning segment's copy errors give 1.27 dB, mostly the converter's follower pair, the tail copy 0.19 dB and the pair's offset 0.002 dB. The same samples put the linear-in-dB error at 5.01 dB on the worst of 40 (median 1.80 dB, 20 of 40 above the 2 dB row), where the sizing's mismatch term predicts 7.34 dB, so that prediction is a listed miss too.
 
-- The mid-span gain sigma is predicted at 1.29 dB (tt) against the 0.5 dB stretch row. The winning segment's copy errors give 1.27 dB of it, mostly the converter's follower pair, the tail copy 0.19 dB and the pair's offset 0.002 dB. No mismatch testbench of the block has run.
-- The drawn gate and resistor area is 4450 um2. It is a lower bound, because the drawn segments measure about nine times their gate area and vga_wta about three times, and the top cell is not drawn.
-- The WTA's settling after a control step is not predicted. It is a large-signal slew of nA nodes through the WTA's compensation, which is being changed.
-- The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. The ac testbench in the same run printed 399.6 us and 399.7 us of settling at the two span ends (tt), against a limit of 100 us, with 19.8 mV and 73.9 mV of ripple against 2 mV, so the common-mode loop does not settle in that testbench.
+The figures below have no simulated counterpart.
+
+- The drawn gate and resistor area is 4450 um2 before the compensation banks. It is a lower bound, because the drawn segments measure about nine times their gate area and vga_wta about three times, and the top cell is not drawn.
+- The WTA's settling after a control step is not predicted. It is a large-signal slew of a losing cell's input node into its compensation bank.
+- The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. On the schematic the common mode settles within 4.1 us (``doc/benches.rst``).
+
+WTA compensation
+----------------
+
+The winning WTA cell closes a loop from its input node through its pfet and nfet followers to vc and back through its input device. vc carries the gates of the core's tail, so it sets a pole near 150 kHz, and without compensation the loop crossed unity at 1.6 MHz to 3.2 MHz with no phase margin left. The whole block then oscillated with an 18 us period at the bottom of the span (tt).
+
+vga_comp places a bank of pfet_01v8_lvt capacitors (8/8, nf = 8, gate on the input node) on each WTA input. The bank makes the input node the dominant pole, and the loop crosses unity near gm * 0.65 / C, with gm of the input device at the largest current that the cell passes at any corner. Hyadb sizes each bank for a crossing at 70 kHz, which gives 1, 2, 3, 6, 12 and 20 units from segment 1 to segment 6 in the default design. ``tests/test_stability.py`` breaks the loop at the winning follower's gate and holds at least 45 degrees at the middle and three quarters along every segment and at the top of the span, at tt, ss_cold and ff_hot. ``python3 -m hyadb.stability`` prints every point. The margin falls with the cell's current and with the corner's speed, from 83.6 degrees (ff_hot, segment 2) to 54.3 degrees at ss_cold three quarters along segment 6, and 50.4 degrees at the top of the span (ss_cold, a separate run of the same loop at 0.51 V).
 
 Checks
 ------

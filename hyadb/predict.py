@@ -313,9 +313,14 @@ def read_bench(text, bench):
 
 def bench_deck(design, bench, corner):
     """An emitted testbench with the corner's models, vdd and the block's schematic netlist."""
+    models, vdd = headroom.corner_setup(corner)
+    return deck_with(design, bench, models, vdd)
+
+
+def deck_with(design, bench, models, vdd):
+    """An emitted testbench with the given model lines (temperature included), vdd and the schematic netlist."""
     text = benches.render(design, "hyadb size designs/vga.toml")[bench]
     title, body = text.split("\n", 1)
-    models, vdd = headroom.corner_setup(corner)
     # ngspice runs BSIM4 on two OpenMP threads unless told otherwise, whatever
     # OMP_NUM_THREADS says, so the deck asks for one before the testbench's own control.
     single = [".control", "set num_threads=1", ".endc"]
@@ -324,14 +329,10 @@ def bench_deck(design, bench, corner):
 
 def sampled_deck(design, seed):
     """The emitted dc testbench at tt with the kit's mismatch section and one seed."""
-    text = benches.render(design, "hyadb size designs/vga.toml")["dc"]
-    title, body = text.split("\n", 1)
     models, vdd = headroom.corner_setup("tt")
     if models[0] != f".lib {model_library()} tt":
         raise ValueError(f"tt loads {models[0]!r}, not the kit's tt section")
-    single = [".control", "set num_threads=1", ".endc"]
-    return "\n".join([title, f".lib {model_library()} tt_mm", *models[1:], f".option seed={seed}",
-                      f".param vdd={vdd}", *single, emit.assembled(design), body])
+    return deck_with(design, "dc", [f".lib {model_library()} tt_mm", *models[1:], f".option seed={seed}"], vdd)
 
 
 def sampled_dc(design, samples=40, first_seed=1, workers=2):

@@ -704,6 +704,12 @@ def report(design):
     rows.append(("total", f"{sum(drawn.values()):.0f}", f"{spec.area.limit_um2:g}"))
     lines += _table(("cells", "gate and body", "share"), rows)
 
+    lines += ["", f"WTA COMPENSATION (pfet banks of {COMP['w']:g}/{COMP['l']:g} nf={COMP['nf']} on each input, "
+                  f"loop crossing near {COMP_UNITY / 1e3:g} kHz)"]
+    rows = [(f"cell {k}", f"{row['current'] * 1e9:.1f}", f"{row['gm'] * 1e6:.3f}", f"{row['capacitance'] * 1e12:.2f}",
+             str(row["units"])) for k, row in enumerate(design.compensation, 1)]
+    lines += _table(("input", "largest nA", "gm uS", "needs pF", "units"), rows)
+
     lines += ["", "BRANCH TABLE AT THE TOP OF THE SPAN (uA)"]
     header = ("branch", *CORNERS)
     rows = [(branch, *(f"{design.branches[c][branch] * 1e6:.3f}" for c in CORNERS)) for branch in BRANCHES]

@@ -94,7 +94,7 @@ def worst(margins):
 
 
 def test_points(design):
-    """vctrl in the middle of each segment and three quarters along it, with the cell that wins there.
+    """vctrl in the middle of each segment, three quarters along it and at the top, with the cell that wins there.
 
     The three-quarter point keeps the cell winning at every corner, where the
     hand-over moves by some mV, and is near its largest current.
@@ -105,4 +105,28 @@ def test_points(design):
         middle = design.points[f"segment{k}"]
         right = min(float(np.interp(design.law.breakpoints[k], inputs, gates)), design.span[1])
         points += [(middle, k), (round(middle + 0.5 * (right - middle), 4), k)]
+    points.append((design.span[1], design.segment_count))
     return points
+
+
+def main(corners=("tt", "ss_cold", "ff_hot")):
+    from concurrent.futures import ThreadPoolExecutor
+
+    from hyadb import emit, sizing, spec
+    from hyadb.predict import DESIGN
+
+    design = sizing.size(spec.load(DESIGN))
+    netlist = emit.assembled(design)
+    jobs = [(corner, vctrl, cell) for corner in corners for vctrl, cell in test_points(design)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda job: winning_loop(netlist, *job), jobs))
+    print(f"{'corner':8} {'vctrl V':>8} {'cell':>4} {'unity kHz':>10} {'margin deg':>10}")
+    for (corner, vctrl, cell), (unity, margin) in zip(jobs, results):
+        if margin is None:
+            print(f"{corner:8} {vctrl:8.4f} {cell:4d} {'not winning':>21}")
+        else:
+            print(f"{corner:8} {vctrl:8.4f} {cell:4d} {unity / 1e3:10.1f} {margin:10.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -206,18 +206,23 @@ def netlist(schematic, folder, rcfile, timeout=TIMEOUT):
     output.unlink(missing_ok=True)
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(Path(rcfile).resolve()),
                "--tcl", "set undo_type memory", "-o", str(folder), "-N", output.name, str(schematic)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
-    except FileNotFoundError:
-        raise ValueError("xschem is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ValueError(f"xschem ran past {timeout} s on {schematic.name}") from None
+    result = run_tool(command, folder, timeout, schematic.name)
     if result.returncode != 0:
         raise ValueError(f"xschem failed on {schematic.name} with exit code {result.returncode}: "
                          f"{last_lines(result.stdout + result.stderr)}")
     if not output.is_file() or not output.read_text().strip():
         raise ValueError(f"xschem wrote no netlist of {schematic.name}")
     return output.read_text()
+
+
+def run_tool(command, folder, timeout, subject):
+    """Run xschem or netgen in folder; a missing tool or a time-out is an error, never a pass."""
+    try:
+        return subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
+    except FileNotFoundError:
+        raise ValueError(f"{command[0]} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise ValueError(f"{command[0]} ran past {timeout} s on {subject}") from None
 
 
 def netgen_setup():
@@ -244,12 +249,7 @@ def lvs(first, second, cell, folder, setup, timeout=TIMEOUT):
         if not path.is_file():
             raise ValueError(f"no file {path}")
     command = ["netgen", "-batch", "lvs", f"{first} {cell}", f"{second} {cell}", str(setup), str(report)]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=timeout, cwd=folder)
-    except FileNotFoundError:
-        raise ValueError("netgen is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ValueError(f"netgen ran past {timeout} s on {cell}") from None
+    result = run_tool(command, folder, timeout, cell)
     if result.returncode != 0 or not report.is_file():
         raise ValueError(f"netgen failed on {cell}: {last_lines(result.stdout + result.stderr)}")
     text = report.read_text()

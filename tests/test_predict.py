@@ -16,9 +16,9 @@ SIMULATED = ("range_db", "lin_err_db", "idd_max_ua", "gain_mid_db", "vocm_min_v"
 # The hand law a^2 / 12 of the pair alone reads about 30% above the block,
 # whose loads and CMFB take part of the swing.
 MISSES = {
-    ("tt", "thd_pct"): "predicted 0.47% against ngspice 0.37%, +27%",
-    ("ss_cold", "thd_pct"): "predicted 0.52% against ngspice 0.39%, +33%",
-    ("ff_hot", "thd_pct"): "predicted 0.42% against ngspice 0.32%, +31%",
+    ("tt", "thd_pct"): "predicted 0.466% against ngspice 0.373%, +25%",
+    ("ss_cold", "thd_pct"): "predicted 0.518% against ngspice 0.408%, +27%",
+    ("ff_hot", "thd_pct"): "predicted 0.425% against ngspice 0.341%, +24%",
 }
 
 

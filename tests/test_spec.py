@@ -68,7 +68,7 @@ def test_default_loads():
     assert request.supply == spec.Supply(1.2, 10, 8.5)
     assert request.output == spec.Output(2, 0.70, 20)
     assert request.area.limit_um2 == 40000
-    assert request.area.split == spec.AreaSplit(12000, 7000, 6000, 13500, 1500)
+    assert request.area.split == spec.AreaSplit(12000, 5500, 4500, 13500, 4500)
 
 
 def test_default_split_meets_its_limits():
