@@ -18,7 +18,7 @@ lin_err_db is the largest distance of the gain in dB from its own least-squares 
 Figures on the schematic
 ------------------------
 
-``signoff sim signoff/vga.toml BENCH --schematic --samples 0`` for each bench at commit e8d7ed4 gave the figures below at the seven corners of the specification. The worst corner of each row is named.
+``signoff sim signoff/vga.toml BENCH --schematic --samples 0`` for each bench at commit e8d7ed4 gave the figures below at the seven corners of the specification. The step row is from ``signoff run`` at commit 4d3d14c, where the step testbench's time step became 1 us. The worst corner of each row is named.
 
 ============================ ==================== ========================== ==============
 row                          limit                seven corners              worst
@@ -32,7 +32,7 @@ vocm_min, vocm_max (V)       0.65 to 0.75         0.695 to 0.698             ss_
 cm_settling (us)             at most 100          0 to 4.1                   ss_cold
 cm_ripple (mV)               at most 2            under 1e-6                 ff_cold
 noise (uVrms, stretch)       at most 20           8.43 to 12.95              ss_hot
-wta_settling (us, stretch)   at most 20           69 to 156                  ss_cold, missed
+wta_settling (us, stretch)   at most 20           68 to 156                  ss_cold, missed
 ============================ ==================== ========================== ==============
 
 The dc figures cover six corners. At ff_hot the run was voided by ngspice (``out of range for ^`` in the xhigh_po body expression) during the gmin stepping that signoff's ngspice set-up needs at every sweep point (``ngbehavior=hsa``). The same deck in ngspice's default mode converges at every point without stepping, and ``tests/test_predict.py`` runs it at ff_hot (33.30 dB of range, 0.39 dB of lin_err, 7.74 uA). The pending list keeps these rows with a reason that starts with ``tool:``.
@@ -42,7 +42,7 @@ The dc sweep takes 46 s at tt under signoff against 3 s in the default mode, bec
 Hand-over settling
 ------------------
 
-The control step misses its 20 us stretch row at every corner. At a hand-over the new winner's input node has been held near vss as a loser, and it must slew up by about 0.35 V into its compensation capacitor (see the design review, W3) with only the few nA that its segment has over the old winner. From the middle of segment 3 to the middle of segment 4 at tt, imon reached -17% in 10 us, stayed there while the node slewed, and settled to 1% after about 140 us. The loop itself is not slow: once the node has arrived, imon settles within a few us.
+The control step misses its 20 us stretch row at every corner. At a hand-over the new winner's input node has been held near vss as a loser, and it must slew up by about 0.35 V into its compensation capacitor (see the design review, W2) with only the few nA that its segment has over the old winner. From the middle of segment 3 to the middle of segment 4 at tt, imon reached -17% in 10 us, stayed there while the node slewed, and settled to 1% after about 140 us. The loop itself is not slow: once the node has arrived, imon settles within a few us.
 
 Crossings
 ---------

@@ -91,7 +91,7 @@ Findings of our own runs
    * - W2
      - The first transient of the whole block (the ac testbench's common-mode step, tt) found vc swinging between 0.19 V and 0.33 V with an 18 us period at the bottom of the span, and the output common mode with it. The winning cell's loop (input node, both followers, vc, input device) crossed unity at 1.6 MHz to 3.2 MHz with a phase margin below zero, because vc carries the gates of the core's tail and sets a pole near 150 kHz.
      - high
-     - A bank of pfet_01v8_lvt capacitors (8/8, nf = 8) on each WTA input node, in the new cell vga_comp. Each bank makes its input node the dominant pole and is sized from the input device's gm at the largest current that the cell passes at any corner, for a crossing near 70 kHz (``hyadb.sizing.compensation``). The loop now keeps 50 degrees at ss_cold and 69 degrees at tt at the top of the span. It costs 44 units (2816 um2 of gate) and slows the hand-over, because a new winner's input node slews up from near vss into its bank (69 us to 156 us against the 20 us stretch row).
+     - A bank of pfet_01v8_lvt capacitors (8/8, nf = 8) on each WTA input node, in the new cell vga_comp. Each bank makes its input node the dominant pole and is sized from the input device's gm at the largest current that the cell passes at any corner, for a crossing near 70 kHz (``hyadb.sizing.compensation``). The loop now keeps 50 degrees at ss_cold and 69 degrees at tt at the top of the span. It costs 44 units (2816 um2 of gate) and slows the hand-over, because a new winner's input node slews up from near vss into its bank (68 us to 156 us against the 20 us stretch row).
      - ``tests/test_stability.py`` breaks the winning cell's loop at its follower's gate and holds 45 degrees of phase margin at the middle and three quarters along every segment and at the top of the span, at tt, ss_cold and ff_hot, with its own cases against a hand calculation. The ac testbench's common-mode step (``cm_settling``, ``cm_ripple``) and the step testbench would show an oscillation again. Listed: ``hyadb:case:wta_settling``.
    * - S1
      - With a plain input copy in vga_seg, the copy's drain sits at 0.63 V to 1.0 V against its master's 0.37 V to 0.48 V, and the segment testbench on the schematic read a knee error of -6.5% at ss_cold to -16.4% at ff_hot.

@@ -84,7 +84,7 @@ gain, range, lin_err     20 log10(gm R_out) at the tail current that the generat
 supply                   the branch table at the top of the span
 output common mode       vref, which the CMFB holds at the resistors' midpoint
 bandwidth                1 / (2 pi R_out C) with 2 pF of load and 0.15 pF of node capacitance
-thd                      HD3 = a^2 / 12 of the pair's tanh law, a = V_in (gm/I_D) / 2, with V_in the input peak for 100 mVpp at the predicted mid-span gain
+thd                      harmonics of the pair's EKV law over one period, its inversion level fitted to gm/I_D against the table's weak-inversion plateau, with the input peak for 100 mVpp at the predicted mid-span gain (a^2 / 12 of tanh in weak inversion)
 noise                    sqrt(2 i_n^2) / gm, where i_n^2 is one output's noise current from the noise tables (pair, load, trim copies) and 4kT / R_L, over 20 Hz to 20 kHz
 gain sigma               the tail's 4:1 copy, the winning segment's copy errors at mid span lifted by the offset form, and the pair's offset, each taken to dB through the gain's slope in ln I_T
 area                     drawn gate and resistor area, a lower bound and not the cell area
@@ -122,19 +122,19 @@ bw_khz       ff_hot    48.2 48.6 49.4 51.8 57.8       51.9 52.0 52.9 55.5 62.0  
 vn_in_uvrms  tt        10.53                          10.47                          +0.6%
 vn_in_uvrms  ss_cold   9.79                           9.76                           +0.3%
 vn_in_uvrms  ff_hot    11.42                          11.40                          +0.1%
-thd_pct      tt        0.466                          0.373                          +25%, missed
-thd_pct      ss_cold   0.518                          0.408                          +27%, missed
-thd_pct      ff_hot    0.425                          0.341                          +24%, missed
+thd_pct      tt        0.431                          0.373                          +16%
+thd_pct      ss_cold   0.474                          0.408                          +16%
+thd_pct      ff_hot    0.399                          0.341                          +17%
 gain_sigma   tt        1.29 dB                        1.41 dB over 40 samples        -0.12 dB
 ============ ========= ============================== ============================== ==============================
 
-Every figure but thd is within its tolerance at the three corners. The thd prediction reads 24% to 27% high, because the hand law a^2 / 12 takes the pair alone, and it stands as a listed miss. The bandwidth is predicted 5% to 7% low at every point and corner.
+Every figure is within its tolerance at the three corners. The thd prediction reads 16% to 17% high. With the tanh law a^2 / 12 it read 24% to 27% high, a miss, and the EKV law of the pair at its inversion level of 0.03 to 0.07 took it inside. The bandwidth is predicted 5% to 7% low at every point and corner.
 
 The gain sigma is held against 40 fixed-seed mismatch samples of the dc testbench at tt, run in ngspice's default mode (``hyadb.predict.sampled_dc``), which give 1.41 dB against the predicted 1.29 dB and the 0.5 dB stretch row. Of that, the winning segment's copy errors give 1.27 dB, mostly the converter's follower pair, the tail copy 0.19 dB and the pair's offset 0.002 dB. The same samples put the linear-in-dB error at 5.01 dB on the worst of 40 (median 1.80 dB, 20 of 40 above the 2 dB row), where the sizing's mismatch term predicts 7.34 dB, so that prediction is a listed miss too.
 
 The figures below have no simulated counterpart.
 
-- The drawn gate and resistor area is 4450 um2 before the compensation banks. It is a lower bound, because the drawn segments measure about nine times their gate area and vga_wta about three times, and the top cell is not drawn.
+- The drawn gate and resistor area is 7266 um2, of which the compensation banks take 2816 um2. It is a lower bound, because the drawn segments measure about nine times their gate area and vga_wta about three times, and the top cell is not drawn.
 - The WTA's settling after a control step is not predicted. It is a large-signal slew of a losing cell's input node into its compensation bank.
 - The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. On the schematic the common mode settles within 4.1 us (``doc/benches.rst``).
 

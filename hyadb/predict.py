@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from hyadb import benches, core, emit, headroom, matching, pwl, sizing, tables
 from hyadb.ngspice import model_library, run
@@ -31,6 +32,7 @@ FIGURES = {
     "thd_pct": ("thd", "thd", "relative"),
     "vn_in_uvrms": ("noise", "noise", "relative"),
     "gain_sigma_db": ("gain_sigma", "mismatch", "db"),
+    "lin_err_worst_db": ("lin_err_mismatch", "mismatch", "db"),
     "area_um2": ("area", "layout", "relative"),
 }
 
@@ -44,10 +46,9 @@ PRINTED = {
 
 # rows that are given no prediction, and why
 UNPREDICTED = {
-    "wta_settling": "large-signal slewing of the WTA's nA nodes through its compensation, which is being changed",
+    "wta_settling": "large-signal slewing of a losing WTA input into its compensation bank at a hand-over",
     "cm_settling": "needs a model of the CMFB loop's poles, which the sizing does not hold",
     "cm_ripple": "needs a model of the CMFB loop's poles, which the sizing does not hold",
-    "lin_err_mismatch": "predicted by the sizing's budget as the worst of 40 samples (the sizing report)",
 }
 
 
@@ -124,22 +125,41 @@ def ac_figures(design, corner):
 
 # DISTORTION
 
-def thd_pct(design, corner):
-    """Third harmonic of the pair's tanh law at mid span, HD3 = a^2 / 12.
+def thd_pct(design, corner, samples=256, orders=10):
+    """Harmonics of the pair's large-signal law at mid span, from an EKV fit to the tables.
 
-    In weak inversion I_out = I_T tanh(v_id (gm/I_D) / 2). For v_id = V sin(wt)
-    and a = V (gm/I_D) / 2, the cube term of tanh gives a^3 / 12 at 3w against
-    a at w. V is the input amplitude that gives the testbench's output swing at
-    the predicted mid-span gain, and gm/I_D is the table's at the pair's point.
-    The higher harmonics are neglected.
+    Each device follows I = I_S ln^2(1 + exp((V_GS - V_0) / (2 n U_T))), with
+    n U_T from the table's weak-inversion plateau of gm/I_D and the inversion
+    level from gm/I_D at the pair's point, (gm/I_D) n U_T = (1 - exp(-sqrt(IC))) / sqrt(IC).
+    The tail node is solved at every sample of one input period, and the load
+    is taken as linear. In weak inversion this is the tanh law, HD3 = a^2 / 12.
     """
     conditions = benches.conditions(design)
     i_tail = tail_currents(design, corner, [conditions.middle])[0]
     gain = 10 ** (core_gain(design, corner, i_tail) / 20)
     amplitude = conditions.thd_output / 2 / gain
     pair = core.pair_point(design.core, i_tail, corner, conditions.common_mode, design.core["vref"])
-    a = amplitude * pair["gm_id"] / 2
-    return 100 * a * a / 12
+    table = tables.load(core.NFET, design.core["pair_l"], corner)
+    source = conditions.common_mode - pair["vgs"]
+    gates = np.linspace(table.axes[2][0], pair["vgs"], 60)
+    thermal = 1 / max(table("gm_id", gate, pair["vds"], source) for gate in gates)
+    ratio = pair["gm_id"] * thermal
+    if not 0 < ratio < 1:
+        raise ValueError(f"gm/I_D of the pair at {corner} is {ratio:.3f} of its weak-inversion plateau")
+    root = brentq(lambda q: -math.expm1(-q) / q - ratio, 1e-9, 1e3)
+    level = root * root
+    offset = 2 * math.log(math.expm1(root))
+
+    def law(x):
+        return np.log1p(np.exp(x / 2)) ** 2
+
+    phase = 2 * math.pi * np.arange(samples) / samples
+    outputs = []
+    for drive in amplitude / thermal * np.sin(phase):
+        tail = brentq(lambda s: law(offset + drive / 2 - s) + law(offset - drive / 2 - s) - 2 * level, -60, 60)
+        outputs.append(law(offset + drive / 2 - tail) - law(offset - drive / 2 - tail))
+    spectrum = np.abs(np.fft.rfft(outputs))
+    return 100 * math.sqrt(sum(spectrum[k] ** 2 for k in range(2, orders + 1))) / spectrum[1]
 
 
 # NOISE
@@ -277,6 +297,7 @@ def predict(design, corner):
     figures["thd_pct"] = thd_pct(design, corner)
     figures["vn_in_uvrms"] = vn_in_uvrms(design, corner)
     figures["gain_sigma_db"] = gain_sigma_db(design, "tt")[0]
+    figures["lin_err_worst_db"] = design.split["mismatch"]
     figures["area_um2"] = area_um2(design)
     return figures
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hyadb import predict, sizing, spec
+from hyadb import core, predict, sizing, spec
 
 CASES = Path(__file__).resolve().parent / "cases/predict"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -13,13 +13,7 @@ SIMULATED = ("range_db", "lin_err_db", "idd_max_ua", "gain_mid_db", "vocm_min_v"
 
 # LISTED MISSES
 # (corner, figure) -> the measured miss, each also a row of signoff/pending
-# The hand law a^2 / 12 of the pair alone reads about 30% above the block,
-# whose loads and CMFB take part of the swing.
-MISSES = {
-    ("tt", "thd_pct"): "predicted 0.466% against ngspice 0.373%, +25%",
-    ("ss_cold", "thd_pct"): "predicted 0.518% against ngspice 0.408%, +27%",
-    ("ff_hot", "thd_pct"): "predicted 0.425% against ngspice 0.341%, +24%",
-}
+MISSES = {}
 
 
 def case(corner, figure):
@@ -82,10 +76,10 @@ def test_gain_sigma_against_forty_samples(predicted, sampled):
 
 @pytest.mark.xfail(strict=True, reason="predicted 7.34 dB against 5.01 dB on the worst of 40 samples (tt), 2.3 dB high; "
                                        "the sizing adds the lifted copy errors of every pair at one segment's first point")
-def test_worst_sampled_lin_err_against_the_sizing(design, sampled):
-    predicted = design.split["mismatch"]
-    assert abs(predicted - sampled["lin_err_worst_db"]) <= predict.DB_LIMIT, (
-        f"predicted {predicted:.2f} dB against {sampled['lin_err_worst_db']:.2f} dB")
+def test_worst_sampled_lin_err_against_the_sizing(predicted, sampled):
+    (result,) = predict.compare(predicted("tt"), {"lin_err_worst_db": sampled["lin_err_worst_db"]},
+                                ["lin_err_worst_db"])
+    assert result.within, f"predicted {result.predicted:.2f} dB against {result.simulated:.2f} dB"
 
 
 def test_every_sample_gives_its_figures(sampled):
@@ -121,8 +115,31 @@ def test_bandwidth_against_hand_calculation(predicted):
 def test_thd_against_hand_calculation(predicted):
     # ngspice gives 9.37 dB at mid span (tt), a gain of 2.94, so 100 mVpp out
     # needs 17.0 mV peak in. With gm/I_D = 27.6 per volt the tanh argument
-    # peaks at a = 17.0 mV * 27.6 / 2 = 0.235, and HD3 = a^2 / 12 = 0.46%.
+    # peaks at a = 17.0 mV * 27.6 / 2 = 0.235, and HD3 = a^2 / 12 = 0.46%. The
+    # pair sits at an inversion level of about 0.05, where the EKV law is
+    # within a tenth of tanh.
     assert predicted("tt")["thd_pct"] == pytest.approx(0.46, rel=0.2)
+
+
+def test_thd_law_is_tanh_in_weak_inversion(design, monkeypatch):
+    # With gm/I_D at 0.999 of its plateau the EKV pair is a tanh pair, whose
+    # third harmonic at a = 0.235 is a^2 / 12 = 0.460%, the higher ones far below.
+    real = core.pair_point
+
+    def deep(*arguments):
+        point = dict(real(*arguments))
+        table = predict.tables.load(core.NFET, design.core["pair_l"], "tt")
+        gates = np.linspace(table.axes[2][0], point["vgs"], 60)
+        source = 0.70 - point["vgs"]
+        point["gm_id"] = 0.999 * max(table("gm_id", gate, point["vds"], source) for gate in gates)
+        return point
+    monkeypatch.setattr(core, "pair_point", deep)
+    thd = predict.thd_pct(design, "tt")
+    conditions = predict.benches.conditions(design)
+    i_tail = predict.tail_currents(design, "tt", [conditions.middle])[0]
+    amplitude = conditions.thd_output / 2 / 10 ** (predict.core_gain(design, "tt", i_tail) / 20)
+    a = amplitude * deep(design.core, i_tail, "tt", 0.70, design.core["vref"])["gm_id"] / 2
+    assert thd == pytest.approx(100 * a * a / 12, rel=0.03)
 
 
 def test_noise_band_against_hand_calculation():
