@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from hyadb import sizing, spec
+from hyadb import sizing
 
 from benchrun import ROOT, parse_figures, run_deck
 
@@ -120,11 +120,6 @@ def check_bench_winners(smallest, largest, text=None):
     found = bench_winners(text)
     assert found == pytest.approx((smallest, largest), rel=1e-3), (
         f"bench winners {found} against the sizing's {(smallest, largest)}")
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
 
 
 def test_bench_winners_match_the_design(design):

@@ -11,16 +11,11 @@ from cace.parameter.parameter import Condition
 from cace.common.cace_read import CACE_DATASHEET_VERSION, cace_read_yaml
 from cace.common.spiceunits import spice_unit_convert
 
-from hyadb import cli, datasheet, emit, sizing, spec
+from hyadb import cli, datasheet, emit
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "vga.limits.toml"
 PROJECT = ROOT / "signoff" / "vga.toml"
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(ROOT / "designs" / "vga.toml"))
 
 
 @pytest.fixture(scope="module")

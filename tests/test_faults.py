@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benchrun import ROOT
-from hyadb import pwl, sizing, spec
+from hyadb import pwl, sizing
 
 LIMITS = ROOT / "signoff/vga.limits.toml"
 MARGIN_DB = 1.0
@@ -30,11 +30,6 @@ def halved_bottom_error(design, corner="tt"):
     halved[0] /= 2
     shift = 20 * np.log10(pwl.transfer(inputs, halved, law.offsets) / pwl.transfer(inputs, law.slopes, law.offsets))
     return pwl.deviation_db(gates, gains + shift)
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
 
 
 def test_halved_bottom_slope_clears_the_row_by_a_margin(design):

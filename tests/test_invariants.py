@@ -3,16 +3,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from benchrun import ROOT
-from hyadb import emit, headroom, invariants, sizing, spec, tables
+from hyadb import emit, headroom, invariants, tables
 from hyadb.headroom import LIMIT, starved
 
 CORNERS = tuple(tables.corners())
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
 
 
 @pytest.fixture(scope="module")

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hyadb import core, predict, sizing, spec
+from hyadb import core, predict
 
 CASES = Path(__file__).resolve().parent / "cases/predict"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -20,11 +20,6 @@ def case(corner, figure):
     if (corner, figure) in MISSES:
         return pytest.param(corner, figure, marks=pytest.mark.xfail(strict=True, reason=MISSES[corner, figure]))
     return pytest.param(corner, figure)
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(predict.DESIGN))
 
 
 @pytest.fixture(scope="module")

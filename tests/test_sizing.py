@@ -1,19 +1,13 @@
 import dataclasses
-import math
 import types
 
 import numpy as np
 import pytest
 
 from benchrun import ROOT
-from hyadb import cli, pwl, sizing, spec
+from hyadb import cli, pwl, sizing
 
 DESIGN = ROOT / "designs/vga.toml"
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(DESIGN))
 
 
 def with_target(request, worst_corner_ua):

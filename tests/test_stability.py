@@ -3,15 +3,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from benchrun import ROOT
-from hyadb import emit, sizing, spec, stability
+from hyadb import emit, stability
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
 
 
 @pytest.fixture(scope="module")

@@ -4,14 +4,8 @@ import types
 import numpy as np
 import pytest
 
-from benchrun import ROOT
-from hyadb import emit, ngspice, pwl, sizing, spec, transfer
+from hyadb import emit, ngspice, pwl, sizing, transfer
 from hyadb.transfer import LIMIT
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
 
 
 @pytest.fixture(scope="module")

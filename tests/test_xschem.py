@@ -4,7 +4,7 @@ import shutil
 import pytest
 
 from benchrun import ROOT
-from hyadb import emit, sizing, spec, xschem
+from hyadb import emit, xschem
 
 COMMAND = "hyadb size designs/vga.toml"
 CELLS = sorted(path.stem for path in (ROOT / "netlist/schematic").glob("*.spice"))
@@ -19,11 +19,6 @@ def home(tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("HOME", str(folder))
         yield folder
-
-
-@pytest.fixture(scope="module")
-def design():
-    return sizing.size(spec.load(ROOT / "designs/vga.toml"))
 
 
 @pytest.fixture(scope="module")
