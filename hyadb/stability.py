@@ -75,7 +75,7 @@ def phase_margin(frequency, loop):
     # unwrapped phase from the low-frequency start, interpolated at unity in log f
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360 * np.round(phase[0] / 360)
-    step = (np.log(magnitude[k - 1]) - 0) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    step = np.log(magnitude[k - 1]) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
     unity = float(np.exp(np.log(frequency[k - 1]) + step * (np.log(frequency[k]) - np.log(frequency[k - 1]))))
     at_unity = phase[k - 1] + step * (phase[k] - phase[k - 1])
     return unity, float(180 + at_unity)
@@ -93,7 +93,7 @@ def worst(margins):
     return min(judged, key=lambda row: row[2])
 
 
-def test_points(design):
+def check_points(design):
     """vctrl in the middle of each segment, three quarters along it and at the top, with the cell that wins there.
 
     The three-quarter point keeps the cell winning at every corner, where the
@@ -117,7 +117,7 @@ def main(corners=("tt", "ss_cold", "ff_hot")):
 
     design = sizing.size(spec.load(DESIGN))
     netlist = emit.assembled(design)
-    jobs = [(corner, vctrl, cell) for corner in corners for vctrl, cell in test_points(design)]
+    jobs = [(corner, vctrl, cell) for corner in corners for vctrl, cell in check_points(design)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: winning_loop(netlist, *job), jobs))
     print(f"{'corner':8} {'vctrl V':>8} {'cell':>4} {'unity kHz':>10} {'margin deg':>10}")

@@ -11,9 +11,9 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 @pytest.fixture(scope="module")
 def margins(design):
     netlist = emit.assembled(design)
-    jobs = [(corner, vctrl, cell) for corner in CORNERS for vctrl, cell in stability.test_points(design)]
+    jobs = [(corner, vctrl, cell) for corner in CORNERS for vctrl, cell in stability.check_points(design)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: stability.winning_loop(emit.assembled(design), *job), jobs))
+        results = list(pool.map(lambda job: stability.winning_loop(netlist, *job), jobs))
     return [(f"{corner} vctrl={vctrl:.3f} cell {cell}", *result) for (corner, vctrl, cell), result in zip(jobs, results)]
 
 
@@ -33,7 +33,7 @@ def test_every_test_point_has_its_cell_winning(margins):
 
 def two_pole(gain, first, second, frequency):
     s = 1j * frequency
-    return gain / ((1 + s / first) / 1 * (1 + s / second))
+    return gain / ((1 + s / first) * (1 + s / second))
 
 
 def test_two_pole_margin_against_hand_calculation():
