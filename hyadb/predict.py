@@ -54,20 +54,6 @@ UNPREDICTED = {
 
 # OPERATING POINTS
 
-def tail_currents(design, corner, gates):
-    """Core tail current at each vctrl, as in sizing.predicted_gain.
-
-    The winner comes from the generator at the corner (follower model, finger
-    ratios and the segments' copy errors), and its copy into the tail is taken
-    at the corner's own tail node.
-    """
-    gates = np.atleast_1d(np.asarray(gates, dtype=float))
-    winners = np.array([sizing.generator_at(design, v, corner)[3] for v in gates])
-    grid, tails, _, _ = sizing.tail_curve(design.core, 0.8 * winners.min(), 1.2 * winners.max(), corner, count=15,
-                                          scale=sizing.bias_scale(design.bias, corner))
-    return winners * np.interp(np.log(winners), np.log(grid), tails / grid)
-
-
 def core_gain(design, corner, i_tail):
     """Low-frequency gain in dB, gm / (1/R_L + g_ds of the pair, load and trim) from the tables."""
     conditions = benches.conditions(design)
@@ -92,8 +78,8 @@ def dc_figures(design, corner):
     """
     conditions = benches.conditions(design)
     gates = np.arange(conditions.start, conditions.stop + conditions.dc_step / 2, conditions.dc_step)
-    gains = np.array([core_gain(design, corner, i) for i in tail_currents(design, corner, gates)])
-    middle = core_gain(design, corner, tail_currents(design, corner, [conditions.middle])[0])
+    gains = np.array([core_gain(design, corner, i) for i in sizing.tail_currents(design, corner, gates)])
+    middle = core_gain(design, corner, sizing.tail_currents(design, corner, [conditions.middle])[0])
     return {"range_db": float(gains.max() - gains.min()), "lin_err_db": pwl.deviation_db(gates, gains),
             "gain_mid_db": middle}
 
@@ -118,7 +104,7 @@ def ac_figures(design, corner):
     """
     conditions = benches.conditions(design)
     capacitance = design.spec.output.load_pf * 1e-12 + core.Budget().c_node
-    tails = tail_currents(design, corner, conditions.points)
+    tails = sizing.tail_currents(design, corner, conditions.points)
     return {"gain_db": [core_gain(design, corner, i) for i in tails],
             "bw_khz": [core.bandwidth_hz(design.core, i, corner, capacitance) / 1e3 for i in tails]}
 
@@ -135,7 +121,7 @@ def thd_pct(design, corner, samples=256, orders=10):
     is taken as linear. In weak inversion this is the tanh law, HD3 = a^2 / 12.
     """
     conditions = benches.conditions(design)
-    i_tail = tail_currents(design, corner, [conditions.middle])[0]
+    i_tail = sizing.tail_currents(design, corner, [conditions.middle])[0]
     gain = 10 ** (core_gain(design, corner, i_tail) / 20)
     amplitude = conditions.thd_output / 2 / gain
     pair = core.pair_point(design.core, i_tail, corner, conditions.common_mode, design.core["vref"])
@@ -207,7 +193,7 @@ def vn_in_uvrms(design, corner):
     """
     sizes = design.core
     conditions = benches.conditions(design)
-    i_tail = tail_currents(design, corner, [conditions.stop])[0]
+    i_tail = sizing.tail_currents(design, corner, [conditions.stop])[0]
     half = i_tail / 2
     pair = core.pair_point(sizes, i_tail, corner, conditions.common_mode, sizes["vref"])
     gm = half * pair["gm_id"]
@@ -264,7 +250,7 @@ def gain_sigma_db(design, corner="tt"):
     )
     tail = matching.ratio_sigma_pct(core.NFET, wta["in_w"], wta["in_l"], winner, sizes["k"], 1, corner)
 
-    i_tail = tail_currents(design, corner, [middle])[0]
+    i_tail = sizing.tail_currents(design, corner, [middle])[0]
     slope = gain_slope(design, corner, i_tail)
     pair = core.pair_point(sizes, i_tail, corner, sizes["vref"], sizes["vref"])
     offset_sigma = math.sqrt(2) * matching.threshold_coefficient(core.NFET, sizes["pair_l"]) \
@@ -342,10 +328,7 @@ def deck_with(design, bench, models, vdd):
     """An emitted testbench with the given model lines (temperature included), vdd and the schematic netlist."""
     text = benches.render(design, "hyadb size designs/vga.toml")[bench]
     title, body = text.split("\n", 1)
-    # ngspice runs BSIM4 on two OpenMP threads unless told otherwise, whatever
-    # OMP_NUM_THREADS says, so the deck asks for one before the testbench's own control.
-    single = [".control", "set num_threads=1", ".endc"]
-    return "\n".join([title, *models, f".param vdd={vdd}", *single, emit.assembled(design), body])
+    return "\n".join([title, *models, f".param vdd={vdd}", emit.assembled(design), body])
 
 
 def sampled_deck(design, seed):

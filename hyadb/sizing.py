@@ -552,19 +552,24 @@ def control_slope(design, gate, step=0.005):
     return (design.ctrl.current(gate + step) - design.ctrl.current(gate - step)) / (2 * step)
 
 
-def predicted_gain(design, corner, count=41):
-    """vctrl and the core's gain in dB over the span at a corner, from the quantized law and the tables.
+def tail_currents(design, corner, gates):
+    """Core tail current at each vctrl in gates, at a corner.
 
-    The generator is taken at the corner from the follower model, the finger
-    ratios and the segments' copy errors, and the copy into the tail at the
-    corner's own tail node.
+    The winner comes from the generator at the corner (follower model, finger
+    ratios and the segments' copy errors), and its copy into the tail is taken
+    at the corner's own tail node.
     """
-    gates = np.linspace(*design.span, count)
+    gates = np.atleast_1d(np.asarray(gates, dtype=float))
     winners = np.array([generator_at(design, v, corner)[3] for v in gates])
     grid, tails, _, _ = tail_curve(design.core, 0.8 * winners.min(), 1.2 * winners.max(), corner, count=15,
                                    scale=bias_scale(design.bias, corner))
-    copies = np.interp(np.log(winners), np.log(grid), tails / grid)
-    gains = np.array([core.gain_db(design.core, copy * winner, corner) for copy, winner in zip(copies, winners)])
+    return winners * np.interp(np.log(winners), np.log(grid), tails / grid)
+
+
+def predicted_gain(design, corner, count=41):
+    """vctrl and the core's gain in dB over the span at a corner, from the quantized law and the tables."""
+    gates = np.linspace(*design.span, count)
+    gains = np.array([core.gain_db(design.core, tail, corner) for tail in tail_currents(design, corner, gates)])
     return gates, gains
 
 

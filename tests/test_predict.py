@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hyadb import core, predict
+from hyadb import core, predict, sizing
 
 CASES = Path(__file__).resolve().parent / "cases/predict"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -131,7 +131,7 @@ def test_thd_law_is_tanh_in_weak_inversion(design, monkeypatch):
     monkeypatch.setattr(core, "pair_point", deep)
     thd = predict.thd_pct(design, "tt")
     conditions = predict.benches.conditions(design)
-    i_tail = predict.tail_currents(design, "tt", [conditions.middle])[0]
+    i_tail = sizing.tail_currents(design, "tt", [conditions.middle])[0]
     amplitude = conditions.thd_output / 2 / 10 ** (predict.core_gain(design, "tt", i_tail) / 20)
     a = amplitude * deep(design.core, i_tail, "tt", 0.70, design.core["vref"])["gm_id"] / 2
     assert thd == pytest.approx(100 * a * a / 12, rel=0.03)
