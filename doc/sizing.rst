@@ -136,7 +136,8 @@ The figures below have no simulated counterpart.
 
 - The drawn gate and resistor area is 7266 um2, of which the compensation banks take 2816 um2. It is a lower bound, because the drawn segments measure about nine times their gate area and vga_wta about three times, and the top cell is not drawn.
 - The WTA's settling after a control step is not predicted. It is a large-signal slew of a losing cell's input node into its compensation bank.
-- The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. On the schematic the common mode settles within 4.1 us (``doc/benches.rst``).
+- The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. On the schematic the common mode settles within 4.1 us (see "Testbenches of the block", section "Figures on the schematic").
+- These three rows stand on the pending list as ``hyadb:predict:wta_settling``, ``hyadb:predict:cm_settling`` and ``hyadb:predict:cm_ripple`` until they are predicted.
 
 WTA compensation
 ----------------
