@@ -1,6 +1,5 @@
 import argparse
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -212,8 +211,7 @@ def vn_in_uvrms(design, corner):
 
 
 def corner_kelvin(corner, limits=tables.LIMITS):
-    lines, _ = headroom.corner_setup(corner, limits)
-    return float(lines[-1].split()[1]) + 273.15
+    return tables.corners(limits)[corner][1] + 273.15
 
 
 # MISMATCH
@@ -290,9 +288,6 @@ def predict(design, corner):
 
 # SIMULATION
 
-FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
-
-
 def read_bench(text, bench):
     """Figures of one testbench's output, each a list in printed order.
 
@@ -302,7 +297,7 @@ def read_bench(text, bench):
     expected = PRINTED[bench]
     found = {name: [] for name in expected}
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
+        match = core.FIGURE.match(line.strip())
         if not match or match.group(1) not in expected:
             continue
         try:
@@ -455,7 +450,7 @@ def table(predicted, simulated, comparisons):
                           "within" if c.within else "MISS"))
         else:
             lines.append((row, figure, _numbers(guess), "-", "-", "not simulated"))
-    for row, reason in UNPREDICTED.items():
+    for row in UNPREDICTED:
         lines.append((row, "-", "-", "-", "-", "not predicted"))
     widths = [max(len(cell) for cell in column) for column in zip(*lines, HEADER)]
     return ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip()
