@@ -98,24 +98,19 @@ def test_every_port_has_a_direction(cell, texts):
 
 # COMPARISON OF A CHANGED SCHEMATIC
 
-def test_changed_width_fails(views, texts, tmp_path):
-    schematic = copy_cell(views, tmp_path, "vga_seg4",
-                          lambda text: text.replace("{name=PD1 L=8 W=1 ", "{name=PD1 L=8 W=2 ", 1))
+@pytest.mark.parametrize("edit, difference, netgen", [
+    pytest.param(lambda text: text.replace("{name=PD1 L=8 W=1 ", "{name=PD1 L=8 W=2 ", 1),
+                 "vga_seg4: XPD1 differs in W", "property errors", id="changed_width"),
+    pytest.param(lambda text: re.sub(r"(\{name=l1 lab=)x\}", r"\1y}", text, count=1),
+                 "vga_seg4: XNCAS connects y vcas xn vss against x vcas xn vss", "does not match",
+                 id="renamed_label"),
+])
+def test_changed_schematic_fails(views, texts, tmp_path, edit, difference, netgen):
+    schematic = copy_cell(views, tmp_path, "vga_seg4", edit)
     text = xschem.netlist(schematic, tmp_path / "out", views / "xschem/xschemrc")
     assert xschem.differences(xschem.parse_cell(texts["vga_seg4"], "vga_seg4"),
-                              xschem.parse_cell(text, "vga_seg4")) == ["vga_seg4: XPD1 differs in W"]
-    with pytest.raises(ValueError, match="property errors"):
-        xschem.lvs(tmp_path / "out/vga_seg4.spice", views / "netlist/schematic/vga_seg4.spice", "vga_seg4",
-                   tmp_path, xschem.netgen_setup())
-
-
-def test_renamed_label_fails(views, texts, tmp_path):
-    schematic = copy_cell(views, tmp_path, "vga_seg4",
-                          lambda text: re.sub(r"(\{name=l1 lab=)x\}", r"\1y}", text, count=1))
-    text = xschem.netlist(schematic, tmp_path / "out", views / "xschem/xschemrc")
-    assert xschem.differences(xschem.parse_cell(texts["vga_seg4"], "vga_seg4"),
-                              xschem.parse_cell(text, "vga_seg4")) == ["vga_seg4: XNCAS connects y vcas xn vss against x vcas xn vss"]
-    with pytest.raises(ValueError, match="does not match"):
+                              xschem.parse_cell(text, "vga_seg4")) == [difference]
+    with pytest.raises(ValueError, match=netgen):
         xschem.lvs(tmp_path / "out/vga_seg4.spice", views / "netlist/schematic/vga_seg4.spice", "vga_seg4",
                    tmp_path, xschem.netgen_setup())
 
