@@ -5,14 +5,34 @@ import tempfile
 from pathlib import Path
 
 
-def model_library():
+def kit_file(relative):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise RuntimeError("PDK_ROOT is not set")
-    library = Path(pdk) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise RuntimeError(f"no model library at {library}")
-    return library
+    path = Path(pdk) / relative
+    if not path.is_file():
+        raise RuntimeError(f"no kit file at {path}")
+    return path
+
+
+def model_library():
+    return kit_file("sky130A/libs.tech/combined/sky130.lib.spice")
+
+
+def kit_startup(path=None):
+    """The commands of the kit's ngspice init file, which sign-off starts every run with.
+
+    Under the kit's ngbehavior=hsa BSIM reads W as the total width of nf
+    fingers, so a run without it simulates another multi-finger device.
+    """
+    path = Path(path) if path else kit_file("sky130A/libs.tech/ngspice/spinit")
+    if not path.is_file():
+        raise RuntimeError(f"no ngspice init file at {path}")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    lines = [line for line in lines if line and not line.startswith("*")]
+    if not any(re.fullmatch(r"set\s+ngbehavior\s*=\s*\S+", line) for line in lines):
+        raise RuntimeError(f"{path} sets no ngbehavior")
+    return lines
 
 
 def corner_models(process, res="typ"):
@@ -53,14 +73,16 @@ def attempt(deck, outputs=(), timeout=600):
     non-zero or printed an error, log holds stdout and stderr together, and files
     maps each name in outputs that the deck wrote (wrdata) to its text.
     """
+    startup = kit_startup()
     with tempfile.TemporaryDirectory(prefix="ngspice_") as folder:
         path = Path(folder) / "deck.sp"
         path.write_text(deck if deck.endswith("\n") else deck + "\n")
-        # ngspice evaluates the models on two threads unless its init file says otherwise
-        (Path(folder) / ".spiceinit").write_text("set num_threads=1\n")
+        # ngspice evaluates the models on two threads unless its init file says otherwise.
+        # SPICE_USERINIT_DIR points at this folder so that no other .spiceinit is read.
+        (Path(folder) / ".spiceinit").write_text("\n".join(startup + ["set num_threads=1"]) + "\n")
         result = subprocess.run(
-            ["ngspice", "-b", str(path)], capture_output=True, text=True,
-            cwd=folder, timeout=timeout, env={**os.environ, "OMP_NUM_THREADS": "1"},
+            ["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=timeout,
+            env={**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": folder},
         )
         files = {}
         for name in outputs:
