@@ -26,12 +26,12 @@ $(MAGIC) $< > $(@:.mag=.log) 2>&1 || { tail -20 $(@:.mag=.log); exit 1; }
 test -s $@
 endef
 
-build/layout/%.mag: layout/%.tcl layout/params.tcl
+build/layout/%.mag: layout/%.tcl layout/params.tcl layout/lib.tcl
 	$(run_magic)
 
 # every segment is drawn by one script, which takes its number from SEGMENT
 build/layout/vga_seg%.mag: export SEGMENT = $*
-build/layout/vga_seg%.mag: layout/vga_seg.tcl layout/params.tcl
+build/layout/vga_seg%.mag: layout/vga_seg.tcl layout/params.tcl layout/lib.tcl
 	$(run_magic)
 
 # VIEWS FROM THE SIZING
