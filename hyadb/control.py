@@ -6,7 +6,8 @@ import numpy as np
 from scipy.optimize import brentq
 
 from hyadb import follower, tables
-from hyadb.emit import GRID, render
+from hyadb.emit import render
+from hyadb.rules import GRID
 from hyadb.tables import OutOfTable
 
 VDD = 1.2

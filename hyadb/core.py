@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hyadb import control, headroom, tables
-from hyadb.emit import RESISTOR_WIDTHS, render, um
+from hyadb.emit import render
+from hyadb.rules import RESISTOR_WIDTHS, um
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass
 
 from hyadb import tables
-from hyadb.emit import GRID
+from hyadb.rules import GRID
 
 KIT_MINIMUM = {               # (least W per finger, least L) in um
     "nfet_01v8_lvt": (0.42, 0.15),
