@@ -6,7 +6,6 @@ import numpy as np
 from scipy.optimize import brentq
 
 from hyadb import follower, tables
-from hyadb.emit import render
 from hyadb.rules import GRID
 from hyadb.tables import OutOfTable
 
@@ -144,16 +143,6 @@ class ControlSizing:
     def i_a(self):
         return self.current(self.span[0]), self.current(self.span[1])
 
-    def parameters(self):
-        return {
-            "taps": len(self.offsets),
-            "follower": self.follower,
-            "resistor": self.resistor,
-            "diode": self.diode,
-            "master": self.master,
-            "cascode": self.cascode,
-        }
-
 
 def spread_offsets(sizing, count):
     """Offsets equidistant in I_A across the span, the bottom one at the tap halfway to span_low."""
@@ -235,10 +224,6 @@ def size_ctrl(span_low, span_high, i_a_low, i_a_high, corner=TYPICAL, offsets=No
     return sizing
 
 
-def render_ctrl(sizing):
-    return render("vga_ctrl.spice.j2", **sizing.parameters())
-
-
 # BIAS
 
 @dataclass
@@ -258,20 +243,6 @@ class BiasSizing:
     reference: float              # A in the reference follower
     string_current: float
     predicted: dict = field(default_factory=dict)
-
-    def parameters(self):
-        return {
-            "taps": len(self.taps),
-            "string": self.string,
-            "follower": self.follower,
-            "resistor": self.resistor,
-            "diode": self.diode,
-            "mirror": self.mirror,
-            "sink": self.sink,
-            "cascode": self.cascode,
-            "units": self.units,
-            "sink_fingers": self.sink_fingers,
-        }
 
 
 CURRENTS = {"ibn": 100e-9, "ibp": 20e-9, "icm": 75e-9, "vcas": 50e-9}
@@ -367,7 +338,3 @@ def string_voltages(sizing, vdd=VDD):
         level -= vdd * resistor.value / total
         voltages[lower] = level
     return voltages
-
-
-def render_bias(sizing):
-    return render("vga_bias.spice.j2", **sizing.parameters())

@@ -5,7 +5,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hyadb import control, headroom, tables
-from hyadb.emit import render
 from hyadb.rules import RESISTOR_WIDTHS, um
 
 NFET = "nfet_01v8_lvt"
@@ -286,16 +285,6 @@ TEMPLATE_KEYS = ("k", "unit_w", "unit_l", "pair_w", "pair_l", "pair_count", "rep
                  "diode_count", "load_count", "res_w", "res_l", "res_segments", "cm_bias_w", "cm_bias_l",
                  "cm_tail_count", "cm_pair_w", "cm_pair_l", "cm_mirror_w", "cm_mirror_l", "cm_sink_w",
                  "cm_sink_l", "trim_count")
-
-
-def render_core(sizes):
-    missing = [key for key in TEMPLATE_KEYS if key not in sizes]
-    if missing:
-        raise ValueError(f"sizes lack {', '.join(missing)}")
-    if sizes["load_count"] * 2 != sizes["diode_count"] * sizes["k"]:
-        raise ValueError(f"each load must be k / 2 = {sizes['k'] / 2:g} diodes, "
-                         f"got {sizes['load_count']} on {sizes['diode_count']}")
-    return render("vga_core.spice.j2", **{key: sizes[key] for key in TEMPLATE_KEYS})
 
 
 # JUDGEMENT

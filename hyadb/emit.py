@@ -2,7 +2,9 @@ from pathlib import Path
 
 import jinja2
 
+from hyadb import core
 from hyadb.rules import res_width, um
+from hyadb.sizing import COMP
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
@@ -24,20 +26,43 @@ def render(template, **values):
     return environment().get_template(template).render(**values)
 
 
+# CELLS
+
+def render_ctrl(sizing):
+    """vga_ctrl of a sized control converter (control.ControlSizing)."""
+    return render("vga_ctrl.spice.j2", taps=len(sizing.offsets), follower=sizing.follower,
+                  resistor=sizing.resistor, diode=sizing.diode, master=sizing.master, cascode=sizing.cascode)
+
+
+def render_bias(sizing):
+    """vga_bias of a sized bias cell (control.BiasSizing)."""
+    return render("vga_bias.spice.j2", taps=len(sizing.taps), string=sizing.string, follower=sizing.follower,
+                  resistor=sizing.resistor, diode=sizing.diode, mirror=sizing.mirror, sink=sizing.sink,
+                  cascode=sizing.cascode, units=sizing.units, sink_fingers=sizing.sink_fingers)
+
+
+def render_core(sizes):
+    """vga_core of the core's sizes (core.size_core)."""
+    missing = [key for key in core.TEMPLATE_KEYS if key not in sizes]
+    if missing:
+        raise ValueError(f"sizes lack {', '.join(missing)}")
+    if sizes["load_count"] * 2 != sizes["diode_count"] * sizes["k"]:
+        raise ValueError(f"each load must be k / 2 = {sizes['k'] / 2:g} diodes, "
+                         f"got {sizes['load_count']} on {sizes['diode_count']}")
+    return render("vga_core.spice.j2", **{key: sizes[key] for key in core.TEMPLATE_KEYS})
+
+
 # VIEWS OF A SIZED DESIGN
 
 def netlists(design):
     """Cell name -> netlist text of every cell and the top, without the generator line."""
-    from hyadb import control, core  # they render through this module
-    from hyadb.sizing import COMP
-
     segments = range(1, design.segment_count + 1)
     texts = {
-        "vga_bias": control.render_bias(design.bias),
-        "vga_ctrl": control.render_ctrl(design.ctrl),
+        "vga_bias": render_bias(design.bias),
+        "vga_ctrl": render_ctrl(design.ctrl),
         "vga_wta": render("vga_wta.spice.j2", wta=design.wta),
         "vga_comp": render("vga_comp.spice.j2", units=[row["units"] for row in design.compensation], unit=COMP),
-        "vga_core": core.render_core(design.core),
+        "vga_core": render_core(design.core),
     }
     for k, seg in zip(segments, design.segments):
         texts[f"vga_seg{k}"] = render("vga_seg.spice.j2", seg=seg, name=f"vga_seg{k}")

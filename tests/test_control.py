@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from hyadb import control
+from hyadb import control, emit
 from hyadb.ngspice import model_library, run
 from hyadb.tables import OutOfTable, corners, read_wrdata
 
@@ -41,8 +41,8 @@ def deck(ctrl, bias, corner, gates):
         f".lib {model_library()} {process}",
         f".temp {temperature:g}",
         ".option abstol=1e-15",
-        control.render_ctrl(ctrl),
-        control.render_bias(bias),
+        emit.render_ctrl(ctrl),
+        emit.render_bias(bias),
         f"VDD vdd 0 {control.VDD}",
         "VCTRL vctrl 0 0",
         f"VCAS vcas 0 {VCAS}",
@@ -269,7 +269,7 @@ def test_sunk_ratio(ibp):
 
 
 def test_rendered_cells_start_with_subckt(ctrl, bias):
-    for text, name in ((control.render_ctrl(ctrl), "vga_ctrl"), (control.render_bias(bias), "vga_bias")):
+    for text, name in ((emit.render_ctrl(ctrl), "vga_ctrl"), (emit.render_bias(bias), "vga_bias")):
         assert text.splitlines()[0].startswith(f".subckt {name} vdd vss")
         assert text.rstrip().endswith(".ends")
         assert " m=1" in text and not any(line.startswith(("R", "C", "V", "I")) for line in text.splitlines())

@@ -3,13 +3,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from hyadb import core, tables
+from hyadb import core, emit, tables
 from hyadb.headroom import LIMIT, starved
 from hyadb.ngspice import run
 
 BUDGET = core.Budget()
 SIZES = core.size_core(BUDGET)
-NETLIST = core.render_core(SIZES)
+NETLIST = emit.render_core(SIZES)
 ENDS = {"low": BUDGET.i_exp_min, "high": BUDGET.i_exp_max}
 STEP = 0.005                                  # V, each input about the common mode
 GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -215,12 +215,12 @@ def test_netlist_ports_and_devices():
 
 def test_unequal_loads_are_refused():
     with pytest.raises(ValueError, match="k / 2"):
-        core.render_core(dict(SIZES, load_count=SIZES["load_count"] + 1))
+        emit.render_core(dict(SIZES, load_count=SIZES["load_count"] + 1))
 
 
 def test_missing_size_is_refused():
     with pytest.raises(ValueError, match="res_l"):
-        core.render_core({key: v for key, v in SIZES.items() if key != "res_l"})
+        emit.render_core({key: v for key, v in SIZES.items() if key != "res_l"})
 
 
 def test_odd_k_is_refused():
