@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import benches, core, emit, headroom, matching, pwl, sizing, tables
+from hyadb import benches, core, emit, headroom, matching, pwl, report, sizing, tables
 from hyadb.ngspice import model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -262,12 +262,12 @@ def gain_sigma_db(design, corner="tt"):
 # AREA
 
 def area_um2(design):
-    """Drawn gate and resistor body area of every cell (sizing.drawn_area).
+    """Drawn gate and resistor body area of every cell (report.drawn_area).
 
     This is a lower bound, not the cell area: the drawn segments measure about
     nine times their gate area and vga_wta three times, and vga is not drawn.
     """
-    return float(sum(sizing.drawn_area(design).values()))
+    return float(sum(report.drawn_area(design).values()))
 
 
 # EVERY FIGURE

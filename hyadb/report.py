@@ -1,0 +1,135 @@
+import re
+
+from hyadb import emit
+from hyadb.invariants import devices
+from hyadb.sizing import (BRANCHES, COMP, COMP_UNITY, CORNERS, RANGE_MARGIN_DB, SLOPE_GOAL, TAIL_UNITS, idle_leakage,
+                          sigma_targets)
+
+SEGMENT_CELL = "vga_seg{}"
+
+
+def _table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    lines = ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+             for row in [header, *rows]]
+    return lines
+
+
+def render(design):
+    """The sizing as text: law, span, devices, branch table, error budget and ratio sigmas."""
+    spec, law = design.spec, design.law
+    lines = ["GAIN LAW",
+             f"generator range {design.range_db:.2f} dB (block {spec.gain.range_db:g} dB, worst compression "
+             f"{max(design.compression_db.values()):.2f} dB, margin {RANGE_MARGIN_DB:g} dB)",
+             f"winner current {design.exp_range[0] * 1e9:.2f} nA to {design.exp_range[1] * 1e9:.1f} nA, "
+             f"core tail {TAIL_UNITS} units",
+             f"vctrl span {design.span[0]:.3f} V to {design.span[1]:.3f} V, I_A from {design.pedestal * 1e9:.1f} nA",
+             f"slopes of up to {design.fingers} fingers a side, the most that keep every segment's slope within "
+             f"{SLOPE_GOAL:g}% at every corner",
+             ""]
+    rows = []
+    amplification = design.split["amplification"]
+    for k in range(design.segment_count):
+        p, q = law.ratios[k]
+        rows.append((k + 1, f"{law.breakpoints[k] * 1e9:.1f}", f"{law.breakpoints[k + 1] * 1e9:.1f}",
+                     f"{p}/{q}", f"{law.offsets[k] * 1e9:.2f}", f"{design.taps[k]:.4f}",
+                     f"{design.points[f'segment{k + 1}']:.4f}",
+                     f"{amplification[k][0]:.2f} / {amplification[k][1]:.2f}",
+                     f"{law.peaks_db[k]:.3f}"))
+    lines += _table(("segment", "I_IN from nA", "to nA", "slope", "X0 nA", "tap V", "middle V",
+                     "lift in / off", "peak dB"), rows)
+
+    lines += ["", "LINEAR-IN-dB BUDGET (dB)"]
+    split = spec.gain.lin_err_split
+    terms = [("ripple, quantized law at tt", design.split["ripple"], split.ripple_db),
+             ("compression residue and corner copy", design.split["compression and copy"],
+              split.compression_db + split.corner_copy_db),
+             ("mismatch, worst of 40 samples", design.split["mismatch"], split.mismatch_db)]
+    rows = [(name, f"{value:.3f}", f"{budget:g}", "over" if value > budget else "")
+            for name, value, budget in terms]
+    lines += _table(("term", "predicted", "budget", ""), rows)
+    if design.split["mismatch area factor"] > 1:
+        lines.append(f"the mismatch term would need {design.split['mismatch area factor']:.0f} times the gate area "
+                     "of every ratio pair at once (each pair's own factor is listed below), against the area split "
+                     f"of {spec.area.split.segments_um2:g} um2 for the segments, so it is not met")
+    lines += _table(("corner", "predicted lin_err dB"),
+                    [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
+
+    smallest, leak, ratio = idle_leakage(design)
+    lines += ["", f"At ff_hot and the bottom of the span the winner carries {smallest * 1e9:.2f} nA. A segment whose "
+              f"offset lies 10% or more above I_A still sources up to {leak * 1e9:.2f} nA into its own losing WTA "
+              f"input, {ratio:.1f} times less, through a slope mirror whose V_SG is the offset copy's V_SD."]
+
+    lines += ["", "SEGMENT COPY ERRORS (slope % / knee %, output at the winner's node in mid segment)"]
+    rows = [(corner, *(f"{slope:+.2f} / {knee:+.2f}" for slope, knee in design.copy_errors[corner]))
+            for corner in CORNERS]
+    lines += _table(("corner", *(f"seg{k}" for k in range(1, design.segment_count + 1))), rows)
+
+    lines += ["", "RATIO PAIRS (current sigma at tt, %, and the gate area that the target needs)"]
+    rows = [(name, f"{predicted:.2f}", f"{target:.2f}", f"{factor:.1f}")
+            for name, (predicted, target, factor) in sigma_targets(design).items()]
+    lines += _table(("pair", "predicted", "target", "area factor"), rows)
+
+    lines += ["", "AREA SPLIT (um2, drawn gate and resistor body against each share)"]
+    shares = spec.area.split
+    groups = {"core": ("vga_core",), "ctrl": ("vga_ctrl",), "bias": ("vga_bias",),
+              "segments": tuple(SEGMENT_CELL.format(k) for k in range(1, design.segment_count + 1)),
+              "wta": ("vga_wta", "vga_comp")}
+    drawn = drawn_area(design)
+    rows = [(group, f"{sum(drawn[c] for c in cells):.0f}", f"{getattr(shares, group + '_um2'):g}")
+            for group, cells in groups.items()]
+    rows.append(("total", f"{sum(drawn.values()):.0f}", f"{spec.area.limit_um2:g}"))
+    lines += _table(("cells", "gate and body", "share"), rows)
+
+    lines += ["", f"WTA COMPENSATION (pfet banks of {COMP['w']:g}/{COMP['l']:g} nf={COMP['nf']} on each input, "
+                  f"loop crossing near {COMP_UNITY / 1e3:g} kHz)"]
+    rows = [(f"cell {k}", f"{row['current'] * 1e9:.1f}", f"{row['gm'] * 1e6:.3f}", f"{row['capacitance'] * 1e12:.2f}",
+             str(row["units"])) for k, row in enumerate(design.compensation, 1)]
+    lines += _table(("input", "largest nA", "gm uS", "needs pF", "units"), rows)
+
+    lines += ["", "BRANCH TABLE AT THE TOP OF THE SPAN (uA)"]
+    header = ("branch", *CORNERS)
+    rows = [(branch, *(f"{design.branches[c][branch] * 1e6:.3f}" for c in CORNERS)) for branch in BRANCHES]
+    totals = {c: sum(design.branches[c].values()) for c in CORNERS}
+    rows.append(("total", *(f"{totals[c] * 1e6:.3f}" for c in CORNERS)))
+    lines += _table(header, rows)
+    worst = max(totals, key=totals.get)
+    lines.append(f"worst corner {worst}: {totals[worst] * 1e6:.2f} uA against {spec.supply.worst_corner_ua:g} uA")
+
+    lines += ["", "DEVICES (repeated instances of one size counted together)"]
+    lines += _table(("cell", "devices", "count", "model", "W um", "L um", "nf"), device_rows(design))
+    return "\n".join(lines) + "\n"
+
+
+def drawn_area(design):
+    """Cell -> sum of W * L of its transistors and resistor bodies, in um2."""
+    areas = {}
+    for cell, text in emit.netlists(design).items():
+        if cell == "vga":
+            continue
+        total = 0.0
+        for device in devices(text):
+            width = float(device.model.rsplit("_", 1)[1].replace("p", ".")) if device.model.startswith("res") \
+                else device.width
+            total += width * device.length
+        areas[cell] = total
+    return areas
+
+
+def device_rows(design):
+    """One row per cell, instance family and size: the family is the name without its index."""
+    rows, seen = [], {}
+    for cell, text in emit.netlists(design).items():
+        if cell == "vga":
+            continue
+        for device in devices(text):
+            family = re.sub(r"(_?\d+[a-h]?)$", "", device.name[1:]) or device.name[1:]
+            width = "" if device.model.startswith("res") else f"{device.width:g}"
+            nf = "" if device.model.startswith("res") else str(device.fingers)
+            key = (cell, family, device.model, width, f"{device.length:g}", nf)
+            if key in seen:
+                seen[key][2] += 1
+            else:
+                seen[key] = [cell, family, 1, device.model, width, f"{device.length:g}", nf]
+                rows.append(seen[key])
+    return [tuple(row) for row in rows]
