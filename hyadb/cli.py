@@ -15,11 +15,11 @@ def size(arguments):
         return 2
 
     # imported here so that a rejected design input is reported without them
-    from hyadb import emit, sizing
+    from hyadb import sizing, views
 
     try:
         design = sizing.size(request)
-        written = emit.write(design, arguments.out)
+        written = views.write(design, arguments.out)
     except ValueError as error:
         print(f"hyadb: {error}", file=sys.stderr)
         return 2

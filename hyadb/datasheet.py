@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from hyadb import tables
+from hyadb import emit, tables
 
 LIMITS = tables.LIMITS
 PROJECT = LIMITS.with_name("vga.toml")
@@ -307,8 +307,6 @@ def parameter(row, design):
 # PINS
 
 def pins(design):
-    from hyadb import emit
-
     netlist = emit.netlists(design)[TOP]
     ports = re.search(rf"^\.subckt {TOP} (.+)$", netlist, re.M).group(1).split()
     info = dict(item.split(":") for item in re.search(r"^\*\.PININFO (.+)$", netlist, re.M).group(1).split())
@@ -391,8 +389,6 @@ def values(design, limits=LIMITS, project=PROJECT):
 
 def render(design, limits=None, project=None):
     """The CACE datasheet of the block, without the generator line."""
-    from hyadb import emit
-
     env = emit.environment()
     env.filters["yaml"] = yaml_value
     return env.get_template("vga.yaml.j2").render(**values(design, limits or LIMITS, project or PROJECT))

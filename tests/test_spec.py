@@ -337,8 +337,8 @@ def test_size_hands_the_spec_on(out, tmp_path, monkeypatch, capsys):
         return [Path(root) / "netlist/schematic/vga.spice", Path(root) / "layout/params.tcl"]
 
     sizing = types.SimpleNamespace(size=size)
-    emit = types.SimpleNamespace(write=write)
-    for name, module in (("sizing", sizing), ("emit", emit)):
+    views = types.SimpleNamespace(write=write)
+    for name, module in (("sizing", sizing), ("views", views)):
         monkeypatch.setitem(sys.modules, f"hyadb.{name}", module)
         monkeypatch.setattr(hyadb, name, module, raising=False)
 

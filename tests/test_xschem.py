@@ -5,6 +5,7 @@ import pytest
 
 from benchrun import ROOT
 from hyadb import emit, xschem
+from hyadb.views import write as write_views
 
 COMMAND = "hyadb size designs/vga.toml"
 CELLS = sorted(path.stem for path in (ROOT / "netlist/schematic").glob("*.spice"))
@@ -29,7 +30,7 @@ def texts(design):
 @pytest.fixture(scope="module")
 def views(design, tmp_path_factory):
     root = tmp_path_factory.mktemp("views")
-    emit.write(design, root, COMMAND)
+    write_views(design, root, COMMAND)
     shutil.copy(ROOT / "xschem/xschemrc", root / "xschem/xschemrc")
     return root
 
