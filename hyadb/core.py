@@ -1,10 +1,8 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
-from hyadb import control, headroom, tables
+from hyadb import control, corners, headroom, tables
 from hyadb.rules import RESISTOR_WIDTHS, um
 
 NFET = "nfet_01v8_lvt"
@@ -15,7 +13,7 @@ CM_WINDOW = (0.65, 0.75)                      # output common mode, volts
 FINGER = 1.0                                  # um, the width of the table devices
 
 # xhigh_po body and head, from the kit's model equations
-SHEET = {"low": 1700.0, "nom": 2000.0, "high": 2300.0}   # ohm per square
+SHEET = {"low": 1700.0, "nominal": 2000.0, "high": 2300.0}   # ohm per square
 LENGTH_TRIM = 0.0592
 
 
@@ -52,15 +50,6 @@ class Budget:
 
 # CORNERS
 
-def passive_corners(limits=tables.LIMITS):
-    """Corner name to its resistor corner (low, nom or high) from the specification."""
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-        return {c["name"]: c.get("res", "nom") for c in data["corner"]}
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"no corner list in {limits}: {error}") from None
-
-
 def model_lines(corner):
     """Model library lines and temperature of one corner, its resistor and capacitor corner included."""
     return headroom.corner_setup(corner)[0]
@@ -68,7 +57,7 @@ def model_lines(corner):
 
 # DEVICES
 
-def resistance(width, length, passive="nom"):
+def resistance(width, length, passive="nominal"):
     """xhigh_po resistance at low voltage at a resistor corner, from the kit's model equations."""
     return control.resistance(float(length), float(width), SHEET[passive])
 
@@ -145,7 +134,7 @@ def gain_db(sizes, i_tail, corner, vin_cm=0.70, vout_cm=None):
     load = load_point(sizes, i_tail, corner, vout_cm)
     half = i_tail / 2
     gm = half * pair["gm_id"]
-    passive = passive_corners()[corner]
+    passive = corners.read()[corner].res
     r_load = sizes["res_segments"] * resistance(sizes["res_w"], sizes["res_l"], passive)
     conductance = 1 / r_load + half * pair["gds_id"] + half * load["gds_id"] + trim_conductance(sizes, corner, vout_cm)
     return 20 * math.log10(gm / conductance)
@@ -180,7 +169,7 @@ def trim_need(sizes, budget):
     i_tail = budget.i_tail_max
     half = i_tail / 2
     worst = 0.0
-    for corner in tables.corners():
+    for corner in corners.read():
         load = load_point(sizes, i_tail, corner, sizes["vref"])
         worst = max(worst, abs(load["copy"] - 1))
 
@@ -258,7 +247,7 @@ def size_core(budget=Budget()):
     # devices' r_o neglected at the bottom of the span.
     c_total = budget.c_load + budget.c_node
     r_high = 1 / (2 * math.pi * budget.bw_min_hz * c_total)
-    r_nom = r_high * SHEET["nom"] / SHEET["high"]
+    r_nom = r_high * SHEET["nominal"] / SHEET["high"]
     total = effective_length(budget.res_w, r_nom)
     segments = math.ceil(total / budget.res_segment_max)
     sizes["res_segments"] = segments
@@ -274,7 +263,7 @@ def size_core(budget=Budget()):
     return sizes
 
 
-def effective_length(width, ohms, passive="nom"):
+def effective_length(width, ohms, passive="nominal"):
     """Drawn length of one xhigh_po segment of the given resistance."""
     effective = control.effective_width(width)
     head = 2 * control.HEAD / (effective + 1.41)
@@ -358,7 +347,7 @@ def main():
     print(f"trim need = {need['current'] * 1e9:.1f} nA per output ({need['systematic'] * 100:.1f}% "
           f"+ 3 x {need['sigma'] * 100:.1f}%), range {sizes['trim_count'] * sizes['icm'] * 1e9:.0f} nA")
     print("corner   gain_min_db gain_max_db compression_db")
-    for corner in tables.corners():
+    for corner in corners.read():
         low, high = budget.i_tail_min, budget.i_tail_max
         print(f"{corner:8} {gain_db(sizes, low, corner):11.2f} {gain_db(sizes, high, corner):11.2f} "
               f"{compression_db(sizes, corner, low, high):14.2f}")

@@ -5,9 +5,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from hyadb import emit, tables
+from hyadb import corners, emit
 
-LIMITS = tables.LIMITS
+LIMITS = corners.LIMITS
 PROJECT = LIMITS.with_name("vga.toml")
 PDK = "sky130A"
 TYPICAL = "tt"                    # corner of the mismatch samples
@@ -70,16 +70,6 @@ NAME = re.compile(r"^[A-Za-z0-9_]+$")  # CACE's rule for a parameter name
 # SPECIFICATION ROWS
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    res: str
-    cap: str
-
-
-@dataclass(frozen=True)
 class Row:
     name: str
     bench: str
@@ -108,25 +98,6 @@ def _read(path):
 
 def _number(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
-
-
-def corners(path=LIMITS):
-    found = []
-    for index, entry in enumerate(_read(path).get("corner", [])):
-        where = f"{path}: corner {index + 1}"
-        if not isinstance(entry, dict):
-            raise ValueError(f"{where} is not a table")
-        for key in ("name", "process", "vdd", "temp"):
-            if key not in entry:
-                raise ValueError(f"{where} has no {key}")
-        where = f"{path}: corner {entry['name']!r}"
-        if not _number(entry["vdd"]) or not _number(entry["temp"]):
-            raise ValueError(f"{where} needs a number for vdd and temp")
-        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res", "nominal"), entry.get("cap", "nominal")))
-    if not found:
-        raise ValueError(f"{path} lists no corner")
-    return found
 
 
 def _row(entry, path, own, known_corners):
@@ -187,7 +158,7 @@ def _row(entry, path, own, known_corners):
 
 def rows(limits=LIMITS, project=PROJECT):
     """Every row of the specification, then the project's own rows; cell-bench rows are left out."""
-    names = [corner.name for corner in corners(limits)]
+    names = list(corners.read(limits))
     found = []
     for path, own in ((limits, False), (project, True)):
         for entry in _read(path).get("spec", []):
@@ -360,7 +331,7 @@ def yaml_value(value):
 
 
 def values(design, limits=LIMITS, project=PROJECT):
-    found_corners = corners(limits)
+    found_corners = list(corners.read(limits).values())
     if TYPICAL not in [corner.name for corner in found_corners]:
         raise ValueError(f"{limits} has no {TYPICAL} corner for the mismatch rows")
     supply = design.spec.supply.vdd_v
@@ -372,7 +343,7 @@ def values(design, limits=LIMITS, project=PROJECT):
     defaults = {
         "corner": condition("Corner", "", "Process, temperature, supply and resistor and capacitor corner,"
                             " taken together", enumerate=[corner.name for corner in found_corners],
-                            note=". ".join(f"{c.name} is {c.process} at {c.temp:g} °C and {c.vdd:g} V with {c.res}"
+                            note=". ".join(f"{c.name} is {c.process} at {c.temperature:g} °C and {c.vdd:g} V with {c.res}"
                                            f" resistors and {c.cap} capacitors" for c in found_corners) + "."),
         "vdd": condition("Supply", "V", typical=supply),
         "vin_cm": condition("Input common mode", "V", typical=design.spec.output.common_mode_v),

@@ -1,8 +1,7 @@
 import re
-import tomllib
 
+from hyadb import corners
 from hyadb.ngspice import corner_models, model_library, run
-from hyadb.tables import LIMITS
 
 LIMIT = 0.050  # volts past V_DSAT
 
@@ -62,14 +61,19 @@ def starved(margins, limit=LIMIT):
 
 # WHOLE BLOCK
 
-def corner_setup(name, limits=LIMITS):
+def corner_setup(name, limits=corners.LIMITS):
     """Model lines and temperature of one corner of the specification, resistor corner included."""
-    with open(limits, "rb") as handle:
-        corners = {c["name"]: c for c in tomllib.load(handle)["corner"]}
-    if name not in corners:
-        raise ValueError(f"no corner {name!r}; known: {', '.join(corners)}")
-    corner = corners[name]
-    return [*corner_models(corner["process"], corner.get("res", "typ")), f".temp {corner['temp']}"], corner["vdd"]
+    known = corners.read(limits)
+    if name not in known:
+        raise ValueError(f"no corner {name!r}; known: {', '.join(known)}")
+    corner = known[name]
+
+    # corner_models swaps the capacitors with the resistors
+    if corner.res != corner.cap:
+        raise ValueError(f"corner {name!r} has {corner.res} resistors and {corner.cap} capacitors, "
+                         "and the model lines take both from one passive corner")
+    passive = "typ" if corner.res == corners.NOMINAL else corner.res
+    return [*corner_models(corner.process, passive), f".temp {corner.temperature:g}"], corner.vdd
 
 
 def block_deck(netlist, devices, corner, points):

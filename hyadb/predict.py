@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import benches, core, emit, headroom, matching, pwl, report, sizing, tables
+from hyadb import benches, core, corners, emit, headroom, matching, pwl, report, sizing, tables
 from hyadb.ngspice import model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,13 +205,13 @@ def vn_in_uvrms(design, corner):
     current += devices_noise(core.PFET, sizes["cm_mirror_l"], corner, sizes["trim_count"], sizes["cm_mirror_w"],
                              trim)
     current += devices_noise(core.NFET, sizes["cm_sink_l"], corner, sizes["trim_count"], sizes["cm_sink_w"], trim)
-    r_load = sizes["res_segments"] * core.resistance(sizes["res_w"], sizes["res_l"], core.passive_corners()[corner])
+    r_load = sizes["res_segments"] * core.resistance(sizes["res_w"], sizes["res_l"], corners.read()[corner].res)
     current += 4 * BOLTZMANN * corner_kelvin(corner) / r_load * (NOISE_BAND[1] - NOISE_BAND[0])
     return 1e6 * math.sqrt(2 * current) / gm
 
 
-def corner_kelvin(corner, limits=tables.LIMITS):
-    return tables.corners(limits)[corner][1] + 273.15
+def corner_kelvin(corner, limits=corners.LIMITS):
+    return corners.read(limits)[corner].temperature + 273.15
 
 
 # MISMATCH

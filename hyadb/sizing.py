@@ -4,10 +4,10 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import control, core, follower, matching, pwl, tables
+from hyadb import control, core, corners, follower, matching, pwl, tables
 
 VDD = 1.2
-CORNERS = tuple(tables.corners())
+CORNERS = tuple(corners.read())
 TYPICAL = "tt"
 TAIL_TOP = 1.2e-6             # A, core tail at maximum gain
 TAIL_UNITS = 4                # core tail devices per WTA input device
@@ -178,8 +178,8 @@ def bias_scale(bias, corner):
     The reference is a native follower on an xhigh_po resistor, so it follows
     the native's V_GS as well as the sheet resistance.
     """
-    passive = core.passive_corners()[corner]
-    ohms = bias.resistor.value * core.SHEET[passive] / core.SHEET["nom"]
+    passive = corners.read()[corner].res
+    ohms = bias.resistor.value * core.SHEET[passive] / core.SHEET["nominal"]
     current = follower.current(bias.reference_tap, ohms, corner, bias.follower.width, bias.follower.length,
                                control.diode_drain(corner, bias.diode))
     return current / bias.reference
@@ -269,8 +269,8 @@ def control_curve(ctrl, count=81):
 
 def follower_margin(ctrl, gate, corner):
     """V_DS past V_DSAT of a converter follower with its gate at gate, from the nvt tables."""
-    passive = core.passive_corners()[corner]
-    ohms = ctrl.resistance * core.SHEET[passive] / core.SHEET["nom"]
+    passive = corners.read()[corner].res
+    ohms = ctrl.resistance * core.SHEET[passive] / core.SHEET["nominal"]
     point = follower.solve(gate, ohms, corner, ctrl.follower.width, ctrl.follower.length,
                            control.diode_drain(corner, ctrl.diode))
     table = tables.load(follower.DEVICE, ctrl.follower.length, corner)
@@ -443,8 +443,8 @@ def compensation(design):
 
 def follower_current(ctrl, gate, corner):
     """A converter follower's current at a corner, its resistor at the corner's sheet resistance."""
-    passive = core.passive_corners()[corner]
-    ohms = ctrl.resistance * core.SHEET[passive] / core.SHEET["nom"]
+    passive = corners.read()[corner].res
+    ohms = ctrl.resistance * core.SHEET[passive] / core.SHEET["nominal"]
     return follower.current(gate, ohms, corner, ctrl.follower.width, ctrl.follower.length,
                             control.diode_drain(corner, ctrl.diode))
 
@@ -471,8 +471,8 @@ def branch_currents(design, corner):
     the CMFB, which they feed.
     """
     i_a, offsets, outputs, winner = generator_at(design, design.span[1], corner)
-    passive = core.passive_corners()[corner]
-    sheet = core.SHEET["nom"] / core.SHEET[passive]
+    passive = corners.read()[corner].res
+    sheet = core.SHEET["nominal"] / core.SHEET[passive]
     scale = bias_scale(design.bias, corner)
     sizes, bias = design.core, design.bias
     icm = bias.predicted["icm"] * scale

@@ -5,18 +5,17 @@ import math
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from hyadb import corners
 from hyadb.ngspice import attempt, model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "tests/cases/tables"
-LIMITS = ROOT / "signoff/vga.limits.toml"
 COMMAND = "python3 -m hyadb.tables (make tables)"
 
 QUANTITIES = ("id_per_um", "gm_id", "gds_id", "vdsat", "vth")
@@ -68,20 +67,6 @@ DEVICES = {
 
 class OutOfTable(ValueError):
     pass
-
-
-# CORNERS
-
-def corners(limits=LIMITS):
-    """Corner name to (process, temperature), from the specification's corner list."""
-    try:
-        data = tomllib.loads(Path(limits).read_text())
-        found = {c["name"]: (c["process"], float(c["temp"])) for c in data["corner"]}
-    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"no corner list in {limits}: {error}") from None
-    if not found:
-        raise ValueError(f"no corner list in {limits}")
-    return found
 
 
 def device(name):
@@ -319,8 +304,9 @@ def load(name, length, corner, folder=TABLES):
     if not any(math.isclose(length, tabled) for tabled in dev.lengths):
         raise OutOfTable(f"no {name} table at L = {length:g} um; tabled: "
                          f"{', '.join(f'{l:g}' for l in dev.lengths)}")
-    if corner not in corners():
-        raise OutOfTable(f"no corner {corner!r}; known: {', '.join(corners())}")
+    known = corners.read()
+    if corner not in known:
+        raise OutOfTable(f"no corner {corner!r}; known: {', '.join(known)}")
     return Table(table_path(name, length, corner, folder))
 
 
@@ -566,7 +552,7 @@ def legal(name, finger_width, fingers, length, folder=TABLES):
 
 def build(folder=TABLES, jobs=2, stream=sys.stdout):
     folder = Path(folder)
-    corner_list = corners()
+    corner_list = {name: (corner.process, corner.temperature) for name, corner in corners.read().items()}
     started = time.monotonic()
 
     def timed(label, work, *args):

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from hyadb import control, emit
+from hyadb import control, corners, emit
 from hyadb.ngspice import model_library, run
-from hyadb.tables import OutOfTable, corners, read_wrdata
+from hyadb.tables import OutOfTable, read_wrdata
 
 SPAN = (0.10, 0.40)
 I_A = (40e-9, 150e-9)
@@ -31,7 +31,8 @@ def probe(cell, device, model):
 
 def deck(ctrl, bias, corner, gates):
     """vga_ctrl with ideal taps, vcas and POM stand-ins, beside vga_bias with held loads."""
-    process, temperature = corners()[corner]
+    setting = corners.read()[corner]
+    process, temperature = setting.process, setting.temperature
     count = len(ctrl.taps)
     diode = ctrl.diode
     pom = f"W={diode.width:g} nf={diode.fingers} L={diode.drawn_length:g}"

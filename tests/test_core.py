@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from hyadb import core, emit, tables
+from hyadb import core, corners, emit, tables
 from hyadb.headroom import LIMIT, starved
 from hyadb.ngspice import run
 
@@ -64,7 +64,7 @@ def dc():
     def one(corner):
         return corner, core.read_values(run(bench(corner, dc_control())), DC_NAMES)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(pool.map(one, tables.corners()))
+        return dict(pool.map(one, corners.read()))
 
 
 def simulated_gain(values, end):
@@ -99,7 +99,7 @@ TAIL_MISSES = {("ss_cold", "high"): "tail 284.1 nA against 300 nA (-5.3%) at a 0
 @pytest.mark.parametrize("corner, end", [
     pytest.param(corner, end, marks=[pytest.mark.xfail(strict=True, reason=TAIL_MISSES[(corner, end)])]
                  if (corner, end) in TAIL_MISSES else [], id=f"{corner}-{end}")
-    for corner in tables.corners() for end in ENDS])
+    for corner in corners.read() for end in ENDS])
 def test_tail_copies_the_unit_within_five_percent(dc, corner, end):
     assert dc[corner][f"{end}_itail"] == pytest.approx(ENDS[end], rel=0.05)
 

@@ -1,10 +1,10 @@
 import numpy as np
 import pytest
 
-from hyadb import follower
+from hyadb import corners, follower
 from hyadb.control import DIODE, diode_drain
 from hyadb.ngspice import model_library, run
-from hyadb.tables import OutOfTable, corners, read_wrdata
+from hyadb.tables import OutOfTable, read_wrdata
 
 WIDTH = 1.0
 LENGTH = 0.905
@@ -17,7 +17,8 @@ SOURCE_LIMIT = 0.005              # V
 
 def sweep(corner):
     """Two followers on one gate: drain at vdd, and drain on the segment's pfet diode."""
-    process, temperature = corners()[corner]
+    setting = corners.read()[corner]
+    process, temperature = setting.process, setting.temperature
     diode = f"W={DIODE.width:g} nf={DIODE.fingers} L={DIODE.length:g}"
     deck = "\n".join([
         "* native follower against the table model",

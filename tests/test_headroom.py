@@ -1,6 +1,7 @@
 import pytest
 
-from hyadb.headroom import LIMIT, operating_margins, parse_margins, starved
+from hyadb import corners
+from hyadb.headroom import LIMIT, corner_setup, operating_margins, parse_margins, starved
 from benchrun import ROOT
 
 WTA = (ROOT / "netlist/schematic/vga_wta.spice").read_text()
@@ -82,3 +83,21 @@ def test_starved_winner_fails():
     circuit = wta_circuit(300e-9).replace(WTA, narrow)
     margins = operating_margins(circuit, WINNER, "ss", -20)
     assert starved(margins) == ["xdut.xmb_1"]
+
+
+# CORNER SET-UP
+
+def test_a_corner_with_unlike_resistors_and_capacitors_fails(tmp_path):
+    text = corners.LIMITS.read_text()
+    old = 'name = "ss_cold"\nprocess = "ss"\nvdd = 1.2\ntemp = -20\nres = "high"\ncap = "high"\n'
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, old.replace('cap = "high"', 'cap = "low"')))
+    with pytest.raises(ValueError, match="'ss_cold' has high resistors and low capacitors"):
+        corner_setup("ss_cold", path)
+    assert corner_setup("ss_hot", path)[0] == corner_setup("ss_hot")[0]
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(ValueError, match="no corner 'ss_warm'"):
+        corner_setup("ss_warm")

@@ -3,10 +3,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from hyadb import emit, headroom, invariants, tables
+from hyadb import corners, emit, headroom, invariants
 from hyadb.headroom import LIMIT, starved
 
-CORNERS = tuple(tables.corners())
+CORNERS = tuple(corners.read())
 
 
 @pytest.fixture(scope="module")

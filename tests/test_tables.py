@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hyadb import tables
+from hyadb import corners, tables
 from hyadb.ngspice import attempt, run
 from hyadb.tables import DEVICES, OutOfTable, Table, load
 
@@ -16,7 +16,12 @@ KIT_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/c
 
 
 def thermal_voltage(corner):
-    return BOLTZMANN_OVER_Q * (tables.corners()[corner][1] + 273.15)
+    return BOLTZMANN_OVER_Q * (corners.read()[corner].temperature + 273.15)
+
+
+def process_and_temperature(corner):
+    setting = corners.read()[corner]
+    return setting.process, setting.temperature
 
 
 def op_deck(process, temperature, body):
@@ -38,7 +43,7 @@ POINTS = [
 
 
 def test_committed_points_reextracted():
-    process, temperature = tables.corners()["ss_cold"]
+    process, temperature = process_and_temperature("ss_cold")
     lines, probes = [], []
     for k, (name, length, vsb, vds, vgs) in enumerate(POINTS):
         dev = DEVICES[name]
@@ -113,7 +118,7 @@ def test_gm_id_falls_with_temperature(name):
 # OUTPUT CONDUCTANCE
 
 def test_gds_against_finite_difference():
-    process, temperature = tables.corners()["tt"]
+    process, temperature = process_and_temperature("tt")
     cases = [("nfet_01v8_lvt", 1.0, 0.4), ("pfet_01v8_lvt", 4.0, 0.5)]
     lines = []
     for k, (name, length, vgs) in enumerate(cases):
@@ -140,7 +145,7 @@ def test_gds_against_finite_difference():
 # OFF-STATE LEAKAGE
 
 def test_leakage_at_ff_hot(capsys):
-    process, temperature = tables.corners()["ff_hot"]
+    process, temperature = process_and_temperature("ff_hot")
     lines, cases = ["Vd d 0 0.6", "Vdp dp 0 -0.6"], []
     for name, dev in DEVICES.items():
         drain = "dp" if dev.polarity < 0 else "d"
@@ -170,7 +175,7 @@ def test_noise_against_second_simulation():
     name, length, density, width = "nfet_01v8_lvt", 2.0, 30e-9, 2.0
     row = next(r for r in tables.noise(name, length, "tt") if math.isclose(r["density"], density))
     dev = DEVICES[name]
-    process, temperature = tables.corners()["tt"]
+    process, temperature = process_and_temperature("tt")
     body = "\n".join([
         f"Vd d 0 {row['vds']:g}", "Vm d x 0", "Hm out 0 Vm 1", f"Vg g 0 dc {row['vgs']:.6g} ac 1",
         tables.instance(dev, "Q", "x", "g", "0", "0", width, length),
@@ -225,7 +230,7 @@ def test_refused_size_is_excluded():
     assert tables.legal("nfet_01v8_lvt", 1.25, 4, 1.0) is False
     assert tables.legal("nfet_01v8_lvt", 1.0, 1, 1.0) is True
 
-    process, temperature = tables.corners()["tt"]
+    process, temperature = process_and_temperature("tt")
     dev = DEVICES["nfet_01v8_lvt"]
     deck = op_deck(process, temperature, "\n".join([
         "Vd d 0 0.6", "Vg g 0 0.6", tables.instance(dev, "R", "d", "g", "0", "0", 5.0, 1.0, 4),
@@ -379,7 +384,7 @@ def wide_currents():
             lines += [f"Vg{k} g{k} 0 {dev.polarity * vgs:g}", f"Vd{k} d{k} 0 {dev.polarity * 0.6:g}",
                       tables.instance(dev, f"W{k}", f"d{k}", f"g{k}", "0", "0", WIDE, length)]
         control = [".control", "op", "print " + " ".join(f"i(vd{k})" for k in range(len(cases))), ".endc", ".end"]
-        values = printed(run(op_deck(*tables.corners()[corner], "\n".join(lines + control))))
+        values = printed(run(op_deck(*process_and_temperature(corner), "\n".join(lines + control))))
         for k, case in enumerate(cases):
             currents[case[:4]] = abs(values[f"i(vd{k})"]) / WIDE
     return currents
