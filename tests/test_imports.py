@@ -9,6 +9,19 @@ def package(folder, files):
     return imports.graph(folder)
 
 
+# HYADB
+
+def test_hyadb_imports_no_module_back():
+    edges = imports.graph()
+    assert set(edges) == {path.stem for path in imports.PACKAGE.glob("*.py")}
+
+    # one edge of each kind, so that an empty graph cannot pass
+    assert "core" in edges["sizing"]                  # module level
+    assert {"sizing", "views"} <= edges["cli"]        # inside a function
+    assert "predict" in edges["stability"]            # inside a function
+    assert imports.cycle(edges) is None, " -> ".join(imports.cycle(edges))
+
+
 # CYCLE CHECKER
 
 @pytest.mark.parametrize("edges", [
