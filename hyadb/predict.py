@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import benches, core, emit, headroom, matching, pwl, sizing, tables
+from hyadb import benches, core, corners, emit, headroom, matching, pwl, report, sizing, tables
 from hyadb.ngspice import model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -205,13 +205,13 @@ def vn_in_uvrms(design, corner):
     current += devices_noise(core.PFET, sizes["cm_mirror_l"], corner, sizes["trim_count"], sizes["cm_mirror_w"],
                              trim)
     current += devices_noise(core.NFET, sizes["cm_sink_l"], corner, sizes["trim_count"], sizes["cm_sink_w"], trim)
-    r_load = sizes["res_segments"] * core.resistance(sizes["res_w"], sizes["res_l"], core.passive_corners()[corner])
+    r_load = sizes["res_segments"] * core.resistance(sizes["res_w"], sizes["res_l"], corners.read()[corner].res)
     current += 4 * BOLTZMANN * corner_kelvin(corner) / r_load * (NOISE_BAND[1] - NOISE_BAND[0])
     return 1e6 * math.sqrt(2 * current) / gm
 
 
-def corner_kelvin(corner, limits=tables.LIMITS):
-    return tables.corners(limits)[corner][1] + 273.15
+def corner_kelvin(corner, limits=corners.LIMITS):
+    return corners.read(limits)[corner].temperature + 273.15
 
 
 # MISMATCH
@@ -262,12 +262,12 @@ def gain_sigma_db(design, corner="tt"):
 # AREA
 
 def area_um2(design):
-    """Drawn gate and resistor body area of every cell (sizing.drawn_area).
+    """Drawn gate and resistor body area of every cell (report.drawn_area).
 
     This is a lower bound, not the cell area: the drawn segments measure about
     nine times their gate area and vga_wta three times, and vga is not drawn.
     """
-    return float(sum(sizing.drawn_area(design).values()))
+    return float(sum(report.drawn_area(design).values()))
 
 
 # EVERY FIGURE

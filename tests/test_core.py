@@ -3,13 +3,13 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from hyadb import core, tables
+from hyadb import core, corners, emit, tables
 from hyadb.headroom import LIMIT, starved
 from hyadb.ngspice import run
 
 BUDGET = core.Budget()
 SIZES = core.size_core(BUDGET)
-NETLIST = core.render_core(SIZES)
+NETLIST = emit.render_core(SIZES)
 ENDS = {"low": BUDGET.i_exp_min, "high": BUDGET.i_exp_max}
 STEP = 0.005                                  # V, each input about the common mode
 GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -64,7 +64,7 @@ def dc():
     def one(corner):
         return corner, core.read_values(run(bench(corner, dc_control())), DC_NAMES)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(pool.map(one, tables.corners()))
+        return dict(pool.map(one, corners.read()))
 
 
 def simulated_gain(values, end):
@@ -99,7 +99,7 @@ TAIL_MISSES = {("ss_cold", "high"): "tail 284.1 nA against 300 nA (-5.3%) at a 0
 @pytest.mark.parametrize("corner, end", [
     pytest.param(corner, end, marks=[pytest.mark.xfail(strict=True, reason=TAIL_MISSES[(corner, end)])]
                  if (corner, end) in TAIL_MISSES else [], id=f"{corner}-{end}")
-    for corner in tables.corners() for end in ENDS])
+    for corner in corners.read() for end in ENDS])
 def test_tail_copies_the_unit_within_five_percent(dc, corner, end):
     assert dc[corner][f"{end}_itail"] == pytest.approx(ENDS[end], rel=0.05)
 
@@ -215,12 +215,12 @@ def test_netlist_ports_and_devices():
 
 def test_unequal_loads_are_refused():
     with pytest.raises(ValueError, match="k / 2"):
-        core.render_core(dict(SIZES, load_count=SIZES["load_count"] + 1))
+        emit.render_core(dict(SIZES, load_count=SIZES["load_count"] + 1))
 
 
 def test_missing_size_is_refused():
     with pytest.raises(ValueError, match="res_l"):
-        core.render_core({key: v for key, v in SIZES.items() if key != "res_l"})
+        emit.render_core({key: v for key, v in SIZES.items() if key != "res_l"})
 
 
 def test_odd_k_is_refused():
