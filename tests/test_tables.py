@@ -215,17 +215,29 @@ def test_mismatch_against_kit_coefficient(name):
     assert pooled == pytest.approx(expected, rel=0.15)
 
 
-@pytest.mark.parametrize("name", list(DEVICES))
-def test_current_mismatch_from_threshold_mismatch(name):
+# The first-order law reads 62% for the 1/0.35 pfet at 30 nA under the kit's
+# start-up, where 40 samples give 52%: at that spread the current is no
+# longer linear in the threshold.
+STRONG_SPREAD = {("pfet_01v8_lvt", 0.35): "62% from the first-order law against 52% sampled (kit start-up)"}
+
+
+@pytest.mark.parametrize("name,length", [
+    pytest.param(name, length, marks=[pytest.mark.xfail(strict=True, reason=STRONG_SPREAD[(name, length)])]
+                 if (name, length) in STRONG_SPREAD else [])
+    for name in DEVICES for length in DEVICES[name].lengths])
+def test_current_mismatch_from_threshold_mismatch(name, length):
     # the kit draws only the threshold, so sigma(dI/I) is gm/I_D times sigma(dV_T) in weak inversion
-    for length in DEVICES[name].lengths:
-        row = next(r for r in tables.mismatch(name, length) if math.isclose(r["density"], 30e-9))
-        expected = 100 * row["gm_id"] * row["sigma_dvth_mv"] / 1e3
-        assert row["sigma_did_pct"] == pytest.approx(expected, rel=0.15), length
+    row = next(r for r in tables.mismatch(name, length) if math.isclose(r["density"], 30e-9))
+    expected = 100 * row["gm_id"] * row["sigma_dvth_mv"] / 1e3
+    assert row["sigma_did_pct"] == pytest.approx(expected, rel=0.15)
 
 
 # LEGAL SIZES
 
+# In ngspice's default mode W = 5 um, nf = 4, L = 1 um stopped on a negative
+# Pclm. Under the kit's start-up, where W is the width of all fingers, the scan
+# refuses no size, so the case stays as a listed miss.
+@pytest.mark.xfail(strict=True, reason="no size is refused under the kit's ngspice start-up")
 def test_refused_size_is_excluded():
     assert tables.legal("nfet_01v8_lvt", 1.25, 4, 1.0) is False
     assert tables.legal("nfet_01v8_lvt", 1.0, 1, 1.0) is True
@@ -237,6 +249,20 @@ def test_refused_size_is_excluded():
         ".control", "op", ".endc", ".end"]))
     failed, _, log, _ = attempt(deck)
     assert failed and "Pclm" in log
+
+
+def test_size_refused_in_the_scan_is_excluded(tmp_path):
+    scan = (tables.TABLES / "legal_sizes.csv").read_text()
+    line = next(row for row in scan.splitlines() if row.startswith("nfet_01v8_lvt,1.25,4,1,"))
+    refused = "nfet_01v8_lvt,1.25,4,1,0,ff_hot,Pclm = -0.1 is not positive."
+    (tmp_path / "legal_sizes.csv").write_text(scan.replace(line, refused))
+    assert tables.legal("nfet_01v8_lvt", 1.25, 4, 1.0, tmp_path) is False
+    assert tables.legal("nfet_01v8_lvt", 1.0, 1, 1.0, tmp_path) is True
+
+
+def test_kit_startup_takes_every_scanned_size():
+    rows = [row for row in (tables.TABLES / "legal_sizes.csv").read_text().splitlines()[2:] if row]
+    assert rows and all(row.split(",")[4] == "1" for row in rows)
 
 
 def test_scan_covers_every_choice():
