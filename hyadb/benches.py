@@ -14,6 +14,8 @@ TITLES = {
 IMON_V = 0.6          # V, imon held by every bench
 DC_INPUT = 5e-3       # V, differential input of each dc sweep
 DC_STEP = 10e-3       # V, vctrl step of the dc sweep
+DC_HALF = 5e-3        # s, each input sign at each control step
+DC_EDGE = 1e-6        # s, rise of every staircase edge
 AC_POINTS = 5
 CM_STEP = 0.05        # V, common-mode input step
 THD_OUTPUT = 0.1      # V peak to peak, differential output
@@ -29,6 +31,7 @@ class Conditions:
     middle: float
     points: tuple         # vctrl of the ac points
     middles: tuple        # vctrl in the middle of every segment
+    sweep: tuple          # vctrl of the dc staircase
     common_mode: float    # V, at input and output
     load: str             # per output
     imon: float = IMON_V
@@ -41,6 +44,64 @@ class Conditions:
     thd_orders: int = THD_ORDERS
     step_stop: str = f"{STEP_STOP * 1e6:g}u"
 
+    @property
+    def dc_half(self):
+        return seconds(DC_HALF)
+
+    @property
+    def dc_period(self):
+        return seconds(2 * DC_HALF)
+
+    @property
+    def dc_end(self):
+        return seconds(2 * DC_HALF * len(self.sweep))
+
+    @property
+    def staircase(self):
+        """vctrl held for a period at each point of the sweep."""
+        period = 2 * DC_HALF
+        pairs = [f"0 {self.sweep[0]:g}"]
+        for k in range(1, len(self.sweep)):
+            pairs += [f"{seconds(k * period)} {self.sweep[k - 1]:g}", f"{seconds(k * period + DC_EDGE)} {self.sweep[k]:g}"]
+        return lines(pairs)
+
+    @property
+    def alternation(self):
+        """The differential input, positive in the first half of every period and negative in the second."""
+        period, high, low = 2 * DC_HALF, f"{self.dc_input:g}", f"{-self.dc_input:g}"
+        pairs = [f"0 {high}"]
+        for k in range(len(self.sweep)):
+            pairs += [f"{seconds(k * period + DC_HALF)} {high}", f"{seconds(k * period + DC_HALF + DC_EDGE)} {low}"]
+            if k + 1 < len(self.sweep):
+                pairs += [f"{seconds((k + 1) * period)} {low}", f"{seconds((k + 1) * period + DC_EDGE)} {high}"]
+        return lines(pairs)
+
+    @property
+    def mid_index(self):
+        return min(int((self.middle - self.start) / self.dc_step + 1e-9), len(self.sweep) - 2)
+
+    @property
+    def mid_fraction(self):
+        return round((self.middle - self.sweep[self.mid_index]) / self.dc_step, 6)
+
+
+def lines(pairs, per_line=4):
+    """PWL pairs on continuation lines."""
+    return "\n+ ".join("  ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line))
+
+
+def seconds(value):
+    """A time in us for a deck, with no trailing zeros."""
+    return f"{round(value * 1e6, 3):g}u"
+
+
+def sweep(start, stop, step=DC_STEP):
+    """The control points of a dc sweep from start, as ngspice's dc takes them, up to stop."""
+    count = int((stop - start) / step + 1e-6) + 1
+    if count < 3:
+        raise ValueError(f"a span of {start:g} V to {stop:g} V holds fewer than three {step:g} V steps")
+    return tuple(round(start + k * step, 6) for k in range(count))
+
 
 def conditions(design):
     """Bench conditions of a sized design: span, control points, common mode and load."""
@@ -49,7 +110,7 @@ def conditions(design):
     return Conditions(
         start=start, stop=stop, middle=round((start + stop) / 2, 4),
         points=tuple(round(float(v), 4) for v in np.linspace(start, stop, AC_POINTS)),
-        middles=middles, common_mode=design.spec.output.common_mode_v,
+        middles=middles, sweep=sweep(start, stop), common_mode=design.spec.output.common_mode_v,
         load=f"{design.spec.output.load_pf:g}p",
     )
 
