@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, and those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -115,3 +115,31 @@ Findings of our own runs
      - Found by reasoning from the sizing report (``doc/sizing.txt``, offset lift column). Listed as ``hyadb:case:mismatch``.
 
 Note that the segment's input copy and its offset cannot both be nfet sinks on one node, because two sinks on one node add. The offset copy is therefore a pfet on the slope diode's node, drawn at the finger size of its own master, and the input copy is cascoded so that its error is that of its master.
+
+Findings of the sized block on its schematic
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - Y1
+     - The project's ngspice runs left out the kit's start-up (``set ngbehavior=hsa``), which sign-off applies. A pfet_01v8_lvt W=8 L=8 nf=8 at V_SG 0.4 V and V_SD 1.2 V carries 40.3 nA with it and 17.9 nA without, and an nfet_01v8_lvt W=8 L=8 nf=8 at V_GS 0.35 V and V_DS 0.5 V 26.4 nA against 35.8 nA. vga_ctrl's PA and PC and every vga_comp bank are nf=8, so every prediction, invariant and stability test described another circuit than the one signed off.
+     - high
+     - ``hyadb.ngspice`` reads the commands of the kit's init file (``libs.tech/ngspice/spinit``) and starts every run with them, and it points ``SPICE_USERINIT_DIR`` at the run's own folder so that no other start-up file is read. Every run of the project goes through it. The device tables were extracted again under it. The single-finger sweeps moved by under 1% at tt and by up to 25% at ss and ff where the currents are a few pA. The scan now refuses no size (53 were refused in the default mode). The mismatch tables are a fresh draw of 40 pairs, whose A_VT moved by -11% to +25%. The sizing moved only the bias string's taps and the converter's resistors (87.755 um to 87.75 um per section). Every prediction was held again (the closing note of this change gives the table).
+     - ``tests/test_startup.py`` runs one nf=8 pfet and nfet through the runner and holds them to 0.1% of a direct ngspice run with the kit's init file (``tests/cases/startup``). The same deck in the default mode reads 0.45 and 1.36 times those currents, which the test also checks, and no other file of the project starts ngspice.
+   * - Y2
+     - Under the kit's start-up the dc testbench fell back to gmin stepping at every point (84 steppings, 46 s at tt), and at ff_hot one stepping ended in ``8.55e175, 2 out of range for ^`` in the xhigh_po body expression, which voided the run, as it voided 5 of 40 sampled runs at tt. The pending list blamed sign-off for it.
+     - high
+     - The cause is ngspice's own, not the circuit's convergence from a near point. In HSPICE compatibility mode a dc sweep solves every point afresh from its junction guesses, as an operating point, where the default mode starts each point from the last one. A diode-connected nfet swept in ten steps takes 53 iterations this way against 31. From its junction guesses the block's operating point does not converge in the 100 iterations of itl1, so every point went through gmin stepping. The core's load reference alone (four MD diodes, eight 1/4 MX cascodes and MR) takes 138 iterations from its guesses and converges in 8 with node sets, and so does the whole block at the node set's own point. The WTA with a load on vc fails the same way. The dc testbench therefore reaches its points as a staircase in one transient. vctrl steps every 10 ms, the input takes +5 mV and -5 mV for 5 ms each, and each half is read at its end, so only the first point is solved from junction guesses. Gear integration is used, because the trapezoidal rule rang by up to 0.04 dB on the long steps. With 0.5 ms halves a hand-over had not settled (0.02 dB), and with 50 us halves the error was 0.58 dB.
+     - ``signoff sim signoff/vga.toml dc --schematic`` at tt, ss_cold and ff_hot against the same netlists swept by ngspice's dc analysis (at ff_hot with itl1 = itl2 = 1000, which lets the sweep finish): all six figures agree to the digits printed (33.480, 33.737 and 33.234 dB of range). A dc run takes 6.6 s at tt under sign-off, against 50.6 s before. All 40 sampled runs at tt give values. The ``tool:`` rows of the pending list are gone.
+   * - Y6
+     - Seven modules of hyadb imported each other in a circle (emit with sizing, core, control, datasheet, benches and invariants), because the device models rendered their own netlists and the emitter reached back into the sizing. Four readers parsed the corner list.
+     - medium
+     - The shared constants (grid, resistor widths) are in ``hyadb.rules``, below both sides. The control and core netlists are rendered by ``hyadb.emit``, the sizing report by ``hyadb.report`` and the views are written by ``hyadb.views``, so the sizing computes and the view writers render from a sized design. ``hyadb.corners`` is the one reader of the corner list, and it refuses a missing or garbled entry with its name.
+     - ``tests/test_imports.py`` builds the import graph of hyadb, imports inside functions included, and holds it free of cycles, with its own cases of a planted cycle. ``tests/test_corners.py`` holds the reader against the locked corner list and against missing and garbled entries. Every view was written before and after and compared equal, and signoff's rebuilt check holds the committed views.

@@ -90,47 +90,49 @@ gain sigma               the tail's 4:1 copy, the winning segment's copy errors 
 area                     drawn gate and resistor area, a lower bound and not the cell area
 ======================== ===================================================================================
 
-``python3 -m hyadb.predict tt ss_cold ff_hot`` gives the table below. The same figures are held in ``pytest tests/test_predict.py``, which ran in 4 min 5 s on one core. The bandwidth and the ac gain are given at the five control points, from the bottom of the span to the top.
+``python3 -m hyadb.predict tt ss_cold ff_hot`` gives the table below, under the kit's ngspice start-up and with the dc testbench as a staircase. The same figures are held in ``pytest tests/test_predict.py``. The bandwidth and the ac gain are given at the five control points, from the bottom of the span to the top.
 
 ============ ========= ============================== ============================== ==============================
 figure       corner    predicted                      ngspice                        worst difference
 ============ ========= ============================== ============================== ==============================
-range_db     tt        33.57                          33.51                          +0.06 dB
-range_db     ss_cold   33.90                          33.72                          +0.18 dB
-range_db     ff_hot    33.06                          33.30                          -0.24 dB
-lin_err_db   tt        0.53                           0.50                           +0.03 dB
-lin_err_db   ss_cold   0.86                           0.84                           +0.01 dB
-lin_err_db   ff_hot    0.34                           0.39                           -0.05 dB
-idd_max_ua   tt        5.67                           5.66                           +0.1%
-idd_max_ua   ss_cold   4.28                           4.18                           +2.2%
-idd_max_ua   ff_hot    7.62                           7.74                           -1.6%
-gain_mid_db  tt        9.21                           9.37                           -0.17 dB
-gain_mid_db  ss_cold   9.90                           10.03                          -0.13 dB
-gain_mid_db  ff_hot    8.26                           8.58                           -0.31 dB
+range_db     tt        33.57                          33.48                          +0.09 dB
+range_db     ss_cold   33.91                          33.74                          +0.18 dB
+range_db     ff_hot    33.04                          33.23                          -0.19 dB
+lin_err_db   tt        0.53                           0.45                           +0.09 dB
+lin_err_db   ss_cold   0.86                           0.78                           +0.08 dB
+lin_err_db   ff_hot    0.35                           0.34                           +0.01 dB
+idd_max_ua   tt        5.67                           5.72                           -1.0%
+idd_max_ua   ss_cold   4.27                           4.25                           +0.5%
+idd_max_ua   ff_hot    7.62                           7.82                           -2.6%
+gain_mid_db  tt        9.21                           9.53                           -0.32 dB
+gain_mid_db  ss_cold   9.88                           10.20                          -0.31 dB
+gain_mid_db  ff_hot    8.29                           8.81                           -0.53 dB
 vocm_min_v   tt        0.700                          0.697                          +0.4%
 vocm_min_v   ss_cold   0.700                          0.695                          +0.7%
 vocm_min_v   ff_hot    0.700                          0.698                          +0.3%
 vocm_max_v   tt        0.700                          0.698                          +0.3%
 vocm_max_v   ss_cold   0.700                          0.698                          +0.3%
 vocm_max_v   ff_hot    0.700                          0.699                          +0.2%
-gain_db      tt        -7.9 1.2 9.2 17.8 25.7         -7.6 1.4 9.4 17.9 25.9         -0.25 dB
-gain_db      ss_cold   -7.7 1.8 9.9 18.4 26.2         -7.5 2.0 10.1 18.4 26.2        -0.26 dB
-gain_db      ff_hot    -8.1 0.3 8.3 16.8 25.0         -8.1 0.5 8.5 17.2 25.2         -0.35 dB
-bw_khz       tt        41.2 41.5 42.3 44.5 50.2       43.9 44.1 45.0 47.4 53.4       -6.3%
-bw_khz       ss_cold   36.0 36.3 37.1 39.2 44.6       38.0 38.3 39.0 41.3 47.1       -5.4%
-bw_khz       ff_hot    48.2 48.6 49.4 51.8 57.8       51.9 52.0 52.9 55.5 62.0       -7.0%
-vn_in_uvrms  tt        10.53                          10.47                          +0.6%
-vn_in_uvrms  ss_cold   9.79                           9.76                           +0.3%
-vn_in_uvrms  ff_hot    11.42                          11.40                          +0.1%
-thd_pct      tt        0.431                          0.373                          +16%
-thd_pct      ss_cold   0.474                          0.408                          +16%
-thd_pct      ff_hot    0.399                          0.341                          +17%
-gain_sigma   tt        1.29 dB                        1.41 dB over 40 samples        -0.12 dB
+gain_db      tt        -7.8 1.2 9.2 17.8 25.7         -7.4 1.5 9.5 18.2 26.1         -0.44 dB
+gain_db      ss_cold   -7.7 1.8 9.9 18.4 26.2         -7.3 2.1 10.2 18.7 26.5        -0.49 dB
+gain_db      ff_hot    -8.1 0.3 8.3 16.9 25.0         -7.8 0.7 8.8 17.4 25.4         -0.58 dB
+bw_khz       tt        41.2 41.5 42.3 44.5 50.2       43.9 44.1 45.0 47.5 53.6       -6.4%
+bw_khz       ss_cold   36.0 36.3 37.1 39.2 44.7       38.0 38.3 39.1 41.5 47.4       -5.7%
+bw_khz       ff_hot    48.2 48.6 49.4 51.7 57.8       51.8 52.0 53.0 55.6 62.2       -7.0%
+vn_in_uvrms  tt        10.53                          10.36                          +1.6%
+vn_in_uvrms  ss_cold   9.79                           9.63                           +1.7%
+vn_in_uvrms  ff_hot    11.41                          11.27                          +1.3%
+thd_pct      tt        0.430                          0.360                          +19.5%
+thd_pct      ss_cold   0.475                          0.391                          +21.5%
+thd_pct      ff_hot    0.398                          0.321                          +23.8%
+gain_sigma   tt        1.40 dB                        1.65 dB over 40 samples        -0.25 dB
 ============ ========= ============================== ============================== ==============================
 
-Every figure is within its tolerance at the three corners. The thd prediction reads 16% to 17% high. With the tanh law a^2 / 12 it read 24% to 27% high, a miss, and the EKV law of the pair at its inversion level of 0.03 to 0.07 took it inside. The bandwidth is predicted 5% to 7% low at every point and corner.
+Every figure but thd is within its tolerance at the three corners. The thd prediction reads 20% to 24% high, outside the 20% at ss_cold and ff_hot, and stands on the pending list as ``hyadb:predict:thd``. About 8% of it comes from the mid-span gain, which is predicted 0.3 dB to 0.5 dB low, so the input for 100 mVpp out is taken too large. With the tanh law a^2 / 12 it read higher still, and the EKV law of the pair at its inversion level of 0.03 to 0.07 brought it to these figures. The bandwidth is predicted 6% to 7% low at every point and corner.
 
-The gain sigma is held against 40 fixed-seed mismatch samples of the dc testbench at tt, run in ngspice's default mode (``hyadb.predict.sampled_dc``), which give 1.41 dB against the predicted 1.29 dB and the 0.5 dB stretch row. Of that, the winning segment's copy errors give 1.27 dB, mostly the converter's follower pair, the tail copy 0.19 dB and the pair's offset 0.002 dB. The same samples put the linear-in-dB error at 5.01 dB on the worst of 40 (median 1.80 dB, 20 of 40 above the 2 dB row), where the sizing's mismatch term predicts 7.34 dB, so that prediction is a listed miss too.
+Before the runs started ngspice with the kit's init file, the same comparison ran in ngspice's default mode, where vga_ctrl's nf=8 mirror and the compensation banks are other devices. There every figure was within its tolerance, thd read 16% to 17% high and the mid-span gain 0.13 dB to 0.31 dB low, and the ff_hot figures came from the default mode alone, since the dc sweep at ff_hot was voided under the kit's start-up.
+
+The gain sigma is held against 40 fixed-seed mismatch samples of the dc testbench at tt under the kit's start-up (``hyadb.predict.sampled_dc``), which give 1.65 dB against the predicted 1.40 dB and the 0.5 dB stretch row. In ngspice's default mode the same seeds gave 1.41 dB. The same samples put the linear-in-dB error at 4.56 dB on the worst of 40 (median 1.76 dB, 15 of 40 above the 2 dB row), where the sizing's mismatch term predicts 7.85 dB, so that prediction is a listed miss too.
 
 The figures below have no simulated counterpart.
 

@@ -1,7 +1,7 @@
 Device tables
 =============
 
-Hyadb sizes from tables that ngspice extracts from the kit's own models (``libs.tech/combined/sky130.lib.spice``) at the seven corners of the specification. ``hyadb/tables.py`` writes them and reads them back, and ``make tables`` rebuilds every one outside CI. The figures below come from the run that made the committed tables, ``make tables JOBS=6``: 105 files, 4.64 MB, 345 s on six workers (33 minutes of ngspice time, so about 17 minutes on two cores). The V_SB axes of the lvt devices, the native's lower V_DS points and its length of 0.905 um were added later by re-running the sweeps (and, for the native, its noise, mismatch and legal-size scan) alone, which took about a minute on six workers and brought the tables to 14 MB.
+Hyadb sizes from tables that ngspice extracts from the kit's own models (``libs.tech/combined/sky130.lib.spice``) at the seven corners of the specification. ``hyadb/tables.py`` writes them and reads them back, and ``make tables`` rebuilds every one outside CI. Every run starts ngspice with the kit's own init file (``ngbehavior=hsa``), as sign-off does. The committed tables come from ``python3 -m hyadb.tables --jobs 3`` under that start-up: 105 files, 13.5 MB, 191 s on three workers (9.4 minutes of ngspice time). The tables made earlier in ngspice's default mode differed from these by under 1% at tt and by up to 25% at ss and ff where the currents are a few pA, and their mismatch pairs were another draw.
 
 Sweeps
 ------
@@ -78,7 +78,7 @@ With 40 samples a sigma carries about 11% of its own statistical error, which co
 Legal sizes
 -----------
 
-Hyadb may choose a finger width of 0.42, 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 6 or 8 um, with 1, 2, 4 or 8 fingers, at every tabled length. Each of these 728 sizes is simulated at every corner (at \|V_GS\| = \|V_DS\| = 0.6 V), because whether ngspice refuses a size depends on the corner. 36 nfet_01v8_lvt and 17 pfet_01v8_lvt sizes are refused at one corner or more (negative Pclm, Dsub, Vsat, Delta or u0 in the BSIM4 parameter check), and ``legal_sizes.csv`` marks them with the corners and the first message. The case W = 5 um, nf = 4, L = 1 um of the nfet is refused at every corner. No native size is refused. ngspice names only the first refused device of a deck, so the scan takes one run per refusal.
+Hyadb may choose a finger width of 0.42, 0.5, 0.75, 1, 1.25, 1.5, 2, 2.5, 3, 4, 5, 6 or 8 um, with 1, 2, 4 or 8 fingers, at every tabled length. Each of these 728 sizes is simulated at every corner (at \|V_GS\| = \|V_DS\| = 0.6 V), because whether ngspice refuses a size depends on the corner. Under the kit's ngspice start-up, where W is the width of all fingers, no size is refused. In ngspice's default mode 36 nfet_01v8_lvt and 17 pfet_01v8_lvt sizes were refused (negative Pclm, Dsub, Vsat, Delta or u0 in the BSIM4 parameter check), among them W = 5 um, nf = 4, L = 1 um of the nfet at every corner, so the scan is kept for other sizes and kits. ngspice names only the first refused device of a deck, so the scan takes one run per refusal.
 
 Checks
 ------
@@ -90,6 +90,6 @@ Checks
 - g_ds of an nfet and a pfet against a finite difference of two operating points;
 - the off-state current of every device and length at ff_hot against a direct operating point;
 - the noise of a 2 um wide device against a second noise run;
-- A_VT against the kit's coefficient, and the current mismatch against gm/I_D times the threshold mismatch;
-- the refused size against ngspice, and lookups at, and just past, every grid edge, with garbled and missing files;
+- A_VT against the kit's coefficient, and the current mismatch against gm/I_D times the threshold mismatch, with the 1/0.35 pfet listed as a miss, since at 52% the current is no longer linear in the threshold;
+- that the scan takes every size under the kit's start-up, that a size marked refused is excluded, and lookups at, and just past, every grid edge, with garbled and missing files (the default mode's refused size stays as a listed miss);
 - the current per um of 4 um wide devices against the tables, with four of the five cases listed as misses (see Width).

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from hyadb import corners, emit, headroom, invariants
+from hyadb import corners, emit, headroom, invariants, tables
 from hyadb.headroom import LIMIT, starved
 
 CORNERS = tuple(corners.read())
@@ -49,12 +49,23 @@ def test_size_just_inside_every_limit_passes():
     (0.502, 0.42, 1, "off the grid"),
     (0.5, 0.415, 1, "below the kit's minimum"),
     (0.145, 0.42, 1, "below the kit's minimum"),
-    (0.5, 4, 4, "refused by ngspice"),          # 1 um fingers at L = 0.5 um, negative Pclm
+    pytest.param(0.5, 4, 4, "refused by ngspice",  # 1 um fingers at L = 0.5 um, negative Pclm in the default mode
+                 marks=pytest.mark.xfail(strict=True, reason="no size is refused under the kit's ngspice start-up")),
     (0.5, 1.26, 3, "is not in the scan"),       # three fingers were never scanned
 ])
 def test_size_past_a_limit_fails(l, w, nf, words):
     faults = invariants.size_faults(cell(LINE.format(l=l, w=w, nf=nf)))
     assert len(faults) == 1 and words in faults[0], faults
+
+
+def test_size_refused_in_the_scan_fails(tmp_path, monkeypatch):
+    scan = (tables.TABLES / "legal_sizes.csv").read_text()
+    line = next(row for row in scan.splitlines() if row.startswith("nfet_01v8_lvt,1,4,0.5,"))
+    (tmp_path / "legal_sizes.csv").write_text(scan.replace(line, "nfet_01v8_lvt,1,4,0.5,0,tt,Pclm = -0.2 is not positive."))
+    scanned = tables.legal
+    monkeypatch.setattr(tables, "legal", lambda *size: scanned(*size, tmp_path))
+    faults = invariants.size_faults(cell(LINE.format(l=0.5, w=4, nf=4)))
+    assert len(faults) == 1 and "refused by ngspice" in faults[0], faults
 
 
 def test_pfet_below_the_project_length_fails():

@@ -19,8 +19,8 @@ def test_pfet_pair_against_forty_sampled_pairs():
 # HAND CALCULATION
 
 def test_pfet_pair_against_hand_calculation():
-    # gm/I_D 9.10 /V at 100 nA per um and V_SD 0.6 V, A_VT 10.06 mV um, both at L = 8 um
-    hand = 100 * 9.104 * 10.06e-3 * math.sqrt(2) / math.sqrt(8)
+    # gm/I_D 9.10 /V at 100 nA per um and V_SD 0.6 V, A_VT 10.60 mV um, both at L = 8 um
+    hand = 100 * 9.10 * 10.60e-3 * math.sqrt(2) / math.sqrt(8)
     assert pair_sigma_pct(PFET, 1, 8, 100e-9) == pytest.approx(hand, rel=0.01)
 
 

@@ -13,7 +13,10 @@ SIMULATED = ("range_db", "lin_err_db", "idd_max_ua", "gain_mid_db", "vocm_min_v"
 
 # LISTED MISSES
 # (corner, figure) -> the measured miss, each also a row of signoff/pending
-MISSES = {}
+MISSES = {
+    ("ss_cold", "thd_pct"): "predicted 0.475% against 0.391%, +21.5%",
+    ("ff_hot", "thd_pct"): "predicted 0.398% against 0.321%, +23.8%",
+}
 
 
 def case(corner, figure):
@@ -55,8 +58,8 @@ def test_prediction_against_ngspice(corner, figure, predicted, simulated):
 
 
 # SAMPLED AGAINST PREDICTED
-# Forty fixed-seed mismatch samples of the dc testbench at tt, in ngspice's
-# default mode. The gain sigma is a figure in dB, so it is held to 1 dB.
+# Forty fixed-seed mismatch samples of the dc testbench at tt, under the kit's
+# ngspice start-up. The gain sigma is a figure in dB, so it is held to 1 dB.
 
 @pytest.fixture(scope="module")
 def sampled(design):
@@ -69,7 +72,7 @@ def test_gain_sigma_against_forty_samples(predicted, sampled):
                            f"over 40 samples")
 
 
-@pytest.mark.xfail(strict=True, reason="predicted 7.34 dB against 5.01 dB on the worst of 40 samples (tt), 2.3 dB high; "
+@pytest.mark.xfail(strict=True, reason="predicted 7.85 dB against 4.56 dB on the worst of 40 samples (tt), 3.3 dB high; "
                                        "the sizing adds the lifted copy errors of every pair at one segment's first point")
 def test_worst_sampled_lin_err_against_the_sizing(predicted, sampled):
     (result,) = predict.compare(predicted("tt"), {"lin_err_worst_db": sampled["lin_err_worst_db"]},
@@ -108,12 +111,12 @@ def test_bandwidth_against_hand_calculation(predicted):
 
 
 def test_thd_against_hand_calculation(predicted):
-    # ngspice gives 9.37 dB at mid span (tt), a gain of 2.94, so 100 mVpp out
-    # needs 17.0 mV peak in. With gm/I_D = 27.6 per volt the tanh argument
-    # peaks at a = 17.0 mV * 27.6 / 2 = 0.235, and HD3 = a^2 / 12 = 0.46%. The
+    # ngspice gives 9.53 dB at mid span (tt), a gain of 3.00, so 100 mVpp out
+    # needs 16.7 mV peak in. With gm/I_D = 27.6 per volt the tanh argument
+    # peaks at a = 16.7 mV * 27.6 / 2 = 0.230, and HD3 = a^2 / 12 = 0.44%. The
     # pair sits at an inversion level of about 0.05, where the EKV law is
     # within a tenth of tanh.
-    assert predicted("tt")["thd_pct"] == pytest.approx(0.46, rel=0.2)
+    assert predicted("tt")["thd_pct"] == pytest.approx(0.44, rel=0.2)
 
 
 def test_thd_law_is_tanh_in_weak_inversion(design, monkeypatch):

@@ -40,7 +40,11 @@ On a fresh machine, from a clone of this repository:
 | hyadb/follower.py, hyadb/control.py | native follower with body effect, sizing of the control converter and the bias cell | built |
 | hyadb/matching.py | current sigma of a ratio pair from the tabled A_VT and gm/I_D | built |
 | hyadb/sizing.py | the whole block: generator range, span, law, segments, cascode bias, branch table, error budget, ratio sigmas | built |
+| hyadb/rules.py, hyadb/corners.py | the grid and resistor widths that the sizing and the views share, and the one reader of the specification's corner list | built |
 | hyadb/emit.py, hyadb/xschem.py | jinja2 templates in `hyadb/templates/` for the netlists, the testbenches, `layout/params.tcl` and the datasheet, and the xschem schematic and symbol of every cell drawn from those netlists | built |
+| hyadb/report.py, hyadb/views.py | the sizing report `doc/sizing.txt`, and the writer of every view of a sized design | built |
+| hyadb/ngspice.py | the one runner of ngspice, which starts every run with the kit's own init file, as sign-off does | built |
+| hyadb/imports.py | the import graph of hyadb, which the tests hold free of cycles | built |
 | hyadb/datasheet.py | the CACE datasheet `cace/vga.yaml`: every row of the specification and the project's own rows with its limit, unit, testbench and conditions, taken from the sized design and the corner list | built; no CACE runner yet |
 | hyadb/invariants.py, hyadb/headroom.py | sizes on the grid and in the legal-size scan, V_DS past V_DSAT from ngspice operating points of the emitted netlist | built |
 | hyadb/benches.py | the five testbenches of the block (dc, ac, thd, noise, step), written from templates with the sized span and control points | built |
@@ -59,7 +63,7 @@ The datasheet is written in CACE's format 5.2. It names each row with its testbe
 
 ## Tools
 
-The project needs ngspice 45, xschem 3.4, Magic 8.3, netgen and OpenVAF, with the SKY130 PDK under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which is installed on the design machines. Sign-off is `signoff run signoff/vga.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45, xschem 3.4, Magic 8.3, netgen and OpenVAF, with the SKY130 PDK under `$PDK_ROOT` (sky130A), and the sign-off command `signoff`, which is installed on the design machines. Sign-off is `signoff run signoff/vga.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. Every ngspice run of the project (the tables, the tests, the predictions and the studies) starts with the commands of the kit's `libs.tech/ngspice/spinit`, `ngbehavior=hsa` among them, as sign-off does, because a multi-finger device is another device in ngspice's default mode. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest, and CACE 2.13 from PyPI (the `cace` extra, also pulled in by `test`), whose own reader loads `cace/vga.yaml` in the tests. Every requested package and tool is served at the requested version, so none is replaced. CACE does not drive the testbenches yet.
 
