@@ -22,7 +22,7 @@ Sign-off starts ngspice with the kit's init file, whose ``ngbehavior=hsa`` puts 
 
 The dc testbench therefore reaches its points as a staircase in one transient run. vctrl steps by 10 mV every 10 ms, and the differential input is +5 mV for the first 5 ms of each step and -5 mV for the second. ``linearize`` reads the outputs at the end of every half, so only the first point is solved from junction guesses and every other point starts from the last, as a dc sweep does in ngspice's default mode. A half of 5 ms is far longer than the slowest hand-over (about 160 us). The run uses Gear integration, because the trapezoidal rule rings on the long time steps of the flat halves and moved the gain by up to 0.04 dB.
 
-At tt, ss_cold and ff_hot the staircase gives the same six figures, to the digits printed, as ngspice's dc sweep of the same netlist under the kit's start-up (at ff_hot with ``.option itl1=1000 itl2=1000``, which lets the sweep finish in 52 s). A dc run under ``signoff sim`` takes 6.6 s at tt, against 50.6 s for the sweep, and all 40 sampled runs at tt give their figures.
+At tt, ss_cold and ff_hot the staircase gives the same six figures, to the digits printed, as ngspice's dc sweep of the same netlist under the kit's start-up (at ff_hot with ``.option itl1=1000 itl2=1000``, which lets the sweep finish in 52 s). ``tests/test_dc_staircase.py`` holds the staircase to such a sweep at tt in CI. A dc run under ``signoff sim`` takes 6.6 s at tt, against 50.6 s for the sweep, and all 40 sampled runs at tt give their figures.
 
 Figures on the schematic
 ------------------------
@@ -39,7 +39,7 @@ bandwidth (kHz)              at least 20          38.0 to 64.3               ss_
 thd (%)                      at most 1            0.32 to 0.39               ss_cold
 vocm_min, vocm_max (V)       0.65 to 0.75         0.695 to 0.699             ss_cold
 cm_settling (us)             at most 100          0 to 4.1                   ss_cold
-cm_ripple (mV)               at most 2            under 2e-7                 ff_hot
+cm_ripple (mV)               at most 2            under 2e-7                 tt_cold
 noise (uVrms, stretch)       at most 20           8.43 to 12.95              ss_hot
 wta_settling (us, stretch)   at most 20           68 to 156                  ss_cold, missed
 ============================ ==================== ========================== ==============

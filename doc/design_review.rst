@@ -137,7 +137,7 @@ Findings of the sized block on its schematic
      - Under the kit's start-up the dc testbench fell back to gmin stepping at every point (84 steppings, 46 s at tt), and at ff_hot one stepping ended in ``8.55e175, 2 out of range for ^`` in the xhigh_po body expression, which voided the run, as it voided 5 of 40 sampled runs at tt. The pending list blamed sign-off for it.
      - high
      - The cause is ngspice's own, not the circuit's convergence from a near point. In HSPICE compatibility mode a dc sweep solves every point afresh from its junction guesses, as an operating point, where the default mode starts each point from the last one. A diode-connected nfet swept in ten steps takes 53 iterations this way against 31. From its junction guesses the block's operating point does not converge in the 100 iterations of itl1, so every point went through gmin stepping. The core's load reference alone (four MD diodes, eight 1/4 MX cascodes and MR) takes 138 iterations from its guesses and converges in 8 with node sets, and so does the whole block at the node set's own point. The WTA with a load on vc fails the same way. The dc testbench therefore reaches its points as a staircase in one transient. vctrl steps every 10 ms, the input takes +5 mV and -5 mV for 5 ms each, and each half is read at its end, so only the first point is solved from junction guesses. Gear integration is used, because the trapezoidal rule rang by up to 0.04 dB on the long steps. With 0.5 ms halves a hand-over had not settled (0.02 dB), and with 50 us halves the error was 0.58 dB.
-     - ``signoff sim signoff/vga.toml dc --schematic`` at tt, ss_cold and ff_hot against the same netlists swept by ngspice's dc analysis (at ff_hot with itl1 = itl2 = 1000, which lets the sweep finish): all six figures agree to the digits printed (33.480, 33.737 and 33.234 dB of range). A dc run takes 6.6 s at tt under sign-off, against 50.6 s before. All 40 sampled runs at tt give values. The ``tool:`` rows of the pending list are gone.
+     - ``signoff sim signoff/vga.toml dc --schematic`` at tt, ss_cold and ff_hot against the same netlists swept by ngspice's dc analysis (at ff_hot with itl1 = itl2 = 1000, which lets the sweep finish): all six figures agree to the digits printed (33.480, 33.737 and 33.234 dB of range). ``tests/test_dc_staircase.py`` holds the staircase's range, lin_err and supply at tt to a dc sweep of the emitted netlist (0.005 dB, 0.1%), and checks that every reading falls at the end of a settled half. A dc run takes 6.6 s at tt under sign-off, against 50.6 s before. All 40 sampled runs at tt give values. The ``tool:`` rows of the pending list are gone.
    * - Y6
      - Seven modules of hyadb imported each other in a circle (emit with sizing, core, control, datasheet, benches and invariants), because the device models rendered their own netlists and the emitter reached back into the sizing. Four readers parsed the corner list.
      - medium
