@@ -1,8 +1,9 @@
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from hyadb.rules import read_toml
 
 LIMITS = Path(__file__).resolve().parent.parent / "signoff/vga.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")    # process sections of the kit's model library
@@ -64,13 +65,7 @@ def _corner(entry, path, number):
 def read(path=LIMITS):
     """Corner name -> Corner, in the order of the specification's corner list; a missing or garbled entry raises."""
     path = Path(path)
-    try:
-        with path.open("rb") as file:
-            data = tomllib.load(file)
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path} is not valid TOML: {error}") from None
+    data = read_toml(path)
 
     entries = data.get("corner")
     if entries is None or entries == []:

@@ -1,3 +1,6 @@
+import tomllib
+from pathlib import Path
+
 GRID = 0.005  # um
 RESISTOR_WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 
@@ -16,3 +19,15 @@ def res_width(value):
         return RESISTOR_WIDTHS[round(float(value), 2)]
     except KeyError:
         raise ValueError(f"xhigh_po comes in widths {sorted(RESISTOR_WIDTHS)} um, got {value}") from None
+
+
+def read_toml(path):
+    """A TOML file as a mapping; an unreadable or garbled file raises ValueError with its name."""
+    path = Path(path)
+    try:
+        with path.open("rb") as file:
+            return tomllib.load(file)
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path} is not valid TOML: {error}") from None

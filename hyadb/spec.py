@@ -1,9 +1,9 @@
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from hyadb.pwl import peak_error_db
+from hyadb.rules import read_toml
 
 COUNTS = range(2, 13)  # segment counts that "auto" may pick
 GENERATOR_EXTRA_DB = 10  # the generator spans about this much more than the block
@@ -247,11 +247,4 @@ def parse(mapping, source):
 
 def load(path):
     path = Path(path)
-    try:
-        with path.open("rb") as file:
-            mapping = tomllib.load(file)
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error.strerror}") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ValueError(f"{path} is not valid TOML: {error}") from None
-    return parse(mapping, path)
+    return parse(read_toml(path), path)
