@@ -1,11 +1,11 @@
 import json
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from hyadb import corners, emit
+from hyadb.rules import read_toml
 
 LIMITS = corners.LIMITS
 PROJECT = LIMITS.with_name("vga.toml")
@@ -85,17 +85,6 @@ class Row:
     own: bool                     # a row of the project's, not of the specification
 
 
-def _read(path):
-    path = Path(path)
-    try:
-        with path.open("rb") as file:
-            return tomllib.load(file)
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path} is not valid TOML: {error}") from None
-
-
 def _number(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
@@ -161,7 +150,7 @@ def rows(limits=LIMITS, project=PROJECT):
     names = list(corners.read(limits))
     found = []
     for path, own in ((limits, False), (project, True)):
-        for entry in _read(path).get("spec", []):
+        for entry in read_toml(path).get("spec", []):
             if isinstance(entry, dict) and "cell" in entry:
                 continue
             found.append(_row(entry, path, own, names))
