@@ -1,0 +1,114 @@
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
+
+import generator_form as form  # noqa: E402
+from hyadb import emit, pwl, sizing, spec  # noqa: E402
+from hyadb.ngspice import model_library, run  # noqa: E402
+from hyadb.predict import DESIGN, deck_with, read_bench  # noqa: E402
+from hyadb.headroom import corner_setup  # noqa: E402
+
+SLOPE_FINGER = (4.0, 8.0)       # um, W and L of each pfet finger of the slope mirror
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SAMPLES = 40
+
+
+def line_curve(line=form.LINE, tap=0.19, corner="tt"):
+    """Current of one line at tt against vctrl less its tap."""
+    text, outputs = form.sweep_deck(corner, (tap,), line)
+    _, files = run(text, outputs=outputs)
+    gates, data = form.read_sweep(files, 1)
+    return gates - tap, data["current"][:, 0]
+
+
+def fitted_law(design, line=form.LINE):
+    """Quantized law in line units: x is S (vctrl - span bottom), S the line's slope at tt.
+
+    Each line's knee sits at its tap plus the knee offset measured at tt, so a
+    chord's offset X0 puts its tap at span bottom + X0 / S less that offset.
+    """
+    above, current = line_curve(line)
+    knee, slope = form.knee_and_slope(above, current, 0.0)
+    gates, inputs = design.control_curve
+    low, high = design.span
+    top = slope * (high - low)
+
+    def target(x):
+        return design.target(np.interp(low + np.asarray(x) / slope, gates, inputs))
+
+    law = pwl.search(target, 0.0, top, design.segment_count, max_fingers=design.fingers)
+    taps = [low + offset / slope - knee for offset in law.offsets]
+    return law, taps, slope, knee
+
+
+def line_subckt(number, p, q, line=form.LINE, finger=SLOPE_FINGER):
+    """One segment of the line form, with ideal bias sources (a study only)."""
+    n = line["native_w"]
+    rows = [f".subckt vga_line{number} vdd vss vctrl tap out"]
+    rows += [f"XFA x vctrl a vss sky130_fd_pr__nfet_03v3_nvt W={n:g} L={line['native_l']:g} nf={line['native_nf']}",
+             f"XR a b vss sky130_fd_pr__res_xhigh_po_0p35 L={line['res_l']:g}",
+             f"XFB y tap b vss sky130_fd_pr__nfet_03v3_nvt W={n:g} L={line['native_l']:g} nf={line['native_nf']}",
+             f"IJB vdd y {line['bias']:g}",
+             f"XML vdd y g vss sky130_fd_pr__nfet_01v8_lvt W={line['shift'][0]:g} L={line['shift'][1]:g} nf=1",
+             f"IJL g vss {line['shift_bias']:g}",
+             f"XMS b g vss vss sky130_fd_pr__nfet_01v8_lvt W={line['shunt'][0]:g} L={line['shunt'][1]:g} nf=1"]
+    for k in range(q):
+        rows.append(f"XPD{k} x x vdd vdd sky130_fd_pr__pfet_01v8_lvt W={finger[0]:g} L={finger[1]:g} nf=1")
+    for k in range(p):
+        rows.append(f"XPO{k} out x vdd vdd sky130_fd_pr__pfet_01v8_lvt W={finger[0]:g} L={finger[1]:g} nf=1")
+    return rows + [".ends"]
+
+
+def line_netlist(design, law, taps):
+    """The block's netlist with the converter and segments swapped for the line form's segments."""
+    text = emit.assembled(design)
+    head, rest = text.split(".subckt vga vdd", 1)
+    body, tail = rest.split(".ends", 1)
+    kept = [row for row in body.splitlines() if not re.match(r"X(ctrl|seg\d+) ", row)]
+    lines = [f"VTAP{k} tap{k} vss {tap:.6f}" for k, tap in enumerate(taps, 1)]
+    lines += [f"XLINE{k} vdd vss vctrl tap{k} in{k} vga_line{k}" for k in range(1, len(taps) + 1)]
+    cells = [row for k, (p, q) in enumerate(law.ratios, 1) for row in line_subckt(k, p, q)]
+    return "\n".join([head, *cells, ".subckt vga vdd" + "\n".join(kept[:1] + lines + kept[1:]), ".ends" + tail])
+
+
+def deck(design, netlist, models, vdd):
+    ours = deck_with(design, "dc", models, vdd)
+    return ours.replace(emit.assembled(design), netlist)
+
+
+def main():
+    design = sizing.size(spec.load(DESIGN))
+    law, taps, slope, knee = fitted_law(design)
+    print(f"line slope {slope * 1e6:.4f} uA/V at tt, knee {knee * 1e3:+.1f} mV from its tap")
+    print("segment  p/q  tap V    X0 nA")
+    for k, ((p, q), tap, offset) in enumerate(zip(law.ratios, taps, law.offsets), 1):
+        print(f"{k}        {p}/{q}  {tap:.4f}  {offset * 1e9:.2f}")
+    netlist = line_netlist(design, law, taps)
+
+    jobs = []
+    for corner in CORNERS:
+        models, vdd = corner_setup(corner)
+        jobs.append((corner, deck(design, netlist, models, vdd)))
+    models, vdd = corner_setup("tt")
+    for seed in range(1, SAMPLES + 1):
+        sampled = [f".lib {model_library()} tt_mm", *models[1:], f".option seed={seed}"]
+        jobs.append((f"seed {seed}", deck(design, netlist, sampled, vdd)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda job: read_bench(run(job[1], timeout=900), "dc"), jobs))
+    for (name, _), figures in zip(jobs[:len(CORNERS)], results):
+        print(f"{name}: " + ", ".join(f"{key} {min(v):.4g}" + (f" to {max(v):.4g}" if len(v) > 1 else "")
+                                       for key, v in figures.items()))
+    gains = np.array([figures["gain_mid_db"][0] for figures in results[len(CORNERS):]])
+    errors = np.array([figures["lin_err_db"][0] for figures in results[len(CORNERS):]])
+    ranges = np.array([figures["range_db"][0] for figures in results[len(CORNERS):]])
+    print(f"{SAMPLES} samples at tt: gain_mid sigma {np.std(gains, ddof=1):.3f} dB, lin_err worst {errors.max():.3f} dB "
+          f"(sample {int(errors.argmax()) + 1}), median {np.median(errors):.3f} dB, above 2 dB {int((errors > 2).sum())}, "
+          f"range {ranges.min():.2f} dB to {ranges.max():.2f} dB")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
