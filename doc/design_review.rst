@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, and those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, and those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -143,3 +143,45 @@ Findings of the sized block on its schematic
      - medium
      - The shared constants (grid, resistor widths) are in ``hyadb.rules``, below both sides. The control and core netlists are rendered by ``hyadb.emit``, the sizing report by ``hyadb.report`` and the views are written by ``hyadb.views``, so the sizing computes and the view writers render from a sized design. ``hyadb.corners`` is the one reader of the corner list, and it refuses a missing or garbled entry with its name.
      - ``tests/test_imports.py`` builds the import graph of hyadb, imports inside functions included, and holds it free of cycles, with its own cases of a planted cycle. ``tests/test_corners.py`` holds the reader against the locked corner list and against missing and garbled entries. Every view was written before and after and compared equal, and signoff's rebuilt check holds the committed views.
+
+Findings of the generator's line form
+-------------------------------------
+
+The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a reviewer who had no part in it, with the requirements and nothing else. The reviewer ran the plan's line cell under the kit's start-up at tt, ss_cold and ff_hot with the kit's own resistor corners, with ideal and with transistor bias sources, 40 mismatch samples at tt, supply ramps and the loop of FB, ML and MS. The cell reproduced the plan's table (knees -6.1 mV to -7.2 mV from the taps at tt, FB's least V_DS 0.067 V at ff_hot). None of the fixes below is built yet, and each stands in ``signoff/pending`` under ``hyadb:case:generator_form`` until the line form is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - Z1
+     - At ff_hot and the span bottom, idle segments source 0.65 nA to 1.02 nA into their WTA inputs (p = 6 to 12 output fingers of 2/16), against a limit of a tenth of the 3.8 nA winner. The lines carry only pA. The leak is the output pfets' own off current, because an idle slope diode settles near V_SG = 0 while its outputs keep the full V_SD, so an idle output passes about p times 90 pA per 2/16 finger at 85 C. The plan counted only the line current.
+     - high
+     - Size the slope mirror against its off current at ff_hot as well as its mismatch and headroom (a shorter W/L per finger lowers the leak and raises V_SG, which Z4 limits). Other ways, a replica of the leak subtracted at each WTA input or a pull-up on idle diodes, were not run. The present offset form has the same mechanism (2.46 nA in cell 6, ``hyadb:case:idle_segments``).
+     - The sizing's idle-leakage check at ff_hot, written for the line form, and the dc testbench at ff_hot's span bottom; not built.
+   * - Z2
+     - The sizing holds the worst of 40 samples at 2.2 sigma, which is the expected worst of one signed figure. The dB row takes the worst over six segments and both signs. Order statistics of 40 by 6 draws of abs N(0, 1) put the median worst at 2.98 sigma. With the plan's 4.1% at the first point, the expected worst is about 1.05 dB against the 0.9 dB term.
+     - high
+     - ``hyadb.lineform`` holds the worst of 40 at 3 sigma, so the first point may spread by 3.5%, not 4.8%. Its prediction for the block prototype is then 1.80 dB against 1.223 dB sampled. The present sizing keeps 2.2 sigma until the line form replaces it.
+     - ``tests/test_lineform.py`` holds the prototype's prediction to its 40 samples (1 dB on the worst, 20% on the gain sigma).
+   * - Z3
+     - With a transistor JB (2/16 pfet off a shared diode, sampled sigma 3.2% to 4.1%) the knee sigma rose from 1.25 mV to 1.75 mV to 1.74 mV to 1.92 mV, above the 1.5 mV target on all six lines, and the current at the first point spread by 3.05% to 3.48% against 2.5%.
+     - medium
+     - JB enters each knee as n U_T times its relative error, so JB is sized to 1% or better with a long pfet in moderate to strong inversion (about 190 um2 of gate per segment for 1.5%, which the area estimate must carry), or with a larger JB.
+     - The block prototype with transistor bias sources (``doc/studies/line_block_bias.py``).
+   * - Z4
+     - FA's headroom at ss_cold was taken with the study's 16/8 slope diode. With four fingers of 2/16 the top line's diode needs 0.620 V of V_SG at 0.51 V, which leaves FA 64 mV of V_DS against 42 mV of V_DSAT, and the top line falls by 6% (0.5 dB). A three-finger diode at 130 nA leaves FA in triode.
+     - medium
+     - q is sized from each line's largest current at ss_cold, together with Z1.
+     - The operating-point invariant at ss_cold on the line form; not built.
+   * - Z5
+     - The loop of FB, ML and MS keeps 22 to 35 degrees of phase margin (loop gain 38 to 358, crossing 0.66 MHz to 3.1 MHz) at tt, ss_cold and ff_hot, at both span ends, with 5 fF or 20 fF on its nodes. A 10 mV step of vctrl rang at about 2 MHz and settled in about 2 us.
+     - low
+     - A capacitor on FB's drain, the dominant node, splits the poles. Not run. The ringing is far above the block's 20 kHz band, but layout parasitics will lower the margin.
+     - The stability test, extended to the line's loop; not built.
+
+The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV at 60 mV above a knee, 0.086 dB per mV at 100 mV), counted the resistor's mismatch (0.53% for 0.35 by 220 um, 0.5% to 0.8% of slope sigma in the samples), and found one operating point: supply ramps of 100 us at tt, ss_cold and ff_hot, with vctrl at 0.10 V, 0.30 V and 0.51 V, ended within 0.1 nA of the slow sweep on every line. With transistor biases at ss_cold, MS kept 0.162 V of V_DS and the JB pfet 61 mV past V_DSAT. Not checked by the reviewer: the p/q of the law (the reviewer chose its own), the WTA, the core, extraction, mismatch at ss and ff, and the sf and fs corners. At ff_hot and the span bottom the two lines just above vctrl carry 1.3 nA and 3.5 nA into their inputs against a 5.0 nA winner, a near tie that the sizing must keep apart.

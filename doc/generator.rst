@@ -1,7 +1,7 @@
 PWL generator, line form
 ========================
 
-This is the plan of the generator that replaces the offset form of ``doc/control.rst`` (design review X2, X3 and Y3). It has been run as a cell study only, not built into Hyadb or the block yet. Its figures are from ``python3 doc/studies/generator_form.py`` at the commit that added this note, under the kit's ngspice start-up, with ideal sources for the two bias currents of each line.
+This is the plan of the generator that replaces the offset form of ``doc/control.rst`` (design review X2, X3 and Y3). It has been run as a cell study and as a prototype of the block with ideal bias sources, and it is not built into Hyadb's sizing, the netlists or the layout yet. The figures are from ``python3 doc/studies/generator_form.py`` and ``python3 doc/studies/line_block.py`` at commit 75da013, under the kit's ngspice start-up.
 
 The design
 ----------
@@ -137,7 +137,68 @@ Forty samples at tt (seed 1) gave:
      - 0.6% to 0.7%
      - 1.9% to 2.6%
 
-The knee spreads as about 9.5 mV um over the root of one native's gate area, that is 6.7 mV um per device if both natives count alike. The threshold column of our nvt mismatch table gives 10.7 mV um, so predictions of native pairs from it run about 1.6 times high. This also accounts for part of the present sizing's overprediction of the offset form (7.85 dB predicted against 4.56 dB sampled on the worst of 40). The sizing must take the native term from sampled follower pairs (``hyadb.matching.sampled_follower_shift``), not from the table's threshold column.
+The knee spreads as 8.2 mV um over the root of one native's gate area (the root mean square of the six lines at both widths), that is 5.8 mV um per device if both natives count alike. The threshold column of our nvt mismatch table gives 10.7 mV um, so predictions of native pairs from it run about 1.8 times high. This also accounts for part of the present sizing's overprediction of the offset form (7.85 dB predicted against 4.56 dB sampled on the worst of 40). ``hyadb.lineform`` therefore takes the knee from these sampled lines, not from the table's threshold column.
+
+Block prototype
+---------------
+
+``python3 doc/studies/line_block.py`` swaps vga_ctrl and the six vga_seg cells of the sized default design for six line-form segments, and runs the block's own dc testbench. The law was fitted by Hyadb's breakpoint search in line units (the line's slope at tt times vctrl above the span bottom), with the knee offset of -7.5 mV at tt. The taps and the two bias currents of each line are ideal sources, and the slope mirror is drawn in pfet fingers of 4/8. Everything else (bias, WTA, compensation banks, core) is the present netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - segment
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+   * - slope p/q
+     - 1/7
+     - 2/7
+     - 2/3
+     - 3/2
+     - 7/2
+     - 7/1
+   * - tap (V)
+     - 0.0363
+     - 0.1043
+     - 0.1872
+     - 0.2650
+     - 0.3433
+     - 0.4047
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - range
+     - lin_err
+     - supply
+     - mid-span gain
+   * - tt
+     - 32.47 dB
+     - 0.418 dB
+     - 3.93 uA
+     - 9.31 dB
+   * - ss_cold
+     - 31.81 dB
+     - 0.412 dB
+     - 3.08 uA
+     - 10.08 dB
+   * - ff_hot
+     - 32.81 dB
+     - 0.748 dB
+     - 5.15 uA
+     - 9.01 dB
+   * - 40 samples at tt, seeds 1 to 40
+     - 31.48 dB to 33.76 dB
+     - worst 1.223 dB (sample 26), median 0.593 dB, none above 2 dB
+     -
+     - sigma 0.283 dB
+
+The same form of the block gave 4.56 dB on the worst of 40 and 1.65 dB of gain sigma with the offset form (design review Y3). The supply falls by 1.8 uA at tt, because the converter, the pedestal and the segment input copies are gone. The range is about 1 dB lower than with the offset form (33.48 dB at tt), because the lines bend slightly and the law was fitted to straight lines. ``hyadb.lineform`` predicts 0.337 dB of gain sigma (+19% against the samples) and a mismatch term of 1.39 dB on the worst of 40 at 3 sigma (design review Z2), which with the 0.418 dB at tt gives 1.80 dB against 1.223 dB sampled. ``tests/test_lineform.py`` holds both, to 20% and 1 dB, against the saved output of this run.
 
 Why the line form
 -----------------
@@ -152,7 +213,7 @@ Two other line forms were run and dropped:
 Mismatch budget
 ---------------
 
-The design input gives mismatch 0.9 dB of the 2 dB, held on the worst of 40 samples. With the sizing's rule of 2.2 sigma for the worst of 40, a segment's current at its first point may spread by 4.8% at one sigma. We split that as follows.
+The design input gives mismatch 0.9 dB of the 2 dB, held on the worst of 40 samples. The worst of 40 samples over six segments and both signs lies near 3 sigma (design review Z2), so a segment's current at its first point may spread by 3.5% at one sigma. The plan first used the present sizing's 2.2 sigma and 4.8%, and the table keeps that split with the 3 sigma totals beside it. The last column is ``hyadb.lineform``'s figure for the block prototype at the first points of its six segments.
 
 .. list-table::
    :header-rows: 1
@@ -160,23 +221,29 @@ The design input gives mismatch 0.9 dB of the 2 dB, held on the worst of 40 samp
    * - term
      - target at one sigma
      - what meets it
+     - prototype, predicted
    * - knee, FA against FB
      - 1.5 mV, 2.5% at the first point
      - natives of about 32/0.905 each (1.3 mV to 1.8 mV sampled)
+     - 1.52 mV, 2.2% to 2.6%
    * - knee, JB
      - 0.5 mV
      - n U_T times JB's relative error: JB within 1.5%, from a long pfet in moderate inversion, or a larger JB
+     - none, JB is ideal
    * - slope mirror PD, PO
      - 2%
-     - p and q fingers of 2/16, interleaved between dummies, about 1.6% for p = q = 4 (model)
-   * - WTA output copy
+     - p and q pfet fingers long enough for 2%, interleaved between dummies, within the slope diode's headroom
+     - 2.8% to 4.0% with fingers of 4/8
+   * - tail copy, the four core tail units against the winning WTA input
      - 2.5%
-     - 2.54% sampled on the extracted vga_wta, 3.43% predicted; its input devices are resized with the WTA
+     - the WTA input devices and tail units (4/8 today) resized with the WTA
+     - 2.7%
    * - total at the first point
-     - 4.8%
-     - root sum of squares 4.1%
+     - 4.8% at 2.2 sigma, 3.5% at 3 sigma
+     -
+     - 5.0% to 5.7%, 1.27 dB to 1.44 dB on the worst of 40 at 3 sigma
 
-The mid-span gain adds the core's tail copy and load match to the winning segment's terms there (knee 1.5%, slope 2%, WTA 2.5%). With 2% for the core it is about 4.2%, or 0.36 dB of gain sigma against the 0.5 dB row.
+So the prototype misses the mismatch term by about 0.5 dB on paper, and the slope mirror takes the most. Meeting 3.5% takes knees of about 1.1 mV (natives near 60/0.905), a slope mirror and a tail copy near 2% each, and a JB within 1%. The samples gave 1.22 dB of lin_err on the worst of 40, inside the 2 dB row with the ripple included. The mid-span gain takes the same three terms at its own point (knee 1.2%, slope 3.1%, tail 2.7%), which ``hyadb.lineform`` gives as 0.337 dB of gain sigma with the core's compression.
 
 Current and area
 ----------------

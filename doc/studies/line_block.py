@@ -7,14 +7,16 @@ import numpy as np
 sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
 
 import generator_form as form  # noqa: E402
-from hyadb import emit, pwl, sizing, spec  # noqa: E402
+from hyadb import benches, emit, lineform, pwl, sizing, spec  # noqa: E402
 from hyadb.ngspice import model_library, run  # noqa: E402
-from hyadb.predict import DESIGN, deck_with, read_bench  # noqa: E402
+from hyadb.predict import DESIGN, deck_with, gain_slope, read_bench  # noqa: E402
 from hyadb.headroom import corner_setup  # noqa: E402
 
 SLOPE_FINGER = (4.0, 8.0)       # um, W and L of each pfet finger of the slope mirror
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLES = 40
+LINE = lineform.Line(native_w=form.LINE["native_w"], native_l=form.LINE["native_l"], finger_w=SLOPE_FINGER[0],
+                     finger_l=SLOPE_FINGER[1], bias=form.LINE["bias"], bias_sigma_pct=0.0)   # JB is ideal here
 
 
 def line_curve(line=form.LINE, tap=0.19, corner="tt"):
@@ -80,6 +82,18 @@ def deck(design, netlist, models, vdd):
     return ours.replace(emit.assembled(design), netlist)
 
 
+def predicted(design, law, slope, line=LINE):
+    """Gain sigma at the bench's middle point and the mismatch term of lin_err on the worst of 40, in dB."""
+    middle = benches.conditions(design).middle
+    point = slope * (middle - design.span[0])
+    winner = float(pwl.transfer(point, law.slopes, law.offsets))
+    starts = [float(pwl.transfer(start, law.slopes, law.offsets)) for start in law.breakpoints[:-1]]
+    tail = sizing.TAIL_UNITS * winner
+    sigma, terms = lineform.gain_sigma_db(line, law, slope, point, winner, gain_slope(design, "tt", tail))
+    worst, number = lineform.worst_of_samples_db(line, law, slope, starts)
+    return sigma, terms, worst, number
+
+
 def main():
     design = sizing.size(spec.load(DESIGN))
     law, taps, slope, knee = fitted_law(design)
@@ -87,6 +101,9 @@ def main():
     print("segment  p/q  tap V    X0 nA")
     for k, ((p, q), tap, offset) in enumerate(zip(law.ratios, taps, law.offsets), 1):
         print(f"{k}        {p}/{q}  {tap:.4f}  {offset * 1e9:.2f}")
+    sigma, terms, worst, number = predicted(design, law, slope)
+    print(f"predicted: gain_mid sigma {sigma:.3f} dB (" + ", ".join(f"{k} {v:.2f}%" for k, v in terms.items())
+          + f"), mismatch term of lin_err on the worst of {SAMPLES} {worst:.3f} dB (segment {number + 1})")
     netlist = line_netlist(design, law, taps)
 
     jobs = []

@@ -39,6 +39,7 @@ On a fresh machine, from a clone of this repository:
 | hyadb/core.py | gain law of the core from gm/I_D and both g_ds, its compression, and the core's sizing | built |
 | hyadb/follower.py, hyadb/control.py | native follower with body effect, sizing of the control converter and the bias cell | built |
 | hyadb/matching.py | current sigma of a ratio pair from the tabled A_VT and gm/I_D | built |
+| hyadb/lineform.py | mismatch budget of the planned line form of the generator (`doc/generator.rst`): each line's knee, slope mirror and tail copy, the gain sigma and the worst of 40 | built for the plan; the sizing does not use it yet |
 | hyadb/sizing.py | the whole block: generator range, span, law, segments, cascode bias, branch table, error budget, ratio sigmas | built |
 | hyadb/rules.py, hyadb/corners.py | the grid and resistor widths that the sizing and the views share, and the one reader of the specification's corner list | built |
 | hyadb/emit.py, hyadb/xschem.py | jinja2 templates in `hyadb/templates/` for the netlists, the testbenches, `layout/params.tcl` and the datasheet, and the xschem schematic and symbol of every cell drawn from those netlists | built |
@@ -59,7 +60,7 @@ The datasheet is written in CACE's format 5.2. It names each row with its testbe
 - CACE scales a limit to SI by its unit before it compares, so the units are written in its notation (`µA`, `µm²`) and each figure must be handed to CACE in SI, not as the testbench prints it.
 - CACE has no sigma among its calculations, so the `gain_sigma` row names a `gain_mid_db_sigma` result that the runner must compute from the samples.
 
-`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core, `doc/control.rst` the control converter and the bias, `doc/sizing.rst` the whole sizing with its predictions, and `doc/benches.rst` the testbenches with their figures on the schematic.
+`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core, `doc/control.rst` the control converter and the bias, `doc/generator.rst` the planned line form of the generator, `doc/sizing.rst` the whole sizing with its predictions, and `doc/benches.rst` the testbenches with their figures on the schematic.
 
 ## Tools
 
