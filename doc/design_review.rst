@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, and those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, and those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 and Z7 from our own runs of its prototype. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -147,7 +147,7 @@ Findings of the sized block on its schematic
 Findings of the generator's line form
 -------------------------------------
 
-The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a reviewer who had no part in it, with the requirements and nothing else. The reviewer ran the plan's line cell under the kit's start-up at tt, ss_cold and ff_hot with the kit's own resistor corners, with ideal and with transistor bias sources, 40 mismatch samples at tt, supply ramps and the loop of FB, ML and MS. The cell reproduced the plan's table (knees -6.1 mV to -7.2 mV from the taps at tt, FB's least V_DS 0.067 V at ff_hot). None of the fixes below is built yet, and each stands in ``signoff/pending`` under ``hyadb:case:generator_form`` until the line form is.
+The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a reviewer who had no part in it, with the requirements and nothing else. The reviewer ran the plan's line cell under the kit's start-up at tt, ss_cold and ff_hot with the kit's own resistor corners, with ideal and with transistor bias sources, 40 mismatch samples at tt, supply ramps and the loop of FB, ML and MS. The cell reproduced the plan's table (knees -6.1 mV to -7.2 mV from the taps at tt, FB's least V_DS 0.067 V at ff_hot). None of the fixes below is built yet, and each stands in ``signoff/pending`` under ``hyadb:case:generator_form`` until the line form is. Z6 and Z7 are from our own runs of the prototype, after the review.
 
 .. list-table::
    :header-rows: 1
@@ -161,7 +161,7 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
    * - Z1
      - At ff_hot and the span bottom, idle segments source 0.65 nA to 1.02 nA into their WTA inputs (p = 6 to 12 output fingers of 2/16), against a limit of a tenth of the 3.8 nA winner. The lines carry only pA. The leak is the output pfets' own off current, because an idle slope diode settles near V_SG = 0 while its outputs keep the full V_SD, so an idle output passes about p times 90 pA per 2/16 finger at 85 C. The plan counted only the line current.
      - high
-     - Size the slope mirror against its off current at ff_hot as well as its mismatch and headroom (a shorter W/L per finger lowers the leak and raises V_SG, which Z4 limits). Other ways, a replica of the leak subtracted at each WTA input or a pull-up on idle diodes, were not run. The present offset form has the same mechanism (2.46 nA in cell 6, ``hyadb:case:idle_segments``).
+     - Not met by sizing alone. The leak per um at ff_hot (137 pA at L = 8 um) against the current per um that the slope diode may carry at ss_cold within FA's headroom (about 10 nA at 0.62 V of V_SG) fixes the leak at about 1.4% of a segment's largest output, so the top segment leaks about 4 nA whatever its fingers (``doc/generator.rst``, Open before the build). The build must subtract a replica of the leak at each WTA input or raise the bottom winner current. The present offset form has the same mechanism (2.46 nA in cell 6, ``hyadb:case:idle_segments``).
      - The sizing's idle-leakage check at ff_hot, written for the line form, and the dc testbench at ff_hot's span bottom; not built.
    * - Z2
      - The sizing holds the worst of 40 samples at 2.2 sigma, which is the expected worst of one signed figure. The dB row takes the worst over six segments and both signs. Order statistics of 40 by 6 draws of abs N(0, 1) put the median worst at 2.98 sigma. With the plan's 4.1% at the first point, the expected worst is about 1.05 dB against the 0.9 dB term.
@@ -183,5 +183,15 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
      - low
      - A capacitor on FB's drain, the dominant node, splits the poles. Not run. The ringing is far above the block's 20 kHz band, but layout parasitics will lower the margin.
      - The stability test, extended to the line's loop; not built.
+   * - Z6
+     - Our own run of the block prototype with transistor bias sources (``doc/studies/line_block_bias.py``, commit 7461b27): FB's drain sits a V_GS of ML above MS's gate, at up to 1.067 V at ss_cold and 1.089 V at fs and -20 C at the span top. The JB copy (eight pfet of 1/8 in series) has fallen by 1% at 0.895 V to 0.97 V of drain, so it leaves saturation at the span top at tt, tt_cold, ss_cold, ff_cold and fs at -20 C. A shorter stack moved the edge by about 10 mV only.
+     - medium
+     - Lower FB's drain with a smaller V_GS of ML (wider or shorter), within the 0.1 V that FB needs above its source at ff_hot, where the upper taps put that source at 0.58 V. Not run.
+     - The operating-point invariant on JB at the span top, with the line form; not built.
+   * - Z7
+     - In the same run, seed 33 of 40 at tt was voided by ``1.8798e+230, 2 out of range for ^`` in the xhigh_po body expression, the failure of Y2, although the dc testbench reaches its points as a staircase.
+     - medium
+     - Find which resistor's terminals run away at the first operating point of that sample, and give the node a path or a node set in the testbench. Not run.
+     - The 40 sampled dc runs of the built line form under sign-off.
 
 The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV at 60 mV above a knee, 0.086 dB per mV at 100 mV), counted the resistor's mismatch (0.53% for 0.35 by 220 um, 0.5% to 0.8% of slope sigma in the samples), and found one operating point: supply ramps of 100 us at tt, ss_cold and ff_hot, with vctrl at 0.10 V, 0.30 V and 0.51 V, ended within 0.1 nA of the slow sweep on every line. With transistor biases at ss_cold, MS kept 0.162 V of V_DS and the JB pfet 61 mV past V_DSAT. Not checked by the reviewer: the p/q of the law (the reviewer chose its own), the WTA, the core, extraction, mismatch at ss and ff, and the sf and fs corners. At ff_hot and the span bottom the two lines just above vctrl carry 1.3 nA and 3.5 nA into their inputs against a 5.0 nA winner, a near tie that the sizing must keep apart.

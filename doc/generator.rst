@@ -252,10 +252,88 @@ With one R of 220 um in every line, the six lines carry about 0.68 uA at the spa
 
 Each segment holds two natives of 32 um (about 29 um2 of gate each), one R of 220 um folded, four small devices and the slope mirror between dummies. We estimate 1200 um2 to 1500 um2 per drawn segment, against 2218 um2 today (design review Y7), and vga_ctrl is no longer drawn.
 
-Not yet known
--------------
+Bias sources, corners and crossings
+-----------------------------------
 
-- The bias sources JB and JL are ideal in the study. They come from vga_bias as one pfet and one nfet output per segment.
-- The FVF loop's settling after a control step, and its stability with a WTA input on the slope diode's mirror, were not run. The step testbench covers the hand-over, and the WTA is reworked for its settling.
-- Start-up was not run. The loop has one operating point by inspection (with FB off, JB raises ML's gate and MS pulls FB's source down until FB carries JB), and a supply ramp must show it.
-- The knee less tap depends on the line current through n U_T ln(I_i / JB), so the lines bend slightly upward. The sizing must fit the law to these curves at every corner, not to straight lines.
+``python3 doc/studies/line_block_bias.py`` (commit 7461b27) draws JB as eight pfet_01v8_lvt of 1/8 in series and JL as one nfet_01v8_lvt of 1/8, off two shared diodes on one ideal 20 nA reference, and keeps the taps ideal. Forty copies of the JB mirror spread by 1.2% to 1.3% against the reference at tt. The block's dc testbench gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - range
+     - lin_err
+     - supply
+     - FB drain at 0.51 V
+   * - tt
+     - 32.48 dB
+     - 0.417 dB
+     - 3.97 uA
+     - 0.954 V
+   * - tt_cold
+     - 32.03 dB
+     - 0.376 dB
+     - 3.71 uA
+     - 1.025 V
+   * - tt_hot
+     - 32.74 dB
+     - 0.677 dB
+     - 4.30 uA
+     - 0.871 V
+   * - ss_cold
+     - 31.83 dB
+     - 0.409 dB
+     - 3.09 uA
+     - 1.067 V
+   * - ss_hot
+     - 32.60 dB
+     - 0.614 dB
+     - 3.63 uA
+     - 0.913 V
+   * - ff_cold
+     - 32.17 dB
+     - 0.356 dB
+     - 4.49 uA
+     - 0.985 V
+   * - ff_hot
+     - 32.81 dB
+     - 0.748 dB
+     - 5.19 uA
+     - 0.831 V
+   * - sf, -20 C
+     - 26.01 dB
+     - 2.354 dB
+     - 2.87 uA
+     - 0.957 V
+   * - sf, 85 C
+     - 20.81 dB
+     - 3.543 dB
+     - 4.06 uA
+     - 0.805 V
+   * - fs, -20 C
+     - 32.57 dB
+     - 0.303 dB
+     - 3.58 uA
+     - 1.089 V
+   * - fs, 85 C
+     - 29.36 dB
+     - 2.484 dB
+     - 4.21 uA
+     - 0.937 V
+   * - 39 samples at tt
+     - 31.78 dB to 33.70 dB
+     - worst 1.050 dB, median 0.603 dB, none above 2 dB
+     - gain sigma 0.270 dB
+     -
+
+Seed 33 was voided by ``1.8798e+230, 2 out of range for ^`` in the xhigh_po body expression, the failure of design review Y2, so the line form's resistors need the same care at the first point of a run. The seven corners meet every dc row. The crossings sf at both temperatures and fs at 85 C miss the range and lin_err rows, and the same netlist with ideal bias sources gives the same figures there, so the bias is not the cause. The offset form misses at the same crossings (22.78 dB and 3.81 dB at sf, 85 C, design review Y4), where the WTA's small winners leave saturation. The cause in the line form was not looked for yet.
+
+FB's drain sits a V_GS of ML above MS's gate, at up to 1.07 V at ss_cold and 1.09 V at fs and -20 C, where the JB copy has fallen by 1% at 0.90 V to 0.97 V of drain. So JB leaves saturation at the span top at the cold and slow corners (design review Z6).
+
+Open before the build
+---------------------
+
+- The idle segments' output leak at ff_hot (design review Z1) is a property of the lvt pfet mirror at 1.2 V, not of the line. An idle slope diode settles near V_SG = 0, so its p output fingers leak about 137 pA per um of width at L = 8 um (tables, ff_hot, V_SD 0.75 V). The same fingers may carry about 10 nA per um at ss_cold before their V_SG (0.62 V) takes FA's headroom. The top segment must pass 300 nA, so its outputs hold about 30 um and leak about 4 nA at ff_hot against a 5 nA winner, whatever their finger count or length. A tenth of the winner needs a leak subtracted at each WTA input by a replica, or a larger bottom winner current, and the build must choose one.
+- JB's headroom (Z6), JB's match (Z3), the slope diode's headroom (Z4) and the loop's phase margin (Z5) are sized together in ``hyadb.lineform`` when the sizing takes the line form.
+- The knee less tap depends on the line current through n U_T ln(I_i / JB), so the lines bend slightly upward. The sizing must fit the law to these curves at every corner, not to straight lines, which costs about 1 dB of range in the prototype.
+- The taps are ideal in both prototypes. They come from the present bias string, whose taps fed only gates before and do so again.
