@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, and those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 and Z7 from our own runs of its prototype. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, and those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -147,7 +147,7 @@ Findings of the sized block on its schematic
 Findings of the generator's line form
 -------------------------------------
 
-The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a reviewer who had no part in it, with the requirements and nothing else. The reviewer ran the plan's line cell under the kit's start-up at tt, ss_cold and ff_hot with the kit's own resistor corners, with ideal and with transistor bias sources, 40 mismatch samples at tt, supply ramps and the loop of FB, ML and MS. The cell reproduced the plan's table (knees -6.1 mV to -7.2 mV from the taps at tt, FB's least V_DS 0.067 V at ff_hot). None of the fixes below is built yet, and each stands in ``signoff/pending`` under ``hyadb:case:generator_form`` until the line form is. Z6 and Z7 are from our own runs of the prototype, after the review.
+The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a reviewer who had no part in it, with the requirements and nothing else. The reviewer ran the plan's line cell under the kit's start-up at tt, ss_cold and ff_hot with the kit's own resistor corners, with ideal and with transistor bias sources, 40 mismatch samples at tt, supply ramps and the loop of FB, ML and MS. The cell reproduced the plan's table (knees -6.1 mV to -7.2 mV from the taps at tt, FB's least V_DS 0.067 V at ff_hot). None of the fixes below is built yet, and each stands in ``signoff/pending`` under ``hyadb:case:generator_form`` until the line form is. Z6 to Z8 are from our own runs of the prototype and its cell, after the review.
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,17 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
    * - Z6
      - Our own run of the block prototype with transistor bias sources (``doc/studies/line_block_bias.py``, commit 7461b27): FB's drain sits a V_GS of ML above MS's gate, at up to 1.067 V at ss_cold and 1.089 V at fs and -20 C at the span top. The JB copy (eight pfet of 1/8 in series) has fallen by 1% at 0.895 V to 0.97 V of drain, so it leaves saturation at the span top at tt, tt_cold, ss_cold, ff_cold and fs at -20 C. A shorter stack moved the edge by about 10 mV only.
      - medium
-     - Lower FB's drain with a smaller V_GS of ML (wider or shorter), within the 0.1 V that FB needs above its source at ff_hot, where the upper taps put that source at 0.58 V. Not run.
+     - Not met by ML's size. In the line cell, ML of 1/8, 2/2, 4/1 and 8/1 put FB's highest drain at ss_cold at 1.072 V, 1.010 V, 0.982 V and 0.961 V, but FB's least V_DS at ff_hot at 67 mV, 15 mV, 5 mV and 2 mV, because ML's and MS's V_GS together move by about 0.4 V over the corners while FB's source moves by about 0.1 V. JB must be drawn with a lower V_DSAT at the match that Z3 asks, from area, or FB's drain held by a loop of its own. Not run.
      - The operating-point invariant on JB at the span top, with the line form; not built.
    * - Z7
      - In the same run, seed 33 of 40 at tt was voided by ``1.8798e+230, 2 out of range for ^`` in the xhigh_po body expression, the failure of Y2, although the dc testbench reaches its points as a staircase.
      - medium
      - Find which resistor's terminals run away at the first operating point of that sample, and give the node a path or a node set in the testbench. Not run.
      - The 40 sampled dc runs of the built line form under sign-off.
+   * - Z8
+     - Our own runs of the line cell (six lines, ideal bias sources, ``python3 doc/studies/generator_form.py``) at the crossings: at sf the top lines' FA leaves saturation at the span top, with 4 mV of V_DS at -20 C and 35 mV at 85 C. At 0.51 V and -20 C the first line's slope diode node sits at 0.499 V against 0.623 V at tt_cold, while FA's source sits at 0.496 V against 0.503 V, so the pfet diode, slow in this crossing, takes FA's headroom. The six slopes then spread by 90.5% at -20 C and 23.1% at 85 C (3.0% at tt_cold), and the top line's knee moves by 176 mV and 44 mV, which accounts for the prototype's range of 26.0 dB and 20.8 dB at sf. At sf and 85 C FB also keeps only 35 mV of V_DS. At fs the lines are sound (knees within 1 mV of each other, FA at 0.30 V of V_DS or more), so the prototype's 2.48 dB at fs and 85 C comes from outside the generator's lines.
+     - high
+     - FA needs about 0.1 V more at the span top at sf and -20 C. The span and the taps can move down by about 60 mV, because FB's source sits above its tap at every corner, and the slope diode can run at a lower V_SG, which Z1 limits. Not run.
+     - The crossing study on the line form; not built.
 
 The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV at 60 mV above a knee, 0.086 dB per mV at 100 mV), counted the resistor's mismatch (0.53% for 0.35 by 220 um, 0.5% to 0.8% of slope sigma in the samples), and found one operating point: supply ramps of 100 us at tt, ss_cold and ff_hot, with vctrl at 0.10 V, 0.30 V and 0.51 V, ended within 0.1 nA of the slow sweep on every line. With transistor biases at ss_cold, MS kept 0.162 V of V_DS and the JB pfet 61 mV past V_DSAT. Not checked by the reviewer: the p/q of the law (the reviewer chose its own), the WTA, the core, extraction, mismatch at ss and ff, and the sf and fs corners. At ff_hot and the span bottom the two lines just above vctrl carry 1.3 nA and 3.5 nA into their inputs against a 5.0 nA winner, a near tie that the sizing must keep apart.

@@ -243,7 +243,7 @@ The design input gives mismatch 0.9 dB of the 2 dB, held on the worst of 40 samp
      -
      - 5.0% to 5.7%, 1.27 dB to 1.44 dB on the worst of 40 at 3 sigma
 
-So the prototype misses the mismatch term by about 0.5 dB on paper, and the slope mirror takes the most. Meeting 3.5% takes knees of about 1.1 mV (natives near 60/0.905), a slope mirror and a tail copy near 2% each, and a JB within 1%. The samples gave 1.22 dB of lin_err on the worst of 40, inside the 2 dB row with the ripple included. The mid-span gain takes the same three terms at its own point (knee 1.2%, slope 3.1%, tail 2.7%), which ``hyadb.lineform`` gives as 0.337 dB of gain sigma with the core's compression.
+So the prototype misses the mismatch term by about 0.5 dB on paper, and the slope mirror takes the most. ``hyadb.lineform.targets`` leaves the tail copy as the WTA and the core have it and shares the rest of the 3.5% equally in quadrature between the natives' knee, JB's knee and the slope mirror. ``python3 doc/studies/line_block.py`` prints them for the prototype. Its nearest first point lies 58.8 mV above its knee, and the tail copy at the smallest winner is 3.04%, which leaves 1.02% to each term: a knee of 0.60 mV (natives of 187 um2 each, about 206/0.905), JB within 1.72% (seven pfet of 1/8 in series, 1.62%) and a slope mirror of 1.02%. With the tail copy at 1.5%, each term may take 1.84%, and the natives need about 58 um2 each. So the WTA's input devices and the core's tail units must be sized with the generator, and the area of the natives rests on them. The samples are kinder than the budget: the prototype's 32 um natives gave 1.05 dB to 1.22 dB on the worst of 40, ripple included. The samples gave 1.22 dB of lin_err on the worst of 40, inside the 2 dB row with the ripple included. The mid-span gain takes the same three terms at its own point (knee 1.2%, slope 3.1%, tail 2.7%), which ``hyadb.lineform`` gives as 0.337 dB of gain sigma with the core's compression.
 
 Current and area
 ----------------
@@ -326,7 +326,7 @@ Bias sources, corners and crossings
      - gain sigma 0.270 dB
      -
 
-Seed 33 was voided by ``1.8798e+230, 2 out of range for ^`` in the xhigh_po body expression, the failure of design review Y2, so the line form's resistors need the same care at the first point of a run. The seven corners meet every dc row. The crossings sf at both temperatures and fs at 85 C miss the range and lin_err rows, and the same netlist with ideal bias sources gives the same figures there, so the bias is not the cause. The offset form misses at the same crossings (22.78 dB and 3.81 dB at sf, 85 C, design review Y4), where the WTA's small winners leave saturation. The cause in the line form was not looked for yet.
+Seed 33 was voided by ``1.8798e+230, 2 out of range for ^`` in the xhigh_po body expression, the failure of design review Y2, so the line form's resistors need the same care at the first point of a run. The seven corners meet every dc row. The crossings sf at both temperatures and fs at 85 C miss the range and lin_err rows, and the same netlist with ideal bias sources gives the same figures there, so the bias is not the cause. At sf the top lines' FA leaves saturation at the span top, because the slope diode is slow in that crossing (design review Z8). At fs and 85 C the lines themselves are sound, and the offset form misses there too (2.19 dB), so that miss lies outside the generator's lines, and its cause was not looked for yet.
 
 FB's drain sits a V_GS of ML above MS's gate, at up to 1.07 V at ss_cold and 1.09 V at fs and -20 C, where the JB copy has fallen by 1% at 0.90 V to 0.97 V of drain. So JB leaves saturation at the span top at the cold and slow corners (design review Z6).
 
@@ -334,6 +334,6 @@ Open before the build
 ---------------------
 
 - The idle segments' output leak at ff_hot (design review Z1) is a property of the lvt pfet mirror at 1.2 V, not of the line. An idle slope diode settles near V_SG = 0, so its p output fingers leak about 137 pA per um of width at L = 8 um (tables, ff_hot, V_SD 0.75 V). The same fingers may carry about 10 nA per um at ss_cold before their V_SG (0.62 V) takes FA's headroom. The top segment must pass 300 nA, so its outputs hold about 30 um and leak about 4 nA at ff_hot against a 5 nA winner, whatever their finger count or length. A tenth of the winner needs a leak subtracted at each WTA input by a replica, or a larger bottom winner current, and the build must choose one.
-- JB's headroom (Z6), JB's match (Z3), the slope diode's headroom (Z4) and the loop's phase margin (Z5) are sized together in ``hyadb.lineform`` when the sizing takes the line form.
+- JB's headroom (Z6) and match (Z3), FA's headroom at ss_cold and sf (Z4, Z8) and the loop's phase margin (Z5) must be sized together when the sizing takes the line form. ML's size alone cannot hold FB's drain (Z6), and the span can move down by about 60 mV to give FA room.
 - The knee less tap depends on the line current through n U_T ln(I_i / JB), so the lines bend slightly upward. The sizing must fit the law to these curves at every corner, not to straight lines, which costs about 1 dB of range in the prototype.
 - The taps are ideal in both prototypes. They come from the present bias string, whose taps fed only gates before and do so again.

@@ -109,3 +109,37 @@ def gain_sigma_db(line, law, slope, point, winner, gain_slope, corner="tt"):
 def area_for_knee(target_v, coefficient=KNEE_COEFFICIENT):
     """Gate area in um2 of each native that puts the pair's knee sigma at target_v."""
     return (coefficient / _positive("target_v", target_v)) ** 2
+
+
+# SIGMA TARGETS
+
+def spread_for(db, samples_sigma=SAMPLES_SIGMA):
+    """One sigma of a segment's current, in percent, that gives db on the worst of 40 samples."""
+    return 100 * (10 ** (_positive("db", db) / samples_sigma / 20) - 1)
+
+
+def targets(mismatch_db, first_point_v, tail_pct):
+    """Sigma target of every term of a line at its first point, in its own unit.
+
+    The tail copy belongs to the WTA and the core and is taken as it is. What
+    is left of the spread is shared equally in quadrature by the natives'
+    knee, JB's knee and the slope mirror. The knee targets are in V, JB's in
+    percent of JB, the slope mirror's in percent.
+    """
+    total = spread_for(mismatch_db)
+    tail = float(tail_pct)
+    if not 0 <= tail < total:
+        raise ValueError(f"the tail copy's {tail:g}% leaves nothing of the {total:.2f}% spread")
+    share = math.sqrt(total ** 2 - tail ** 2) / math.sqrt(3)
+    knee = share / 100 * _positive("first_point_v", first_point_v)
+    return {"total_pct": total, "share_pct": share, "knee_v": knee,
+            "bias_pct": 100 * knee / (SLOPE_FACTOR * KT_Q * 300.15), "slope_pct": share}
+
+
+def stack_for(target_pct, current, width=1.0, length=8.0, most=16):
+    """Fewest series devices of a pfet mirror pair (W, L each) whose copy sigma meets target_pct at current."""
+    for count in range(1, most + 1):
+        sigma = matching.pair_sigma_pct(PFET, width, length * count, current)
+        if sigma <= target_pct:
+            return count, sigma
+    raise ValueError(f"no stack of up to {most} pfet {width:g}/{length:g} copies {current:g} A within {target_pct:g}%")

@@ -102,3 +102,16 @@ def test_spread_takes_the_lines_in_their_own_order():
     assert [round(row["knee_mv"], 6) for row in rows] == [1.0, 3.0]
     rows = form.spread(np.array(lines[::-1]), taps=(0.1, 0.2))
     assert [round(row["knee_mv"], 6) for row in rows] == [3.0, 1.0]
+
+
+# CORNERS
+
+def test_a_crossing_takes_the_kit_section_and_its_own_temperature():
+    models, vdd = form.corner_lines(("sf", 85))
+    assert models[-1] == ".temp 85" and any(line.endswith(" sf") for line in models) and vdd == 1.2
+    assert form.corner_lines("ss_cold") == form.corner_setup("ss_cold")
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(ValueError):
+        form.corner_lines("nokit_cold")

@@ -133,3 +133,39 @@ def test_the_prediction_holds_the_sampled_block_prototype(design):
     sigma, _, term, _ = line_block.predicted(design, law, slope)
     assert sigma == pytest.approx(float(sampled.group(1)), rel=0.20)
     assert abs(float(nominal.group(1)) + term - float(sampled.group(2))) <= 1.0
+
+
+# TARGETS
+
+def test_targets_share_what_the_tail_copy_leaves_by_hand():
+    # 0.9 dB at 3 sigma is 3.514% of spread; with 2.7% of tail copy, 1.2985% for each of the three other terms
+    found = lineform.targets(0.9, 0.060, 2.7)
+    assert found["total_pct"] == pytest.approx(3.5142, abs=1e-4)
+    assert found["share_pct"] == pytest.approx(math.sqrt(3.5142 ** 2 - 2.7 ** 2) / math.sqrt(3), abs=1e-3)
+    assert found["knee_v"] == pytest.approx(found["share_pct"] / 100 * 0.060, rel=1e-12)
+    assert found["bias_pct"] == pytest.approx(100 * found["knee_v"] / (1.35 * 8.617e-5 * 300.15), rel=1e-12)
+
+
+def test_a_tail_copy_that_takes_the_whole_spread_fails():
+    with pytest.raises(ValueError, match="leaves nothing"):
+        lineform.targets(0.9, 0.060, 3.6)
+
+
+def test_stack_for_is_the_fewest_devices_that_meet_the_target():
+    count, sigma = lineform.stack_for(2.19, 20e-9)
+    assert count == 5 and sigma <= 2.19
+    fewer = lineform.matching.pair_sigma_pct("pfet_01v8_lvt", 1.0, 8.0 * (count - 1), 20e-9)
+    assert fewer > 2.19
+    assert lineform.stack_for(sigma - 1e-6, 20e-9)[0] == count + 1
+
+
+def test_a_target_that_no_stack_meets_fails():
+    with pytest.raises(ValueError, match="no stack"):
+        lineform.stack_for(0.01, 20e-9)
+
+
+def test_the_jb_stack_model_holds_the_sampled_mirror():
+    # 40 copies of eight pfet 1/8 in series at 20 nA (doc/studies/line_block_bias.py, commit 7461b27)
+    # spread by 1.28% and 1.20% against the reference, at 0.85 V and 0.95 V of drain
+    sigma = lineform.matching.pair_sigma_pct("pfet_01v8_lvt", 1.0, 64.0, 20e-9)
+    assert sigma == pytest.approx(1.24, rel=0.20)

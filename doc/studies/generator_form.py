@@ -7,7 +7,7 @@ import numpy as np
 
 from hyadb import corners
 from hyadb.headroom import corner_setup
-from hyadb.ngspice import model_library, run
+from hyadb.ngspice import corner_models, model_library, run
 
 TAPS = (0.05, 0.12, 0.19, 0.26, 0.33, 0.40)      # V, one line per tap
 SPAN = (0.10, 0.51)                              # V, vctrl span of the present design
@@ -46,8 +46,20 @@ def line_cells(name, tap, gate, line, probe):
 
 # CORNER SWEEP
 
+CROSSINGS = (("sf", -20), ("sf", 85), ("fs", -20), ("fs", 85))
+SHIFTS = ((1.0, 8.0), (2.0, 2.0), (4.0, 1.0), (8.0, 1.0))    # um, ML sizes tried against FB's drain
+
+
+def corner_lines(corner):
+    """Model lines and vdd of a corner of the specification, or of a crossing given as (process, temperature)."""
+    if isinstance(corner, tuple):
+        process, temperature = corner
+        return [*corner_models(process), f".temp {temperature:g}"], 1.2
+    return corner_setup(corner)
+
+
 def sweep_deck(corner, taps=TAPS, line=LINE):
-    models, vdd = corner_setup(corner)
+    models, vdd = corner_lines(corner)
     # A dc sweep under the kit's start-up solves every point afresh, and a few
     # points of this deck land on a false solution, so vctrl is ramped instead.
     lines = ["* generator lines, vctrl ramped", *models, f"VDD vdd 0 {vdd}",
@@ -56,7 +68,9 @@ def sweep_deck(corner, taps=TAPS, line=LINE):
         lines += [f"VT{k} t{k} 0 {tap}", *line_cells(str(k), f"t{k}", "vc", line, f"m{k}")]
     groups = {"current": [f"i(vm{k})" for k in range(len(taps))],
               "follower": [f"v(x{k})-v(a{k})" for k in range(len(taps))],
-              "tap_follower": [f"v(y{k})-v(b{k})" for k in range(len(taps))]}
+              "tap_follower": [f"v(y{k})-v(b{k})" for k in range(len(taps))],
+              "tap_drain": [f"v(y{k})" for k in range(len(taps))],
+              "source": [f"v(a{k})" for k in range(len(taps))]}
     lines += [".option abstol=1e-15", ".control", "set wr_singlescale", f"tran {RAMP / 600:g} {RAMP:g}",
               "linearize"]
     lines += [f"wrdata {group}.txt " + " ".join(vectors) for group, vectors in groups.items()]
@@ -100,6 +114,10 @@ def corner_row(corner, taps=TAPS, line=LINE):
         "tap_follower_vds": float(np.min(data["tap_follower"])),
         "top_follower_vds": float(data["follower"][top, -1]),
         "top_idle_pa": 1e12 * float(data["current"][bottom, -1]),
+        "top_follower_least": float(np.min(data["follower"][top])),
+        "tap_drain_most": float(np.max(data["tap_drain"])),
+        "top_diode": float(data["follower"][top, 0] + data["source"][top, 0]),
+        "top_source": float(data["source"][top, 0]),
     }
 
 
@@ -176,6 +194,20 @@ def main(argv=None):
         print(f"{corner:8s}  " + " ".join(f"{knee:6.1f}" for knee in row["knee_mv"])
               + f"   {row['slope_ua_v']:.3f}  {row['slope_spread_pct']:.1f}  {row['tap_follower_vds']:.3f}"
               f"  {row['top_follower_vds']:.3f}  {row['top_idle_pa']:.1f}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        crossings = list(pool.map(corner_row, CROSSINGS + ("tt_cold",)))
+    for corner, row in zip(CROSSINGS + ("tt_cold",), crossings):
+        name = corner if isinstance(corner, str) else f"{corner[0]} {corner[1]:+d} C"
+        print(f"{name:8s}  knee less tap mV " + " ".join(f"{knee:6.1f}" for knee in row["knee_mv"])
+              + f"   slope uA/V {row['slope_ua_v']:.3f}, spread {row['slope_spread_pct']:.1f}%"
+              + f"   least FA V_DS at the span top {row['top_follower_least']:.3f}, least FB V_DS {row['tap_follower_vds']:.3f}"
+              + f"   first line at the span top: diode node {row['top_diode']:.3f} V, FA source {row['top_source']:.3f} V")
+    jobs = [(shift, corner) for shift in SHIFTS for corner in ("ss_cold", "ff_hot")]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        shifted = list(pool.map(lambda job: corner_row(job[1], line={**LINE, "shift": job[0]}), jobs))
+    for (shift, corner), row in zip(jobs, shifted):
+        print(f"ML {shift[0]:g}/{shift[1]:g} {corner:8s} FB drain at most {row['tap_drain_most']:.3f} V, "
+              f"FB V_DS at least {row['tap_follower_vds']:.3f} V")
     for width in widths:
         line = {**LINE, "native_w": width}
         currents = read_samples(run(sample_deck(line=line)), len(TAPS), SAMPLES)

@@ -104,6 +104,14 @@ def main():
     sigma, terms, worst, number = predicted(design, law, slope)
     print(f"predicted: gain_mid sigma {sigma:.3f} dB (" + ", ".join(f"{k} {v:.2f}%" for k, v in terms.items())
           + f"), mismatch term of lin_err on the worst of {SAMPLES} {worst:.3f} dB (segment {number + 1})")
+    firsts = [(start - offset) / slope for start, offset in zip(law.breakpoints[:-1], law.offsets)]
+    tail = lineform.segment_terms(LINE, law, slope, 0, law.breakpoints[0], design.exp_range[0])["tail"]
+    wanted = lineform.targets(design.spec.gain.lin_err_split.mismatch_db, min(firsts), tail)
+    count, jb_sigma = lineform.stack_for(wanted["bias_pct"], LINE.bias)
+    print(f"targets at the nearest first point ({min(firsts) * 1e3:.1f} mV above its knee), tail copy {tail:.2f}%: "
+          f"spread {wanted['total_pct']:.2f}%, knee {wanted['knee_v'] * 1e3:.2f} mV (natives "
+          f"{lineform.area_for_knee(wanted['knee_v']):.1f} um2 each), JB {wanted['bias_pct']:.2f}% "
+          f"({count} pfet 1/8 in series, {jb_sigma:.2f}%), slope mirror {wanted['slope_pct']:.2f}%")
     netlist = line_netlist(design, law, taps)
 
     jobs = []
