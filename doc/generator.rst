@@ -1,7 +1,7 @@
 PWL generator, line form
 ========================
 
-This is the plan of the generator that replaces the offset form of ``doc/control.rst`` (design review X2, X3 and Y3). It has been run as a cell study and as a prototype of the block with ideal bias sources, and it is not built into Hyadb's sizing, the netlists or the layout yet. The figures are from ``python3 doc/studies/generator_form.py`` and ``python3 doc/studies/line_block.py`` at commit 75da013, under the kit's ngspice start-up.
+This is the plan of the generator that replaces the offset form of ``doc/control.rst`` (design review X2, X3 and Y3). It has been run as a cell study and as a prototype of the block with ideal bias sources, and it is not built into Hyadb's sizing, the netlists or the layout yet. Every figure below comes from the study script named beside it, under the kit's ngspice start-up. The corner and sampled tables of the cell and the first prototype are from commit 75da013, the crossings and ML's sizes from commit 0a71b32, and the prototype with transistor bias sources from commit 7461b27.
 
 The design
 ----------
@@ -48,7 +48,7 @@ FB, MS and ML form a level-shifted flipped voltage follower. The loop holds FB's
 
     I_i = (vctrl - t_i - (V_GS,A(I_i) - V_GS,B(JB))) / R
 
-so the line crosses zero where vctrl equals t_i, to within the two natives' V_GS difference. FA and FB are the same device at the same body, so that difference is n U_T ln(I_i / JB) plus a small body-effect term, at every corner. The level shift is needed because FB's drain must stay about 0.1 V above FB's source, and the upper taps put that source at 0.45 V to 0.58 V. Without ML the loop collapsed for taps at and above 0.33 V at tt and ff_hot.
+so the line crosses zero where vctrl equals t_i, to within the two natives' V_GS difference. FA and FB are the same device at the same body, so that difference is n U_T ln(I_i / JB) plus a small body-effect term, at every corner. The level shift is needed because FB's drain must stay about 0.1 V above FB's source, and the upper taps put that source at 0.45 V to 0.58 V. Without ML, in an exploratory run that is not kept, the loop collapsed for taps at and above 0.33 V at tt and ff_hot.
 
 The taps stay on the resistor string across the supply, so the breakpoints remain ratiometric to vdd, and R cancels out of them. A change of R or of the follower gain scales every slope alike, which moves the gain but not the shape of the law. The control converter vga_ctrl and its pedestal are no longer needed.
 
@@ -198,14 +198,14 @@ Block prototype
      -
      - sigma 0.283 dB
 
-The same form of the block gave 4.56 dB on the worst of 40 and 1.65 dB of gain sigma with the offset form (design review Y3). The supply falls by 1.8 uA at tt, because the converter, the pedestal and the segment input copies are gone. The range is about 1 dB lower than with the offset form (33.48 dB at tt), because the lines bend slightly and the law was fitted to straight lines. ``hyadb.lineform`` predicts 0.337 dB of gain sigma (+19% against the samples) and a mismatch term of 1.39 dB on the worst of 40 at 3 sigma (design review Z2), which with the 0.418 dB at tt gives 1.80 dB against 1.223 dB sampled. ``tests/test_lineform.py`` holds both, to 20% and 1 dB, against the saved output of this run.
+The block with the offset form gave 4.56 dB on the worst of 40 and 1.65 dB of gain sigma (design review Y3). The supply falls by 1.8 uA at tt, because the converter, the pedestal and the segment input copies are gone. The range is about 1 dB lower than with the offset form (33.48 dB at tt), because the lines bend slightly and the law was fitted to straight lines. ``hyadb.lineform`` predicts 0.337 dB of gain sigma (+19% against the samples) and a mismatch term of 1.39 dB on the worst of 40 at 3 sigma (design review Z2), which with the 0.418 dB at tt gives 1.80 dB against 1.223 dB sampled. ``tests/test_lineform.py`` holds both, to 20% and 1 dB, against the saved output of this run.
 
 Why the line form
 -----------------
 
 In the offset form a segment's line at its first point carries only I_IN - X0, the difference of two copies of 100 nA to 200 nA, so each copy error is lifted 2.5 to 9.8 times (``doc/sizing.txt``). The line form expresses every error as an offset in vctrl. A segment's line at its first point is about 60 mV above its knee, and at the middle of a segment about 100 mV, so an offset costs about 0.15 dB per mV at the first point and 0.09 dB per mV in mid segment. An error of the slope mirror is not lifted at all.
 
-Two other line forms were run and dropped:
+Two other line forms were dropped, the first after an exploratory ngspice run of six lines at tt, ss_cold and ff_hot that is not kept in the project, the second on paper:
 
 - A native on vctrl in series with a pfet follower on the tap, with no loop. The pfet's V_SG (0.3 V to 0.45 V) and the native's V_GS do not track, so the law moved by about 0.2 V along vctrl between ss_cold and ff_hot, and the native on vctrl left saturation at ss_cold above vctrl = 0.25 V.
 - A common vctrl buffer that drives every R, with a pfet follower on each tap that sinks the line current. The buffer must follow vctrl up to about 1 V, which a flipped voltage follower at 1.2 V cannot do at the bottom of the span, and the line current must be folded back through a second mirror to reach a WTA input of the PMOS WTA.
