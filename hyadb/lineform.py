@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from hyadb import matching
+from hyadb import matching, sizing
 
 NATIVE = "nfet_03v3_nvt"
 PFET = "pfet_01v8_lvt"
@@ -73,7 +73,8 @@ def segment_terms(line, law, slope, number, point, winner, corner="tt"):
     return {
         "knee": 100 * knee / above,
         "slope": matching.ratio_sigma_pct(PFET, line.finger_w, line.finger_l, line_current / q, p, q, corner),
-        "tail": matching.ratio_sigma_pct(NFET, 4.0, 8.0, winner, 4, 1, corner),
+        "tail": matching.ratio_sigma_pct(NFET, sizing.WTA["in_w"], sizing.WTA["in_l"], winner, sizing.TAIL_UNITS, 1,
+                                         corner),
     }
 
 
