@@ -8,9 +8,8 @@ sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
 
 import generator_form as form  # noqa: E402
 from hyadb import benches, emit, lineform, pwl, sizing, spec  # noqa: E402
-from hyadb.ngspice import model_library, run  # noqa: E402
-from hyadb.predict import DESIGN, deck_with, gain_slope, read_bench  # noqa: E402
-from hyadb.headroom import corner_setup  # noqa: E402
+from hyadb.ngspice import run  # noqa: E402
+from hyadb.predict import DESIGN, bench_deck, deck_with, gain_slope, read_bench, sampled_deck  # noqa: E402
 
 SLOPE_FINGER = (4.0, 8.0)       # um, W and L of each pfet finger of the slope mirror
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -77,9 +76,17 @@ def line_netlist(design, law, taps):
     return "\n".join([head, *cells, ".subckt vga vdd" + "\n".join(kept[:1] + lines + kept[1:]), ".ends" + tail])
 
 
+def swapped(design, deck, netlist):
+    """A testbench of the sized design with its block netlist swapped for netlist."""
+    block = emit.assembled(design)
+    if deck.count(block) != 1:
+        raise ValueError("the testbench does not hold the block's netlist exactly once")
+    return deck.replace(block, netlist)
+
+
 def deck(design, netlist, models, vdd):
-    ours = deck_with(design, "dc", models, vdd)
-    return ours.replace(emit.assembled(design), netlist)
+    """The dc testbench with the given model lines and vdd, on netlist."""
+    return swapped(design, deck_with(design, "dc", models, vdd), netlist)
 
 
 def predicted(design, law, slope, line=LINE):
@@ -114,14 +121,8 @@ def main():
           f"({count} pfet 1/8 in series, {jb_sigma:.2f}%), slope mirror {wanted['slope_pct']:.2f}%")
     netlist = line_netlist(design, law, taps)
 
-    jobs = []
-    for corner in CORNERS:
-        models, vdd = corner_setup(corner)
-        jobs.append((corner, deck(design, netlist, models, vdd)))
-    models, vdd = corner_setup("tt")
-    for seed in range(1, SAMPLES + 1):
-        sampled = [f".lib {model_library()} tt_mm", *models[1:], f".option seed={seed}"]
-        jobs.append((f"seed {seed}", deck(design, netlist, sampled, vdd)))
+    jobs = [(corner, swapped(design, bench_deck(design, "dc", corner), netlist)) for corner in CORNERS]
+    jobs += [(f"seed {seed}", swapped(design, sampled_deck(design, seed), netlist)) for seed in range(1, SAMPLES + 1)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: read_bench(run(job[1], timeout=900), "dc"), jobs))
     for (name, _), figures in zip(jobs[:len(CORNERS)], results):
