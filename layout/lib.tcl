@@ -63,6 +63,36 @@ proc diffusion_half {length} {
     return [expr {$length / 2.0 + [rule diff_extension]}]
 }
 
+proc diffusion_layer {kind} {
+    switch -glob -- $kind {
+        pfet* {return pdiff}
+        *_03v3_* - *_05v0_* {return mvndiff}
+        default {return ndiff}
+    }
+}
+
+# The generators centre every gate on its finger, so a length that is an odd number of grid
+# steps (0.905 um) comes out one step long. The step is taken off the right edge of each gate
+# over the channel and the least overhang, and what is left must be exactly that one step.
+proc gate_trim {name length bottom top} {
+    global device grid
+    if {round($length / $grid) % 2 == 0} return
+    set fingers $device($name,fingers)
+    set pitch $device($name,pitch)
+    lassign $device($name,centre) x
+    lassign [extent poly] left _ right
+    set drawn [expr {$right - $left - ($fingers - 1) * $pitch}]
+    if {round(($drawn - $length) / $grid) != 1} {
+        error "$name: gate drawn $drawn um long for $length um"
+    }
+    set overhang [rule gate_extension]
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set edge [expr {$x + ($finger - ($fingers - 1) / 2.0) * $pitch + $drawn / 2.0}]
+        box values [um [expr {$edge - $grid}]] [um [expr {$bottom - $overhang}]] [um $edge] [um [expr {$top + $overhang}]]
+        erase poly
+    }
+}
+
 # The kit's generators always draw at the origin, so each device is drawn once in a scratch
 # cell of its own and measured there. Offsets are taken from the diffusion centre.
 proc device_draw {name kind parameters} {
@@ -75,7 +105,7 @@ proc device_draw {name kind parameters} {
     sky130::sky130_fd_pr__${kind}_draw $parameters
 
     set pfet [string match pfet* $kind]
-    set diff [expr {$pfet ? "pdiff" : "ndiff"}]
+    set diff [diffusion_layer $kind]
     lassign [extent $diff] left bottom right top
     set x [expr {($left + $right) / 2.0}]
     set y [expr {($bottom + $top) / 2.0}]
@@ -83,11 +113,16 @@ proc device_draw {name kind parameters} {
     set device($name,width) [expr {$right - $left}]
     set device($name,half_height) [expr {($top - $bottom) / 2.0}]
     set device($name,terminal) [expr {[lindex [extent ${diff}c] 2] - [rule contact_size] / 2.0 - $x}]
+    set device($name,fingers) [dict get $parameters nf]
+    set device($name,pitch) [expr {2.0 * $device($name,terminal) / $device($name,fingers)}]
+    gate_trim $name [dict get $parameters l] $bottom $top
 
     set shapes [list poly [extent poly]]
     if {[dict get $parameters topc] || [dict get $parameters botc]} {
         set contact [extent polycont]
         lappend shapes polycont $contact
+        set device($name,strap) [list [expr {[lindex $contact 0] - $x}] [expr {[lindex $contact 1] - $y}] \
+            [expr {[lindex $contact 2] - $x}] [expr {[lindex $contact 3] - $y}]]
         if {[dict get $parameters viagate] > 0} {
             set surround [rule metal_surround]
             lappend shapes gate_metal [extent metal1 [list $left \
@@ -112,11 +147,12 @@ proc device_draw {name kind parameters} {
 }
 
 # The device's diffusion centre is placed on (x, y), and the instance is flattened into the cell.
-proc device_place {name x y} {
+# An orientation is one of Magic's (90 turns the device clockwise).
+proc device_place {name x y {orientation {}}} {
     global device
     lassign $device($name,centre) centre_x centre_y
     box values [um $x] [um $y] [um $x] [um $y]
-    getcell $name child [um $centre_x] [um $centre_y] parent [um $x] [um $y]
+    getcell $name {*}$orientation child [um $centre_x] [um $centre_y] parent [um $x] [um $y]
     flatten -doinplace
 }
 
@@ -130,6 +166,81 @@ proc device_at {kind x y parameters} {
         dict set device(drawn) $key $name
     }
     device_place [dict get $device(drawn) $key] $x $y
+}
+
+# Terminal columns of a device of several fingers, from left to right
+proc device_columns {name x} {
+    global device
+    set columns {}
+    for {set index 0} {$index <= $device($name,fingers)} {incr index} {
+        lappend columns [expr {$x - $device($name,terminal) + $index * $device($name,pitch)}]
+    }
+    return $columns
+}
+
+# The generators leave the gate contacts of each finger apart, so one bar joins the row.
+proc gate_strap {name x y {layer locali}} {
+    global device
+    lassign $device($name,strap) left bottom right top
+    rect $layer [expr {$x + $left}] [expr {$y + $bottom}] [expr {$x + $right}] [expr {$y + $top}]
+}
+
+# RESISTORS
+# Equal sections of a poly resistor are drawn side by side with a dummy strip on each side, and
+# the block is turned to run along x with its lower left corner on (x, y). Rows count from the bottom, the
+# dummies being the first and the last. Sections are joined in metal1 at alternate ends, so an
+# even count leaves both ends of the chain on the left. The dummies are shorted end to end in
+# li. The result gives each row's y, the x span and half height of the end pads, and the
+# block's top.
+proc resistor_fold {name kind length sections edge_x edge_y} {
+    global device
+    set parent [cellname list self]
+    set strips [expr {$sections + 2}]
+    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] [list l $length nx $strips guard 0]]
+    set width [dict get $parameters w]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw $parameters
+
+    lassign [extent xpc] left bottom right top
+    set centre_x [expr {($left + $right) / 2.0}]
+    set centre_y [expr {($bottom + $top) / 2.0}]
+    set pitch [expr {($right - $left - $width) / ($strips - 1)}]
+    set strip_x [expr {$left + $width / 2.0}]
+    lassign [extent metal1 [list [expr {$strip_x - $pitch / 2.0}] $centre_y [expr {$strip_x + $pitch / 2.0}] [expr {$top + 1}]]] \
+        pad_left pad_low pad_right pad_high
+    set device($name,centre) [list $centre_x $centre_y]
+    lappend device(names) $name
+    load $parent
+    set x [expr {$edge_x + ($top - $bottom) / 2.0}]
+    set y [expr {$edge_y + ($right - $left) / 2.0}]
+    device_place $name $x $y 90
+
+    set pad_half [expr {($pad_right - $pad_left) / 2.0}]
+    set inner [expr {$pad_low - $centre_y}]
+    set outer [expr {$pad_high - $centre_y}]
+    set rows {}
+    for {set row 0} {$row < $strips} {incr row} {
+        lappend rows [expr {$y + ($row - ($strips - 1) / 2.0) * $pitch}]
+    }
+    set result [dict create rows $rows pad_half $pad_half top [expr {$edge_y + $right - $left}] \
+        left [list [expr {$x - $outer}] [expr {$x - $inner}]] right [list [expr {$x + $inner}] [expr {$x + $outer}]]]
+
+    # section links
+    for {set row 1} {$row < $sections} {incr row} {
+        set side [expr {$row % 2 ? "right" : "left"}]
+        lassign [dict get $result $side] from to
+        rect metal1 $from [expr {[lindex $rows $row] - $pad_half}] $to [expr {[lindex $rows [expr {$row + 1}]] + $pad_half}]
+    }
+
+    # dummies
+    set li_half [expr {[rule contact_size] / 2.0}]
+    foreach row [list 0 [expr {$strips - 1}]] {
+        set row_y [lindex $rows $row]
+        rect locali [expr {$x - $outer}] [expr {$row_y - $li_half}] [expr {$x + $outer}] [expr {$row_y + $li_half}]
+    }
+    return $result
 }
 
 # FINGER ORDERS
