@@ -250,7 +250,9 @@ Current and area
 
 With one R of 220 um in every line, the six lines carry about 0.68 uA at the span top at tt, JB and JL take 0.18 uA, and the outputs the same 0.8 uA as today. That is about 1.7 uA for the generator, against 3.3 uA for the offset form's segment copies, offset followers, converter and outputs (``doc/sizing.txt``, branch table at tt). The line resistors can be lengthened in the lower segments, whose lines carry the most at the span top.
 
-Each segment holds two natives of 32 um (about 29 um2 of gate each), one R of 220 um folded, four small devices and the slope mirror between dummies. We estimate 1200 um2 to 1500 um2 per drawn segment, against 2218 um2 today (design review Y7), and vga_ctrl is no longer drawn.
+Each segment holds two natives of 32 um (about 29 um2 of gate each), one R of 220 um folded, four small devices and the slope mirror between dummies. We estimated 1200 um2 to 1500 um2 per drawn segment, against 2218 um2 today (design review Y7), and vga_ctrl is no longer drawn.
+
+A trial of one segment, ``vga_line_trial`` (``layout/vga_line_trial.tcl`` on the shared layout library, its hand-written netlist in ``netlist/study/``), holds the study's sizes with p/q = 3/2 and an eight-device JB chain. It passes the kit's full DRC deck, LVS with pins and device sizes, and extraction under ``signoff run``, and takes 67.665 um by 20.025 um, 1355 um2. The folded resistor with its two dummies takes a band of 372 um2, the slope mirror with its dummies 353 um2, the natives with MS, ML and JL and the vss rail 409 um2, and the JB chain with the vdd rail 221 um2. The JB chain sets the width, so folding it into two rows would narrow the cell. FA and FB stand side by side, not in a common centroid, and the natives have no guard ring of their own. No testbench runs the trial, on its schematic or extracted. The kit draws a native of L = 0.905 um at 0.91 um, because it centres each gate and half of 0.905 um is off the 5 nm grid, so the library trims one grid step off every gate whose length is an odd number of 5 nm steps.
 
 Bias sources, corners and crossings
 -----------------------------------
