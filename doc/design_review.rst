@@ -161,7 +161,7 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
    * - Z1
      - At ff_hot and the span bottom, idle segments source 0.65 nA to 1.02 nA into their WTA inputs (p = 6 to 12 output fingers of 2/16), against a limit of a tenth of the 3.8 nA winner. The lines carry only pA. The leak is the output pfets' own off current, because an idle slope diode settles near V_SG = 0 while its outputs keep the full V_SD, so an idle output passes about p times 90 pA per 2/16 finger at 85 C. The plan counted only the line current.
      - high
-     - Not met by sizing alone. The leak per um at ff_hot (137 pA at L = 8 um) against the current per um that the slope diode may carry at ss_cold within FA's headroom (about 10 nA at 0.62 V of V_SG) fixes the leak at about 1.4% of a segment's largest output, so the top segment leaks about 4 nA whatever its fingers (``doc/generator.rst``, Open before the build). The build must subtract a replica of the leak at each WTA input or raise the bottom winner current. The present offset form has the same mechanism (2.46 nA in cell 6, ``hyadb:case:idle_segments``).
+     - Not met by sizing alone. The leak per um at ff_hot (137 pA at L = 8 um) against the current per um that the slope diode may carry at ss_cold within FA's headroom (about 10 nA at 0.62 V of V_SG) fixes the leak at about 1.4% of a segment's largest output, so the top segment leaks about 4 nA whatever its fingers (``doc/generator.rst``, Open before the build). The build must subtract a replica of the leak at each WTA input or raise the bottom winner current. In the line form's prototype (``python3 doc/studies/line_leak.py``, commit 9536174), one output finger with its gate on vdd feeding an nfet diode, copied p times into each WTA input, brought the idle inputs at ff_hot and the span bottom from 1.25 nA, 2.19 nA and 2.14 nA (segments 4 to 6) to 0.47 nA, 0.37 nA and 0.32 nA against a 5.0 nA winner, within a tenth. The block's dc testbench moved by +0.45 dB of range and +0.05 dB of lin_err at ff_hot, and by 0.01 dB or less at tt and ss_cold. The present offset form has the same mechanism (2.46 nA in cell 6, ``hyadb:case:idle_segments``).
      - The sizing's idle-leakage check at ff_hot, written for the line form, and the dc testbench at ff_hot's span bottom; not built.
    * - Z2
      - The sizing holds the worst of 40 samples at 2.2 sigma, which is the expected worst of one signed figure. The dB row takes the worst over six segments and both signs. Order statistics of 40 by 6 draws of abs N(0, 1) put the median worst at 2.98 sigma. With the plan's 4.1% at the first point, the expected worst is about 1.05 dB against the 0.9 dB term.
