@@ -335,7 +335,7 @@ FB's drain sits a V_GS of ML above MS's gate, at up to 1.07 V at ss_cold and 1.0
 Open before the build
 ---------------------
 
-- The idle segments' output leak at ff_hot (design review Z1) is a property of the lvt pfet mirror at 1.2 V, not of the line. An idle slope diode settles near V_SG = 0, so its p output fingers leak about 137 pA per um of width at L = 8 um (tables, ff_hot, V_SD 0.75 V). The same fingers may carry about 10 nA per um at ss_cold before their V_SG (0.62 V) takes FA's headroom. The top segment must pass 300 nA, so its outputs hold about 30 um and leak about 4 nA at ff_hot against a 5 nA winner, whatever their finger count or length. A tenth of the winner needs a leak subtracted at each WTA input by a replica, or a larger bottom winner current. ``python3 doc/studies/line_leak.py`` (commit 9536174) ran the replica: one output finger with its gate on vdd feeds an nfet diode (1/8), and each WTA input sinks p copies of it. At ff_hot and the span bottom the idle inputs of segments 4 to 6 fell from 1.25 nA, 2.19 nA and 2.14 nA to 0.47 nA, 0.37 nA and 0.32 nA against the 5.0 nA winner, and the dc testbench moved by +0.45 dB of range and +0.05 dB of lin_err there, and by 0.01 dB or less at tt and ss_cold. Segment 2 still passes 4.0 nA at the span bottom at ff_hot, because its tap lies within a few mV of vctrl there and its line's soft knee carries current, so the law must keep the second tap further from the span bottom.
+- The idle segments' output leak at ff_hot (design review Z1) is a property of the lvt pfet mirror at 1.2 V, not of the line. An idle slope diode settles near V_SG = 0, so its p output fingers leak about 137 pA per um of width at L = 8 um (tables, ff_hot, V_SD 0.75 V). The same fingers may carry about 10 nA per um at ss_cold before their V_SG (0.62 V) takes FA's headroom. The top segment must pass 300 nA, so its outputs hold about 30 um and leak about 4 nA at ff_hot against a 5 nA winner, whatever their finger count or length. A tenth of the winner needs a leak subtracted at each WTA input by a replica, or a larger bottom winner current. ``python3 doc/studies/line_leak.py`` (commit 9536174) ran the replica: one output finger with its gate on vdd feeds an nfet diode (1/8), and each WTA input sinks p copies of it. At ff_hot and the span bottom the idle inputs of segments 4 to 6 fell from 1.25 nA, 2.19 nA and 2.14 nA to 0.47 nA, 0.37 nA and 0.32 nA against the 5.0 nA winner, and the dc testbench moved by +0.45 dB of range and +0.05 dB of lin_err there, and by 0.01 dB or less at tt and ss_cold. Segment 2 still passes 4.0 nA at the span bottom at ff_hot, because its tap lies within a few mV of vctrl there and its line's soft knee carries current, a near tie that the sizing must keep apart by fitting the law to the lines' soft knees.
 - JB's headroom (Z6) and match (Z3), FA's headroom at ss_cold and sf (Z4, Z8) and the loop's phase margin (Z5) must be sized together when the sizing takes the line form. ML's size alone cannot hold FB's drain (Z6), and the span can move down by about 60 mV to give FA room.
 - The knee less tap depends on the line current through n U_T ln(I_i / JB), so the lines bend slightly upward. The sizing must fit the law to these curves at every corner, not to straight lines, which costs about 1 dB of range in the prototype.
 - The taps are ideal in both prototypes. They come from the present bias string, whose taps fed only gates before and do so again.
