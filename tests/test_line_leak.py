@@ -29,3 +29,14 @@ def test_each_input_sinks_its_own_output_finger_count():
     assert sum(row.startswith("XLK1_") for row in rows) == 1
     assert sum(row.startswith("XLK2_") for row in rows) == 7
     assert all(" lkd vss vss " in row for row in rows if row.startswith("XLK1_") or row.startswith("XLK2_"))
+
+
+def test_headroom_is_read_per_segment_and_a_missing_one_fails():
+    import line_headroom
+
+    text = "room 2 0.120\nroom 1 0.300\n"
+    assert line_headroom.read_room(text, 2) == pytest.approx([0.3, 0.12])
+    with pytest.raises(ValueError, match=r"\[1\]"):
+        line_headroom.read_room("room 1 0.3\n", 2)
+    with pytest.raises(ValueError, match="garbled"):
+        line_headroom.read_room("room 1 0.3x\n", 1)
