@@ -196,7 +196,7 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
    * - Z8
      - Our own runs of the line cell (six lines, ideal bias sources, ``python3 doc/studies/generator_form.py``) at the crossings: at sf the top lines' FA leaves saturation at the span top, with 4 mV of V_DS at -20 C and 35 mV at 85 C. At 0.51 V and -20 C the first line's slope diode node sits at 0.499 V against 0.623 V at tt_cold, while FA's source sits at 0.496 V against 0.503 V, so the pfet diode, slow in this crossing, takes FA's headroom. The six slopes then spread by 90.5% at -20 C and 23.1% at 85 C (3.0% at tt_cold), and the top line's knee moves by 176 mV and 44 mV, which accounts for the prototype's range of 26.0 dB and 20.8 dB at sf. At sf and 85 C FB also keeps only 35 mV of V_DS. At fs the lines are sound (knees within 1 mV of each other, FA at 0.30 V of V_DS or more), so the prototype's 2.48 dB at fs and 85 C comes from outside the generator's lines.
      - high
-     - FA needs about 0.1 V more at the span top at sf and -20 C. The span and the taps can move down by about 60 mV, because FB's source sits above its tap at every corner, and the slope diode can run at a lower V_SG, which Z1 limits. Not run.
+     - Not met yet. In the prototype's own law (``python3 doc/studies/line_headroom.py``, commit c19b35a), FA's V_DS at the right end of the top segment's range is 58 mV at ss_cold, 3 mV at sf and -20 C and 21 mV at sf and 85 C. Moving the span and the taps down by 60 mV (FB's source sits above its tap at every corner, so the taps can go lower) and doubling both p and q raise it to 138 mV, 25 mV and 86 mV. At sf and -20 C FA's source follows vctrl almost exactly and the slope diode's V_SG is largest, so the top segment needs its slope diode at about a quarter of the prototype's density, fewer nA in its line (a longer R with more output fingers), or a lower span top, together with Z1 and Z4.
      - The crossing study on the line form; not built.
 
 The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV at 60 mV above a knee, 0.086 dB per mV at 100 mV), counted the resistor's mismatch (0.53% for 0.35 by 220 um, 0.5% to 0.8% of slope sigma in the samples), and found one operating point: supply ramps of 100 us at tt, ss_cold and ff_hot, with vctrl at 0.10 V, 0.30 V and 0.51 V, ended within 0.1 nA of the slow sweep on every line. With transistor biases at ss_cold, MS kept 0.162 V of V_DS and the JB pfet 61 mV past V_DSAT. Not checked by the reviewer: the p/q of the law (the reviewer chose its own), the WTA, the core, extraction, mismatch at ss and ff, and the sf and fs corners. At ff_hot and the span bottom the two lines just above vctrl carry 1.3 nA and 3.5 nA into their inputs against a 5.0 nA winner, a near tie that the sizing must keep apart.
