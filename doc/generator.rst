@@ -336,7 +336,7 @@ Open before the build
 ---------------------
 
 - The idle segments' output leak at ff_hot (design review Z1) is a property of the lvt pfet mirror at 1.2 V, not of the line. An idle slope diode settles near V_SG = 0, so its p output fingers leak about 137 pA per um of width at L = 8 um (tables, ff_hot, V_SD 0.75 V). The same fingers may carry about 10 nA per um at ss_cold before their V_SG (0.62 V) takes FA's headroom. The top segment must pass 300 nA, so its outputs hold about 30 um and leak about 4 nA at ff_hot against a 5 nA winner, whatever their finger count or length. A tenth of the winner needs a leak subtracted at each WTA input by a replica, or a larger bottom winner current. ``python3 doc/studies/line_leak.py`` (commit 9536174) ran the replica: one output finger with its gate on vdd feeds an nfet diode (1/8), and each WTA input sinks p copies of it. At ff_hot and the span bottom the idle inputs of segments 4 to 6 fell from 1.25 nA, 2.19 nA and 2.14 nA to 0.47 nA, 0.37 nA and 0.32 nA against the 5.0 nA winner, and the dc testbench moved by +0.45 dB of range and +0.05 dB of lin_err there, and by 0.01 dB or less at tt and ss_cold. Segment 2 still passes 4.0 nA at the span bottom at ff_hot, because its tap lies within a few mV of vctrl there and its line's soft knee carries current, a near tie that the sizing must keep apart by fitting the law to the lines' soft knees.
-- JB's headroom (Z6) and match (Z3), FA's headroom at ss_cold and sf (Z4, Z8) and the loop's phase margin (Z5) must be sized together when the sizing takes the line form. ML's size alone cannot hold FB's drain (Z6), and the span can move down by about 60 mV to give FA room.
+- JB's headroom (Z6) and match (Z3), FA's headroom at ss_cold and sf (Z4, Z8) and the loop's phase margin (Z5) must be sized together when the sizing takes the line form. ML's size alone cannot hold FB's drain (Z6), and the span can move down by about 60 mV to give FA room, which with twice the slope fingers still leaves the top segment 25 mV of V_DS at sf and -20 C (design review Z8).
 - The knee less tap depends on the line current through n U_T ln(I_i / JB), so the lines bend slightly upward. The sizing must fit the law to these curves at every corner, not to straight lines, which costs about 1 dB of range in the prototype.
 - The sizing needs a model of the line at every corner. A first model from the nvt tables (FB's source where a native at the tap carries JB with 0.3 V of V_DS, FA's source where its table current meets the resistor's) was tried in this session and not kept: at tt it put the knees 11.5 mV to 17.8 mV below the taps against 7.2 mV to 8.4 mV in ngspice, with a trend across the taps five times that of ngspice, and at ss_cold FA's source left the table, whose V_SB axis ends at 0.6 V in 0.2 V steps. The nvt tables need a finer and wider V_SB axis, or the sizing takes the line's curve from an ngspice run of one line per corner, as the studies do.
 - The taps are ideal in both prototypes. They come from the present bias string, whose taps fed only gates before and do so again.
