@@ -243,7 +243,7 @@ The design input gives mismatch 0.9 dB of the 2 dB, held on the worst of 40 samp
      -
      - 5.0% to 5.7%, 1.27 dB to 1.44 dB on the worst of 40 at 3 sigma
 
-So the prototype misses the mismatch term by about 0.5 dB on paper, and the slope mirror takes the most. ``hyadb.lineform.targets`` leaves the tail copy as the WTA and the core have it and shares the rest of the 3.5% equally in quadrature between the natives' knee, JB's knee and the slope mirror. ``python3 doc/studies/line_block.py`` prints them for the prototype. Its nearest first point lies 58.8 mV above its knee, and the tail copy at the smallest winner is 3.04%, which leaves 1.02% to each term: a knee of 0.60 mV (natives of 187 um2 each, about 206/0.905), JB within 1.72% (seven pfet of 1/8 in series, 1.62%) and a slope mirror of 1.02%. With the tail copy at 1.5%, each term may take 1.84%, and the natives need about 58 um2 each. So the WTA's input devices and the core's tail units must be sized with the generator, and the area of the natives rests on them. The samples are kinder than the budget: the prototype's 32 um natives gave 1.05 dB to 1.22 dB on the worst of 40, ripple included. The samples gave 1.22 dB of lin_err on the worst of 40, inside the 2 dB row with the ripple included. The mid-span gain takes the same three terms at its own point (knee 1.2%, slope 3.1%, tail 2.7%), which ``hyadb.lineform`` gives as 0.337 dB of gain sigma with the core's compression.
+So the prototype misses the mismatch term by about 0.5 dB on paper, and the slope mirror takes the most. ``hyadb.lineform.targets`` leaves the tail copy as the WTA and the core have it and shares the rest of the 3.5% equally in quadrature between the natives' knee, JB's knee and the slope mirror. ``python3 doc/studies/line_block.py`` prints them for the prototype. Its nearest first point lies 58.8 mV above its knee, and the tail copy at the smallest winner is 3.04%, which leaves 1.02% to each term: a knee of 0.60 mV (natives of 187 um2 each, about 206/0.905), JB within 1.72% (seven pfet of 1/8 in series, 1.62%) and a slope mirror of 1.02%. With the tail copy at 1.5%, each term may take 1.84%, and the natives need about 58 um2 each. So the WTA's input devices and the core's tail units must be sized with the generator, and the area of the natives rests on them. ``hyadb.matching`` gives the tail copy at the 3.83 nA winner as 3.04% for today's 4/8 devices, 2.20% at 8/8 and 1.52% at 8/16, so about 128 um2 per WTA input device and per tail unit, against 32 um2 today. The samples are kinder than the budget: the prototype's 32 um natives gave 1.05 dB to 1.22 dB on the worst of 40, ripple included. The samples gave 1.22 dB of lin_err on the worst of 40, inside the 2 dB row with the ripple included. The mid-span gain takes the same three terms at its own point (knee 1.2%, slope 3.1%, tail 2.7%), which ``hyadb.lineform`` gives as 0.337 dB of gain sigma with the core's compression.
 
 Current and area
 ----------------
