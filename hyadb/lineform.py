@@ -3,7 +3,6 @@ from dataclasses import dataclass
 
 from hyadb import matching, sizing
 
-NATIVE = "nfet_03v3_nvt"
 PFET = "pfet_01v8_lvt"
 NFET = "nfet_01v8_lvt"
 
@@ -17,6 +16,7 @@ KNEE_COEFFICIENT = 8.2e-3
 SAMPLES_SIGMA = 3.0
 KT_Q = 8.617e-5               # V/K
 SLOPE_FACTOR = 1.35           # n of the natives in weak inversion, body at vss
+ROOM = 300.15                 # K, tt
 
 
 @dataclass(frozen=True)
@@ -45,9 +45,17 @@ def knee_sigma_v(line):
     return KNEE_COEFFICIENT / math.sqrt(area)
 
 
-def bias_knee_v(line, kelvin=300.15):
+def native_slope_v(kelvin=ROOM):
+    """n U_T of the natives: the V_GS step for a relative change of their current."""
+    return SLOPE_FACTOR * KT_Q * _positive("kelvin", kelvin)
+
+
+def bias_knee_v(line, kelvin=ROOM):
     """One sigma of the knee from JB: FB's V_GS moves by n U_T times JB's relative error."""
-    return SLOPE_FACTOR * KT_Q * _positive("kelvin", kelvin) * line.bias_sigma_pct / 100
+    error = float(line.bias_sigma_pct)
+    if not math.isfinite(error) or error < 0:
+        raise ValueError(f"bias_sigma_pct must be a finite percentage of at least 0, not {line.bias_sigma_pct!r}")
+    return native_slope_v(kelvin) * error / 100
 
 
 def lifted_voltage(law, slope, number, point):
@@ -134,7 +142,7 @@ def targets(mismatch_db, first_point_v, tail_pct):
     share = math.sqrt(total ** 2 - tail ** 2) / math.sqrt(3)
     knee = share / 100 * _positive("first_point_v", first_point_v)
     return {"total_pct": total, "share_pct": share, "knee_v": knee,
-            "bias_pct": 100 * knee / (SLOPE_FACTOR * KT_Q * 300.15), "slope_pct": share}
+            "bias_pct": 100 * knee / native_slope_v(), "slope_pct": share}
 
 
 def stack_for(target_pct, current, width=1.0, length=8.0, most=16):

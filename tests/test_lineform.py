@@ -169,3 +169,8 @@ def test_the_jb_stack_model_holds_the_sampled_mirror():
     # spread by 1.28% and 1.20% against the reference, at 0.85 V and 0.95 V of drain
     sigma = lineform.matching.pair_sigma_pct("pfet_01v8_lvt", 1.0, 64.0, 20e-9)
     assert sigma == pytest.approx(1.24, rel=0.20)
+
+
+def test_a_negative_bias_error_fails():
+    with pytest.raises(ValueError, match="bias_sigma_pct"):
+        lineform.bias_knee_v(lineform.Line(32.0, 0.905, 4.0, 8.0, 20e-9, -1.0))
