@@ -171,7 +171,7 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
    * - Z3
      - With a transistor JB (2/16 pfet off a shared diode, sampled sigma 3.2% to 4.1%) the knee sigma rose from 1.25 mV to 1.75 mV to 1.74 mV to 1.92 mV, above the 1.5 mV target on all six lines, and the current at the first point spread by 3.05% to 3.48% against 2.5%.
      - medium
-     - JB enters each knee as n U_T times its relative error, so JB is sized to 1% or better with a long pfet in moderate to strong inversion (about 190 um2 of gate per segment for 1.5%, which the area estimate must carry), or with a larger JB.
+     - JB enters each knee as n U_T times its relative error, so JB is sized to 1% or better with a long pfet in moderate to strong inversion (about 190 um2 of gate per segment for 1.5%, which the area estimate must carry), or with a larger JB. In our block prototype with transistor bias sources (commit 7461b27) JB is eight pfet of 1/8 in series, about 64 um2, and its copies spread by 1.20% to 1.28% at tt, but it then leaves saturation at the span top (Z6).
      - The block prototype with transistor bias sources (``doc/studies/line_block_bias.py``).
    * - Z4
      - FA's headroom at ss_cold was taken with the study's 16/8 slope diode. With four fingers of 2/16 the top line's diode needs 0.620 V of V_SG at 0.51 V, which leaves FA 64 mV of V_DS against 42 mV of V_DSAT, and the top line falls by 6% (0.5 dB). A three-finger diode at 130 nA leaves FA in triode.
