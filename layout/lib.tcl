@@ -307,6 +307,24 @@ proc riser {x y1 y2 width {layer metal1}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
+# A pfet finger whose source rises to the supply edge; a dummy ties its drain and gate there too.
+# Returns the drain's x, or nothing for a dummy.
+proc pfet_finger {cell x y gate_y edge stub pad dummy} {
+    global device
+    set drain_x [expr {$x - $device($cell,terminal)}]
+    device_place $cell $x $y
+    riser [expr {$x + $device($cell,terminal)}] $y $edge $stub
+
+    # Dummies tie their gate to vdd with a riser across the channel.
+    if {$dummy} {
+        riser $drain_x $y $edge $stub
+        riser $x $gate_y $edge $stub
+        return {}
+    }
+    via_pad $x $gate_y $pad $pad
+    return $drain_x
+}
+
 proc track {x1 x2 y width {layer metal2}} {
     set half [expr {$width / 2.0}]
     rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]

@@ -203,19 +203,10 @@ set x_span [list $x_column]
 for {set index 0} {$index < [llength $order]} {incr index} {
     set name [lindex $order $index]
     set finger_x [expr {$mirror_first + $index * $mirror_pitch}]
-    set drain_x [expr {$finger_x - $device(line_mirror,terminal)}]
-    set source_x [expr {$finger_x + $device(line_mirror,terminal)}]
-    device_place line_mirror $finger_x $mirror_y
-    riser $source_x $mirror_y $supply_top $stub
+    set drain_x [pfet_finger line_mirror $finger_x $mirror_y $mirror_gate $supply_top $stub $pad \
+        [expr {$name eq "dummy"}]]
+    if {$name eq "dummy"} continue
 
-    # Dummies tie their gate to vdd with a riser across the channel.
-    if {$name eq "dummy"} {
-        riser $drain_x $mirror_y $supply_top $stub
-        riser $finger_x $mirror_gate $supply_top $stub
-        continue
-    }
-
-    via_pad $finger_x $mirror_gate $pad $pad
     lappend x_span $finger_x
     set net [dict get $drain_net $name]
     set track_y [expr {$net eq "x" ? $track(mirror_x) : $track(out)}]

@@ -140,19 +140,9 @@ foreach row {slope offset} {
     for {set index 0} {$index < [llength $order($row)]} {incr index} {
         set name [lindex $order($row) $index]
         set x [expr {$first($row) + $index * $pitch}]
-        set drain_x [expr {$x - $device($cell,terminal)}]
-        set source_x [expr {$x + $device($cell,terminal)}]
-        device_place $cell $x $y
-        riser $source_x $y $edge $stub
+        set drain_x [pfet_finger $cell $x $y $gate_y $edge $stub $pad [expr {$name eq "dummy"}]]
+        if {$name eq "dummy"} continue
 
-        # Dummies tie their gate to vdd with a riser across the channel.
-        if {$name eq "dummy"} {
-            riser $drain_x $y $edge $stub
-            riser $x $gate_y $edge $stub
-            continue
-        }
-
-        via_pad $x $gate_y $pad $pad
         if {[dict get $gate_net $name] eq "x"} {lappend x_span $x}
         set net [dict get $drain_net $name]
         if {[info exists track_y($row,$net)]} {
