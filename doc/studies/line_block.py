@@ -64,6 +64,17 @@ def line_subckt(number, p, q, line=form.LINE, finger=SLOPE_FINGER):
     return rows + [".ends"]
 
 
+def held_lines(title, corner, law, taps, gate, node, shift=0.0, scale=1):
+    """Deck head with the six line-form segments alone: taps moved by shift, slope fingers scaled, inputs at node."""
+    models, vdd = form.corner_lines(corner)
+    rows = [f"* {title}", *models, f"VDD vdd 0 {vdd}", f"VC vctrl 0 {gate:g}", "VSS vss 0 0"]
+    for k, ((p, q), tap) in enumerate(zip(law.ratios, taps), 1):
+        rows += line_subckt(k, p * scale, q * scale)
+        rows += [f"VT{k} tap{k} 0 {max(tap + shift, 0.0):.6f}", f"VIN{k} in{k} 0 {node:g}",
+                 f"XLINE{k} vdd vss vctrl tap{k} in{k} vga_line{k}"]
+    return rows
+
+
 def line_netlist(design, law, taps):
     """The block's netlist with the converter and segments swapped for the line form's segments."""
     text = emit.assembled(design)

@@ -4,7 +4,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
 
-import generator_form as form  # noqa: E402
 import line_block as block  # noqa: E402
 from hyadb import sizing, spec  # noqa: E402
 from hyadb.ngspice import run  # noqa: E402
@@ -17,12 +16,7 @@ VARIANTS = ((0.0, 1), (-0.06, 1), (0.0, 2), (-0.06, 2))    # span and taps shift
 
 def headroom_deck(corner, law, taps, ends, shift, scale):
     """FA's V_DS in each segment at the right end of its own range, span and taps moved by shift."""
-    models, vdd = form.corner_lines(corner)
-    rows = ["* line headroom", *models, f"VDD vdd 0 {vdd}", "VC vctrl 0 0", "VSS vss 0 0"]
-    for k, ((p, q), tap) in enumerate(zip(law.ratios, taps), 1):
-        rows += block.line_subckt(k, p * scale, q * scale)
-        rows += [f"VT{k} tap{k} 0 {max(tap + shift, 0.0):.6f}", f"VIN{k} in{k} 0 {WINNER:g}",
-                 f"XLINE{k} vdd vss vctrl tap{k} in{k} vga_line{k}"]
+    rows = block.held_lines("line headroom", corner, law, taps, 0.0, WINNER, shift, scale)
     rows += [".option abstol=1e-15", ".control"]
     for k, end in enumerate(ends, 1):
         rows += [f"alter vc dc = {end + shift:.4f}", "op", f"let room = v(xline{k}.x) - v(xline{k}.a)",

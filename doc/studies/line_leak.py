@@ -4,7 +4,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
 
-import generator_form as form  # noqa: E402
 import line_block as block  # noqa: E402
 from hyadb import sizing, spec  # noqa: E402
 from hyadb.ngspice import run  # noqa: E402
@@ -38,12 +37,7 @@ def with_replica(netlist, ratios):
 
 def idle_deck(corner, law, taps, gate, replica):
     """The six line-form segments with their outputs held at a losing input's voltage, vctrl at gate."""
-    models, vdd = form.corner_lines(corner)
-    rows = ["* idle outputs", *models, f"VDD vdd 0 {vdd}", f"VC vctrl 0 {gate:g}", "VSS vss 0 0"]
-    for k, ((p, q), tap) in enumerate(zip(law.ratios, taps), 1):
-        rows += block.line_subckt(k, p, q)
-        rows += [f"VT{k} tap{k} 0 {tap:.6f}", f"VIN{k} in{k} 0 {LOSER:g}",
-                 f"XLINE{k} vdd vss vctrl tap{k} in{k} vga_line{k}"]
+    rows = block.held_lines("idle outputs", corner, law, taps, gate, LOSER)
     if replica:
         rows += replica_rows(law.ratios)
     rows += [".option abstol=1e-15", ".control", "op"]
