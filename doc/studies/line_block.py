@@ -75,6 +75,21 @@ def held_lines(title, corner, law, taps, gate, node, shift=0.0, scale=1):
     return rows
 
 
+def read_segments(text, pattern, count, what):
+    """One value per segment, 1 to count, from lines matching pattern (segment, value); a missing or garbled one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            try:
+                found[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise ValueError(f"garbled {what}: {line.strip()!r}") from None
+    if sorted(found) != list(range(1, count + 1)):
+        raise ValueError(f"{what} printed for segments {sorted(found)}, expected 1 to {count}")
+    return [found[k] for k in range(1, count + 1)]
+
+
 def line_netlist(design, law, taps):
     """The block's netlist with the converter and segments swapped for the line form's segments."""
     text = emit.assembled(design)

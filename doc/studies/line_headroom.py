@@ -28,17 +28,7 @@ ROOM = re.compile(r"^room (\d+) (\S+)$")
 
 
 def read_room(text, count):
-    found = {}
-    for line in text.splitlines():
-        match = ROOM.match(line.strip())
-        if match:
-            try:
-                found[int(match.group(1))] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"garbled V_DS: {line.strip()!r}") from None
-    if sorted(found) != list(range(1, count + 1)):
-        raise ValueError(f"V_DS printed for segments {sorted(found)}, expected 1 to {count}")
-    return [found[k] for k in range(1, count + 1)]
+    return block.read_segments(text, ROOM, count, "V_DS")
 
 
 def main():

@@ -50,17 +50,7 @@ INPUT = re.compile(r"^-i\(vin(\d+)\)\s*=\s*(\S+)$")
 
 def read_inputs(text, count):
     """Current into each WTA input from the printout; a missing or garbled one fails."""
-    found = {}
-    for line in text.splitlines():
-        match = INPUT.match(line.strip())
-        if match:
-            try:
-                found[int(match.group(1))] = float(match.group(2))
-            except ValueError:
-                raise ValueError(f"garbled input current: {line.strip()!r}") from None
-    if sorted(found) != list(range(1, count + 1)):
-        raise ValueError(f"input currents printed for {sorted(found)}, expected 1 to {count}")
-    return [found[k] for k in range(1, count + 1)]
+    return block.read_segments(text, INPUT, count, "input current")
 
 
 def main():
