@@ -54,3 +54,9 @@ def test_start_up_figures_are_read_and_a_short_printout_fails():
         study.read_start("\n".join(lines[:-1]))
     with pytest.raises(ValueError):
         study.read_start("\n".join(lines).replace("1.649", "1.6x9"))
+
+
+def test_a_garbled_mirror_current_fails():
+    text = "\n".join(f"i(vm{n}_{k}) = -1e-9" for n in range(2) for k in range(6)).replace("-1e-9", "-1e-9x", 1)
+    with pytest.raises(ValueError, match="garbled"):
+        study.read_mirror(text, 2)

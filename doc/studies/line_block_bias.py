@@ -8,7 +8,7 @@ sys.path.insert(0, str(__import__("pathlib").Path(__file__).parent))
 
 import generator_form as form  # noqa: E402
 import line_block as block  # noqa: E402
-from hyadb import sizing, spec  # noqa: E402
+from hyadb import sizing, spec, tables  # noqa: E402
 from hyadb.headroom import corner_setup  # noqa: E402
 from hyadb.ngspice import attempt, corner_models, model_library, run  # noqa: E402
 from hyadb.predict import DESIGN, first_error, read_bench  # noqa: E402
@@ -95,15 +95,9 @@ def mirror_deck(models, samples, drain, outputs=6):
     return "\n".join(lines + [".endc", ".end"])
 
 
-CURRENT = re.compile(r"^i\(vm(\d+)_(\d+)\)\s*=\s*(\S+)$")
-
-
 def read_mirror(text, samples, outputs=6):
-    currents = np.full((samples, outputs), np.nan)
-    for line in text.splitlines():
-        match = CURRENT.match(line.strip())
-        if match:
-            currents[int(match.group(1)), int(match.group(2))] = float(match.group(3))
+    values = tables.printed_values(text)
+    currents = np.array([[values.get(f"i(vm{n}_{k})", np.nan) for k in range(outputs)] for n in range(samples)])
     if np.isnan(currents).any():
         raise ValueError(f"{int(np.isnan(currents).sum())} mirror currents missing")
     return -currents
