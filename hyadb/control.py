@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import follower, tables
+from hyadb import follower, lineform, tables
 from hyadb.rules import GRID
 from hyadb.tables import OutOfTable
 
@@ -237,19 +237,19 @@ class BiasSizing:
     diode: Fet                    # reference pfet diode, one mirror unit
     mirror: Fet                   # pfet unit, repeated for each copy
     sink: Fet                     # nfet unit of the ibp mirror, repeated
-    cascode: Fet                  # nfet diode of vcas
-    units: dict                   # pfet copy fingers per output
+    line: dict                    # the segments' JB and JL sizes (lineform.CELL keys)
+    units: dict                   # pfet copy fingers per output, and the sunk copies into ibp and jbg
     sink_fingers: tuple           # ibp mirror: diode fingers, copy fingers
     reference: float              # A in the reference follower
     string_current: float
     predicted: dict = field(default_factory=dict)
 
 
-CURRENTS = {"ibn": 100e-9, "ibp": 20e-9, "icm": 75e-9, "vcas": 50e-9}
-SOURCED = ("ibn", "icm", "vcas")
+CURRENTS = {"ibn": 100e-9, "ibp": 20e-9, "icm": 75e-9, "jb": 20e-9}
+SOURCED = ("ibn", "icm")
+LINE_KEYS = ("source_w", "source_l", "source_count", "sink_w", "sink_l")
 MIRROR = Fet("pfet_01v8_lvt", 1, 1.0, 4.0)
 SINK = Fet("nfet_01v8_lvt", 1, 1.0, 4.0)
-CASCODE_DIODE = Fet("nfet_01v8_lvt", 1, 0.5, 8.0)
 EXACT = 0.01                      # relative, a copy ratio of whole fingers
 
 
@@ -279,13 +279,15 @@ def _sink_ratio(current, unit, most=8):
 
 
 def size_bias(taps, currents=None, reference=25e-9, reference_source=0.2, string_current=0.15e-6,
-              vref=0.70, follower_size=None, resistor_width=0.35, mirror=MIRROR, sink=SINK,
-              cascode=CASCODE_DIODE, corner=TYPICAL):
+              vref=0.70, follower_size=None, resistor_width=0.35, mirror=MIRROR, sink=SINK, line=None,
+              corner=TYPICAL):
     """Reference string, reference follower and mirrors of vga_bias.
 
     The reference follower runs at reference_source volts on its resistor,
     which keeps the follower's V_GS spread over corners small against it.
-    Every current is a whole number of mirror fingers of the reference.
+    Every current is a whole number of mirror fingers of the reference. The
+    segments' JB copies its diode, a stack like JB's, which a sunk copy
+    feeds, and JL copies its diodes, which one more JB copy feeds.
     """
     currents = {**CURRENTS, **(currents or {})}
     unknown = set(currents) - set(CURRENTS)
@@ -301,7 +303,8 @@ def size_bias(taps, currents=None, reference=25e-9, reference_source=0.2, string
         raise ValueError(f"vref {vref!r} V")
 
     device = follower_size or Fet(NATIVE, 1, FINGER, 0.905)
-    check_legal(device, mirror, sink, cascode)
+    check_legal(device, mirror, sink)
+    line = {key: (line or lineform.CELL)[key] for key in LINE_KEYS}
     resistor = resistor_for(reference_source / reference, resistor_width)
     diode = mirror
     drain = diode_drain(corner, diode)
@@ -313,6 +316,7 @@ def size_bias(taps, currents=None, reference=25e-9, reference_source=0.2, string
     units = {name: _fingers(currents[name] / reference) for name in SOURCED}
     feed, diode_fingers, copy = _sink_ratio(currents["ibp"], reference)
     units["ibp"] = feed
+    units["jb"] = _fingers(currents["jb"] / (feed * reference / diode_fingers))
 
     nodes = [("vdd", VDD), ("vref", vref)]
     nodes += sorted([(f"t{k}", t) for k, t in enumerate(taps, 1)] + [("tref", reference_tap)],
@@ -322,10 +326,11 @@ def size_bias(taps, currents=None, reference=25e-9, reference_source=0.2, string
     for (upper, high), (lower, low) in zip(nodes, nodes[1:]):
         string.append((upper, lower, resistor_for((high - low) / string_current, resistor_width)))
 
-    sizing = BiasSizing(taps, reference_tap, vref, string, device, resistor, diode, mirror, sink, cascode,
+    sizing = BiasSizing(taps, reference_tap, vref, string, device, resistor, diode, mirror, sink, line,
                         units, (diode_fingers, copy), reference, string_current)
     sizing.predicted = {name: units[name] * reference for name in SOURCED}
     sizing.predicted["ibp"] = feed * reference * copy / diode_fingers
+    sizing.predicted["jb"] = feed * reference * units["jb"] / diode_fingers
     return sizing
 
 

@@ -1,44 +1,16 @@
-from pathlib import Path
-
-import jinja2
-
-from hyadb import core
-from hyadb.rules import res_width, um
+from hyadb import core, lineform
 from hyadb.sizing import COMP
-
-TEMPLATES = Path(__file__).resolve().parent / "templates"
-
-
-def environment():
-    env = jinja2.Environment(
-        loader=jinja2.FileSystemLoader(TEMPLATES),
-        undefined=jinja2.StrictUndefined,
-        keep_trailing_newline=True,
-        trim_blocks=True,
-        lstrip_blocks=True,
-    )
-    env.filters["um"] = um
-    env.filters["res_width"] = res_width
-    return env
-
-
-def render(template, **values):
-    return environment().get_template(template).render(**values)
+from hyadb.templating import TEMPLATES, environment, render  # noqa: F401
 
 
 # CELLS
-
-def render_ctrl(sizing):
-    """vga_ctrl of a sized control converter (control.ControlSizing)."""
-    return render("vga_ctrl.spice.j2", taps=len(sizing.offsets), follower=sizing.follower,
-                  resistor=sizing.resistor, diode=sizing.diode, master=sizing.master, cascode=sizing.cascode)
-
 
 def render_bias(sizing):
     """vga_bias of a sized bias cell (control.BiasSizing)."""
     return render("vga_bias.spice.j2", taps=len(sizing.taps), string=sizing.string, follower=sizing.follower,
                   resistor=sizing.resistor, diode=sizing.diode, mirror=sizing.mirror, sink=sizing.sink,
-                  cascode=sizing.cascode, units=sizing.units, sink_fingers=sizing.sink_fingers)
+                  line=sizing.line, sink_diodes=lineform.SHIFT_DIODES, units=sizing.units,
+                  sink_fingers=sizing.sink_fingers)
 
 
 def render_core(sizes):
@@ -59,7 +31,6 @@ def netlists(design):
     segments = range(1, design.segment_count + 1)
     texts = {
         "vga_bias": render_bias(design.bias),
-        "vga_ctrl": render_ctrl(design.ctrl),
         "vga_wta": render("vga_wta.spice.j2", wta=design.wta),
         "vga_comp": render("vga_comp.spice.j2", units=[row["units"] for row in design.compensation], unit=COMP),
         "vga_core": render_core(design.core),

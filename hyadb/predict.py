@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import benches, core, corners, emit, headroom, matching, pwl, report, sizing, tables
+from hyadb import benches, core, corners, emit, headroom, lineform, matching, pwl, report, sizing, tables
 from hyadb.ngspice import model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -219,34 +219,24 @@ def corner_kelvin(corner, limits=corners.LIMITS):
 def gain_sigma_db(design, corner="tt"):
     """One sigma of the mid-span gain over mismatch, in dB, and its terms.
 
-    tail: the four tail units against the winner's input device, a 4:1 mirror,
-    gm/I_D A_VT sqrt(1/4 + 1) / sqrt(W L). generator: the winning segment's
-    current at mid span, each copy error lifted by the offset form as in
-    sizing.ratio_sigmas but at I_A of mid span. Both move the tail current and
-    so the gain by d(gain)/d(ln I_T) times their relative sigma. pair: a
-    threshold offset V_os of the pair only moves its tanh off centre, which
-    lowers the gain by 8.69 x^2 dB with x = V_os (gm/I_D) / 2, so it is given
-    at one sigma of V_os.
+    tail: the core's tail units against the winner's input device,
+    gm/I_D A_VT sqrt(1/k + 1) / sqrt(W L). generator: the winning segment's
+    knee (its natives and JB) divided by vctrl above the knee, and its slope
+    mirror (lineform.segment_terms). Both move the tail current and so the
+    gain by d(gain)/d(ln I_T) times their relative sigma. pair: a threshold
+    offset V_os of the pair only moves its tanh off centre, which lowers the
+    gain by 8.69 x^2 dB with x = V_os (gm/I_D) / 2, so it is given at one
+    sigma of V_os.
     """
     middle = benches.conditions(design).middle
-    i_a, offsets, outputs, winner = sizing.generator_at(design, middle, corner)
+    _, outputs, winner = sizing.generator_at(design, middle, corner)
     number = int(np.argmax(outputs))
-    (p, q), segment, offset = design.law.ratios[number], design.segments[number], offsets[number]
-    left = i_a - offset
-    ctrl, wta, sizes = design.ctrl, design.wta, design.core
-
-    native = math.sqrt(2) * matching.threshold_coefficient("nfet_03v3_nvt", ctrl.follower.length) \
-        / math.sqrt(ctrl.follower.width * ctrl.follower.length)
-    generator = math.hypot(
-        i_a / left * matching.pair_sigma_pct(core.NFET, segment["in_w"], segment["in_l"], i_a, corner),
-        i_a / left * matching.pair_sigma_pct(core.PFET, ctrl.diode.width, ctrl.diode.length, i_a, corner),
-        offset / left * matching.ratio_sigma_pct(core.PFET, segment["p_w"], segment["p_l"],
-                                                 offset / segment["off_count"], segment["off_count"],
-                                                 segment["off_count"], corner),
-        100 * native * sizing.control_slope(design, design.taps[number]) / left,
-        matching.ratio_sigma_pct(core.PFET, segment["p_w"], segment["p_l"], left / q, p, q, corner),
-    )
-    tail = matching.ratio_sigma_pct(core.NFET, wta["in_w"], wta["in_l"], winner, sizes["k"], 1, corner)
+    point = design.slope * (middle - design.span[0])
+    sizes = design.core
+    found = lineform.segment_terms(design.line, design.law, design.slope, number, point, winner,
+                                   sizing.tail_spec(), corner)
+    generator = math.hypot(found["knee"], found["slope"])
+    tail = found["tail"]
 
     i_tail = sizing.tail_currents(design, corner, [middle])[0]
     slope = gain_slope(design, corner, i_tail)

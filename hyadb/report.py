@@ -1,9 +1,9 @@
 import re
 
-from hyadb import emit
+from hyadb import emit, lineform
 from hyadb.invariants import devices
-from hyadb.sizing import (BRANCHES, COMP, COMP_UNITY, CORNERS, RANGE_MARGIN_DB, SLOPE_GOAL, TAIL_UNITS, idle_leakage,
-                          sigma_targets)
+from hyadb.sizing import (BRANCHES, COMP, COMP_UNITY, CORNERS, FOLLOWER_FLOOR, RANGE_MARGIN_DB, TAIL_UNITS,
+                          first_points, follower_drops, idle_leakage)
 
 SEGMENT_CELL = "vga_seg{}"
 
@@ -18,61 +18,63 @@ def _table(header, rows):
 def render(design):
     """The sizing as text: law, span, devices, branch table, error budget and ratio sigmas."""
     spec, law = design.spec, design.law
+    cell = design.cell
     lines = ["GAIN LAW",
              f"generator range {design.range_db:.2f} dB (block {spec.gain.range_db:g} dB, worst compression "
              f"{max(design.compression_db.values()):.2f} dB, margin {RANGE_MARGIN_DB:g} dB)",
              f"winner current {design.exp_range[0] * 1e9:.2f} nA to {design.exp_range[1] * 1e9:.1f} nA, "
              f"core tail {TAIL_UNITS} units",
-             f"vctrl span {design.span[0]:.3f} V to {design.span[1]:.3f} V, I_A from {design.pedestal * 1e9:.1f} nA",
-             f"slopes of up to {design.fingers} fingers a side, the most that keep every segment's slope within "
-             f"{SLOPE_GOAL:g}% at every corner",
+             f"vctrl span {design.span[0]:.3f} V to {design.span[1]:.3f} V, the highest top at which every FA keeps "
+             f"{FOLLOWER_FLOOR * 1e3:.0f} mV of V_DS at its segment's right end at every corner",
+             f"line slope S {design.slope * 1e6:.4f} uA/V and knee {design.knee * 1e3:+.2f} mV from its tap at tt; "
+             "the law's x is S (vctrl - span bottom)",
+             f"natives {cell['native_w']:g}/{cell['native_l']:g} nf={cell['native_nf']}, R {cell['res_sections']} x "
+             f"{cell['res_l']:g} um, JB {cell['source_count']} x {cell['source_w']:g}/{cell['source_l']:g} at "
+             f"{lineform.LINE_BIAS * 1e9:g} nA, slope fingers {cell['p_w']:g}/{cell['p_l']:g}",
              ""]
     rows = []
-    amplification = design.split["amplification"]
+    drops = follower_drops(design.law, design.taps, design.slope, design.span, design.curves,
+                           [seg["diode_count"] // q for seg, (_, q) in zip(design.segments, law.ratios)])
+    firsts = first_points(design)
     for k in range(design.segment_count):
         p, q = law.ratios[k]
+        seg = design.segments[k]
         rows.append((k + 1, f"{law.breakpoints[k] * 1e9:.1f}", f"{law.breakpoints[k + 1] * 1e9:.1f}",
-                     f"{p}/{q}", f"{law.offsets[k] * 1e9:.2f}", f"{design.taps[k]:.4f}",
-                     f"{design.points[f'segment{k + 1}']:.4f}",
-                     f"{amplification[k][0]:.2f} / {amplification[k][1]:.2f}",
-                     f"{law.peaks_db[k]:.3f}"))
-    lines += _table(("segment", "I_IN from nA", "to nA", "slope", "X0 nA", "tap V", "middle V",
-                     "lift in / off", "peak dB"), rows)
+                     f"{p}/{q}", f"{seg['out_count']}/{seg['diode_count']}", f"{law.offsets[k] * 1e9:.2f}",
+                     f"{design.taps[k]:.4f}", f"{design.points[f'segment{k + 1}']:.4f}",
+                     f"{firsts[k] * 1e3:.1f}", f"{drops[k] * 1e3:.0f}", f"{law.peaks_db[k]:.3f}"))
+    lines += _table(("segment", "x from nA", "to nA", "slope", "fingers", "X0 nA", "tap V", "middle V",
+                     "first mV", "FA V_DS mV", "peak dB"), rows)
 
     lines += ["", "LINEAR-IN-dB BUDGET (dB)"]
     split = spec.gain.lin_err_split
     terms = [("ripple, quantized law at tt", design.split["ripple"], split.ripple_db),
              ("compression residue and corner copy", design.split["compression and copy"],
               split.compression_db + split.corner_copy_db),
-             ("mismatch, worst of 40 samples", design.split["mismatch"], split.mismatch_db)]
+             (f"mismatch, worst of 40 samples at {lineform.SAMPLES_SIGMA:g} sigma", design.split["mismatch"],
+              split.mismatch_db)]
     rows = [(name, f"{value:.3f}", f"{budget:g}", "over" if value > budget else "")
             for name, value, budget in terms]
     lines += _table(("term", "predicted", "budget", ""), rows)
     if design.split["mismatch area factor"] > 1:
-        lines.append(f"the mismatch term would need {design.split['mismatch area factor']:.0f} times the gate area "
-                     "of every ratio pair at once (each pair's own factor is listed below), against the area split "
-                     f"of {spec.area.split.segments_um2:g} um2 for the segments, so it is not met")
+        lines.append(f"the mismatch term (segment {design.split['mismatch segment']}) would need "
+                     f"{design.split['mismatch area factor']:.1f} times the gate area of every term at once")
     lines += _table(("corner", "predicted lin_err dB"),
                     [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
 
     smallest, leak, ratio = idle_leakage(design)
     lines += ["", f"At ff_hot and the bottom of the span the winner carries {smallest * 1e9:.2f} nA. A segment whose "
-              f"offset lies 10% or more above I_A still sources up to {leak * 1e9:.2f} nA into its own losing WTA "
-              f"input, {ratio:.1f} times less, through a slope mirror whose V_SG is the offset copy's V_SD."]
+              f"line lies below its knee still sources up to {leak * 1e9:.2f} nA into its own losing WTA input, "
+              f"{ratio:.2f} times less."]
 
-    lines += ["", "SEGMENT COPY ERRORS (slope % / knee %, output at the winner's node in mid segment)"]
-    rows = [(corner, *(f"{slope:+.2f} / {knee:+.2f}" for slope, knee in design.copy_errors[corner]))
-            for corner in CORNERS]
-    lines += _table(("corner", *(f"seg{k}" for k in range(1, design.segment_count + 1))), rows)
-
-    lines += ["", "RATIO PAIRS (current sigma at tt, %, and the gate area that the target needs)"]
-    rows = [(name, f"{predicted:.2f}", f"{target:.2f}", f"{factor:.1f}")
-            for name, (predicted, target, factor) in sigma_targets(design).items()]
-    lines += _table(("pair", "predicted", "target", "area factor"), rows)
+    lines += ["", "MISMATCH TERMS (sigma at each segment's first point at tt, %, and the target of an equal share)"]
+    rows = [(name, f"{predicted:.2f}", "taken as it is" if target is None else f"{target:.2f}")
+            for name, (predicted, target) in design.sigma.items()]
+    lines += _table(("term", "predicted", "target"), rows)
 
     lines += ["", "AREA SPLIT (um2, drawn gate and resistor body against each share)"]
     shares = spec.area.split
-    groups = {"core": ("vga_core",), "ctrl": ("vga_ctrl",), "bias": ("vga_bias",),
+    groups = {"core": ("vga_core",), "bias": ("vga_bias",),
               "segments": tuple(SEGMENT_CELL.format(k) for k in range(1, design.segment_count + 1)),
               "wta": ("vga_wta", "vga_comp")}
     drawn = drawn_area(design)

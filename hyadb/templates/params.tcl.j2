@@ -22,13 +22,23 @@ set wta(bp_l) {{ wta.bp_l | um }}
 set seg(count) {{ segments | length }}
 {% for seg in segments %}
 {% set k = loop.index %}
-set seg{{ k }}(in_w) {{ seg.in_w | um }}
-set seg{{ k }}(in_l) {{ seg.in_l | um }}
-set seg{{ k }}(cas_w) {{ seg.cas_w | um }}
-set seg{{ k }}(cas_l) {{ seg.cas_l | um }}
-set seg{{ k }}(p_w) {{ seg.p_w | um }}
+set seg{{ k }}(native_w) {{ seg.native_w | um }}      ;# FA and FB, all fingers
+set seg{{ k }}(native_l) {{ seg.native_l | um }}
+set seg{{ k }}(native_nf) {{ seg.native_nf }}
+set seg{{ k }}(res_w) {{ seg.res_w | um }}          ;# R, res_sections in series
+set seg{{ k }}(res_l) {{ seg.res_l | um }}
+set seg{{ k }}(res_sections) {{ seg.res_sections }}
+set seg{{ k }}(shunt_w) {{ seg.shunt_w | um }}        ;# MS
+set seg{{ k }}(shunt_l) {{ seg.shunt_l | um }}
+set seg{{ k }}(shift_w) {{ seg.shift_w | um }}        ;# ML
+set seg{{ k }}(shift_l) {{ seg.shift_l | um }}
+set seg{{ k }}(source_w) {{ seg.source_w | um }}       ;# JB, source_count in series
+set seg{{ k }}(source_l) {{ seg.source_l | um }}
+set seg{{ k }}(source_count) {{ seg.source_count }}
+set seg{{ k }}(sink_w) {{ seg.sink_w | um }}         ;# JL
+set seg{{ k }}(sink_l) {{ seg.sink_l | um }}
+set seg{{ k }}(p_w) {{ seg.p_w | um }}            ;# PD and PO fingers
 set seg{{ k }}(p_l) {{ seg.p_l | um }}
-set seg{{ k }}(off_count) {{ seg.off_count }}
 set seg{{ k }}(diode_count) {{ seg.diode_count }}
 set seg{{ k }}(out_count) {{ seg.out_count }}
 {% endfor %}

@@ -1,12 +1,10 @@
 {% set taps %}{% for k in segments %}t{{ k }} {% endfor %}{% endset %}
-{% set offsets %}{% for k in segments %}ioff{{ k }} {% endfor %}{% endset %}
 {% set inputs %}{% for k in segments %}in{{ k }} {% endfor %}{% endset %}
 .subckt vga vdd vss inp inn outp outn vctrl imon
 *.PININFO vdd:B vss:B inp:I inn:I outp:O outn:O vctrl:I imon:O
-Xbias vdd vss {{ taps }}vref vcas ibn ibp icm vga_bias
-Xctrl vdd vss vctrl {{ taps }}vcas vgin {{ offsets }}vga_ctrl
+Xbias vdd vss {{ taps }}vref ibn ibp icm jbg jlg vga_bias
 {% for k in segments %}
-Xseg{{ k }} vdd vss vgin vcas ioff{{ k }} in{{ k }} vga_seg{{ k }}
+Xseg{{ k }} vdd vss vctrl t{{ k }} jbg jlg in{{ k }} vga_seg{{ k }}
 {% endfor %}
 Xwta vdd vss {{ inputs }}imon ibn ibp vc vga_wta
 Xcomp vdd {{ inputs | trim }} vga_comp
