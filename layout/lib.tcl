@@ -186,13 +186,19 @@ proc gate_strap {name x y {layer locali}} {
 }
 
 # RESISTORS
-# Equal sections of a poly resistor are drawn side by side with a dummy strip on each side, and
-# the block is turned to run along x with its lower left corner on (x, y). Rows count from the bottom, the
-# dummies being the first and the last. Sections are joined in metal1 at alternate ends, so an
-# even count leaves both ends of the chain on the left. The dummies are shorted end to end in
-# li. The result gives each row's y, the x span and half height of the end pads, and the
-# block's top.
-proc resistor_fold {name kind length sections edge_x edge_y} {
+# The kit draws the xhigh_po resistor in five widths only, named by the width in um.
+proc resistor_kind {width} {
+    set name [string map {. p} [format %.2f $width]]
+    if {$name ni {0p35 0p69 1p41 2p85 5p73}} {
+        error "no res_xhigh_po of width $width um in the kit"
+    }
+    return res_xhigh_po_$name
+}
+
+# Equal sections of a poly resistor are drawn side by side with a dummy strip on each side, in a
+# scratch cell measured for a block that runs along x: its span along x and depth along y, and
+# the end pads' half height and inner and outer offsets from the block's centre.
+proc resistor_draw {name kind length sections} {
     global device
     set parent [cellname list self]
     set strips [expr {$sections + 2}]
@@ -211,20 +217,39 @@ proc resistor_fold {name kind length sections edge_x edge_y} {
     lassign [extent metal1 [list [expr {$strip_x - $pitch / 2.0}] $centre_y [expr {$strip_x + $pitch / 2.0}] [expr {$top + 1}]]] \
         pad_left pad_low pad_right pad_high
     set device($name,centre) [list $centre_x $centre_y]
+    set device($name,sections) $sections
+    set device($name,pitch) $pitch
+    set device($name,span) [expr {$top - $bottom}]
+    set device($name,depth) [expr {$right - $left}]
+    set device($name,pad_half) [expr {($pad_right - $pad_left) / 2.0}]
+    set device($name,inner) [expr {$pad_low - $centre_y}]
+    set device($name,outer) [expr {$pad_high - $centre_y}]
     lappend device(names) $name
     load $parent
-    set x [expr {$edge_x + ($top - $bottom) / 2.0}]
-    set y [expr {$edge_y + ($right - $left) / 2.0}]
+}
+
+# The block is placed with its lower left corner on (x, y). Rows count from the bottom, the
+# dummies being the first and the last. Sections are joined in metal1 at alternate ends, so an
+# even count leaves both ends of the chain on the left. The dummies are shorted end to end in
+# li. The result gives each row's y, the x span and half height of the end pads, and the
+# block's top.
+proc resistor_fold {name edge_x edge_y} {
+    global device
+    set sections $device($name,sections)
+    set strips [expr {$sections + 2}]
+    set pitch $device($name,pitch)
+    set pad_half $device($name,pad_half)
+    set inner $device($name,inner)
+    set outer $device($name,outer)
+    set x [expr {$edge_x + $device($name,span) / 2.0}]
+    set y [expr {$edge_y + $device($name,depth) / 2.0}]
     device_place $name $x $y 90
 
-    set pad_half [expr {($pad_right - $pad_left) / 2.0}]
-    set inner [expr {$pad_low - $centre_y}]
-    set outer [expr {$pad_high - $centre_y}]
     set rows {}
     for {set row 0} {$row < $strips} {incr row} {
         lappend rows [expr {$y + ($row - ($strips - 1) / 2.0) * $pitch}]
     }
-    set result [dict create rows $rows pad_half $pad_half top [expr {$edge_y + $right - $left}] \
+    set result [dict create rows $rows pad_half $pad_half top [expr {$edge_y + $device($name,depth)}] \
         left [list [expr {$x - $outer}] [expr {$x - $inner}]] right [list [expr {$x + $inner}] [expr {$x + $outer}]]]
 
     # section links
