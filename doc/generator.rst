@@ -1,7 +1,7 @@
 PWL generator, line form
 ========================
 
-This is the plan of the generator that replaces the offset form of ``doc/control.rst`` (design review X2, X3 and Y3). It has been run as a cell study and as a prototype of the block with ideal bias sources, and it is not built into Hyadb's sizing, the netlists or the layout yet. Every figure below comes from the study script named beside it, under the kit's ngspice start-up. The corner and sampled tables of the cell and the first prototype are from commit 75da013, the crossings and ML's sizes from commit 0a71b32, and the prototype with transistor bias sources from commit 7461b27.
+This is the plan of the generator that replaces the offset form of ``doc/control.rst`` (design review X2, X3 and Y3). It has been run as a cell study and as a prototype of the block with ideal bias sources, and it is not built into Hyadb's sizing or the netlists yet. The vga_seg layout script draws the line form, from sizes that the sizing does not write yet. Every figure below comes from the study script named beside it, under the kit's ngspice start-up. The corner and sampled tables of the cell and the first prototype are from commit 75da013, the crossings and ML's sizes from commit 0a71b32, and the prototype with transistor bias sources from commit 7461b27.
 
 The design
 ----------
@@ -252,7 +252,9 @@ With one R of 220 um in every line, the six lines carry about 0.68 uA at the spa
 
 Each segment holds two natives of 32 um (about 29 um2 of gate each), one R of 220 um folded, four small devices and the slope mirror between dummies. We estimated 1200 um2 to 1500 um2 per drawn segment, against 2218 um2 today (design review Y7), and vga_ctrl is no longer drawn.
 
-A trial of one segment, ``vga_line_trial`` (``layout/vga_line_trial.tcl`` on the shared layout library, its hand-written netlist in ``netlist/study/``), holds the study's sizes with p/q = 3/2 and an eight-device JB chain. It passes the kit's full DRC deck, LVS with pins and device sizes, and extraction under ``signoff run``, and takes 67.665 um by 20.025 um, 1355 um2. The folded resistor with its two dummies takes a band of 372 um2, the slope mirror with its dummies 353 um2, the natives with MS, ML and JL and the vss rail 409 um2, and the JB chain with the vdd rail 221 um2. The JB chain sets the width, so folding it into two rows would narrow the cell. FA and FB stand side by side, not in a common centroid, and the natives have no guard ring of their own. No testbench runs the trial, on its schematic or extracted. The kit draws a native of L = 0.905 um at 0.91 um, because it centres each gate and half of 0.905 um is off the 5 nm grid, so the library trims one grid step off every gate whose length is an odd number of 5 nm steps.
+``layout/vga_seg.tcl`` draws segment k of the line form on the shared layout library from the sizes of seg k in ``layout/params.tcl``. From the bottom up the cell holds the vss rail, one row of FA and FB with MS, ML and JL, the folded resistor, the JB chain with the vdd rail, and the slope mirror in the n-well. FA and FB are drawn in units of two fingers around a shared drain and stand in a common centroid between two native dummies (FA FB FA FB FB FA FB FA for eight fingers each). FA takes its gate contacts above the row and FB below, so that each gate strap runs along the whole row. The PD and PO fingers of the slope mirror are interleaved in one row between two dummies. The script refuses an odd native_nf and an odd res_sections, because the units take two fingers and both ends of the line leave the resistor on one side.
+
+We drew eight sample segments with FA and FB of 32 um in eight fingers, a line of four 55 um sections, eight pfet of 1/8 in JB and p/q of 1/7, 2/7, 2/3, 3/2, 7/2, 7/1, 8/1 and 1/8. Every one passes the kit's full DRC deck, LVS with pins and device sizes, and extraction under ``signoff run``. Six more sets of sizes passed the same checks, among them 2 to 12 native fingers, 6 to 10 pfet in JB, a line of 0.69 um poly and p = q = 8. The sample cells are 20.025 um high. The JB chain sets the width (67.665 um, 1355 um2) up to p + q = 5, and the mirror row beyond that at 8.86 um a finger, which gives 1776 um2 at p + q = 8 and 1953 um2 at p + q = 9. By that pitch the cell stays within 2250 um2 up to p + q = 10, and p = q = 8 takes 3195 um2. The natives have no guard ring of their own, and no testbench runs the line-form cell yet. The kit draws a native of L = 0.905 um at 0.91 um, because it centres each gate and half of 0.905 um is off the 5 nm grid, so the library trims one grid step off every gate whose length is an odd number of 5 nm steps.
 
 Bias sources, corners and crossings
 -----------------------------------

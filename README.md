@@ -76,7 +76,6 @@ Python 3.11 with numpy, scipy, sympy, jinja2, spicelib and pytest, and CACE 2.13
 | designs/ | design inputs (`vga.toml`) |
 | xschem/ | the hand-written xschemrc, and the schematic and symbol of every cell and the top, written by Hyadb |
 | netlist/schematic/ | SPICE netlists of the cells and the top, written by Hyadb |
-| netlist/study/ | hand-written netlists of trial cells, drawn ahead of a change and not part of the block (`vga_line_trial`, one segment of the generator's line form) |
 | layout/ | Magic Tcl scripts, the helper library `lib.tcl` that every cell script sources, and `params.tcl` (the .mag and GDS go to build/) |
 | benches/ | ngspice testbenches that signoff runs |
 | cace/ | the CACE datasheet `vga.yaml`, written by Hyadb |
