@@ -3,7 +3,6 @@ import math
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import brentq
 
 from hyadb import follower, lineform, tables
 from hyadb.rules import GRID
@@ -11,8 +10,6 @@ from hyadb.tables import OutOfTable
 
 VDD = 1.2
 TYPICAL = "tt"
-WORST = "ss_cold"                 # corner that caps the span
-MARGIN = 0.02                     # V, kept below the ss_cold span top
 FINGER = 1.0                      # um, the width of every table device
 
 # xhigh_po body and head, as the kit's model computes them at the nominal corner
@@ -51,9 +48,6 @@ class Resistor:
 
 
 NATIVE = "nfet_03v3_nvt"
-DIODE = Fet("pfet_01v8_lvt", 2, 1.0, 8.0)             # the segment's offset diode POM
-MASTER = Fet("nfet_01v8_lvt", 1, 2.0, 4.0)
-CASCODE = Fet("nfet_01v8_lvt", 1, 4.0, 2.0)
 
 
 # RESISTOR
@@ -84,7 +78,7 @@ def resistor_for(value, width=0.35, longest=LONGEST):
 # PFET DIODE
 
 @functools.lru_cache(maxsize=None)
-def diode_drain(corner, diode=DIODE, vdd=VDD):
+def diode_drain(corner, diode, vdd=VDD):
     """Drain voltage of a follower loaded by a pfet diode, as a function of its current.
 
     The diode's own curve (V_DS equal to V_SG) is read from the table on a 5 mV
@@ -105,123 +99,6 @@ def diode_drain(corner, diode=DIODE, vdd=VDD):
         return vdd - float(np.interp(math.log(current), currents, gates))
 
     return drain
-
-
-# CONTROL CONVERTER
-
-@dataclass
-class ControlSizing:
-    follower: Fet
-    resistor: Resistor
-    diode: Fet
-    master: Fet
-    cascode: Fet
-    span: tuple
-    span_top: float
-    corner: str
-    offsets: list = field(default_factory=list)
-    taps: list = field(default_factory=list)
-
-    @property
-    def resistance(self):
-        return self.resistor.value
-
-    def drain(self, corner=None):
-        return diode_drain(corner or self.corner, self.diode)
-
-    def current(self, v, corner=None):
-        corner = corner or self.corner
-        return follower.current(v, self.resistance, corner, self.follower.width, self.follower.length,
-                                self.drain(corner))
-
-    def tap_for(self, current, corner=None):
-        corner = corner or self.corner
-        return follower.gate_for(current, self.resistance, corner, self.follower.width, self.follower.length,
-                                 self.drain(corner))
-
-    @property
-    def i_a(self):
-        return self.current(self.span[0]), self.current(self.span[1])
-
-
-def spread_offsets(sizing, count):
-    """Offsets equidistant in I_A across the span, the bottom one at the tap halfway to span_low."""
-    low, high = sizing.i_a
-    bottom = sizing.current(0.5 * sizing.span[0])
-    return [bottom] + [low + k * (high - low) / count for k in range(1, count)]
-
-
-RESISTANCES = [0.2e6 * 1.1 ** k for k in range(60)]    # ohm, search grid of R_c
-
-
-def _root(function, grid):
-    """First sign change of function along the grid, refined; points out of the table are skipped."""
-    previous = None
-    for point in grid:
-        try:
-            value = function(point)
-        except OutOfTable:
-            previous = None
-            continue
-        if previous is not None and (previous[1] > 0) != (value > 0):
-            return brentq(function, previous[0], point, xtol=100.0)
-        previous = (point, value)
-    return None
-
-
-def size_ctrl(span_low, span_high, i_a_low, i_a_high, corner=TYPICAL, offsets=None, count=6,
-              diode=DIODE, master=MASTER, cascode=CASCODE, resistor_width=0.35, margin=MARGIN,
-              lengths=None, fingers=(1, 2, 4)):
-    """Follower, R_c and taps of vga_ctrl.
-
-    The follower is drawn in 1 um fingers, the width of the tables, because
-    narrower natives carry much less than the table per um. With the width and
-    length fixed to the tabled set, R_c sets the rise of I_A across the span
-    exactly, and the size whose I_A at span_low lands nearest i_a_low is kept.
-    The span top at ss_cold less the margin must lie at or above span_high.
-    """
-    if not 0 <= span_low < span_high:
-        raise ValueError(f"span {span_low!r} V to {span_high!r} V")
-    if not 0 < i_a_low < i_a_high:
-        raise ValueError(f"I_A {i_a_low!r} A to {i_a_high!r} A")
-    drain = diode_drain(corner, diode)
-    rise = i_a_high - i_a_low
-    best = None
-    for length in lengths or tables.device(NATIVE).lengths:
-        for count_fingers in fingers:
-            width = count_fingers * FINGER
-
-            def excess(r):
-                high = follower.current(span_high, r, corner, width, length, drain)
-                return high - follower.current(span_low, r, corner, width, length, drain) - rise
-
-            r = _root(excess, RESISTANCES)
-            if r is None:
-                continue
-            low = follower.current(span_low, r, corner, width, length, drain)
-            error = abs(low / i_a_low - 1)
-            if best is None or error < best[0]:
-                best = (error, Fet(NATIVE, count_fingers, FINGER, length), r)
-    if best is None:
-        raise OutOfTable(f"no tabled follower size reaches {i_a_low:g} A to {i_a_high:g} A over "
-                         f"{span_low:g} V to {span_high:g} V at {corner} with the {diode.fingers} x "
-                         f"{diode.finger_width:g}/{diode.length:g} diode")
-    _, device, r = best
-    resistor = resistor_for(r, resistor_width)
-
-    top = follower.span_top(resistor.value, WORST, device.width, device.length, diode_drain(WORST, diode),
-                            margin, reference=0.5 * (span_low + span_high))
-    if span_high > top:
-        raise ValueError(f"span top {span_high:g} V is above the {WORST} span top {top:.3f} V "
-                         f"({margin * 1e3:g} mV margin)")
-    check_legal(device, diode, master, cascode)
-    sizing = ControlSizing(device, resistor, diode, master, cascode, (span_low, span_high), top, corner)
-    sizing.offsets = list(offsets) if offsets is not None else spread_offsets(sizing, count)
-    sizing.taps = [sizing.tap_for(current) for current in sizing.offsets]
-    for tap in sizing.taps:
-        if not 0 <= tap <= 0.6:
-            raise ValueError(f"tap {tap:.3f} V is outside 0 V to 0.6 V")
-    return sizing
 
 
 # BIAS

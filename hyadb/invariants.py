@@ -98,7 +98,7 @@ def size_faults(text):
 
 # DEVICES JUDGED AT EACH OPERATING POINT
 
-INSTANCES = {"vga_bias": "xbias", "vga_ctrl": "xctrl", "vga_wta": "xwta", "vga_core": "xcore", "vga_comp": "xcomp"}
+INSTANCES = {"vga_bias": "xbias", "vga_wta": "xwta", "vga_core": "xcore", "vga_comp": "xcomp"}
 KINDS = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p", "nfet_03v3_nvt": "nvt"}
 WTA_CELL_DEVICE = re.compile(r"^XM(?:1|2|B)_(\d+)$|^XM3_(\d+)[a-h]$")
 SEGMENT = re.compile(r"^vga_seg(\d+)$")
@@ -131,7 +131,10 @@ def roles(text, point, segments):
     """
     winner = winning_cell(point, segments)
     judged, exempt = {}, {}
-    for device in devices(text):
+    found = devices(text)
+    # the devices of a series stack other than the one at its drain sit in triode by design
+    feeds = {(d.cell, d.model, d.nodes[1], d.nodes[2]) for d in found}
+    for device in found:
         if device.cell == "vga" or device.model not in KINDS:
             continue
         path = instance_path(device)
@@ -139,6 +142,8 @@ def roles(text, point, segments):
         cell = WTA_CELL_DEVICE.match(device.name) if device.cell == "vga_wta" else None
         if device.cell == "vga_comp":
             exempt[path] = "compensation capacitor, source and drain on vdd"
+        elif (device.cell, device.model, device.nodes[1], device.nodes[0]) in feeds:
+            exempt[path] = "inner device of a series stack"
         elif cell and int(cell.group(1) or cell.group(2)) != winner:
             exempt[path] = "losing WTA cell"
         elif segment and int(segment.group(1)) != winner:
