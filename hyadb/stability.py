@@ -2,7 +2,7 @@ import re
 
 import numpy as np
 
-from hyadb import headroom, ngspice
+from hyadb import headroom, ngspice, sizing
 
 LEAST_MARGIN = 45.0  # degrees
 
@@ -93,18 +93,39 @@ def worst(margins):
     return min(judged, key=lambda row: row[2])
 
 
-def check_points(design):
+def winning_stretches(design, corner, count=401):
+    """vctrl at both ends of the stretch where each segment wins at a corner, None where it never wins.
+
+    The winners come from the sizing's own generator at the corner. The
+    block's lines bend below the chords that the law is fitted on, and the
+    natives' knee moves with the corner, so the hand-overs fall tens of mV
+    away from the law's breakpoints and from each other's corners.
+    """
+    gates = np.linspace(*design.span, count)
+    winners = np.array([np.argmax(sizing.generator_at(design, float(gate), corner)[1]) for gate in gates])
+    stretches = []
+    for k in range(design.segment_count):
+        found = np.flatnonzero(winners == k)
+        if found.size == 0:
+            stretches.append(None)
+            continue
+        if np.any(np.diff(found) != 1):
+            raise ValueError(f"segment {k + 1} wins in more than one stretch of the span at {corner}")
+        stretches.append((float(gates[found[0]]), float(gates[found[-1]])))
+    return stretches
+
+
+def check_points(design, corner):
     """vctrl in the middle of each segment, three quarters along it and at the top, with the cell that wins there.
 
-    The three-quarter point keeps the cell winning at every corner, where the
-    hand-over moves by some mV, and is near its largest current.
+    The three-quarter point is near the cell's largest current. A segment
+    that wins nowhere in the span at the corner has no loop to check there.
     """
-    gates, inputs = design.control_curve
     points = []
-    for k in range(1, design.segment_count + 1):
-        middle = design.points[f"segment{k}"]
-        right = min(float(np.interp(design.law.breakpoints[k], inputs, gates)), design.span[1])
-        points += [(middle, k), (round(middle + 0.5 * (right - middle), 4), k)]
+    for k, stretch in enumerate(winning_stretches(design, corner), 1):
+        if stretch is not None:
+            low, high = stretch
+            points += [(round(0.5 * (low + high), 4), k), (round(low + 0.75 * (high - low), 4), k)]
     points.append((design.span[1], design.segment_count))
     return points
 
@@ -112,12 +133,12 @@ def check_points(design):
 def main(corners=("tt", "ss_cold", "ff_hot")):
     from concurrent.futures import ThreadPoolExecutor
 
-    from hyadb import emit, sizing, spec
+    from hyadb import emit, spec
     from hyadb.predict import DESIGN
 
     design = sizing.size(spec.load(DESIGN))
     netlist = emit.assembled(design)
-    jobs = [(corner, vctrl, cell) for corner in corners for vctrl, cell in check_points(design)]
+    jobs = [(corner, vctrl, cell) for corner in corners for vctrl, cell in check_points(design, corner)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: winning_loop(netlist, *job), jobs))
     print(f"{'corner':8} {'vctrl V':>8} {'cell':>4} {'unity kHz':>10} {'margin deg':>10}")

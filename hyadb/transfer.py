@@ -1,33 +1,33 @@
-import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hyadb import emit, headroom, pwl, sizing, spec
+from hyadb import benches, emit, headroom, pwl, sizing, spec
 from hyadb.ngspice import run
 
 LIMIT = 0.3                   # dB, simulated against analytic distance from a straight line
-STEP = 0.002                  # V, vctrl step of the sweep
+STEP = 0.002                  # V, vctrl step of the staircase
+HOLD = 1e-3                   # s, each step of the staircase
+EDGE = 1e-6                   # s, rise of every staircase edge
 INPUT_LEVEL = 0.70            # V on inp and inn
 IMON_LEVEL = 0.6              # V, imon held by the bench
 SLOPE_BOUND = 10.0            # %, coarse bound on a slope fitted from imon
-KNEE_BOUND = 2.5              # %, the segment cell's knee goal
-LEAST_POINTS = 8              # sweep points a segment must win to be fitted
+KNEE_BOUND = 2.5              # %, the line's knee goal at the first point
+MODEL_BOUND = 0.5             # points, a segment's own fit against the sized generator's
+LEAST_POINTS = 8              # staircase steps a segment must win to be fitted
 COPY_GRID = 25                # winner currents of the copy model
 OUTPUT = "transfer.txt"
 NFET = "msky130_fd_pr__nfet_01v8_lvt"
-MASTER = "xdut.xctrl.xmaster"
 WTA_INPUT = "xdut.xwta.xm1_{}"
 DESIGN = Path(__file__).resolve().parent.parent / "designs" / "vga.toml"
 
 
 @dataclass(frozen=True)
 class Sweep:
-    vctrl: np.ndarray         # V
+    vctrl: np.ndarray         # V, one value per staircase step
     imon: np.ndarray          # A sunk at the imon pin
-    i_a: np.ndarray           # A, the converter's I_A master
     inputs: np.ndarray        # A, each WTA input device, one row per segment
 
 
@@ -41,17 +41,17 @@ class Difference:
 
 @dataclass(frozen=True)
 class SegmentFit:
-    slope: float              # imon against I_A
-    knee: float               # A of I_A where the fitted line crosses zero
-    slope_error: float        # % against p/q
-    knee_error: float         # % against the design's offset in I_A
-    points: int               # sweep points in the fit
+    slope: float              # A/V of the fitted output against vctrl
+    knee: float               # V, vctrl where the fitted line crosses zero
+    slope_error: float        # % against p/q S
+    knee_error: float         # % of the segment's current at its first point
+    points: int               # staircase steps in the fit
 
 
 # DECK
 
 def sweep_points(span, step=STEP):
-    """The vctrl values of a dc sweep from the bottom of span in steps, as far as the top."""
+    """The vctrl values of a staircase from the bottom of span in steps, as far as the top."""
     start, stop = (float(value) for value in span)
     if not (math.isfinite(start) and math.isfinite(stop)) or start >= stop:
         raise ValueError(f"span must rise, got {span!r}")
@@ -63,46 +63,64 @@ def sweep_points(span, step=STEP):
     return start + step * np.arange(count)
 
 
+def staircase(points, hold=HOLD):
+    """PWL pairs that hold vctrl at every point for hold and rise to the next within EDGE."""
+    pairs = [f"0 {points[0]:.6f}"]
+    for k in range(1, len(points)):
+        pairs += [f"{benches.seconds(k * hold)} {points[k - 1]:.6f}",
+                  f"{benches.seconds(k * hold + EDGE)} {points[k]:.6f}"]
+    return benches.lines(pairs)
+
+
 def probes(segments):
-    devices = [MASTER, *(WTA_INPUT.format(k) for k in range(1, segments + 1))]
-    return ["i(vimon)", *(f"@m.{path}.{NFET}[id]" for path in devices)]
+    return ["v(vctrl)", "i(vimon)", *(f"@m.{WTA_INPUT.format(k)}.{NFET}[id]" for k in range(1, segments + 1))]
 
 
-def deck(netlist, corner, span, segments, step=STEP):
-    """dc sweep of vctrl over span on the whole block, inp = inn and imon held."""
+def deck(netlist, corner, span, segments, step=STEP, hold=HOLD):
+    """vctrl stepped over span on the whole block, inp = inn and imon held, read at the end of every step."""
     models, vdd = headroom.corner_setup(corner)
     points = sweep_points(span, step)
     saved = " ".join(probes(segments))
     return "\n".join([
-        "* vga dc transfer",
+        "* vga transfer staircase",
         *models,
         netlist,
         f"VDD vdd 0 {vdd}",
-        f"VCTRL vctrl 0 {points[0]:.6f}",
+        f"VCTRL vctrl 0 pwl({staircase(points, hold)})",
         f"VINP inp 0 {INPUT_LEVEL}",
         f"VINN inn 0 {INPUT_LEVEL}",
         f"VIMON imon 0 {IMON_LEVEL}",
         "Xdut vdd 0 inp inn outp outn vctrl imon vga",
+        # A dc sweep under the kit's start-up solves every point afresh and can
+        # land on a false solution, so vctrl steps in one transient instead.
+        # Gear, because the trapezoidal rule rings on the long flat steps.
+        ".option method=gear",
         ".control",
+        "set wr_singlescale",
         f"save {saved}",
-        f"dc vctrl {points[0]:.6f} {points[-1]:.6f} {step:.6f}",
+        f"tran {benches.seconds(hold)} {benches.seconds(points.size * hold)}",
+        "linearize",
         f"wrdata {OUTPUT} {saved}",
         ".endc",
         ".end",
     ])
 
 
-def parse(text, span, segments, step=STEP):
-    """The sweep from wrdata's columns: a scale and a value for each probe, on every row."""
+def parse(text, span, segments, step=STEP, hold=HOLD):
+    """The staircase from wrdata's columns: time and each probe, one row per hold from zero.
+
+    Row k + 1 closes step k, where the next edge starts. Row 0 is the
+    operating point before the first hold and is left out.
+    """
     expected = sweep_points(span, step)
-    columns = 2 * len(probes(segments))
+    columns = 1 + len(probes(segments))
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if not words:
             continue
         if len(words) != columns:
-            raise ValueError(f"row {number} holds {len(words)} columns where the sweep writes {columns}")
+            raise ValueError(f"row {number} holds {len(words)} columns where the staircase writes {columns}")
         try:
             values = [float(word) for word in words]
         except ValueError:
@@ -110,27 +128,28 @@ def parse(text, span, segments, step=STEP):
         if not all(math.isfinite(value) for value in values):
             raise ValueError(f"row {number} holds a value that is not finite: {line.strip()!r}")
         rows.append(values)
-    if len(rows) != expected.size:
-        raise ValueError(f"the sweep holds {len(rows)} rows where {expected.size} were asked for")
+    if len(rows) != expected.size + 1:
+        raise ValueError(f"the staircase holds {len(rows)} rows where {expected.size + 1} were asked for")
     table = np.array(rows)
-    scales = table[:, 0::2]
-    if np.any(np.abs(scales - scales[:, :1]) > 1e-9) or np.any(np.abs(scales[:, 0] - expected) > 1e-6):
-        raise ValueError("the sweep's vctrl column does not follow the sweep asked for")
-    values = table[:, 1::2]
-    return Sweep(vctrl=scales[:, 0], imon=-values[:, 0], i_a=values[:, 1], inputs=values[:, 2:].T)
+    if np.any(np.abs(table[:, 0] - hold * np.arange(expected.size + 1)) > 1e-3 * hold):
+        raise ValueError("the staircase's time column does not fall at the end of every hold")
+    settled = table[1:]
+    if np.any(np.abs(settled[:, 1] - expected) > 1e-6):
+        raise ValueError("the staircase's vctrl column does not follow the steps asked for")
+    return Sweep(vctrl=expected, imon=-settled[:, 2], inputs=settled[:, 3:].T)
 
 
-def simulate(design, corner=sizing.TYPICAL, netlist=None, step=STEP):
-    """The block's dc transfer over the design's span at one corner, on the emitted schematic netlist."""
+def simulate(design, corner=sizing.TYPICAL, netlist=None, step=STEP, hold=HOLD):
+    """The block's settled transfer over the design's span at one corner, on the emitted schematic netlist."""
     netlist = emit.assembled(design) if netlist is None else netlist
-    _, files = run(deck(netlist, corner, design.span, design.segment_count, step), outputs=(OUTPUT,))
-    return parse(files[OUTPUT], design.span, design.segment_count, step)
+    _, files = run(deck(netlist, corner, design.span, design.segment_count, step, hold), outputs=(OUTPUT,))
+    return parse(files[OUTPUT], design.span, design.segment_count, step, hold)
 
 
 # ANALYTIC CURVE
 
 def analytic(design, vctrl):
-    """The law's max-of-lines output at each vctrl, I_IN taken from the design's control curve at tt."""
+    """The law's max-of-lines output at each vctrl, the law's x taken from the design's control curve."""
     gates, inputs = design.control_curve
     vctrl = np.asarray(vctrl, dtype=float)
     if np.any(vctrl < gates[0] - 1e-9) or np.any(vctrl > gates[-1] + 1e-9):
@@ -138,20 +157,26 @@ def analytic(design, vctrl):
     return pwl.transfer(np.interp(vctrl, gates, inputs), design.law.slopes, design.law.offsets)
 
 
-def modelled(design, vctrl, corner=sizing.TYPICAL, keep=("slope", "knee")):
-    """The sizing's own generator at each vctrl: the follower model and the segments' predicted copy errors.
-
-    keep names the copy errors that stay in, slope, knee or both.
-    """
-    errors = [(slope if "slope" in keep else 0.0, knee if "knee" in keep else 0.0)
-              for slope, knee in design.copy_errors[corner]]
-    design = dataclasses.replace(design, copy_errors={corner: errors})
-    return np.array([sizing.generator_at(design, float(gate), corner)[3] for gate in np.ravel(vctrl)])
+def modelled(design, vctrl, corner=sizing.TYPICAL):
+    """Every segment's output (one row each) and the winner at each vctrl, from the sizing's own generator."""
+    if corner not in design.curves:
+        raise ValueError(f"the design holds no line curve at {corner!r}")
+    vctrl = np.ravel(np.asarray(vctrl, dtype=float))
+    low, high = design.span
+    if vctrl.size < 1 or not np.all(np.isfinite(vctrl)):
+        raise ValueError("vctrl must hold finite values")
+    if np.any(vctrl < low - 1e-9) or np.any(vctrl > high + 1e-9):
+        raise ValueError(f"vctrl must lie within the span, {low:g} V to {high:g} V")
+    found = [sizing.generator_at(design, float(gate), corner) for gate in vctrl]
+    outputs = np.array([row[1] for row in found]).T
+    return outputs, np.array([row[2] for row in found])
 
 
 def with_copy(design, currents, corner=sizing.TYPICAL, drain=IMON_LEVEL):
     """currents times the sizing's own model of the WTA copy into imon, with imon held at drain."""
     currents = np.asarray(currents, dtype=float)
+    if currents.size < 1 or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError("the copy model takes finite, positive currents")
     grid = np.geomspace(currents.min(), currents.max(), COPY_GRID)
     ratios = sizing.copy_curve(grid, np.full(grid.size, drain), corner, sizing.bias_scale(design.bias, corner))
     return currents * np.interp(np.log(currents), np.log(grid), ratios)
@@ -191,7 +216,7 @@ def holds(difference, limit=LIMIT):
 # SEGMENTS
 
 def winning_regions(inputs):
-    """Sweep indices where each segment's WTA input carries the most, one contiguous run per segment."""
+    """Staircase steps where each segment's WTA input carries the most, one contiguous run per segment."""
     inputs = np.asarray(inputs, dtype=float)
     if inputs.ndim != 2 or inputs.shape[0] < 1 or inputs.shape[1] < 1:
         raise ValueError("inputs must hold one row of currents per segment")
@@ -210,38 +235,49 @@ def winning_regions(inputs):
     return regions
 
 
-def fit_line(i_a, output):
-    """Slope and zero crossing of the least-squares line of output against i_a."""
-    i_a, output = np.asarray(i_a, dtype=float), np.asarray(output, dtype=float)
-    if i_a.shape != output.shape or i_a.ndim != 1 or i_a.size < 2:
+def fit_line(vctrl, output):
+    """Slope and zero crossing of the least-squares line of output against vctrl."""
+    vctrl, output = np.asarray(vctrl, dtype=float), np.asarray(output, dtype=float)
+    if vctrl.shape != output.shape or vctrl.ndim != 1 or vctrl.size < 2:
         raise ValueError("a fit needs two flat lists of one length, at least two points")
-    if not (np.all(np.isfinite(i_a)) and np.all(np.isfinite(output))):
-        raise ValueError("a fit needs finite currents")
-    slope, intercept = np.polyfit(i_a, output, 1)
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(output))):
+        raise ValueError("a fit needs finite values")
+    slope, intercept = np.polyfit(vctrl, output, 1)
     if slope <= 0:
         raise ValueError(f"the fitted slope must be positive, got {slope}")
     return float(slope), float(-intercept / slope)
 
 
-def segment_fits(sweep, design, own=False):
-    """Slope and knee of every segment from imon against I_A over the middle half of its winning region.
+def segment_fits(sweep, design, outputs=None):
+    """Slope and knee of every segment over the middle half of its winning region, from imon or from outputs.
 
-    With own, each segment's own output (its WTA input device) is fitted
-    instead of imon, which leaves out the WTA's copy into imon.
+    outputs holds one row per segment, fitted in place of imon over the
+    regions that the sweep's WTA inputs give. The design's line of segment k
+    has the slope p/q S and crosses zero at span bottom + X0 / S. Its knee
+    error is taken against its vctrl above the knee at its first point,
+    which makes it the error of the segment's current there.
     """
     law = design.law
     regions = winning_regions(sweep.inputs)
     if len(regions) != design.segment_count:
         raise ValueError(f"the sweep holds {len(regions)} segments where the design has {design.segment_count}")
+    if outputs is not None:
+        outputs = np.asarray(outputs, dtype=float)
+        if outputs.shape != sweep.inputs.shape:
+            raise ValueError(f"outputs must hold one row per segment and one value per step {sweep.inputs.shape}, "
+                             f"got {outputs.shape}")
+    firsts = sizing.first_points(design)
     fits = []
     for segment, where in enumerate(regions):
-        low, high = sweep.i_a[where].min(), sweep.i_a[where].max()
-        middle = where[(sweep.i_a[where] >= low + (high - low) / 4) & (sweep.i_a[where] <= high - (high - low) / 4)]
-        output = sweep.inputs[segment] if own else sweep.imon
-        slope, knee = fit_line(sweep.i_a[middle], output[middle])
+        low, high = sweep.vctrl[where].min(), sweep.vctrl[where].max()
+        quarter = (high - low) / 4
+        middle = where[(sweep.vctrl[where] >= low + quarter) & (sweep.vctrl[where] <= high - quarter)]
+        output = sweep.imon if outputs is None else outputs[segment]
+        slope, knee = fit_line(sweep.vctrl[middle], output[middle])
         p, q = law.ratios[segment]
-        offset = design.pedestal + law.offsets[segment]
-        fits.append(SegmentFit(slope, knee, 100 * (slope / (p / q) - 1), 100 * (knee / offset - 1), middle.size))
+        crossing = design.span[0] + law.offsets[segment] / design.slope
+        fits.append(SegmentFit(slope, knee, 100 * (slope / (p / q * design.slope) - 1),
+                               100 * (knee - crossing) / firsts[segment], middle.size))
     return fits
 
 
@@ -257,20 +293,35 @@ def segment_faults(fits, slope_bound=SLOPE_BOUND, knee_bound=KNEE_BOUND):
     return faults
 
 
+def model_faults(own, sized, bound=MODEL_BOUND):
+    """Segments whose own fit leaves the sized generator's fit by more than bound in slope or knee error."""
+    if len(own) != len(sized):
+        raise ValueError(f"{len(own)} own fits against {len(sized)} sized fits")
+    faults = []
+    for number, (fit, model) in enumerate(zip(own, sized), 1):
+        for name in ("slope_error", "knee_error"):
+            found, expected = getattr(fit, name), getattr(model, name)
+            if not (math.isfinite(found) and math.isfinite(expected)):
+                raise ValueError(f"segment {number} has no finite {name}")
+            if abs(found - expected) > bound:
+                faults.append(f"segment {number}: {name} {found:+.2f}% against {expected:+.2f}% sized")
+    return faults
+
+
 # REPORT
 
 def report(design, sweep, corner=sizing.TYPICAL):
     """The comparisons and the segment table as text."""
     law = analytic(design, sweep.vctrl)
-    curves = [("imon against the law", law),
-              ("imon against the law with the WTA copy model", with_copy(design, law, corner))]
-    for name, keep in (("imon against the sized generator with the WTA copy model", ("slope", "knee")),
-                       ("the same with the segments' knee errors alone", ("knee",)),
-                       ("the same with the segments' slope errors alone", ("slope",))):
-        curves.append((name, with_copy(design, modelled(design, sweep.vctrl, corner, keep), corner)))
-    rows = [(name, compare(sweep.vctrl, sweep.imon, curve)) for name, curve in curves]
-    lines = [f"{name}: worst {row.worst:.3f} dB at vctrl {row.at:.3f} V" for name, row in rows]
+    outputs, winners = modelled(design, sweep.vctrl, corner)
     winner = sweep.inputs.max(axis=0)
+    rows = [("imon against the law", compare(sweep.vctrl, sweep.imon, law)),
+            ("imon against the law with the WTA copy model",
+             compare(sweep.vctrl, sweep.imon, with_copy(design, law, corner))),
+            ("imon against the sized generator with the WTA copy model",
+             compare(sweep.vctrl, sweep.imon, with_copy(design, winners, corner))),
+            ("the winning WTA input against the sized generator", compare(sweep.vctrl, winner, winners))]
+    lines = [f"{name}: worst {row.worst:.3f} dB at vctrl {row.at:.3f} V" for name, row in rows]
     copy = level_db(sweep.imon / winner)
     bend = pwl.residuals_db(sweep.vctrl, copy)
     lines += [f"imon over the winner: {100 * (sweep.imon[0] / winner[0] - 1):+.2f}% to "
@@ -278,19 +329,20 @@ def report(design, sweep, corner=sizing.TYPICAL):
               f"{np.max(np.abs(bend)):.3f} dB from its own line",
               "",
               "segment  slope  imon slope %  imon knee %  own slope %  own knee %  sized slope %  sized knee %  points"]
-    predicted = design.copy_errors[corner]
-    for number, (fit, own, (slope, knee)) in enumerate(
-            zip(segment_fits(sweep, design), segment_fits(sweep, design, own=True), predicted), 1):
+    fits = zip(segment_fits(sweep, design), segment_fits(sweep, design, sweep.inputs),
+               segment_fits(sweep, design, outputs))
+    for number, (fit, own, sized) in enumerate(fits, 1):
         p, q = design.law.ratios[number - 1]
         lines.append(f"{number:<7}  {f'{p}/{q}':<5}  {fit.slope_error:+12.2f}  {fit.knee_error:+11.2f}  "
-                     f"{own.slope_error:+11.2f}  {own.knee_error:+10.2f}  {slope:+13.2f}  {knee:+12.2f}  "
-                     f"{fit.points:6d}")
+                     f"{own.slope_error:+11.2f}  {own.knee_error:+10.2f}  {sized.slope_error:+13.2f}  "
+                     f"{sized.knee_error:+12.2f}  {fit.points:6d}")
     return "\n".join(lines) + "\n"
 
 
 def main(corner=sizing.TYPICAL):
     design = sizing.size(spec.load(DESIGN))
-    print(f"dc transfer at {corner}, vctrl {design.span[0]:.3f} V to {design.span[1]:.3f} V in {STEP * 1e3:g} mV steps")
+    print(f"transfer at {corner}, vctrl {design.span[0]:.3f} V to {design.span[1]:.3f} V in {STEP * 1e3:g} mV steps "
+          f"of {HOLD * 1e3:g} ms")
     print(report(design, simulate(design, corner), corner), end="")
 
 

@@ -1,3 +1,4 @@
+import types
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -11,7 +12,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 @pytest.fixture(scope="module")
 def margins(design):
     netlist = emit.assembled(design)
-    jobs = [(corner, vctrl, cell) for corner in CORNERS for vctrl, cell in stability.check_points(design)]
+    jobs = [(corner, vctrl, cell) for corner in CORNERS for vctrl, cell in stability.check_points(design, corner)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: stability.winning_loop(netlist, *job), jobs))
     return [(f"{corner} vctrl={vctrl:.3f} cell {cell}", *result) for (corner, vctrl, cell), result in zip(jobs, results)]
@@ -104,3 +105,32 @@ def test_unparsed_row_fails():
 def test_netlist_without_the_follower_fails(design):
     with pytest.raises(ValueError, match="no follower"):
         stability.loop_deck(".subckt vga_wta a b\n.ends\n", "tt", 0.3, 1)
+
+
+# CHECK POINTS
+
+def straight_design(knees):
+    # lines of 1 uA/V from knee volts above their taps, 1/2 and 2/1, over 0.1 V to 0.3 V
+    curves = {corner: types.SimpleNamespace(current=lambda above, knee=knee: 1e-6 * max(above - knee, 0.0))
+              for corner, knee in knees.items()}
+    law = types.SimpleNamespace(ratios=((1, 2), (2, 1)))
+    return types.SimpleNamespace(law=law, curves=curves, taps=[0.09, 0.15], span=(0.1, 0.3), segment_count=2)
+
+
+def test_check_points_follow_each_corner():
+    # At tt the lines are 0.5 (v - 0.08) and 2 (v - 0.14), which cross at
+    # 0.16 V, so segment 1 wins 0.100 V to 0.1595 V on the 0.5 mV grid. At
+    # ff_hot both start 100 mV lower and segment 2 wins the whole span.
+    design = straight_design({"tt": -0.01, "ff_hot": -0.11})
+    assert stability.winning_stretches(design, "tt") == [pytest.approx((0.1, 0.1595)), pytest.approx((0.16, 0.3))]
+    assert stability.check_points(design, "tt") == [(0.1298, 1), (0.1446, 1), (0.23, 2), (0.265, 2), (0.3, 2)]
+    assert stability.winning_stretches(design, "ff_hot")[0] is None
+    assert stability.check_points(design, "ff_hot") == [(0.2, 2), (0.25, 2), (0.3, 2)]
+
+
+def test_segment_that_wins_twice_fails():
+    # lines that stop 50 mV above their knee leave both outputs at zero from 0.19 V, where segment 1 wins again
+    design = straight_design({"tt": -0.01})
+    design.curves["tt"] = types.SimpleNamespace(current=lambda above: 1e-6 * (above + 0.01) * (0 < above + 0.01 < 0.05))
+    with pytest.raises(ValueError, match="more than one stretch"):
+        stability.winning_stretches(design, "tt")

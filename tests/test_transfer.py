@@ -4,7 +4,7 @@ import types
 import numpy as np
 import pytest
 
-from hyadb import emit, ngspice, pwl, sizing, transfer
+from hyadb import emit, ngspice, pwl, transfer
 from hyadb.transfer import LIMIT
 
 
@@ -33,18 +33,18 @@ def test_segment_slopes_and_knees_from_imon(design, sweep, record_property):
     assert transfer.segment_faults(fits) == []
 
 
-def test_winning_segment_against_the_sized_copy_errors(design, sweep):
-    # each segment's own output, fitted like imon, against the g_ds tables' slope and knee at tt
-    fits = transfer.segment_fits(sweep, design, own=True)
-    for number, (fit, (slope, knee)) in enumerate(zip(fits, design.copy_errors["tt"]), 1):
-        assert fit.slope_error == pytest.approx(slope, abs=0.5), (number, fit.slope_error, slope)
-        assert fit.knee_error == pytest.approx(knee, abs=0.5), (number, fit.knee_error, knee)
+def test_winning_segment_against_the_sized_generator(design, sweep):
+    # each segment's own output and the sizing's own model of it, both fitted over the sweep's regions
+    outputs, _ = transfer.modelled(design, sweep.vctrl)
+    own = transfer.segment_fits(sweep, design, sweep.inputs)
+    sized = transfer.segment_fits(sweep, design, outputs)
+    assert transfer.model_faults(own, sized) == []
 
 
 def test_sweep_spans_the_design_and_follows_every_segment(design, sweep):
     assert sweep.vctrl[0] == pytest.approx(design.span[0], abs=1e-9)
     assert sweep.vctrl[-1] == pytest.approx(design.span[1], abs=1e-9)
-    assert np.all(sweep.imon > 0) and np.all(np.diff(sweep.i_a) > 0)
+    assert np.all(sweep.imon > 0) and np.all(np.diff(sweep.imon) > 0)
     assert [region[0] < region[-1] for region in transfer.winning_regions(sweep.inputs)] == [True] * 6
 
 
@@ -118,53 +118,79 @@ def test_worst_that_is_not_a_number_fails():
         transfer.holds(garbled)
 
 
-# ANALYTIC CURVE
+# ANALYTIC CURVE AND SIZED GENERATOR
+
+def straight_curve(knee):
+    # a unit segment that is exactly 1 uA/V from knee volts above its tap
+    return types.SimpleNamespace(current=lambda above: 1e-6 * max(above - knee, 0.0))
+
 
 def fake_design():
+    # S = 1 uA/V from 0.1 V, so x = 0 nA to 200 nA over the span. The lines
+    # 1/2 (x + 20 nA) and 2 (x - 40 nA) cross zero at 0.08 V and 0.14 V and
+    # each other at x = 60 nA, and both first points lie 20 mV above the knee.
     law = types.SimpleNamespace(slopes=np.array([0.5, 2.0]), offsets=np.array([-20e-9, 40e-9]),
-                                ratios=((1, 2), (2, 1)))
-    return types.SimpleNamespace(law=law, control_curve=(np.array([0.1, 0.5]), np.array([0.0, 100e-9])),
-                                 pedestal=60e-9, segment_count=2)
+                                ratios=((1, 2), (2, 1)), breakpoints=np.array([0.0, 60e-9, 200e-9]))
+    return types.SimpleNamespace(law=law, control_curve=(np.array([0.1, 0.3]), np.array([0.0, 200e-9])),
+                                 span=(0.1, 0.3), slope=1e-6, segment_count=2, taps=[0.09, 0.15],
+                                 curves={"tt": straight_curve(-0.01), "ff_hot": straight_curve(-0.02)})
 
 
 def test_analytic_curve_by_hand():
-    # vctrl 0.3 V is I_IN 50 nA: 0.5 * 70 nA = 35 nA against 2 * 10 nA; at 0.5 V, 60 nA against 2 * 60 nA
+    # vctrl 0.2 V is x = 100 nA: 1/2 of 120 nA against 2 * 60 nA; at 0.14 V, 1/2 of 60 nA against nothing
     design = fake_design()
-    assert transfer.analytic(design, [0.3, 0.5]) == pytest.approx([35e-9, 120e-9], rel=1e-12)
+    assert transfer.analytic(design, [0.2, 0.14]) == pytest.approx([120e-9, 30e-9], rel=1e-12)
     with pytest.raises(ValueError, match="control curve"):
-        transfer.analytic(design, [0.09, 0.3])
+        transfer.analytic(design, [0.09, 0.2])
     with pytest.raises(ValueError, match="control curve"):
-        transfer.analytic(design, [0.3, 0.51])
+        transfer.analytic(design, [0.2, 0.31])
 
 
+def test_sized_generator_by_hand():
+    # At tt the lines start 10 mV below their taps, as the law has them, so the
+    # generator is the law. At ff_hot they start 20 mV below, and every line
+    # carries 10 nA more: at 0.2 V, 1/2 of 130 nA against 2 * 70 nA.
+    design = fake_design()
+    outputs, winner = transfer.modelled(design, [0.2, 0.14])
+    assert outputs == pytest.approx(np.array([[60e-9, 30e-9], [120e-9, 0.0]]), rel=1e-9, abs=1e-18)
+    assert winner == pytest.approx(transfer.analytic(design, [0.2, 0.14]), rel=1e-9)
+    _, hot = transfer.modelled(design, [0.2], "ff_hot")
+    assert hot == pytest.approx([140e-9], rel=1e-9)
 
-def test_sized_generator_keeps_the_copy_errors_asked_for(design):
-    # At segment 4's middle the knee error k moves its output by -4/3 * X0 * k / 100
-    # with X0 the offset follower's current, and without copy errors the
-    # generator is the law.
-    middle = design.points["segment4"]
-    (p, q), (_, knee) = design.law.ratios[3], design.copy_errors["tt"][3]
-    offset = sizing.follower_current(design.ctrl, design.taps[3], "tt")
-    bare = transfer.modelled(design, [middle], keep=())[0]
-    kneed = transfer.modelled(design, [middle], keep=("knee",))[0]
-    assert kneed - bare == pytest.approx(-p / q * offset * knee / 100, rel=1e-6)
-    assert bare == pytest.approx(transfer.analytic(design, [middle])[0], rel=0.005)
-    assert transfer.modelled(design, [middle])[0] != kneed
+
+@pytest.mark.parametrize("vctrl, corner, words", [
+    ([0.2], "ss_cold", "no line curve"),
+    ([0.09], "tt", "within the span"),
+    ([0.2, 0.31], "tt", "within the span"),
+    ([0.2, math.nan], "tt", "finite"),
+    ([], "tt", "finite"),
+])
+def test_sized_generator_refuses_what_it_cannot_model(vctrl, corner, words):
+    with pytest.raises(ValueError, match=words):
+        transfer.modelled(fake_design(), vctrl, corner)
+
+
+@pytest.mark.parametrize("currents", [[1e-9, 0.0, 2e-9], [1e-9, math.nan], [], [1e-9, -2e-9]])
+def test_copy_model_refuses_a_garbled_curve(currents):
+    with pytest.raises(ValueError, match="positive"):
+        transfer.with_copy(None, currents)
+
 
 # SEGMENT FITS
 
-def synthetic_sweep(first=(0.52, 39.2e-9), second=(2.0, 100e-9), points=101):
-    i_a = np.linspace(50e-9, 150e-9, points)
-    inputs = np.array([slope * np.maximum(i_a - knee, 0.0) for slope, knee in (first, second)])
-    return transfer.Sweep(vctrl=np.linspace(0.1, 0.3, points), imon=inputs.max(axis=0), i_a=i_a, inputs=inputs)
+def synthetic_sweep(first=(0.52e-6, 0.0796), second=(2.0e-6, 0.14), points=101):
+    vctrl = np.linspace(0.1, 0.3, points)
+    inputs = np.array([slope * np.maximum(vctrl - knee, 0.0) for slope, knee in (first, second)])
+    return transfer.Sweep(vctrl=vctrl, imon=inputs.max(axis=0), inputs=inputs)
 
 
 def test_segment_fit_by_hand():
-    # the design asks 1/2 with its knee at 60 - 20 = 40 nA of I_A, the sweep
-    # holds 0.52 and 39.2 nA: +4.00% of slope and -2.00% of knee
+    # the design asks 1/2 uA/V crossing zero at 0.08 V, the sweep holds 0.52
+    # uA/V crossing at 0.0796 V: +4.00% of slope, and -0.4 mV of the 20 mV at
+    # the first point is -2.00% of knee
     fits = transfer.segment_fits(synthetic_sweep(), fake_design())
-    assert fits[0].slope == pytest.approx(0.52, rel=1e-9)
-    assert fits[0].knee == pytest.approx(39.2e-9, rel=1e-9)
+    assert fits[0].slope == pytest.approx(0.52e-6, rel=1e-9)
+    assert fits[0].knee == pytest.approx(0.0796, rel=1e-9)
     assert fits[0].slope_error == pytest.approx(4.0, abs=1e-6)
     assert fits[0].knee_error == pytest.approx(-2.0, abs=1e-6)
     assert fits[1].slope_error == pytest.approx(0.0, abs=1e-6)
@@ -172,14 +198,27 @@ def test_segment_fit_by_hand():
 
 
 def test_segment_fit_takes_the_middle_half_of_its_region():
-    # Segment 1 wins up to 0.52 (I - 39.2) = 2 (I - 100), I_A = 179.616 / 1.48 =
-    # 121.36 nA, so 50 to 121 nA on the 1 nA grid, and its middle half is 67.75
-    # to 103.25 nA, 36 points. Segment 2 wins 122 to 150 nA, whose middle half
-    # 129 to 143 nA holds 15 points.
+    # Segment 1 wins up to 0.52 (v - 0.0796) = 2 (v - 0.14), v = 0.238608 /
+    # 1.48 = 0.16122 V, so 0.100 V to 0.160 V on the 2 mV grid, and its middle
+    # half 0.115 V to 0.145 V holds 15 points. Segment 2 wins 0.162 V to
+    # 0.300 V, whose middle half 0.1965 V to 0.2655 V holds 34 points.
     sweep = synthetic_sweep()
     regions = transfer.winning_regions(sweep.inputs)
-    assert sweep.i_a[regions[0][-1]] == pytest.approx(121e-9) and sweep.i_a[regions[1][0]] == pytest.approx(122e-9)
-    assert [fit.points for fit in transfer.segment_fits(sweep, fake_design())] == [36, 15]
+    assert sweep.vctrl[regions[0][-1]] == pytest.approx(0.160) and sweep.vctrl[regions[1][0]] == pytest.approx(0.162)
+    assert [fit.points for fit in transfer.segment_fits(sweep, fake_design())] == [15, 34]
+
+
+def test_segment_fit_of_each_output():
+    # imon is the winner, so segment 1's own output fits as imon does, while a
+    # row of outputs with segment 2 at 2.04 uA/V gives +2.00% of slope there
+    sweep = synthetic_sweep()
+    design = fake_design()
+    own = transfer.segment_fits(sweep, design, sweep.inputs)
+    assert own[0].slope_error == pytest.approx(4.0, abs=1e-6) and own[1].slope_error == pytest.approx(0.0, abs=1e-6)
+    steeper = synthetic_sweep(second=(2.04e-6, 0.14)).inputs
+    assert transfer.segment_fits(sweep, design, steeper)[1].slope_error == pytest.approx(2.0, abs=1e-6)
+    with pytest.raises(ValueError, match="one row per segment"):
+        transfer.segment_fits(sweep, design, sweep.inputs[:1])
 
 
 def test_winner_in_both_orders():
@@ -211,7 +250,7 @@ def test_falling_or_garbled_fit_fails():
 
 
 def fit(slope_error, knee_error):
-    return transfer.SegmentFit(1.0, 1e-7, slope_error, knee_error, 10)
+    return transfer.SegmentFit(1e-6, 0.1, slope_error, knee_error, 10)
 
 
 @pytest.mark.parametrize("slope, knee, faults", [
@@ -227,18 +266,38 @@ def test_segment_fit_that_is_not_a_number_fails():
         transfer.segment_faults([fit(math.nan, 0.0)])
 
 
+@pytest.mark.parametrize("own, sized, faults", [
+    ((1.49, -2.0), (1.0, -2.49), 0), ((1.0, -2.49), (1.49, -2.0), 0),
+    ((1.51, -2.0), (1.0, -2.0), 1), ((1.0, -2.0), (1.51, -2.0), 1),
+    ((1.0, -2.51), (1.0, -2.0), 1), ((1.0, -2.0), (1.0, -2.51), 1),
+    ((1.51, -2.51), (1.0, -2.0), 2),
+])
+def test_model_bound_just_past_the_limit_in_both_orders(own, sized, faults):
+    assert len(transfer.model_faults([fit(*own)], [fit(*sized)])) == faults
+
+
+def test_model_comparison_of_garbled_fits_fails():
+    with pytest.raises(ValueError, match="against"):
+        transfer.model_faults([fit(0.0, 0.0)], [fit(0.0, 0.0), fit(0.0, 0.0)])
+    with pytest.raises(ValueError, match="finite"):
+        transfer.model_faults([fit(0.0, 0.0)], [fit(0.0, math.nan)])
+
+
 # DECK AND PARSER
 
 SPAN = (0.1, 0.11)
+HOLD = transfer.HOLD
 
 
-def output_row(vctrl, values):
-    return " ".join(f"{vctrl:.8e} {value:.8e}" for value in values)
+def output_row(time, vctrl, values):
+    return " ".join(f"{value:.8e}" for value in (time, vctrl, *values))
 
 
 def good_text(segments=2):
-    return "\n".join(output_row(v, [-4e-9, 7.7e-8] + [3e-9] * segments)
-                     for v in transfer.sweep_points(SPAN)) + "\n"
+    points = transfer.sweep_points(SPAN)
+    rows = [output_row(0.0, points[0], [-4e-9] + [3e-9] * segments)]
+    rows += [output_row((k + 1) * HOLD, v, [-4e-9] + [3e-9] * segments) for k, v in enumerate(points)]
+    return "\n".join(rows) + "\n"
 
 
 def test_sweep_points_cover_the_span():
@@ -250,32 +309,40 @@ def test_sweep_points_cover_the_span():
             transfer.sweep_points(span)
 
 
+def test_staircase_by_hand():
+    assert transfer.staircase([0.1, 0.102, 0.104], 1e-3) == \
+        "0 0.100000  1000u 0.100000  1001u 0.102000  2000u 0.102000\n+ 2001u 0.104000"
+
+
 def test_parser_reads_every_column():
     sweep = transfer.parse(good_text(), SPAN, 2)
-    assert sweep.vctrl.size == 6 and sweep.inputs.shape == (2, 6)
-    assert sweep.imon == pytest.approx([4e-9] * 6) and sweep.i_a == pytest.approx([7.7e-8] * 6)
+    assert sweep.vctrl.tolist() == pytest.approx(transfer.sweep_points(SPAN).tolist())
+    assert sweep.inputs.shape == (2, 6) and sweep.inputs == pytest.approx(np.full((2, 6), 3e-9))
+    assert sweep.imon == pytest.approx([4e-9] * 6)
 
 
 @pytest.mark.parametrize("damage, words", [
     (lambda text: "", "holds 0 rows"),
-    (lambda text: text.split("\n", 1)[1], "holds 5 rows"),
+    (lambda text: text.split("\n", 1)[1], "holds 6 rows"),
     (lambda text: text.replace("3.00000000e-09\n", "\n", 1), "columns"),
-    (lambda text: text.replace("7.70000000e-08", "nan", 1), "not finite"),
-    (lambda text: text.replace("7.70000000e-08", "7.7e-08x", 1), "not a number"),
-    (lambda text: "Index   vctrl   i(vimon)\n" + text, "columns"),
+    (lambda text: text.replace("-4.00000000e-09", "nan", 1), "not finite"),
+    (lambda text: text.replace("-4.00000000e-09", "-4e-09x", 1), "not a number"),
+    (lambda text: "time v(vctrl) i(vimon)\n" + text, "columns"),
     (lambda text: text.replace("1.00000000e-01", "1.50000000e-01"), "vctrl"),
+    (lambda text: text.replace("2.00000000e-03", "2.50000000e-03"), "time"),
 ])
 def test_garbled_sweep_fails(damage, words):
     with pytest.raises(ValueError, match=words):
         transfer.parse(damage(good_text()), SPAN, 2)
 
 
-def test_deck_probes_the_master_and_every_wta_input(design):
+def test_deck_probes_every_wta_input(design):
     netlist = emit.assembled(design)
     text = transfer.deck(netlist, "tt", design.span, design.segment_count)
-    assert "@m.xdut.xctrl.xmaster.msky130_fd_pr__nfet_01v8_lvt[id]" in text
-    assert "@m.xdut.xwta.xm1_6.msky130_fd_pr__nfet_01v8_lvt[id]" in text
-    assert "dc vctrl 0.100000 0.510000 0.002000" in text
+    count = transfer.sweep_points(design.span).size
+    assert "@m.xdut.xwta.xm1_6.msky130_fd_pr__nfet_01v8_lvt[id]" in text and "xctrl" not in text
+    assert f"VCTRL vctrl 0 pwl(0 {design.span[0]:.6f}" in text
+    assert f"tran 1000u {count * 1000}u" in text and "\ndc " not in text
     assert "VIMON imon 0 0.6" in text and "VINP inp 0 0.7" in text and "VINN inn 0 0.7" in text
     with pytest.raises(ValueError, match="nokit"):
         transfer.deck(netlist, "nokit", design.span, design.segment_count)
