@@ -128,28 +128,32 @@ def test_bench_winners_match_the_design(design):
 
 # SEGMENT OF THE SEGMENT BENCH
 
-SEGMENT_VALUE = re.compile(r"^let (start|stop|offset) = (\S+)\s*$", re.M)
-SEGMENT_SLOPE = re.compile(r"^let slope = (\d+) / (\d+)\s*$", re.M)
+SEGMENT_VALUE = re.compile(r"^let (tap_voltage|line_slope|knee|first|last) = (\S+)\s*$", re.M)
+SEGMENT_FINGERS = re.compile(r"^let fingers = (\d+) / (\d+)\s*$", re.M)
 SEGMENT_CELL = re.compile(r"^XDUT .* (vga_seg(\d+))\s*$", re.M)
+SEGMENT_NAMES = {"tap_voltage", "line_slope", "knee", "first", "last"}
 
 
 def bench_segment(text=None):
-    """Segment number, start, stop and offset in A, and slope fingers of the segment bench."""
+    """Segment number, its design values (V and A/V) and its output and diode fingers, from the segment bench."""
     text = text if text is not None else (ROOT / "benches/seg.sp").read_text()
-    values = {name: spice_number(value) for name, value in SEGMENT_VALUE.findall(text)}
-    slopes, cells = SEGMENT_SLOPE.findall(text), SEGMENT_CELL.findall(text)
-    if set(values) != {"start", "stop", "offset"} or len(slopes) != 1 or len(cells) != 1:
-        raise ValueError("the segment bench must set start, stop, offset and slope once and name one vga_segK")
-    return int(cells[0][1]), values, tuple(int(n) for n in slopes[0])
+    found = SEGMENT_VALUE.findall(text)
+    values = {name: spice_number(value) for name, value in found}
+    fingers, cells = SEGMENT_FINGERS.findall(text), SEGMENT_CELL.findall(text)
+    if len(found) != len(SEGMENT_NAMES) or set(values) != SEGMENT_NAMES or len(fingers) != 1 or len(cells) != 1:
+        raise ValueError("the segment bench must set " + ", ".join(sorted(SEGMENT_NAMES))
+                         + " and fingers once and name one vga_segK")
+    return int(cells[0][1]), values, tuple(int(n) for n in fingers[0])
 
 
 def check_bench_segment(design, text=None):
-    number, values, slope = bench_segment(text)
+    number, values, fingers = bench_segment(text)
     k = number - 1
-    expected = {"start": design.pedestal + design.law.breakpoints[k],
-                "stop": design.pedestal + design.law.breakpoints[k + 1],
-                "offset": design.pedestal + design.law.offsets[k]}
-    assert slope == design.law.ratios[k], (slope, design.law.ratios[k])
+    cells = design.segments[k]
+    ends = [design.span[0] + bound / design.slope for bound in design.law.breakpoints]
+    expected = {"tap_voltage": design.taps[k], "line_slope": design.slope, "knee": design.knee,
+                "first": ends[k], "last": ends[k + 1]}
+    assert fingers == (cells["out_count"], cells["diode_count"]), (fingers, cells)
     for name, value in expected.items():
         assert values[name] == pytest.approx(value, rel=1e-3), (name, values[name], value)
 
@@ -160,14 +164,16 @@ def test_segment_bench_matches_the_design(design):
 
 def test_segment_bench_just_off_fails(design):
     text = (ROOT / "benches/seg.sp").read_text()
-    start = re.search(r"^let start = (\S+)$", text, re.M).group(1)
-    moved = text.replace(f"let start = {start}", f"let start = {spice_number(start) * 1.002:.6e}")
+    first = re.search(r"^let first = (\S+)$", text, re.M).group(1)
+    moved = text.replace(f"let first = {first}", f"let first = {spice_number(first) * 1.002:.6g}")
     with pytest.raises(AssertionError):
         check_bench_segment(design, moved)
+    fingers = re.search(r"^let fingers = (\d+) / (\d+)$", text, re.M)
+    swapped = text.replace(fingers.group(0), f"let fingers = {fingers.group(2)} / {fingers.group(1)}")
     with pytest.raises(AssertionError):
-        check_bench_segment(design, text.replace("let slope = 4 / 3", "let slope = 3 / 4"))
+        check_bench_segment(design, swapped)
     with pytest.raises(ValueError):
-        bench_segment(text.replace("let offset", "let knee"))
+        bench_segment(text.replace("let knee =", "let bend ="))
 
 
 def test_bench_winners_just_off_fail():
@@ -196,11 +202,15 @@ def test_garbled_or_missing_winner_line_fails(text):
 
 def test_segment_errors_against_hand_calculation():
     figures = run_deck("seg.sp", STANDIN / "vga_seg4.spice")
-    slope, offset, leak = 1.36, 0.95 * 128.82, 2.0
-    knee = offset - leak / slope
-    assert figures["slope_err_pct"][0] == pytest.approx(100 * (slope / (4 / 3) - 1), abs=0.1)
-    assert figures["bp_err_pct"][0] == pytest.approx(100 * (knee / 128.82 - 1), abs=0.3)
-    assert figures["idle_na"][0] == pytest.approx(leak, abs=0.01)
+    _, values, (out_count, diode_count) = bench_segment()
+    gain, knee, leak = 1.36 * 367.421e-9, -0.010, 0.5e-9
+
+    # the straight line through the read points carries the 0.5 nA, which moves its zero down
+    measured_knee = knee - leak / gain
+    assert figures["slope_err_pct"][0] == pytest.approx(
+        100 * (gain / (out_count / diode_count * values["line_slope"]) - 1), abs=0.05)
+    assert figures["knee_err_mv"][0] == pytest.approx(1000 * (measured_knee - values["knee"]), abs=0.05)
+    assert figures["idle_na"][0] == pytest.approx(1e9 * leak, abs=0.001)
 
 
 # FIGURE PARSER
