@@ -128,6 +128,8 @@ LINE_KEYS = ("source_w", "source_l", "source_count", "sink_w", "sink_l")
 MIRROR = Fet("pfet_01v8_lvt", 1, 1.0, 4.0)
 SINK = Fet("nfet_01v8_lvt", 1, 1.0, 4.0)
 EXACT = 0.01                      # relative, a copy ratio of whole fingers
+SOURCE_STEPS = (0.0, 0.01, -0.01, 0.02, -0.02, 0.03, -0.03)   # V, tried on the reference follower's source
+TAP_CLEARANCE = 0.005             # V between the reference tap and a control tap
 
 
 def check_legal(*devices):
@@ -182,13 +184,21 @@ def size_bias(taps, currents=None, reference=25e-9, reference_source=0.2, string
     device = follower_size or Fet(NATIVE, 1, FINGER, 0.905)
     check_legal(device, mirror, sink)
     line = {key: (line or lineform.CELL)[key] for key in LINE_KEYS}
-    resistor = resistor_for(reference_source / reference, resistor_width)
     diode = mirror
     drain = diode_drain(corner, diode)
-    reference_tap = follower.gate_for(reference, resistor.value, corner, device.width, device.length, drain)
-    reference_tap = round(reference_tap / 0.001) * 0.001
-    if any(abs(reference_tap - t) < 0.005 for t in taps):
-        raise ValueError(f"reference tap {reference_tap:.3f} V falls on a control tap")
+
+    # The string holds the reference tap between the control taps, so where it
+    # falls on one the follower's resistor is stepped until it clears them.
+    for step in SOURCE_STEPS:
+        resistor = resistor_for((reference_source + step) / reference, resistor_width)
+        reference_tap = follower.gate_for(reference, resistor.value, corner, device.width, device.length, drain)
+        reference_tap = round(reference_tap / 0.001) * 0.001
+        if all(abs(reference_tap - t) >= TAP_CLEARANCE for t in taps):
+            break
+    else:
+        raise ValueError(f"the reference tap falls within {TAP_CLEARANCE * 1e3:g} mV of a control tap for every "
+                         f"reference source from {reference_source + min(SOURCE_STEPS):g} V to "
+                         f"{reference_source + max(SOURCE_STEPS):g} V")
 
     units = {name: _fingers(currents[name] / reference) for name in SOURCED}
     feed, diode_fingers, copy = _sink_ratio(currents["ibp"], reference)

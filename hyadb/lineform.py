@@ -165,12 +165,12 @@ def stack_for(target_pct, current, width=1.0, length=8.0, most=16):
 # mirror fingers. The segment template takes these with the finger counts.
 
 CELL = dict(native_w=32.0, native_l=0.905, native_nf=8, res_w=0.35, res_l=55.0, res_sections=4,
-            shunt_w=2.0, shunt_l=4.0, shift_w=1.0, shift_l=8.0, source_w=1.0, source_l=8.0, source_count=8,
+            shunt_w=2.0, shunt_l=4.0, shift_w=1.0, shift_l=8.0, source_w=2.0, source_l=8.0, source_count=8,
             sink_w=1.0, sink_l=8.0, p_w=4.0, p_l=8.0)
 LINE_BIAS = 20e-9             # A, JB into FB's drain
 SHIFT_DIODES = 2              # JL diodes in the bias cell, so JL carries JB / 2
-NATIVE_FINGER = 4.0           # um, one native finger
-NATIVE_STEP = 8               # native fingers added at a time
+NATIVE_FINGERS = 8            # fingers of FA and of FB
+NATIVE_FINGER_WIDTHS = (4.0, 5.0, 6.0, 8.0)   # um, finger widths of the legal-size scan
 
 # One unit segment (1/1) per tap, vctrl ramped. A dc sweep under the kit's
 # start-up solves each point afresh and lands on false solutions, so vctrl
@@ -179,7 +179,7 @@ TAPS = (0.10, 0.40)           # V
 RAMP = 60e-3                  # s
 RAMP_TOP = 0.65               # V
 RAMP_STEPS = 650
-READ = (0.08, 0.16)           # V above the tap, where the knee and slope are read
+READ = (0.05, 0.10)           # V above the tap, where the knee and slope are read
 
 
 def stack_rows(name, drain, gate, source, body, model, width, length, count):
@@ -199,16 +199,16 @@ def bias_rows(cell, current):
     return rows
 
 
-def characterisation_deck(cell, corner, scale, node):
-    """Unit segments of cell at TAPS, outputs held at node, JB at scale times its tt value."""
+def characterisation_deck(cell, corner, scale, node, taps=TAPS):
+    """Unit segments of cell at taps, outputs held at node, JB at scale times its tt value."""
     models, vdd = corner_setup(corner)
     unit = render("vga_seg.spice.j2", seg={**cell, "diode_count": 1, "out_count": 1}, name="vga_line_unit")
     rows = ["* line cell characterisation", *models, unit, f"VDD vdd 0 {vdd:g}",
             f"VC vctrl 0 pwl(0 0 {RAMP:g} {RAMP_TOP:g})", *bias_rows(cell, LINE_BIAS * scale)]
-    for k, tap in enumerate(TAPS, 1):
-        rows += [f"VT{k} t{k} 0 {tap:g}", f"VO{k} o{k} 0 {node:g}", f"XL{k} vdd 0 vctrl t{k} jbg jlg o{k} vga_line_unit"]
+    for k, tap in enumerate(taps, 1):
+        rows += [f"VT{k} t{k} 0 {tap:.6f}", f"VO{k} o{k} 0 {node:g}", f"XL{k} vdd 0 vctrl t{k} jbg jlg o{k} vga_line_unit"]
     vectors = []
-    for k in range(1, len(TAPS) + 1):
+    for k in range(1, len(taps) + 1):
         vectors += [f"i(vo{k})", f"v(xl{k}.x)-v(xl{k}.a)", f"v(xl{k}.y)", f"v(xl{k}.x)"]
     rows += [".option abstol=1e-15", ".control", "set wr_singlescale", f"tran {RAMP / RAMP_STEPS:g} {RAMP:g}",
              "linearize", "wrdata line.txt v(vctrl) " + " ".join(vectors), ".endc", ".end"]
@@ -219,6 +219,7 @@ def characterisation_deck(cell, corner, scale, node):
 class Curve:
     """A unit segment's output against vctrl less its tap, at one corner, for each characterised tap."""
     corner: str
+    taps: tuple               # V
     gates: tuple              # vctrl, V
     currents: tuple           # per tap, A
     follower_vds: tuple       # per tap, FA's V_DS
@@ -228,9 +229,9 @@ class Curve:
     def current(self, above, tap_index=None):
         """Output at vctrl less the tap of above, in A, from the lowest tap whose ramp reaches it."""
         if tap_index is None:
-            tap_index = 0 if np.min(above) >= -TAPS[0] else len(TAPS) - 1
+            tap_index = 0 if np.min(above) >= -self.taps[0] else len(self.taps) - 1
         gates = np.asarray(self.gates)
-        return np.interp(np.asarray(above, dtype=float) + TAPS[tap_index], gates,
+        return np.interp(np.asarray(above, dtype=float) + self.taps[tap_index], gates,
                          np.asarray(self.currents[tap_index]), left=0.0)
 
     def knee_and_slope(self, tap_index=0, read=READ):
@@ -238,14 +239,14 @@ class Curve:
         low, high = (float(self.current(above, tap_index or 0)) for above in read)
         slope = (high - low) / (read[1] - read[0])
         if not slope > 0:
-            raise ValueError(f"{self.corner}: the line at tap {TAPS[tap_index]:g} V does not rise between "
+            raise ValueError(f"{self.corner}: the line at tap {self.taps[tap_index]:g} V does not rise between "
                              f"{read[0]:g} V and {read[1]:g} V above it")
         return read[0] - low / slope, slope
 
     def _first(self, current, tap_index=0):
         currents = np.asarray(self.currents[tap_index])
         if not currents.max() >= current:
-            raise ValueError(f"{self.corner}: the line at tap {TAPS[tap_index]:g} V never reaches {current:g} A")
+            raise ValueError(f"{self.corner}: the line at tap {self.taps[tap_index]:g} V never reaches {current:g} A")
         return int(np.argmax(currents >= current))
 
     def follower_drop(self, gate, current, fingers=1):
@@ -263,13 +264,14 @@ class Curve:
         return float(drain - (gate - gate_source))
 
 
-def read_curve(text, corner, taps=len(TAPS)):
+def read_curve(text, corner, taps=TAPS):
     """The characterisation's printout; a short, ragged or garbled file fails."""
     try:
         table = np.loadtxt(io.StringIO(text), ndmin=2)
     except ValueError as error:
         raise ValueError(f"{corner}: garbled line characterisation ({error})") from None
-    columns = 2 + 4 * taps
+    count = len(taps)
+    columns = 2 + 4 * count
     if table.shape[1] != columns or table.shape[0] < RAMP_STEPS // 2:
         raise ValueError(f"{corner}: line characterisation has {table.shape[1]} columns and {table.shape[0]} rows, "
                          f"expected {columns} columns and at least {RAMP_STEPS // 2} rows")
@@ -277,25 +279,30 @@ def read_curve(text, corner, taps=len(TAPS)):
     if not np.all(np.isfinite(values)):
         raise ValueError(f"{corner}: line characterisation holds a value that is not a number")
     gates = values[:, 0]
-    columns = [tuple(tuple(values[:, column + 4 * k]) for k in range(taps)) for column in range(1, 5)]
-    return Curve(corner, tuple(gates), *columns)
+    columns = [tuple(tuple(values[:, column + 4 * k]) for k in range(count)) for column in range(1, 5)]
+    return Curve(corner, tuple(taps), tuple(gates), *columns)
 
 
 @functools.lru_cache(maxsize=64)
-def _characterised(items, corner, scale, node):
+def _characterised(items, corner, scale, node, taps):
     cell = dict(items)
-    _, files = run(characterisation_deck(cell, corner, scale, node), timeout=600, outputs=("line.txt",))
-    return read_curve(files["line.txt"], corner)
+    _, files = run(characterisation_deck(cell, corner, scale, node, taps), timeout=600, outputs=("line.txt",))
+    return read_curve(files["line.txt"], corner, taps)
 
 
-def characterise(cell, corner, scale=1.0, node=0.45):
-    """Curve of cell's unit segment at a corner, JB at scale times its tt value, its output held at node."""
-    return _characterised(tuple(sorted(cell.items())), corner, round(float(scale), 4), round(float(node), 4))
+def characterise(cell, corner, scale=1.0, node=0.45, taps=TAPS):
+    """Curves of cell's unit segment at taps and a corner, JB at scale times its tt value, output held at node."""
+    taps = tuple(round(float(tap), 6) for tap in taps)
+    if not taps or any(not 0 <= tap < RAMP_TOP for tap in taps) or list(taps) != sorted(set(taps)):
+        raise ValueError(f"taps must rise from 0 V and stay below {RAMP_TOP:g} V, not {taps}")
+    return _characterised(tuple(sorted(cell.items())), corner, round(float(scale), 4), round(float(node), 4), taps)
 
 
 def native_width(area, length=None):
-    """Native width in steps of NATIVE_STEP fingers of NATIVE_FINGER that gives at least area um2 of gate."""
+    """Native width of NATIVE_FINGERS fingers, each of a scanned width, that gives at least area um2 of gate."""
     length = CELL["native_l"] if length is None else length
-    step = NATIVE_STEP * NATIVE_FINGER
-    steps = max(1, math.ceil(_positive("area", area) / (step * length) - 1e-9))
-    return steps * step, steps * NATIVE_STEP
+    for finger in NATIVE_FINGER_WIDTHS:
+        if NATIVE_FINGERS * finger * length >= _positive("area", area) - 1e-9:
+            return NATIVE_FINGERS * finger, NATIVE_FINGERS
+    raise ValueError(f"natives of {area:.0f} um2 are wider than {NATIVE_FINGERS} fingers of "
+                     f"{NATIVE_FINGER_WIDTHS[-1]:g} um")

@@ -30,7 +30,7 @@ FIGURES = {
     "bw_khz": ("bandwidth", "ac", "relative"),
     "thd_pct": ("thd", "thd", "relative"),
     "vn_in_uvrms": ("noise", "noise", "relative"),
-    "gain_sigma_db": ("gain_sigma", "mismatch", "db"),
+    "gain_sigma_db": ("gain_sigma", "mismatch", "relative"),
     "lin_err_worst_db": ("lin_err_mismatch", "mismatch", "db"),
     "area_um2": ("area", "layout", "relative"),
 }
@@ -271,7 +271,8 @@ def predict(design, corner):
     figures["thd_pct"] = thd_pct(design, corner)
     figures["vn_in_uvrms"] = vn_in_uvrms(design, corner)
     figures["gain_sigma_db"] = gain_sigma_db(design, "tt")[0]
-    figures["lin_err_worst_db"] = design.split["mismatch"]
+    # the law's own error at tt plus the mismatch term, as if both peaked at one point
+    figures["lin_err_worst_db"] = design.split["corners"]["tt"] + design.split["mismatch"]
     figures["area_um2"] = area_um2(design)
     return figures
 

@@ -33,7 +33,7 @@ def render(design):
              f"{lineform.LINE_BIAS * 1e9:g} nA, slope fingers {cell['p_w']:g}/{cell['p_l']:g}",
              ""]
     rows = []
-    drops = follower_drops(design.law, design.taps, design.slope, design.span, design.curves,
+    drops = follower_drops(design.law, design.taps, design.slope, design.span, design.span_curves,
                            [seg["diode_count"] // q for seg, (_, q) in zip(design.segments, law.ratios)])
     firsts = first_points(design)
     for k in range(design.segment_count):

@@ -46,7 +46,8 @@ class Design:
     spec: object
     core: dict
     cell: dict                # line cell sizes shared by every segment (lineform.CELL)
-    curves: dict              # corner -> lineform.Curve
+    curves: dict              # corner -> lineform.Curve at the design's taps
+    span_curves: dict         # corner -> lineform.Curve at lineform.TAPS, from which the span was chosen
     bias: object              # control.BiasSizing
     wta: dict
     segments: list            # template values of each segment
@@ -298,11 +299,23 @@ def generator_range(spec, exp_top):
     return core_sizes, range_db, exp_low, compression
 
 
-def corner_curves(cell, bias):
-    """The unit segment's curve at every corner, JB following the bias cell's reference."""
+def corner_curves(cell, bias, taps=lineform.TAPS):
+    """The unit segment's curves at taps and every corner, JB following the bias cell's reference."""
     return {corner: lineform.characterise(cell, corner, 1.0 if corner == TYPICAL else bias_scale(bias, corner),
-                                          WINNER_NODE)
+                                          WINNER_NODE, taps)
             for corner in CORNERS}
+
+
+def own_taps(cell, law, taps, slope, span):
+    """Taps moved so that each line's own knee at tt, not the characterised line's, lies on its chord.
+
+    A line's knee moves by a few mV with its tap through the natives' body
+    effect, so the taps are set from curves taken at the taps themselves, twice.
+    """
+    for _ in range(2):
+        curve = lineform.characterise(cell, TYPICAL, 1.0, WINNER_NODE, taps)
+        taps = [float(span[0] + offset / slope - curve.knee_and_slope(k)[0]) for k, offset in enumerate(law.offsets)]
+    return taps
 
 
 def tail_spec():
@@ -353,9 +366,12 @@ def size(spec):
         cell = {**cell, "native_w": width, "native_nf": fingers}
     else:
         raise ValueError("the natives' width does not settle")
+    span_curves = curves
+    taps = own_taps(cell, law, taps, slope, span)
+    curves = corner_curves(cell, control_bias(taps, core_sizes, cell), taps)
 
     design = Design(
-        spec=spec, core=core_sizes, cell=cell, curves=curves, bias=None, wta={**WTA, "cells": segments},
+        spec=spec, core=core_sizes, cell=cell, curves=curves, span_curves=span_curves, bias=None, wta={**WTA, "cells": segments},
         segments=segment_sizes(law, cell, multiples), law=law, span=span, slope=slope, knee=knee,
         exp_range=(exp_low, exp_top), range_db=range_db, compression_db=compression, taps=taps,
     )
@@ -421,7 +437,7 @@ def compensation(design):
 def generator_at(design, gate, corner):
     """Every line's current, every segment's output and the winner at one vctrl and corner, from the curves."""
     curve = design.curves[corner]
-    lines = [float(curve.current(gate - tap)) for tap in design.taps]
+    lines = [float(curve.current(gate - tap, k)) for k, tap in enumerate(design.taps)]
     outputs = [p / q * line for (p, q), line in zip(design.law.ratios, lines)]
     return lines, outputs, max(outputs)
 
@@ -543,8 +559,9 @@ def idle_leakage(design, corner="ff_hot"):
     A segment is idle where vctrl lies below its line's knee.
     """
     lines, outputs, smallest = generator_at(design, design.span[0], corner)
-    knee, _ = design.curves[corner].knee_and_slope()
-    idle = [output for output, tap in zip(outputs, design.taps) if design.span[0] - tap < knee]
+    curve = design.curves[corner]
+    idle = [output for k, (output, tap) in enumerate(zip(outputs, design.taps))
+            if design.span[0] - tap < curve.knee_and_slope(k)[0]]
     if not idle:
         raise ValueError("no segment is idle at the bottom of the span")
     return smallest, max(idle), smallest / max(idle)

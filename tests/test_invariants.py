@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from hyadb import corners, emit, headroom, invariants, tables
+from hyadb import corners, emit, headroom, invariants, stability, tables
 from hyadb.headroom import LIMIT, starved
 
 CORNERS = tuple(corners.read())
@@ -14,6 +14,20 @@ def netlist(design):
     return emit.assembled(design)
 
 
+def corner_points(design, corner):
+    """Both span ends and the middle of the stretch where each segment wins at the corner.
+
+    The knees move with temperature, by some tens of mV at the hot corners,
+    so a segment's middle at tt can lie past its hand-over there. A segment
+    that wins nowhere at the corner has no point.
+    """
+    points = {"bottom": design.span[0], "top": design.span[1]}
+    for k, stretch in enumerate(stability.winning_stretches(design, corner), 1):
+        if stretch is not None:
+            points[f"segment{k}"] = round(0.5 * sum(stretch), 4)
+    return points
+
+
 @pytest.fixture(scope="module")
 def margins(design, netlist):
     """corner -> point -> (margins of every device, supply current in uA), one ngspice run per corner."""
@@ -21,8 +35,14 @@ def margins(design, netlist):
     for point in design.points:
         everything.update(invariants.roles(netlist, point, design.segment_count)[0])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {c: pool.submit(headroom.block_margins, netlist, everything, c, design.points) for c in CORNERS}
+        runs = {c: pool.submit(headroom.block_margins, netlist, everything, c, corner_points(design, c))
+                for c in CORNERS}
         return {c: job.result() for c, job in runs.items()}
+
+
+def test_every_segment_wins_somewhere_at_every_corner(design):
+    for corner in CORNERS:
+        assert len(corner_points(design, corner)) == 2 + design.segment_count, corner
 
 
 # SIZES
@@ -106,10 +126,12 @@ def test_winning_cell_follows_the_point():
 
 def test_roles_exempt_losing_cells_and_idle_segments(netlist, design):
     judged, exempt = invariants.roles(netlist, "segment3", design.segment_count)
-    assert "xvga.xwta.xm1_3" in judged and "xvga.xseg3.xnin" in judged
+    assert "xvga.xwta.xm1_3" in judged and "xvga.xseg3.xfa" in judged and "xvga.xseg3.xjb8" in judged
     assert exempt["xvga.xwta.xm1_2"] == "losing WTA cell"
-    assert exempt["xvga.xseg4.xnin"] == "idle or passed-over segment"
-    assert "xvga.xwta.xmo" in judged and "xvga.xctrl.xfa" in judged and "xvga.xcore.xmt1" in judged
+    assert exempt["xvga.xseg4.xfa"] == "idle or passed-over segment"
+    assert exempt["xvga.xseg3.xjb1"] == "inner device of a series stack"
+    assert exempt["xvga.xbias.xpbd_1"] == "inner device of a series stack" and "xvga.xbias.xpbd_8" in judged
+    assert "xvga.xwta.xmo" in judged and "xvga.xbias.xfr" in judged and "xvga.xcore.xmt1" in judged
     assert not set(judged) & set(exempt)
 
 

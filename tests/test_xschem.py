@@ -89,8 +89,8 @@ def test_schematic_matches_hyadb_in_netgen(cell, views, drawn, tmp_path):
 
 @pytest.mark.parametrize("cell", [
     pytest.param(cell, marks=[pytest.mark.xfail(
-        strict=True, reason="the bias and control templates write no *.PININFO, so every port is drawn as iopin")]
-    ) if cell in ("vga_bias", "vga_ctrl") else cell
+        strict=True, reason="the bias template writes no *.PININFO, so every port is drawn as iopin")]
+    ) if cell == "vga_bias" else cell
     for cell in CELLS])
 def test_every_port_has_a_direction(cell, texts):
     cell = xschem.parse_cell(texts[cell], cell)
@@ -100,10 +100,10 @@ def test_every_port_has_a_direction(cell, texts):
 # COMPARISON OF A CHANGED SCHEMATIC
 
 @pytest.mark.parametrize("edit, difference, netgen", [
-    pytest.param(lambda text: text.replace("{name=PD1 L=8 W=1 ", "{name=PD1 L=8 W=2 ", 1),
+    pytest.param(lambda text: text.replace("{name=PD1 L=8 W=4 ", "{name=PD1 L=8 W=8 ", 1),
                  "vga_seg4: XPD1 differs in W", "property errors", id="changed_width"),
     pytest.param(lambda text: re.sub(r"(\{name=l1 lab=)x\}", r"\1y}", text, count=1),
-                 "vga_seg4: XNCAS connects y vcas xn vss against x vcas xn vss", "does not match",
+                 "vga_seg4: XFA connects y vctrl a vss against x vctrl a vss", "does not match",
                  id="renamed_label"),
 ])
 def test_changed_schematic_fails(views, texts, tmp_path, edit, difference, netgen):
@@ -136,7 +136,7 @@ def test_garbled_schematic_fails(views, texts, tmp_path):
     schematic = copy_cell(views, tmp_path, "vga_seg4", lambda text: "garbled\n{{{\n")
     text = xschem.netlist(schematic, tmp_path / "out", views / "xschem/xschemrc")
     found = xschem.differences(xschem.parse_cell(texts["vga_seg4"], "vga_seg4"), xschem.parse_cell(text, "vga_seg4"))
-    assert found[0].startswith("vga_seg4: 0 sky130_fd_pr__nfet_01v8_lvt against 2")
+    assert found[0].startswith("vga_seg4: 0 sky130_fd_pr__nfet_01v8_lvt against 3")
     assert any(line.startswith("vga_seg4: ports  against vdd vss") for line in found)
 
 
