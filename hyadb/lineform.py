@@ -166,7 +166,7 @@ def stack_for(target_pct, current, width=1.0, length=8.0, most=16):
 
 CELL = dict(native_w=32.0, native_l=0.905, native_nf=8, res_w=0.35, res_l=55.0, res_sections=4,
             shunt_w=2.0, shunt_l=4.0, shift_w=1.0, shift_l=8.0, source_w=2.0, source_l=8.0, source_count=8,
-            sink_w=1.0, sink_l=8.0, p_w=4.0, p_l=8.0)
+            sink_w=1.0, sink_l=8.0, p_w=8.0, p_l=8.0)
 LINE_BIAS = 20e-9             # A, JB into FB's drain
 SHIFT_DIODES = 2              # JL diodes in the bias cell, so JL carries JB / 2
 NATIVE_FINGERS = 8            # fingers of FA and of FB

@@ -21,7 +21,7 @@ set wta(bp_l) 4
 
 # vga_seg1 to vga_seg6, slope = out_count / diode_count
 set seg(count) 6
-set seg1(native_w) 40      ;# FA and FB, all fingers
+set seg1(native_w) 32      ;# FA and FB, all fingers
 set seg1(native_l) 0.905
 set seg1(native_nf) 8
 set seg1(res_w) 0.35          ;# R, res_sections in series
@@ -36,11 +36,11 @@ set seg1(source_l) 8
 set seg1(source_count) 8
 set seg1(sink_w) 1         ;# JL
 set seg1(sink_l) 8
-set seg1(p_w) 4            ;# PD and PO fingers
+set seg1(p_w) 8            ;# PD and PO fingers
 set seg1(p_l) 8
-set seg1(diode_count) 5
+set seg1(diode_count) 6
 set seg1(out_count) 1
-set seg2(native_w) 40      ;# FA and FB, all fingers
+set seg2(native_w) 32      ;# FA and FB, all fingers
 set seg2(native_l) 0.905
 set seg2(native_nf) 8
 set seg2(res_w) 0.35          ;# R, res_sections in series
@@ -55,11 +55,11 @@ set seg2(source_l) 8
 set seg2(source_count) 8
 set seg2(sink_w) 1         ;# JL
 set seg2(sink_l) 8
-set seg2(p_w) 4            ;# PD and PO fingers
+set seg2(p_w) 8            ;# PD and PO fingers
 set seg2(p_l) 8
-set seg2(diode_count) 5
-set seg2(out_count) 2
-set seg3(native_w) 40      ;# FA and FB, all fingers
+set seg2(diode_count) 3
+set seg2(out_count) 1
+set seg3(native_w) 32      ;# FA and FB, all fingers
 set seg3(native_l) 0.905
 set seg3(native_nf) 8
 set seg3(res_w) 0.35          ;# R, res_sections in series
@@ -74,11 +74,11 @@ set seg3(source_l) 8
 set seg3(source_count) 8
 set seg3(sink_w) 1         ;# JL
 set seg3(sink_l) 8
-set seg3(p_w) 4            ;# PD and PO fingers
+set seg3(p_w) 8            ;# PD and PO fingers
 set seg3(p_l) 8
-set seg3(diode_count) 6
-set seg3(out_count) 5
-set seg4(native_w) 40      ;# FA and FB, all fingers
+set seg3(diode_count) 4
+set seg3(out_count) 3
+set seg4(native_w) 32      ;# FA and FB, all fingers
 set seg4(native_l) 0.905
 set seg4(native_nf) 8
 set seg4(res_w) 0.35          ;# R, res_sections in series
@@ -93,11 +93,11 @@ set seg4(source_l) 8
 set seg4(source_count) 8
 set seg4(sink_w) 1         ;# JL
 set seg4(sink_l) 8
-set seg4(p_w) 4            ;# PD and PO fingers
+set seg4(p_w) 8            ;# PD and PO fingers
 set seg4(p_l) 8
-set seg4(diode_count) 4
-set seg4(out_count) 7
-set seg5(native_w) 40      ;# FA and FB, all fingers
+set seg4(diode_count) 5
+set seg4(out_count) 8
+set seg5(native_w) 32      ;# FA and FB, all fingers
 set seg5(native_l) 0.905
 set seg5(native_nf) 8
 set seg5(res_w) 0.35          ;# R, res_sections in series
@@ -112,11 +112,11 @@ set seg5(source_l) 8
 set seg5(source_count) 8
 set seg5(sink_w) 1         ;# JL
 set seg5(sink_l) 8
-set seg5(p_w) 4            ;# PD and PO fingers
+set seg5(p_w) 8            ;# PD and PO fingers
 set seg5(p_l) 8
-set seg5(diode_count) 1
-set seg5(out_count) 4
-set seg6(native_w) 40      ;# FA and FB, all fingers
+set seg5(diode_count) 2
+set seg5(out_count) 7
+set seg6(native_w) 32      ;# FA and FB, all fingers
 set seg6(native_l) 0.905
 set seg6(native_nf) 8
 set seg6(res_w) 0.35          ;# R, res_sections in series
@@ -131,7 +131,7 @@ set seg6(source_l) 8
 set seg6(source_count) 8
 set seg6(sink_w) 1         ;# JL
 set seg6(sink_l) 8
-set seg6(p_w) 4            ;# PD and PO fingers
+set seg6(p_w) 8            ;# PD and PO fingers
 set seg6(p_l) 8
 set seg6(diode_count) 2
 set seg6(out_count) 16
