@@ -264,7 +264,10 @@ set mirror_y [expr {$supply_top + $rail_gap(mirror) + $device(seg_mirror,half_he
 
 # JB ends: vdd on the left, y on the right
 riser [lindex $columns(JB) 0] $source_y $supply_y $stub
-riser $y_column $native_y $hop_y $stub
+
+# y rises from its track pad. The stub is wider than the natives' column metal, and one that
+# starts just above the pad (5 um fingers) leaves a metal1 notch below the spacing rule.
+riser $y_column $track(y) $hop_y $stub
 via_pad $y_column $hop_y $pad $pad
 track $y_column $jb_end $hop_y $pad
 via_pad $jb_end $hop_y $pad $pad
