@@ -8,8 +8,6 @@ from hyadb.tables import OutOfTable
 
 DEVICE = "nfet_03v3_nvt"
 STEP = 0.005             # V, gate step of the numerical gain
-TRACKING = 0.8           # least gain, as a fraction of the gain at mid span
-MID_SPAN = 0.3           # V, gate of the reference gain
 FLOOR = 0.005            # V, lowest source solved for
 
 
@@ -110,41 +108,3 @@ def gain(v, r, corner, width, length, drain, device=DEVICE, step=STEP):
     low = source(v - step, r, corner, width, length, drain, device)
     high = source(v + step, r, corner, width, length, drain, device)
     return (high - low) / (2 * step)
-
-
-def span_top(r, corner, width, length, drain, margin, reference=MID_SPAN, fraction=TRACKING,
-             device=DEVICE, ceiling=0.9, resolution=0.001):
-    """Highest gate voltage at which the follower tracks, less the margin.
-
-    The follower tracks while its source stays in the table with V_DS at or
-    above the table's floor, and its gain dV_S/dv stays at or above fraction of
-    its gain at the reference gate. The search walks up in 10 mV steps and then
-    bisects, so a gain that recovers above a first failure is not counted.
-    """
-    try:
-        least = fraction * gain(reference, r, corner, width, length, drain, device)
-    except OutOfTable as error:
-        raise OutOfTable(f"no gain at the reference gate {reference:g} V at {corner}: {error}") from None
-
-    def tracks(v):
-        try:
-            return gain(v, r, corner, width, length, drain, device) >= least
-        except OutOfTable:
-            return False
-
-    low, high = reference, None
-    while low < ceiling:
-        trial = min(low + 0.01, ceiling)
-        if not tracks(trial):
-            high = trial
-            break
-        low = trial
-    if high is None:
-        return ceiling - margin
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if tracks(middle):
-            low = middle
-        else:
-            high = middle
-    return low - margin

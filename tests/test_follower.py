@@ -2,9 +2,11 @@ import numpy as np
 import pytest
 
 from hyadb import corners, follower
-from hyadb.control import DIODE, diode_drain
+from hyadb.control import Fet, diode_drain
 from hyadb.ngspice import model_library, run
 from hyadb.tables import OutOfTable, read_wrdata
+
+DIODE = Fet("pfet_01v8_lvt", 2, 1.0, 8.0)   # a follower drain diode of two 1/8 fingers
 
 WIDTH = 1.0
 LENGTH = 0.905
@@ -88,25 +90,6 @@ def test_gain_matches(simulated):
     assert abs(model - measured) < 0.03, (model, measured)
 
 
-def simulated_top(gates, sources, drains, reference, floor, fraction=follower.TRACKING):
-    """The span top rule of the model applied to a simulated sweep."""
-    gains = np.gradient(sources, gates)
-    least = fraction * float(np.interp(reference, gates, gains))
-    for k in np.flatnonzero(gates > reference):
-        if gains[k] < least or drains[k] - sources[k] < floor:
-            return float(gates[k - 1])
-    return float(gates[-1])
-
-
-def test_span_top_matches(simulated):
-    corner, data = simulated
-    drain = diode_drain(corner, DIODE)
-    floor = follower._table(corner, LENGTH, follower.DEVICE).axes[1][0]
-    measured = simulated_top(GATES, data["diode"], data["drain"], 0.1, floor)
-    top = follower.span_top(RESISTANCE, corner, WIDTH, LENGTH, drain, 0.0, reference=0.1)
-    assert abs(top - measured) <= 0.015, (top, measured)
-
-
 # MODEL
 
 def test_gate_for_inverts_current():
@@ -120,25 +103,6 @@ def test_gain_is_below_one_and_rises_with_current():
     low = follower.gain(0.05, RESISTANCE, "tt", WIDTH, LENGTH, VDD)
     high = follower.gain(0.4, RESISTANCE, "tt", WIDTH, LENGTH, VDD)
     assert 0.4 < low < high < 1.0, (low, high)
-
-
-def test_margin_lowers_span_top():
-    drain = diode_drain("ss_cold", DIODE)
-    bare = follower.span_top(RESISTANCE, "ss_cold", WIDTH, LENGTH, drain, 0.0, reference=0.1)
-    kept = follower.span_top(RESISTANCE, "ss_cold", WIDTH, LENGTH, drain, 0.02, reference=0.1)
-    assert kept == pytest.approx(bare - 0.02)
-
-
-def test_lower_drain_lowers_span_top():
-    high = follower.span_top(RESISTANCE, "tt", WIDTH, LENGTH, 0.75, 0.0, reference=0.1)
-    low = follower.span_top(RESISTANCE, "tt", WIDTH, LENGTH, 0.65, 0.0, reference=0.1)
-    assert low < high - 0.02, (low, high)
-
-
-def test_gain_fraction_cuts_the_span():
-    strict = follower.span_top(RESISTANCE, "tt", WIDTH, LENGTH, VDD, 0.0, reference=0.3, fraction=1.02)
-    loose = follower.span_top(RESISTANCE, "tt", WIDTH, LENGTH, VDD, 0.0, reference=0.3, fraction=0.8)
-    assert strict < loose
 
 
 @pytest.mark.parametrize("gate", [0.9, 1.5, float("nan")])
