@@ -1,7 +1,7 @@
 PWL generator, line form
 ========================
 
-This is the plan of the generator that replaces the offset form of ``doc/control.rst`` (design review X2, X3 and Y3). It has been run as a cell study and as a prototype of the block with ideal bias sources, and it is not built into Hyadb's sizing or the netlists yet. The vga_seg layout script draws the line form, from sizes that the sizing does not write yet. Every figure below comes from the study script named beside it, under the kit's ngspice start-up. The corner and sampled tables of the cell and the first prototype are from commit 75da013, the crossings and ML's sizes from commit 0a71b32, and the prototype with transistor bias sources from commit 7461b27.
+This note gives the generator that replaced the offset form of ``doc/control.rst`` (design review X2, X3 and Y3), first as a plan with its cell study and block prototypes, then as it is built into Hyadb's sizing, the netlists and the segment layout (section The built block). The prototype scripts of the plan (``line_block.py``, ``line_block_bias.py``, ``line_leak.py`` and ``line_headroom.py`` under ``doc/studies``) were retired when the line form was built, and each can still be run at the commit named beside its figures. Every figure below comes from the script or run named beside it, under the kit's ngspice start-up. The corner and sampled tables of the cell and the first prototype are from commit 75da013, the crossings and ML's sizes from commit 0a71b32, and the prototype with transistor bias sources from commit 7461b27.
 
 The design
 ----------
@@ -337,8 +337,57 @@ FB's drain sits a V_GS of ML above MS's gate, at up to 1.07 V at ss_cold and 1.0
 Open before the build
 ---------------------
 
+These points were open when the plan was written. The section The built block says which of them the build settles.
+
 - The idle segments' output leak at ff_hot (design review Z1) is a property of the lvt pfet mirror at 1.2 V, not of the line. An idle slope diode settles near V_SG = 0, so its p output fingers leak about 137 pA per um of width at L = 8 um (tables, ff_hot, V_SD 0.75 V). The same fingers may carry about 10 nA per um at ss_cold before their V_SG (0.62 V) takes FA's headroom. The top segment must pass 300 nA, so its outputs hold about 30 um and leak about 4 nA at ff_hot against a 5 nA winner, whatever their finger count or length. A tenth of the winner needs a leak subtracted at each WTA input by a replica, or a larger bottom winner current. ``python3 doc/studies/line_leak.py`` (commit 9536174) ran the replica: one output finger with its gate on vdd feeds an nfet diode (1/8), and each WTA input sinks p copies of it. At ff_hot and the span bottom the idle inputs of segments 4 to 6 fell from 1.25 nA, 2.19 nA and 2.14 nA to 0.47 nA, 0.37 nA and 0.32 nA against the 5.0 nA winner, and the dc testbench moved by +0.45 dB of range and +0.05 dB of lin_err there, and by 0.01 dB or less at tt and ss_cold. Segment 2 still passes 4.0 nA at the span bottom at ff_hot, because its tap lies within a few mV of vctrl there and its line's soft knee carries current, a near tie that the sizing must keep apart by fitting the law to the lines' soft knees.
 - JB's headroom (Z6) and match (Z3), FA's headroom at ss_cold and sf (Z4, Z8) and the loop's phase margin (Z5) must be sized together when the sizing takes the line form. ML's size alone cannot hold FB's drain (Z6), and the span can move down by about 60 mV to give FA room, which with twice the slope fingers still leaves the top segment 25 mV of V_DS at sf and -20 C (design review Z8).
 - The knee less tap depends on the line current through n U_T ln(I_i / JB), so the lines bend slightly upward. The sizing must fit the law to these curves at every corner, not to straight lines, which costs about 1 dB of range in the prototype.
 - The sizing needs a model of the line at every corner. A first model from the nvt tables (FB's source where a native at the tap carries JB with 0.3 V of V_DS, FA's source where its table current meets the resistor's) was tried in this session and not kept: at tt it put the knees 11.5 mV to 17.8 mV below the taps against 7.2 mV to 8.4 mV in ngspice, with a trend across the taps five times that of ngspice, and at ss_cold FA's source left the table, whose V_SB axis ends at 0.6 V in 0.2 V steps. The nvt tables need a finer and wider V_SB axis, or the sizing takes the line's curve from an ngspice run of one line per corner, as the studies do.
 - The taps are ideal in both prototypes. They come from the present bias string, whose taps fed only gates before and do so again.
+
+The built block
+---------------
+
+``hyadb size designs/vga.toml`` now sizes the line form, and vga_ctrl is gone. The figures of the sizing below are from ``doc/sizing.txt``, and the simulated ones from ``signoff sim`` on the emitted schematic netlists, under the kit's start-up.
+
+How the sizing works:
+
+- One unit segment (1/1, the template's own devices) is run in ngspice at every corner with vctrl ramped, JB on an ideal reference scaled by the bias cell's reference at the corner, and its output held at the winner's node (``hyadb.lineform.characterise``). The curve gives the line's current, FA's V_DS and its diode node against vctrl less the tap.
+- S and the knee are read 50 mV and 100 mV above the tap at tt, where the segments work, and not at 80 mV and 160 mV as in the plan. At the plan's points the sizing took the lines 10% to 30% too steep where they win, and the hand-overs moved by up to 30 mV.
+- The law is searched in line units, x = S (vctrl - 0.10 V), with up to eight fingers a side. The span top walks down from 0.55 V in 10 mV steps until FA keeps 100 mV of V_DS at its segment's right end at every corner (its V_DSAT is near 42 mV at ss_cold, design review Z4). A slope's p and q may be repeated twice to lower its diode's current density, which the top segment takes (16/2 for 8/1).
+- Each tap is then set from curves taken at the taps themselves, twice, because a line's knee moves by a few mV with its tap through the natives' body effect.
+- The natives are sized for their equal share of the mismatch term at the nearest first point, and no further than the tail copy's own level there (3.04% at 69 mV above the bottom knee), because more area then buys nothing that shows. That gives 32/0.905 in eight fingers.
+- JB is eight pfet of 2/8 in series. With 1/8 the drain-side device kept 46 mV to 49 mV past V_DSAT at several corners against the 50 mV margin (design review Z6). The bias cell makes jbg from a stack like JB, fed by a sunk copy of its reference, and jlg from two JL-sized diodes on one more JB copy.
+- The slope mirror is drawn in 8/8 pfet fingers. With 4/8 the top segment's diode took FA's headroom, the span top fell to 0.43 V and the gain sigma over 40 samples came to 0.520 dB. With 8/8 the span top is 0.47 V.
+
+The sized block (``doc/sizing.txt``): span 0.100 V to 0.470 V, S 0.327 uA/V, knee -19.6 mV at tt, slopes 1/6, 1/3, 3/4, 8/5, 7/2 and 16/2 (8/1 repeated), taps 0.050 V to 0.381 V, first points 53 mV to 69 mV above the knees. The sizing predicts lin_err of 0.43 dB (ff_cold) to 1.24 dB (ff_hot) at the corners and a mismatch term of 1.30 dB on the worst of 40 at 3 sigma, against its 0.9 dB budget.
+
+Simulated on the schematic (``signoff sim signoff/vga.toml dc --schematic --corner tt --samples 40``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - 40 samples at tt
+   * - range_db
+     - 32.65
+     - 31.67 to 33.89
+   * - lin_err_db
+     - 0.497
+     - 0.367 to 1.284, none above 2 dB
+   * - gain_mid_db sigma
+     -
+     - 0.369 dB, against the 0.5 dB stretch row
+   * - idd_max_ua
+     - 3.91
+     - 3.66 to 4.39
+
+The gain at mid span is read at vctrl = 0.285 V, which is the hand-over from segment 3 to segment 4 for any even segment count, because the breakpoints lie evenly in x and x is linear in vctrl. So the row is read where a segment's knee is lifted most.
+
+Still open in the built block:
+
+- The idle outputs at ff_hot (design review Z1): the sizing gives 3.61 nA from the line below its knee against a 5.76 nA winner at the span bottom, a ratio of 1.60. No replica is drawn.
+- The loop of FB, ML and MS (Z5) is not checked by a test, and the crossings sf and fs (Z8) are not run on the built block.
+- The quantized law's ripple is 0.535 dB against its 0.5 dB term, because the top chord asks for a slope above 8/1.
+

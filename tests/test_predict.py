@@ -66,18 +66,12 @@ def sampled(design):
     return predict.sampled_dc(design)
 
 
-@pytest.mark.xfail(strict=True, reason="predicted 0.335 dB against 0.428 dB over 40 samples (tt), -21.7%; the sigma of "
-                                       "40 samples carries about 11% of its own spread, and the line resistor's match "
-                                       "is not counted")
 def test_gain_sigma_against_forty_samples(predicted, sampled):
     (result,) = predict.compare(predicted("tt"), {"gain_sigma_db": sampled["gain_sigma_db"]}, ["gain_sigma_db"])
     assert result.within, (f"predicted {result.predicted:.3g} dB against {result.simulated:.3g} dB "
                            f"over 40 samples")
 
 
-@pytest.mark.xfail(strict=True, reason="predicted 2.24 dB against 0.98 dB on the worst of 40 samples (tt), 1.26 dB high; "
-                                       "the sizing holds every segment at 3 sigma at its first point, where the WTA "
-                                       "still passes the segment below, and adds the law's own error at tt")
 def test_worst_sampled_lin_err_against_the_sizing(predicted, sampled):
     (result,) = predict.compare(predicted("tt"), {"lin_err_worst_db": sampled["lin_err_worst_db"]},
                                 ["lin_err_worst_db"])
