@@ -147,7 +147,7 @@ Findings of the sized block on its schematic
 Findings of the generator's line form
 -------------------------------------
 
-The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a reviewer who had no part in it, with the requirements and nothing else. The reviewer ran the plan's line cell under the kit's start-up at tt, ss_cold and ff_hot with the kit's own resistor corners, with ideal and with transistor bias sources, 40 mismatch samples at tt, supply ramps and the loop of FB, ML and MS. The cell reproduced the plan's table (knees -6.1 mV to -7.2 mV from the taps at tt, FB's least V_DS 0.067 V at ff_hot). None of the fixes below is built yet, and each stands in ``signoff/pending`` under ``hyadb:case:generator_form`` until the line form is. Z6 to Z8 are from our own runs of the prototype and its cell, after the review.
+The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a reviewer who had no part in it, with the requirements and nothing else. The reviewer ran the plan's line cell under the kit's start-up at tt, ss_cold and ff_hot with the kit's own resistor corners, with ideal and with transistor bias sources, 40 mismatch samples at tt, supply ramps and the loop of FB, ML and MS. The cell reproduced the plan's table (knees -6.1 mV to -7.2 mV from the taps at tt, FB's least V_DS 0.067 V at ff_hot). Z6 to Z8 are from our own runs of the prototype and its cell, after the review. The line form is now built (the generator notes, section The built block), and the last column says what covers each finding in the built block. What is still open stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -162,22 +162,22 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
      - At ff_hot and the span bottom, idle segments source 0.65 nA to 1.02 nA into their WTA inputs (p = 6 to 12 output fingers of 2/16), against a limit of a tenth of the 3.8 nA winner. The lines carry only pA. The leak is the output pfets' own off current, because an idle slope diode settles near V_SG = 0 while its outputs keep the full V_SD, so an idle output passes about p times 90 pA per 2/16 finger at 85 C. The plan counted only the line current.
      - high
      - Not met by sizing alone. The leak per um at ff_hot (137 pA at L = 8 um) against the current per um that the slope diode may carry at ss_cold within FA's headroom (about 10 nA at 0.62 V of V_SG) fixes the leak at about 1.4% of a segment's largest output, so the top segment leaks about 4 nA whatever its fingers (``doc/generator.rst``, Open before the build). The build must subtract a replica of the leak at each WTA input or raise the bottom winner current. In the line form's prototype (``python3 doc/studies/line_leak.py``, commit 9536174), one output finger with its gate on vdd feeding an nfet diode, copied p times into each WTA input, brought the idle inputs at ff_hot and the span bottom from 1.25 nA, 2.19 nA and 2.14 nA (segments 4 to 6) to 0.47 nA, 0.37 nA and 0.32 nA against a 5.0 nA winner, within a tenth. The block's dc testbench moved by +0.45 dB of range and +0.05 dB of lin_err at ff_hot, and by 0.01 dB or less at tt and ss_cold. The present offset form has the same mechanism (2.46 nA in cell 6, ``hyadb:case:idle_segments``).
-     - The sizing's idle-leakage check at ff_hot, written for the line form, and the dc testbench at ff_hot's span bottom; not built.
+     - Open. In the built block the sizing reports the largest output of a segment below its knee at ff_hot and the span bottom (3.61 nA against a 5.76 nA winner, a ratio of 1.60, ``doc/sizing.txt``), and the segment testbench's seg_idle row reads it on vga_seg4. No replica is drawn, and ``hyadb:case:idle_segments`` stays in ``signoff/pending``.
    * - Z2
      - The sizing holds the worst of 40 samples at 2.2 sigma, which is the expected worst of one signed figure. The dB row takes the worst over six segments and both signs. Order statistics of 40 by 6 draws of abs N(0, 1) put the median worst at 2.98 sigma. With the plan's 4.1% at the first point, the expected worst is about 1.05 dB against the 0.9 dB term.
      - high
      - ``hyadb.lineform`` holds the worst of 40 at 3 sigma, so the first point may spread by 3.5%, not 4.8%. Its prediction for the block prototype is then 1.80 dB against 1.223 dB sampled. The present sizing keeps 2.2 sigma until the line form replaces it.
-     - ``tests/test_lineform.py`` holds the prototype's prediction to its 40 samples (1 dB on the worst, 20% on the gain sigma).
+     - ``hyadb.sizing`` now holds the mismatch term at 3 sigma (``hyadb.lineform``), and ``tests/test_predict.py`` holds the predicted worst of 40 (the law's error at tt plus the mismatch term) and the gain sigma against 40 sampled dc runs of the built block.
    * - Z3
      - With a transistor JB (2/16 pfet off a shared diode, sampled sigma 3.2% to 4.1%) the knee sigma rose from 1.25 mV to 1.75 mV to 1.74 mV to 1.92 mV, above the 1.5 mV target on all six lines, and the current at the first point spread by 3.05% to 3.48% against 2.5%.
      - medium
      - JB enters each knee as n U_T times its relative error, so JB is sized to 1% or better with a long pfet in moderate to strong inversion (about 190 um2 of gate per segment for 1.5%, which the area estimate must carry), or with a larger JB. In our block prototype with transistor bias sources (commit 7461b27) JB is eight pfet of 1/8 in series, about 64 um2, and its copies spread by 1.20% to 1.28% at tt, but it then leaves saturation at the span top (Z6).
-     - The block prototype with transistor bias sources (``doc/studies/line_block_bias.py``).
+     - In the built block JB is eight pfet of 2/8 in series, in every segment and in the bias cell's diode stack (``hyadb.lineform.CELL``), and ``tests/test_control.py`` runs the bias cell's JB diode, JL feed and JL diodes. The segment testbench's seg_knee_sigma row holds the knee over 40 samples.
    * - Z4
      - FA's headroom at ss_cold was taken with the study's 16/8 slope diode. With four fingers of 2/16 the top line's diode needs 0.620 V of V_SG at 0.51 V, which leaves FA 64 mV of V_DS against 42 mV of V_DSAT, and the top line falls by 6% (0.5 dB). A three-finger diode at 130 nA leaves FA in triode.
      - medium
      - q is sized from each line's largest current at ss_cold, together with Z1.
-     - The operating-point invariant at ss_cold on the line form; not built.
+     - Built: the sizing walks the span top down until every FA keeps 100 mV of V_DS at its segment's right end at every corner, reading FA's V_DS from the corner's unit-segment curve with the segment's own diode fingers, and repeats a slope's p and q to ease its diode. With 8/8 slope fingers the span top is 0.47 V (``doc/sizing.txt``). ``tests/test_invariants.py`` holds every winning device 50 mV past V_DSAT at the seven corners, at points where each segment wins at that corner.
    * - Z5
      - The loop of FB, ML and MS keeps 22 to 35 degrees of phase margin (loop gain 38 to 358, crossing 0.66 MHz to 3.1 MHz) at tt, ss_cold and ff_hot, at both span ends, with 5 fF or 20 fF on its nodes. A 10 mV step of vctrl rang at about 2 MHz and settled in about 2 us.
      - low
@@ -187,16 +187,17 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
      - Our own run of the block prototype with transistor bias sources (``doc/studies/line_block_bias.py``, commit 7461b27): FB's drain sits a V_GS of ML above MS's gate, at up to 1.067 V at ss_cold and 1.089 V at fs and -20 C at the span top. The JB copy (eight pfet of 1/8 in series) has fallen by 1% at 0.895 V to 0.97 V of drain, so it leaves saturation at the span top at tt, tt_cold, ss_cold, ff_cold and fs at -20 C. A shorter stack moved the edge by about 10 mV only.
      - medium
      - Not met by ML's size. In the line cell, ML of 1/8, 2/2, 4/1 and 8/1 put FB's highest drain at ss_cold at 1.072 V, 1.010 V, 0.982 V and 0.961 V, but FB's least V_DS at ff_hot at 67 mV, 15 mV, 5 mV and 2 mV, because ML's and MS's V_GS together move by about 0.4 V over the corners while FB's source moves by about 0.1 V. JB must be drawn with a lower V_DSAT at the match that Z3 asks, from area, or FB's drain held by a loop of its own. Not run.
-     - The operating-point invariant on JB at the span top, with the line form; not built.
+     - Built: with JB of 2/8 fingers the drain-side device keeps its 50 mV past V_DSAT at every corner in ``tests/test_invariants.py``, where with 1/8 it kept 46 mV to 49 mV. The inner devices of a series stack are exempt from the judge, because they sit in triode by design.
    * - Z7
      - In the same run, seed 33 of 40 at tt was voided by ``1.8798e+230, 2 out of range for ^`` in the xhigh_po body expression, the failure of Y2, although the dc testbench reaches its points as a staircase.
      - medium
      - Find which resistor's terminals run away at the first operating point of that sample, and give the node a path or a node set in the testbench. Not run.
-     - The 40 sampled dc runs of the built line form under sign-off.
+     - The 40 sampled dc runs of the built block under ``signoff sim`` gave figures for every sample, seed 1 to 40. The cause was not looked for.
    * - Z8
      - Our own runs of the line cell (six lines, ideal bias sources, ``python3 doc/studies/generator_form.py``) at the crossings: at sf the top lines' FA leaves saturation at the span top, with 4 mV of V_DS at -20 C and 35 mV at 85 C. At 0.51 V and -20 C the first line's slope diode node sits at 0.499 V against 0.623 V at tt_cold, while FA's source sits at 0.496 V against 0.503 V, so the pfet diode, slow in this crossing, takes FA's headroom. The six slopes then spread by 90.5% at -20 C and 23.1% at 85 C (3.0% at tt_cold), and the top line's knee moves by 176 mV and 44 mV, which accounts for the prototype's range of 26.0 dB and 20.8 dB at sf. At sf and 85 C FB also keeps only 35 mV of V_DS. At fs the lines are sound (knees within 1 mV of each other, FA at 0.30 V of V_DS or more), so the prototype's 2.48 dB at fs and 85 C comes from outside the generator's lines.
      - high
      - Not met yet. In the prototype's own law (``python3 doc/studies/line_headroom.py``, commit c19b35a), FA's V_DS at the right end of the top segment's range is 58 mV at ss_cold, 3 mV at sf and -20 C and 21 mV at sf and 85 C. Moving the span and the taps down by 60 mV (FB's source sits above its tap at every corner, so the taps can go lower) and doubling both p and q raise it to 138 mV, 25 mV and 86 mV. At sf and -20 C FA's source follows vctrl almost exactly and the slope diode's V_SG is largest, so the top segment needs its slope diode at about a quarter of the prototype's density, fewer nA in its line (a longer R with more output fingers), or a lower span top, together with Z1 and Z4.
-     - The crossing study on the line form; not built.
+     - The crossing study is not run on the built block (``hyadb:case:crossing_sf``, ``hyadb:case:crossing_fs``).
+
 
 The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV at 60 mV above a knee, 0.086 dB per mV at 100 mV), counted the resistor's mismatch (0.53% for 0.35 by 220 um, 0.5% to 0.8% of slope sigma in the samples), and found one operating point: supply ramps of 100 us at tt, ss_cold and ff_hot, with vctrl at 0.10 V, 0.30 V and 0.51 V, ended within 0.1 nA of the slow sweep on every line. With transistor biases at ss_cold, MS kept 0.162 V of V_DS and the JB pfet 61 mV past V_DSAT. Not checked by the reviewer: the p/q of the law (the reviewer chose its own), the WTA, the core, extraction, mismatch at ss and ff, and the sf and fs corners. At ff_hot and the span bottom the two lines just above vctrl carry 1.3 nA and 3.5 nA into their inputs against a 5.0 nA winner, a near tie that the sizing must keep apart.

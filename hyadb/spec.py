@@ -59,14 +59,13 @@ class Output:
 @dataclass(frozen=True)
 class AreaSplit:
     core_um2: float
-    ctrl_um2: float
     bias_um2: float
     segments_um2: float
     wta_um2: float
 
     @property
     def total_um2(self):
-        return math.fsum((self.core_um2, self.ctrl_um2, self.bias_um2, self.segments_um2, self.wta_um2))
+        return math.fsum((self.core_um2, self.bias_um2, self.segments_um2, self.wta_um2))
 
 
 @dataclass(frozen=True)
@@ -211,9 +210,9 @@ def parse(mapping, source):
     # AREA
     area = top.table("area", ("limit_um2", "split"))
     limit_um2 = area.number("limit_um2", above=0, unit="um2")
-    cells = area.table("split", ("core_um2", "ctrl_um2", "bias_um2", "segments_um2", "wta_um2"))
+    cells = area.table("split", ("core_um2", "bias_um2", "segments_um2", "wta_um2"))
     area_split = AreaSplit(**{key: cells.number(key, least=0, unit="um2") for key in
-                              ("core_um2", "ctrl_um2", "bias_um2", "segments_um2", "wta_um2")})
+                              ("core_um2", "bias_um2", "segments_um2", "wta_um2")})
     if not _within(area_split.total_um2, limit_um2):
         area.fail("split", f"adds up to {area_split.total_um2:g} um2, above {area.key('limit_um2')}"
                            f" of {limit_um2:g} um2")

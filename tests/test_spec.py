@@ -68,7 +68,7 @@ def test_default_loads():
     assert request.supply == spec.Supply(1.2, 10, 8.5)
     assert request.output == spec.Output(2, 0.70, 20)
     assert request.area.limit_um2 == 40000
-    assert request.area.split == spec.AreaSplit(12000, 5500, 4500, 13500, 4500)
+    assert request.area.split == spec.AreaSplit(12000, 4500, 19000, 4500)
 
 
 def test_default_split_meets_its_limits():
@@ -160,7 +160,6 @@ EDGES = [
     ("gain__lin_err_split__corner_copy_db", -0.01, 0, {}),
     ("gain__lin_err_split__mismatch_db", -0.01, 0, {}),
     ("area__split__core_um2", -1, 0, {}),
-    ("area__split__ctrl_um2", -1, 0, {}),
     ("area__split__bias_um2", -1, 0, {}),
     ("area__split__segments_um2", -1, 0, {}),
     ("area__split__wta_um2", -1, 0, {}),

@@ -28,7 +28,6 @@ limit_um2 = 40000
 
 [area.split]
 core_um2 = 16000  # with its load resistors
-ctrl_um2 = 8000  # with its resistors
 bias_um2 = 6000  # with the string
-segments_um2 = 7000  # every segment together
+segments_um2 = 15000  # every segment together
 wta_um2 = 3000
