@@ -1,6 +1,8 @@
 Control converter and bias
 ==========================
 
+The line form of the generator ("PWL generator, line form") replaced the control converter vga_ctrl, its pedestal I_A, the offset followers and the segments' cascoded input copies, and ``size_ctrl`` is gone from Hyadb. This note is kept as the record of the offset form, and its figures are that form's. Of the bias cell, the string with its taps, vref and tref, the native reference follower, its pfet mirror units and the ibp mirror are still as described here, and the follower model still places the reference tap. The vcas output is gone, and the cell now also gives jbg and jlg, the bias of the segments' flipped followers ("Sizing of the block", section "Law and segments").
+
 The control converter vga_ctrl turns vctrl into the control current I_A with a native follower (nfet_03v3_nvt, body at ground) whose source drives a res_xhigh_po resistor R_c. Its drain sits on a pfet diode PA of the same finger size as the segment's offset diode POM, and a copy PC of PA feeds the cascoded nfet master diode at vgin. Each of the N offset followers has its gate on a tap t_i of the bias string, its source on its own R_c and its drain on ioff_i, where it pulls its current out of POM of segment i. All N + 1 followers and resistors are identical, so the knee of segment i falls where vctrl equals t_i, whatever the follower's V_GS and R_c are.
 
 The bias cell vga_bias holds the resistor string from vdd to vss with the taps t1 to tN, the common-mode reference vref at 0.70 V and one tap of its own (tref) for the reference follower. The reference follower is of the same kind as the control followers, with its own resistor, and its pfet diode is mirrored into every bias output. Nothing is self-biased, so no start-up circuit is needed.

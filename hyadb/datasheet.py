@@ -340,8 +340,9 @@ def values(design, limits=LIMITS, project=PROJECT):
         "vimon": condition("imon voltage", "V", typical=IMON_V),
     }
     parameters = [parameter(row, design) for row in rows(limits, project)]
-    description = (f"Linear-in-dB variable-gain amplifier with its PWL generator of {design.segment_count} segments,"
-                   f" WTA, control converter and bias, {design.spec.gain.range_db:g} dB over a control span of"
+    description = (f"Linear-in-dB variable-gain amplifier with its PWL generator of {design.segment_count} line-form"
+                   " segments (a native line from vctrl to its tap, its flipped follower and its slope mirror),"
+                   f" WTA, core and bias, {design.spec.gain.range_db:g} dB over a control span of"
                    f" {design.span[0]:.3f} V to {design.span[1]:.3f} V")
     return {"name": TOP, "description": description, "pdk": PDK, "cace_format": CACE_FORMAT, "pins": pins(design),
             "defaults": defaults, "parameters": parameters}

@@ -158,7 +158,7 @@ def test_conditions_follow_the_design(sheet, design):
     assert defaults["cload"]["typical"] == design.spec.output.load_pf == 2
     assert defaults["vin_cm"]["typical"] == design.spec.output.common_mode_v
     assert defaults["vdd"]["typical"] == design.spec.supply.vdd_v
-    assert "0.100 V to 0.510 V" in sheet["description"]
+    assert "0.100 V to 0.470 V" in sheet["description"]
 
 
 def test_corners_come_from_the_specification(sheet):

@@ -1,6 +1,6 @@
 # Hyadb
 
-Hyadb sizes linear-in-dB variable-gain amplifiers for microwatt front ends on SKY130 at 1.2 V. The gain law is a piecewise-linear exponential built from current mirrors, with a winner-take-all (WTA) cell that passes the largest segment current. The first block it proves itself on is `vga`, a differential exponential VGA with its PWL generator, WTA, control converter and bias, drawn in Magic and signed off after extraction.
+Hyadb sizes linear-in-dB variable-gain amplifiers for microwatt front ends on SKY130 at 1.2 V. The gain law is a piecewise-linear exponential built from current mirrors, with a winner-take-all (WTA) cell that passes the largest segment current. The first block it proves itself on is `vga`, a differential exponential VGA with its PWL generator of line-form segments, WTA, core and bias, drawn in Magic and signed off after extraction.
 
 ## Cells
 
@@ -10,10 +10,9 @@ Every cell is sized by Hyadb and netlisted from its templates. Sizes, the gain l
 |---|---|---|
 | vga_wta | six-input NMOS WTA II (super-source follower), shared tail, output copy into imon, common node vc | netlist, layout, testbench |
 | vga_comp | a bank of pfet capacitors on each WTA input, which keeps the winning cell's loop stable | netlist |
-| vga_seg1 to vga_seg6 | one segment each: cascoded input copy, offset copy, slope mirror of its own finger ratio | netlist, layout; vga_seg4 has the testbench |
+| vga_seg1 to vga_seg6 | one segment each, in the line form: natives FA (gate on vctrl) and FB (gate on the segment's tap) at the ends of an xhigh_po line R, FB held by a flipped follower (MS, ML, JL, and JB as a stack of pfets), and the slope mirror, p pfet output fingers on q diode fingers into the segment's WTA input | netlist, layout; vga_seg4 has the testbench |
 | vga_core | subthreshold nfet pair, tail of four vc-gated units, PMOS loads with a replica-held reference, xhigh_po loads, CMFB trimming the outputs | netlist |
-| vga_ctrl | native followers that turn vctrl and the offset taps into I_A and the offsets, I_A master | netlist |
-| vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA, the cascodes and the CMFB | netlist |
+| vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA and the CMFB, and the segments' follower bias: jbg (a diode stack like JB, fed by a sunk copy) and jlg (JL's diodes) | netlist |
 | vga | top cell | netlist and the five testbenches of the specification on the schematic; not drawn yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, which CI prints.
@@ -29,7 +28,7 @@ On a fresh machine, from a clone of this repository:
 
 ## The tool
 
-`hyadb size DESIGN` reads a design input such as `designs/vga.toml` (gain range, segment count or `auto`, linear-in-dB error limit and its split, supply budget, load, output common mode, area and its split) and writes every view of the block in a few seconds.
+`hyadb size DESIGN` reads a design input such as `designs/vga.toml` (gain range, segment count or `auto`, linear-in-dB error limit and its split, supply budget, load, output common mode, area and its split) and writes every view of the block. It runs ngspice to characterise a unit segment's line at every corner, so a run of the default design takes about a minute (61 s in our last run).
 
 | module | role | state |
 |---|---|---|
@@ -37,10 +36,10 @@ On a fresh machine, from a clone of this repository:
 | hyadb/tables.py | device tables from ngspice sweeps at the seven corners (I_D per um, gm/I_D, g_ds/I_D, V_DSAT, V_TH over V_GS, V_DS and, for the native, V_SB), drain-current noise, mismatch from 40 fixed-seed pairs, the legal-size scan, and lookup that never extrapolates | built |
 | hyadb/pwl.py | exponential target or a target through the core's compression, chords, the analytic error from the breakpoints, equation 2.14, the least-squares deviation, finger-ratio slopes and the worst-segment breakpoint search | built |
 | hyadb/core.py | gain law of the core from gm/I_D and both g_ds, its compression, and the core's sizing | built |
-| hyadb/follower.py, hyadb/control.py | native follower with body effect, sizing of the control converter and the bias cell | built |
+| hyadb/follower.py, hyadb/control.py | native follower with body effect, which places the bias cell's reference, and the sizing of the bias cell (string, taps, reference, mirrors, jbg and jlg) | built |
 | hyadb/matching.py | current sigma of a ratio pair from the tabled A_VT and gm/I_D | built |
-| hyadb/lineform.py | mismatch budget of the planned line form of the generator (`doc/generator.rst`): each line's knee, slope mirror and tail copy, the gain sigma and the worst of 40 | built for the plan; the sizing does not use it yet |
-| hyadb/sizing.py | the whole block: generator range, span, law, segments, cascode bias, branch table, error budget, ratio sigmas | built |
+| hyadb/lineform.py | the line of a unit segment characterised in ngspice at every corner (a vctrl ramp), and its matching terms: each line's knee, slope mirror and tail copy, their targets, the gain sigma and the worst of 40 | built |
+| hyadb/sizing.py | the whole block: generator range, law in line units, span, taps, natives, segments, bias, branch table, error budget, matching terms | built |
 | hyadb/rules.py, hyadb/corners.py | the grid and resistor widths that the sizing and the views share, and the one reader of the specification's corner list | built |
 | hyadb/emit.py, hyadb/xschem.py | jinja2 templates in `hyadb/templates/` for the netlists, the testbenches, `layout/params.tcl` and the datasheet, and the xschem schematic and symbol of every cell drawn from those netlists | built |
 | hyadb/report.py, hyadb/views.py | the sizing report `doc/sizing.txt`, and the writer of every view of a sized design | built |
@@ -53,14 +52,14 @@ On a fresh machine, from a clone of this repository:
 | hyadb/transfer.py | the analytic PWL error from the breakpoints against the simulated imon transfer, and each segment's slope and knee fitted from it | built |
 | hyadb/stability.py | phase margin of the WTA's winning loop, broken at its follower's gate | built |
 
-The xschem views are drawn from Hyadb's own netlists, with the kit's symbols and a lab_pin label on every pin in place of wires, and the generator note stands on the first line, inside the `v {}` header. xschem keeps the note when a view is saved, though it moves it to the header's second line. `tests/test_xschem.py` netlists every schematic with xschem in batch and holds it to Hyadb's netlist of the cell, with the ports in the same order and every instance with the same model, nodes and parameters, and netgen must match the two with no property error. The bias and control templates write no pin directions, so every port of these two cells is drawn as an iopin.
+The xschem views are drawn from Hyadb's own netlists, with the kit's symbols and a lab_pin label on every pin in place of wires, and the generator note stands on the first line, inside the `v {}` header. xschem keeps the note when a view is saved, though it moves it to the header's second line. `tests/test_xschem.py` netlists every schematic with xschem in batch and holds it to Hyadb's netlist of the cell, with the ports in the same order and every instance with the same model, nodes and parameters, and netgen must match the two with no property error. The bias template writes no pin directions, so every port of vga_bias is drawn as an iopin.
 
 The datasheet is written in CACE's format 5.2. It names each row with its testbench and figure, the seven corners of the specification, the control voltages (the span for the dc rows, five even points for the bandwidth, both span ends for the common-mode step, mid span for thd and the mid-span gain, the top for noise and the segment middles for the control step), the load and the input common mode. Stretch rows are written with `fail: false`. Cell-bench rows are left out, because they are judged on the cells. We note two points for the runner that is still to come:
 
 - CACE scales a limit to SI by its unit before it compares, so the units are written in its notation (`µA`, `µm²`) and each figure must be handed to CACE in SI, not as the testbench prints it.
 - CACE has no sigma among its calculations, so the `gain_sigma` row names a `gain_mid_db_sigma` result that the runner must compute from the samples.
 
-`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core, `doc/control.rst` the control converter and the bias, `doc/generator.rst` the planned line form of the generator, `doc/sizing.rst` the whole sizing with its predictions, and `doc/benches.rst` the testbenches with their figures on the schematic.
+`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core, `doc/control.rst` the offset form's control converter, kept as its record, `doc/generator.rst` the line form of the generator with its studies, `doc/sizing.rst` the whole sizing with its predictions, and `doc/benches.rst` the testbenches with their figures on the schematic.
 
 ## Tools
 
