@@ -70,7 +70,7 @@ Budgets
 - lin_err is predicted at every corner from the corner curves: each line's current at the corner through its finger ratio, the winner's copy into the tail at the corner's own tail node, and the core's gain from the tables. It runs from 0.430 dB (ff_cold) to 1.242 dB (ff_hot). The report sets the worst corner less the ripple, 0.708 dB, against the 0.6 dB of compression residue and corner copy together.
 - The mismatch term is judged at each segment's first point, from three terms at one sigma: the knee (natives and JB) divided by vctrl above the knee, the slope mirror (p on q pfet fingers at the line's current per finger) and the tail copy. Their root sum of squares is held at 3 sigma on the worst of 40 samples, because the worst of 40 over six segments and both signs lies near 3 sigma (design review, case Z2). It comes to 1.298 dB, from segment 2, against 0.9 dB, and the report finds that meeting it would take 2.1 times the gate area of every term at once.
 - At the first points the knee reads 2.30% to 3.00%, the slope mirror 1.58% to 3.09% and the tail copy 2.37% to 3.04%. The knee stays above its target of 1.44% (the natives' and JB's shares together), because the natives are sized only to the tail copy's level, and the tail copy is the WTA's and the core's, which the sizing takes as they are.
-- The area limit is split between the cells in the design input, and the report sets each cell's gate and resistor body area beside its share. The segments take 5434 um2 against 13.5k um2, and the block 10453 um2 against 40k um2. The drawn cells are several times their gate area. No drawn area of the sized line-form segments is given here yet.
+- The area limit is split between the cells in the design input, and the report sets each cell's gate and resistor body area beside its share. The converter's share went to the segments, which now hold 19k um2 of the split. The segments take 5434 um2 of gate and body against it, and the block 10453 um2 against 40k um2. The drawn cells are several times their gate area: in ``signoff run --only drc,lvs,pex`` the six line-form segments measure 1693 um2 to 4436 um2, 15.9k um2 together.
 
 Transfer against the law
 ------------------------

@@ -255,7 +255,7 @@ def area_um2(design):
     """Drawn gate and resistor body area of every cell (report.drawn_area).
 
     This is a lower bound, not the cell area: the drawn segments measure about
-    nine times their gate area and vga_wta three times, and vga is not drawn.
+    three times their gate and resistor area, and so does vga_wta, and vga is not drawn.
     """
     return float(sum(report.drawn_area(design).values()))
 

@@ -139,8 +139,8 @@ def tail_curve(core_sizes, exp_low, exp_top, corner=TYPICAL, count=25, scale=1.0
 def law_target(winners, gains, gates, inputs):
     """Winner current against I_IN that makes the core gain a straight line in vctrl.
 
-    gates and inputs sample the control converter: I_IN (I_A less its value at
-    the bottom of the span) at each vctrl.
+    gates and inputs sample the law's x at each vctrl, S (vctrl - span bottom)
+    in the line form.
     """
     if np.any(np.diff(gains) <= 0):
         raise ValueError("the core gain must rise with the tail current over the whole range")
