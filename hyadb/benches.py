@@ -27,6 +27,7 @@ SEGMENT = 4           # the middle segment, the cell of the seg rows
 SEG_HOLD = 1e-3       # s, vctrl held at the idle point
 SEG_RATE = 10.0       # V/s, vctrl ramp
 SEG_PAST = 0.02       # V, ramp past the segment's right end
+REFERENCE_LINE = "vga_line_reference"
 
 
 @dataclass(frozen=True)
@@ -109,6 +110,16 @@ class Segment:
     @property
     def top(self):
         return round(self.last + SEG_PAST, 5)
+
+    @property
+    def line_name(self):
+        return REFERENCE_LINE
+
+    @property
+    def line(self):
+        """The line of the cell with one output on one diode finger, as a subcircuit of its own."""
+        unit = {**self.cell, "diode_count": 1, "out_count": 1}
+        return emit.render("vga_seg.spice.j2", seg=unit, name=REFERENCE_LINE).strip()
 
     @property
     def hold(self):

@@ -198,19 +198,87 @@ def test_garbled_or_missing_winner_line_fails(text):
         bench_winners(text)
 
 
-# SEGMENT BENCH ON ITS STAND-IN
+# REFERENCE LINE OF THE SEGMENT BENCH
+
+REFERENCE = "vga_line_reference"
+REFERENCE_ROW = re.compile(r"^XLINE ((?:\S+ ){7})(\S+)\s*$", re.M)
+DUT_ROW = re.compile(r"^XDUT ((?:\S+ ){7})vga_seg\d+\s*$", re.M)
+
+
+def held_at(text, source):
+    found = re.findall(rf"^{source} (\S+) 0 (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise ValueError(f"{len(found)} sources {source} in the segment bench, expected one")
+    return found[0]
+
+
+def check_bench_reference(design, text=None):
+    """The bench's reference line is the segment's cell with one output on one diode finger, wired as the segment."""
+    from benchrun import SUBCIRCUIT
+
+    from hyadb import emit
+
+    text = text if text is not None else (ROOT / "benches/seg.sp").read_text()
+    number, _, _ = bench_segment(text)
+    rows, duts = REFERENCE_ROW.findall(text), DUT_ROW.findall(text)
+    bodies = [m.group(0) for m in SUBCIRCUIT.finditer(text) if m.group(1) == REFERENCE]
+    if len(rows) != 1 or len(duts) != 1 or len(bodies) != 1:
+        raise ValueError(f"the segment bench must hold one XDUT, one XLINE and one {REFERENCE}")
+    ports, cell = rows[0][0].split(), rows[0][1]
+    unit = {**design.segments[number - 1], "diode_count": 1, "out_count": 1}
+    expected = emit.render("vga_seg.spice.j2", seg=unit, name=REFERENCE).strip()
+    assert cell == REFERENCE, cell
+    assert bodies[0].strip() == expected
+    line_out, held = held_at(text, "VLINE")
+    assert ports[:6] == duts[0].split()[:6], (ports, duts[0])
+    assert ports[6] == line_out and ports[6] != duts[0].split()[6], (ports, line_out)
+    assert spice_number(held) == pytest.approx(spice_number(held_at(text, "VOUT")[1]), abs=1e-6)
+
+
+def test_reference_line_matches_the_design(design):
+    check_bench_reference(design)
+
+
+def test_reference_line_just_off_fails(design):
+    text = (ROOT / "benches/seg.sp").read_text()
+    finger = re.search(r"^XPO1 .*\n(?:\+.*\n)*", text, re.M).group(0)
+    with pytest.raises(AssertionError):
+        check_bench_reference(design, text.replace(finger, finger + finger.replace("XPO1", "XPO2")))
+    row = re.search(r"^XLINE .*$", text, re.M).group(0)
+    with pytest.raises(AssertionError):
+        check_bench_reference(design, text.replace(row, row.replace(" tap ", " vctrl ")))
+    node = held_at(text, "VLINE")[1]
+    with pytest.raises(AssertionError):
+        check_bench_reference(design, text.replace(f"VLINE line_out 0 {node}", "VLINE line_out 0 0.3"))
+    with pytest.raises(ValueError):
+        check_bench_reference(design, text.replace(row, ""))
+
+
+# SEGMENT BENCH ON ITS STAND-INS
 
 def test_segment_errors_against_hand_calculation():
-    figures = run_deck("seg.sp", STANDIN / "vga_seg4.spice")
+    figures = run_deck("seg.sp", STANDIN / "vga_seg4.spice", standins=[STANDIN / f"{REFERENCE}.spice"])
     _, values, (out_count, diode_count) = bench_segment()
     gain, knee, leak = 1.36 * 367.421e-9, -0.010, 0.5e-9
+    line_gain, line_knee, line_leak = 0.8 * 367.421e-9, -0.004, 0.1e-9
 
-    # the straight line through the read points carries the 0.5 nA, which moves its zero down
-    measured_knee = knee - leak / gain
+    # the straight line through the read points carries each leak, which moves its zero down
+    measured_knee, measured_line_knee = knee - leak / gain, line_knee - line_leak / line_gain
+
+    # 1.36 on 8/5 of 0.8 is +6.25%
     assert figures["slope_err_pct"][0] == pytest.approx(
-        100 * (gain / (out_count / diode_count * values["line_slope"]) - 1), abs=0.05)
-    assert figures["knee_err_mv"][0] == pytest.approx(1000 * (measured_knee - values["knee"]), abs=0.05)
+        100 * (gain / (out_count / diode_count * line_gain) - 1), abs=0.05)
+    assert figures["knee_err_mv"][0] == pytest.approx(1000 * (measured_knee - measured_line_knee), abs=0.05)
     assert figures["idle_na"][0] == pytest.approx(1e9 * leak, abs=0.001)
+    assert figures["line_slope_err_pct"][0] == pytest.approx(100 * (line_gain / values["line_slope"] - 1), abs=0.05)
+    assert figures["line_knee_err_mv"][0] == pytest.approx(1000 * (measured_line_knee - values["knee"]), abs=0.05)
+
+
+def test_standin_missing_from_the_bench_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt vga_line_other vdd vss vctrl tap jbg jlg out\n.ends\n")
+    with pytest.raises(ValueError):
+        run_deck("seg.sp", STANDIN / "vga_seg4.spice", standins=[other])
 
 
 # FIGURE PARSER

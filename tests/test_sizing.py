@@ -167,8 +167,8 @@ def test_law_error_of_the_sized_design_against_equation_2_14(design):
 
 # SEGMENT AGAINST ITS TESTBENCH
 
-def predicted_segment(design, curve, number=4):
-    """Slope error in % and knee error in mV of a segment from a unit-segment curve, read as the seg bench reads."""
+def predicted_line(design, curve, number=4):
+    """Slope error in % and knee error in mV of a unit line at segment number's tap, read as the seg bench reads."""
     from hyadb import benches
 
     part = benches.segment(design, number)
@@ -191,10 +191,15 @@ def test_segment_against_the_testbench(design, corner):
     cell = emit.render("vga_seg.spice.j2", seg=design.segments[3], name="vga_seg4")
     figures = parse_figures(run("\n".join([title, *models, f".param vdd={vdd}", cell, body])))
 
-    # The bench feeds JB from an ideal 20 nA at every corner, so the curve is taken at JB's tt value. The
-    # curve's segment has one diode and one output finger, which copy at other densities and V_DS than the
-    # segment's own, and that moves the slope by up to about 4%.
+    # The bench's reference is a unit line like the curve's, on the same ideal 20 nA JB, so the curve
+    # is taken at JB's tt value and read at the segment's tap against the sizing's tt S and knee.
     curve = lineform.characterise(design.cell, corner, 1.0, sizing.WINNER_NODE)
-    slope, knee = predicted_segment(design, curve)
-    assert slope == pytest.approx(figures["slope_err_pct"][0], abs=5.0), (corner, slope, knee, figures)
-    assert knee == pytest.approx(figures["knee_err_mv"][0], abs=4.0), (corner, slope, knee, figures)
+    slope, knee = predicted_line(design, curve)
+    assert slope == pytest.approx(figures["line_slope_err_pct"][0], abs=2.0), (corner, slope, knee, figures)
+    assert knee == pytest.approx(figures["line_knee_err_mv"][0], abs=2.5), (corner, slope, knee, figures)
+
+    # The curve scales by p/q into a segment, so it predicts no error of the segment against its reference.
+    # What the bench reads there is the mirror's, whose q diode fingers sit at 1/q of the unit line's
+    # density and a lower V_SG: up to about 4%, and a knee within 3 mV.
+    assert abs(figures["slope_err_pct"][0]) < 5.0, (corner, figures)
+    assert abs(figures["knee_err_mv"][0]) < 3.0, (corner, figures)

@@ -11,6 +11,14 @@ VC vctrl 0 pwl(0 {{ s.bottom }} {{ s.hold }} {{ s.bottom }} {{ s.end }} {{ s.top
 VOUT out 0 {{ s.node }}
 XDUT vdd 0 vctrl tap jbg jlg out vga_seg{{ s.number }}
 
+* REFERENCE LINE
+* A unit line of the same cell at the same tap, bias and output node. The
+* segment is judged against it, so that the corner's shift of S and of the
+* knee, which every line shares, drops out of the segment's figures.
+VLINE line_out 0 {{ s.node }}
+XLINE vdd 0 vctrl tap jbg jlg line_out {{ s.line_name }}
+{{ s.line }}
+
 * LINE FOLLOWER BIAS
 * The bias cell's JB diode and JL feed, on an ideal reference.
 IREF jbg 0 {{ "%g" | format(s.reference) }}
@@ -42,17 +50,27 @@ let last = {{ s.last }}
 * to follow.
 tran 20u {{ s.end }}
 let current = i(vout)
+let line_current = i(vline)
 meas tran idle find current at={{ s.hold }}
 meas tran low find current when v(vctrl)=$&first
 meas tran high find current when v(vctrl)=$&last
+meas tran line_low find line_current when v(vctrl)=$&first
+meas tran line_high find line_current when v(vctrl)=$&last
 
 * FIGURES
+* The segment's slope and knee are read against the reference line. The
+* line's own figures against the sizing's tt values show the corner's shift.
 let measured = (high - low) / (last - first)
-let slope_error = 100 * (measured / (fingers * line_slope) - 1)
-let knee_error = 1000 * (first - low / measured - tap_voltage - knee)
+let line_measured = (line_high - line_low) / (last - first)
+let slope_error = 100 * (measured / (fingers * line_measured) - 1)
+let knee_error = 1000 * (line_low / line_measured - low / measured)
+let line_slope_error = 100 * (line_measured / line_slope - 1)
+let line_knee_error = 1000 * (first - line_low / line_measured - tap_voltage - knee)
 let idle_current = idle * 1e9
 echo "slope_err_pct = $&slope_error"
 echo "knee_err_mv = $&knee_error"
 echo "idle_na = $&idle_current"
+echo "line_slope_err_pct = $&line_slope_error"
+echo "line_knee_err_mv = $&line_knee_error"
 .endc
 .end
