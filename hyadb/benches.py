@@ -117,8 +117,12 @@ class Segment:
 
     @property
     def line(self):
-        """The line of the cell with one output on one diode finger, as a subcircuit of its own."""
-        unit = {**self.cell, "diode_count": 1, "out_count": 1}
+        """The line of the cell with as many output fingers as diode fingers, as a subcircuit of its own.
+
+        Its mirror then matches about as well as the segment's own, so the
+        sampled difference of the two is not the reference's alone.
+        """
+        unit = {**self.cell, "diode_count": self.diode_count, "out_count": self.diode_count}
         return emit.render("vga_seg.spice.j2", seg=unit, name=REFERENCE_LINE).strip()
 
     @property

@@ -199,10 +199,12 @@ def bias_rows(cell, current):
     return rows
 
 
-def characterisation_deck(cell, corner, scale, node, taps=TAPS):
-    """Unit segments of cell at taps, outputs held at node, JB at scale times its tt value."""
+def characterisation_deck(cell, corner, scale, node, taps=TAPS, fingers=1):
+    """Unit segments of cell at taps, fingers outputs on as many diode fingers, outputs held at node, JB at scale
+    times its tt value."""
     models, vdd = corner_setup(corner)
-    unit = render("vga_seg.spice.j2", seg={**cell, "diode_count": 1, "out_count": 1}, name="vga_line_unit")
+    unit = render("vga_seg.spice.j2", seg={**cell, "diode_count": fingers, "out_count": fingers},
+                  name="vga_line_unit")
     rows = ["* line cell characterisation", *models, unit, f"VDD vdd 0 {vdd:g}",
             f"VC vctrl 0 pwl(0 0 {RAMP:g} {RAMP_TOP:g})", *bias_rows(cell, LINE_BIAS * scale)]
     for k, tap in enumerate(taps, 1):
@@ -284,18 +286,20 @@ def read_curve(text, corner, taps=TAPS):
 
 
 @functools.lru_cache(maxsize=64)
-def _characterised(items, corner, scale, node, taps):
+def _characterised(items, corner, scale, node, taps, fingers):
     cell = dict(items)
-    _, files = run(characterisation_deck(cell, corner, scale, node, taps), timeout=600, outputs=("line.txt",))
+    _, files = run(characterisation_deck(cell, corner, scale, node, taps, fingers), timeout=600,
+                   outputs=("line.txt",))
     return read_curve(files["line.txt"], corner, taps)
 
 
-def characterise(cell, corner, scale=1.0, node=0.45, taps=TAPS):
+def characterise(cell, corner, scale=1.0, node=0.45, taps=TAPS, fingers=1):
     """Curves of cell's unit segment at taps and a corner, JB at scale times its tt value, output held at node."""
     taps = tuple(round(float(tap), 6) for tap in taps)
     if not taps or any(not 0 <= tap < RAMP_TOP for tap in taps) or list(taps) != sorted(set(taps)):
         raise ValueError(f"taps must rise from 0 V and stay below {RAMP_TOP:g} V, not {taps}")
-    return _characterised(tuple(sorted(cell.items())), corner, round(float(scale), 4), round(float(node), 4), taps)
+    return _characterised(tuple(sorted(cell.items())), corner, round(float(scale), 4), round(float(node), 4), taps,
+                          int(fingers))
 
 
 def native_width(area, length=None):

@@ -213,7 +213,7 @@ def held_at(text, source):
 
 
 def check_bench_reference(design, text=None):
-    """The bench's reference line is the segment's cell with one output on one diode finger, wired as the segment."""
+    """The bench's reference line is the segment's cell with q outputs on its q diode fingers, wired as the segment."""
     from benchrun import SUBCIRCUIT
 
     from hyadb import emit
@@ -225,7 +225,8 @@ def check_bench_reference(design, text=None):
     if len(rows) != 1 or len(duts) != 1 or len(bodies) != 1:
         raise ValueError(f"the segment bench must hold one XDUT, one XLINE and one {REFERENCE}")
     ports, cell = rows[0][0].split(), rows[0][1]
-    unit = {**design.segments[number - 1], "diode_count": 1, "out_count": 1}
+    segment = design.segments[number - 1]
+    unit = {**segment, "diode_count": segment["diode_count"], "out_count": segment["diode_count"]}
     expected = emit.render("vga_seg.spice.j2", seg=unit, name=REFERENCE).strip()
     assert cell == REFERENCE, cell
     assert bodies[0].strip() == expected

@@ -22,7 +22,7 @@ def test_sweep_of_three_points_and_just_under():
 
 def test_middle_between_two_points_and_on_one(design):
     values = benches.conditions(design)
-    assert (values.middle, values.mid_index, values.mid_fraction) == (0.305, 20, 0.5)
+    assert (values.middle, values.mid_index, values.mid_fraction) == (0.285, 18, 0.5)
     on_point = benches.Conditions(start=0.1, stop=0.5, middle=0.3, points=(), middles=(), sweep=benches.sweep(0.1, 0.5),
                                   common_mode=0.7, load="2p")
     assert (on_point.mid_index, on_point.mid_fraction) == (20, 0.0)

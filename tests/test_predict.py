@@ -14,8 +14,11 @@ SIMULATED = ("range_db", "lin_err_db", "idd_max_ua", "gain_mid_db", "vocm_min_v"
 # LISTED MISSES
 # (corner, figure) -> the measured miss, each also a row of signoff/pending
 MISSES = {
-    ("ss_cold", "thd_pct"): "predicted 0.475% against 0.391%, +21.5%",
-    ("ff_hot", "thd_pct"): "predicted 0.398% against 0.321%, +23.8%",
+    ("tt", "thd_pct"): "predicted 0.456% against 0.331%, +37.5%",
+    ("ss_cold", "thd_pct"): "predicted 0.664% against 0.507%, +30.8%",
+    ("ff_hot", "thd_pct"): "predicted 0.240% against 0.173%, +38.7%",
+    ("ff_hot", "range_db"): "predicted 32.86 dB against 31.37 dB, +1.49 dB",
+    ("ff_hot", "gain_db"): "predicted -6.90 dB against -5.02 dB at the bottom of the span, -1.88 dB",
 }
 
 

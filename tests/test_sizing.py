@@ -154,8 +154,6 @@ def test_every_segment_is_idle_below_its_tap_and_the_taps_rise(design):
     assert min(design.taps) >= sizing.LEAST_TAP
 
 
-@pytest.mark.xfail(strict=True, reason="the top chord of the line form's law asks a slope above 8/1, which the finger "
-                   "limit caps, so the top segment peaks at 0.593 dB against 0.569 dB of exact chords")
 def test_law_error_of_the_sized_design_against_equation_2_14(design):
     # Equation 2.14 gives the one-sided peak of exact chords (0.56 dB over 37.6 dB
     # with six segments). Offsets fitted for equal error above and below can at
@@ -191,15 +189,16 @@ def test_segment_against_the_testbench(design, corner):
     cell = emit.render("vga_seg.spice.j2", seg=design.segments[3], name="vga_seg4")
     figures = parse_figures(run("\n".join([title, *models, f".param vdd={vdd}", cell, body])))
 
-    # The bench's reference is a unit line like the curve's, on the same ideal 20 nA JB, so the curve
-    # is taken at JB's tt value and read at the segment's tap against the sizing's tt S and knee.
-    curve = lineform.characterise(design.cell, corner, 1.0, sizing.WINNER_NODE)
+    # The bench's reference mirrors q outputs on the segment's q diode fingers, on the same ideal 20 nA
+    # JB, so the curve is taken with as many fingers at JB's tt value and read at the segment's tap
+    # against the sizing's tt S and knee.
+    fingers = design.segments[3]["diode_count"]
+    curve = lineform.characterise(design.cell, corner, 1.0, sizing.WINNER_NODE, fingers=fingers)
     slope, knee = predicted_line(design, curve)
     assert slope == pytest.approx(figures["line_slope_err_pct"][0], abs=2.0), (corner, slope, knee, figures)
     assert knee == pytest.approx(figures["line_knee_err_mv"][0], abs=2.5), (corner, slope, knee, figures)
 
-    # The curve scales by p/q into a segment, so it predicts no error of the segment against its reference.
-    # What the bench reads there is the mirror's, whose q diode fingers sit at 1/q of the unit line's
-    # density and a lower V_SG: up to about 4%, and a knee within 3 mV.
-    assert abs(figures["slope_err_pct"][0]) < 5.0, (corner, figures)
-    assert abs(figures["knee_err_mv"][0]) < 3.0, (corner, figures)
+    # The segment and its reference share the diode's density, so the curve predicts no error between
+    # them but the output fingers' count, p against q at the same V_DS.
+    assert abs(figures["slope_err_pct"][0]) < 1.0, (corner, figures)
+    assert abs(figures["knee_err_mv"][0]) < 1.0, (corner, figures)

@@ -100,7 +100,7 @@ def test_every_port_has_a_direction(cell, texts):
 # COMPARISON OF A CHANGED SCHEMATIC
 
 @pytest.mark.parametrize("edit, difference, netgen", [
-    pytest.param(lambda text: text.replace("{name=PD1 L=8 W=4 ", "{name=PD1 L=8 W=8 ", 1),
+    pytest.param(lambda text: text.replace("{name=PD1 L=8 W=8 ", "{name=PD1 L=8 W=16 ", 1),
                  "vga_seg4: XPD1 differs in W", "property errors", id="changed_width"),
     pytest.param(lambda text: re.sub(r"(\{name=l1 lab=)x\}", r"\1y}", text, count=1),
                  "vga_seg4: XFA connects y vctrl a vss against x vctrl a vss", "does not match",
