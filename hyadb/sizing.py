@@ -483,6 +483,11 @@ def first_points(design):
     return [(start - offset) / design.slope for start, offset in zip(law.breakpoints[:-1], law.offsets)]
 
 
+def first_winners(law):
+    """The law's winner current at each segment's first point, A."""
+    return [float(pwl.transfer(start, law.slopes, law.offsets)) for start in law.breakpoints[:-1]]
+
+
 def sigma_terms(design, corner=TYPICAL):
     """Per segment, at its first point: each term's predicted sigma and its target, both in percent.
 
@@ -491,15 +496,16 @@ def sigma_terms(design, corner=TYPICAL):
     target here. Where it leaves no share, every target is None.
     """
     law, line = design.law, design.line
-    starts = [float(pwl.transfer(start, law.slopes, law.offsets)) for start in law.breakpoints[:-1]]
-    tail = lineform.segment_terms(line, law, design.slope, 0, law.breakpoints[0], starts[0], tail_spec(), corner)["tail"]
+    winners = first_winners(law)
+    segments = [lineform.segment_terms(line, law, design.slope, k, start, winners[k], tail_spec(), corner)
+                for k, start in enumerate(law.breakpoints[:-1])]
     try:
-        wanted = lineform.targets(design.spec.gain.lin_err_split.mismatch_db, min(first_points(design)), tail)
+        wanted = lineform.targets(design.spec.gain.lin_err_split.mismatch_db, min(first_points(design)),
+                                  segments[0]["tail"])
     except ValueError:
         wanted = None
     terms = {}
-    for k, start in enumerate(law.breakpoints[:-1]):
-        found = lineform.segment_terms(line, law, design.slope, k, start, starts[k], tail_spec(), corner)
+    for k, found in enumerate(segments):
         terms[f"seg{k + 1} knee"] = (found["knee"], wanted and wanted["share_pct"] * 2 ** 0.5)
         terms[f"seg{k + 1} slope mirror"] = (found["slope"], wanted and wanted["slope_pct"])
         terms[f"seg{k + 1} tail copy"] = (found["tail"], None)
@@ -539,8 +545,7 @@ def error_split(design):
         gates_c, gains = predicted_gain(design, corner)
         corners[corner] = pwl.deviation_db(gates_c, gains)
 
-    starts = [float(pwl.transfer(start, law.slopes, law.offsets)) for start in law.breakpoints[:-1]]
-    mismatch, where = lineform.worst_of_samples_db(design.line, law, design.slope, starts, tail_spec())
+    mismatch, where = lineform.worst_of_samples_db(design.line, law, design.slope, first_winners(law), tail_spec())
     # Sigma falls as the root of gate area at a fixed current in weak inversion,
     # so the area that would meet the mismatch term scales with the square of
     # the miss in spread, not in dB.
