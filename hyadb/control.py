@@ -122,7 +122,7 @@ class BiasSizing:
     predicted: dict = field(default_factory=dict)
 
 
-CURRENTS = {"ibn": 100e-9, "ibp": 20e-9, "icm": 75e-9, "jb": 20e-9}
+CURRENTS = {"ibn": 100e-9, "ibp": 20e-9, "icm": 75e-9, "jb": lineform.LINE_BIAS}
 SOURCED = ("ibn", "icm")
 LINE_KEYS = ("source_w", "source_l", "source_count", "sink_w", "sink_l")
 MIRROR = Fet("pfet_01v8_lvt", 1, 1.0, 4.0)

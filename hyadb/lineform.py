@@ -238,7 +238,7 @@ class Curve:
 
     def knee_and_slope(self, tap_index=0, read=READ):
         """Knee (V above the tap, where the line through the read points crosses zero) and slope (A/V)."""
-        low, high = (float(self.current(above, tap_index or 0)) for above in read)
+        low, high = (float(self.current(above, tap_index)) for above in read)
         slope = (high - low) / (read[1] - read[0])
         if not slope > 0:
             raise ValueError(f"{self.corner}: the line at tap {self.taps[tap_index]:g} V does not rise between "
