@@ -1,8 +1,8 @@
 * vga_wta testbench: output copy against the largest input
 
 VDD vdd 0 {vdd}
-IBN vdd ibn 100n
-IBP ibp 0 20n
+IBN vdd ibn 400n
+IBP ibp 0 40n
 I1 vdd in1 0
 I2 vdd in2 0
 I3 vdd in3 0

@@ -41,7 +41,6 @@ vocm_min, vocm_max (V)       0.65 to 0.75         0.695 to 0.699             ss_
 cm_settling (us)             at most 100          0 to 4.1                   ss_cold
 cm_ripple (mV)               at most 2            under 2e-7                 tt_cold
 noise (uVrms, stretch)       at most 20           8.43 to 12.95              ss_hot
-wta_settling (us, stretch)   at most 20           68 to 156                  ss_cold, missed
 ============================ ==================== ========================== ==============
 
 Over 40 fixed-seed mismatch samples at tt (``--corner tt --samples 40``) the gain at mid span has a sigma of 1.65 dB against the 0.5 dB stretch row, and lin_err reaches 4.56 dB on the worst sample, with 15 of 40 above the 2 dB row.
@@ -49,7 +48,23 @@ Over 40 fixed-seed mismatch samples at tt (``--corner tt --samples 40``) the gai
 Hand-over settling
 ------------------
 
-The control step misses its 20 us stretch row at every corner. At a hand-over the new winner's input node has been held near vss as a loser, and it must slew up by about 0.35 V into its compensation capacitor (see the design review, W2) with only the few nA that its segment has over the old winner. From the middle of segment 3 to the middle of segment 4 at tt, imon reached -17% in 10 us, stayed there while the node slewed, and settled to 1% after about 140 us. The loop itself is not slow: once the node has arrived, imon settles within a few us.
+The step testbench steps vctrl from the middle of each segment to the middle of the next and back, with the middles of the sized law at tt, and reads how long imon takes to stay within 1% of its value at 300 us. The table gives the worst and the least of the ten steps on the schematic of the built block (``signoff sim signoff/vga.toml step --schematic``), and the worst with vga_wta and the six segments taken from their extraction in the last ``signoff run`` and the rest on the schematic (``python3 doc/studies/wta_handover.py --extracted --variants built``). vga_comp is not drawn yet, so its banks are the schematic's in both.
+
+========= ======================= ======================== =====================================
+corner    worst step, schematic   least step, schematic    worst step, extracted vga_wta and segments
+========= ======================= ======================== =====================================
+tt        52.2                    25.8                     62.4
+tt_cold   56.0                    23.1                     61.3
+tt_hot    88.7                    14.7                     105.4
+ss_cold   93.2                    22.2                     100.6
+ss_hot    115.8                   22.8                     126.4
+ff_cold   33.8                    19.0                     38.3
+ff_hot    68.7                    15.8                     78.3
+========= ======================= ======================== =====================================
+
+All figures are in us. 65 of the 70 steps are outside the 20 us stretch row. The same bench on the first line-form design, with a 100 nA tail, a 20 nA cell bias and pfet banks of 0.5 pF to 10 pF, gave 100.9 us to 216.2 us at tt and 76.2 us to 263.9 us at ss_cold (``python3 doc/studies/wta_handover.py``, variant first).
+
+A hand-over has three parts. The new winner's segment output moves through its slope mirror, which takes up to 22 us at tt for the top segment alone (outputs held at 0.35 V, ``python3 doc/studies/wta_handover.py --segments``). The new winner's input node then rises from its loser's level near vss to the winner's level, about 0.3 V, into its bank and its own capacitance, with only the difference between its segment's output and the old winner's. The old winner's node falls the same way until its follower lets go of vc. At tt the new winner leads by 13% to 21% at the end of each step. At other corners the knees move, and some steps end within 3% to 5% of a tie of two segments (up steps at ss_cold, down steps at the hot corners), where the time goes as one over that lead. The loop's own approach to its point takes a few us once the node has arrived. ``hyadb.settling`` predicts the steps from the sizing (the sizing notes, section Predicted figures).
 
 Crossings
 ---------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, and those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs, with the review of its change after them. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -91,7 +91,7 @@ Findings of our own runs
    * - W2
      - The first transient of the whole block (the ac testbench's common-mode step, tt) found vc swinging between 0.19 V and 0.33 V with an 18 us period at the bottom of the span, and the output common mode with it. The winning cell's loop (input node, both followers, vc, input device) crossed unity at 1.6 MHz to 3.2 MHz with a phase margin below zero, because vc carries the gates of the core's tail and sets a pole near 150 kHz.
      - high
-     - A bank of pfet_01v8_lvt capacitors (8/8, nf = 8) on each WTA input node, in the new cell vga_comp. Each bank makes its input node the dominant pole and is sized from the input device's gm at the largest current that the cell passes at any corner, for a crossing near 70 kHz (``hyadb.sizing.compensation``). The loop now keeps 50 degrees at ss_cold and 69 degrees at tt at the top of the span. It costs 44 units (2816 um2 of gate) and slows the hand-over, because a new winner's input node slews up from near vss into its bank (68 us to 156 us against the 20 us stretch row).
+     - A bank of pfet_01v8_lvt capacitors (8/8, nf = 8) on each WTA input node, in the new cell vga_comp. Each bank makes its input node the dominant pole and is sized from the input device's gm at the largest current that the cell passes at any corner, for a crossing near 70 kHz (``hyadb.sizing.compensation``). The loop now keeps 50 degrees at ss_cold and 69 degrees at tt at the top of the span. It costs 44 units (2816 um2 of gate) and slows the hand-over, because a new winner's input node slews up from near vss into its bank (68 us to 156 us against the 20 us stretch row). The banks are now MIM units sized from the loop's poles, with a four times larger tail (H1, H2).
      - ``tests/test_stability.py`` breaks the winning cell's loop at its follower's gate and holds 45 degrees of phase margin at the middle and three quarters along every segment and at the top of the span, at tt, ss_cold and ff_hot, with its own cases against a hand calculation. The ac testbench's common-mode step (``cm_settling``, ``cm_ripple``) and the step testbench would show an oscillation again. Listed: ``hyadb:case:wta_settling``.
    * - S1
      - With a plain input copy in vga_seg, the copy's drain sits at 0.63 V to 1.0 V against its master's 0.37 V to 0.48 V, and the segment testbench on the schematic read a knee error of -6.5% at ss_cold to -16.4% at ff_hot.
@@ -201,3 +201,44 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
 
 
 The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV at 60 mV above a knee, 0.086 dB per mV at 100 mV), counted the resistor's mismatch (0.53% for 0.35 by 220 um, 0.5% to 0.8% of slope sigma in the samples), and found one operating point: supply ramps of 100 us at tt, ss_cold and ff_hot, with vctrl at 0.10 V, 0.30 V and 0.51 V, ended within 0.1 nA of the slow sweep on every line. With transistor biases at ss_cold, MS kept 0.162 V of V_DS and the JB pfet 61 mV past V_DSAT. Not checked by the reviewer: the p/q of the law (the reviewer chose its own), the WTA, the core, extraction, mismatch at ss and ff, and the sf and fs corners. At ff_hot and the span bottom the two lines just above vctrl carry 1.3 nA and 3.5 nA into their inputs against a 5.0 nA winner, a near tie that the sizing must keep apart.
+
+Findings of the WTA's hand-over
+-------------------------------
+
+The control step missed its 20 us stretch row at every corner, by 68 us to 156 us on the offset form and by 17.8 us to 263.9 us on the first line-form design (``signoff run`` at the commit "Take the bias cell's default JB current from the line cell's constant, and drop a redundant fallback in the knee reader"). We took the hand-over apart on the schematic (``python3 doc/studies/wta_handover.py``, with its variants first, tail4_ideal, tail8_ideal, tail4_pfet and built), changed the WTA's bias and its banks, and put the change to a reviewer who had no part in it, with the requirements and a description of the change. H1 to H5 are from our own runs, and the reviewer's findings follow them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - H1
+     - At a hand-over the new winner's input node rises from near vss to the winner's level, about 0.3 V, into its bank with only the 13% to 21% (tt) that its segment has over the old winner, and the old winner's node falls the same way through its own bank. The banks of the first design (pfet 8/8, 0.5 pF to 10 pF) were sized for a fixed 70 kHz crossing, 3.5 to 5 times what ngspice's loop runs asked for 50 degrees at tt (0.10 pF to 2.8 pF with linear capacitors). With them the ten steps took 100.9 us to 216.2 us at tt and 76.2 us to 263.9 us at ss_cold.
+     - high
+     - The vc pole is the winning follower's gm plus gmbs over the gates on vc (1.79 pF at tt), so the WTA's tail goes from 100 nA to 400 nA, which moves it from about 290 kHz to 1.04 MHz at tt (ngspice operating point, middle of segment 4), and the cell bias from 20 nA to 40 nA, which puts the follower-gate pole at 2.59 MHz. Each bank is sized from both poles for a 45 degree crossing in the sizing's model, which ngspice reads as 51.3 to 78 degrees at the seven corners. The banks shrink from 22 pF to 2.95 pF. The worst step is now 52.2 us at tt and 33.8 us to 115.8 us over the seven corners, and the supply at the top of the span rises from 5.41 uA to 6.62 uA at ff_hot in the branch table. With linear banks at exactly the loop's need and eight times the first tail, tt and ss_cold still gave 37.2 us and 46.2 us (variant tail8_ideal).
+     - ``tests/test_stability.py`` at tt, ss_cold and ff_hot and at sf and fs at -20 C and 85 C. The step testbench in ``signoff run``, on the extracted vga_wta, and ``tests/test_predict.py``, which holds ``hyadb.settling``'s prediction of the row's worst value at tt. The row stands on the pending list as ``hyadb:case:wta_settling``.
+   * - H2
+     - A pfet bank with its gate on the input node and the rest on vdd, in 4/2 units sized by the same model for 50 degrees, left 36.5 degrees at ss_cold at the top of the span (variant tail4_pfet). The unit holds 60 fF at a loser's node near vss and 31 fF at a winner's node of 0.49 V (ss_cold operating point), so it has the most capacitance where a new winner must charge it and the least where the loop needs it.
+     - high
+     - The banks are MIM capacitors (cap_mim_m3_1, 6/6 units of 75.6 fF), whose value does not move with the node and only by 11% either way at the capacitor corners. The top plate is on the input node and the bottom plate, with its parasitic to the substrate, on vdd.
+     - ``tests/test_stability.py``. vga_comp has no layout yet (``hyadb:cell:vga_comp``).
+   * - H3
+     - The testbench steps between the segment middles of the law at tt. At the other corners the knees move, and some steps end 3% to 5% above a tie of two segments (the up steps at ss_cold, by the sizing's corner curves) or short of the hand-over (some down steps at tt_hot and ff_hot). The time to resolve a near tie goes as C dV / (margin I): 93.2 us at ss_cold and 115.8 us at ss_hot on the schematic, where tt's steps lead by 13% or more. The sizing's corner curves place such ties only to a few percent, so ``hyadb.settling`` reads 163.8 us against 93.2 us at ss_cold and 214.4 us against 68.7 us at ff_hot.
+     - medium
+     - Not mended. A WTA whose input nodes travel between the loser's and the winner's levels needs a time that grows without bound as the step ends nearer a tie, and every point between the middles is a possible end. Holding the losers near the winner's level would need a clamp whose leakage into the winner stays under 1% of it while it holds a loser short of the winner by the whole current, and in weak inversion that leaves the loser some 0.17 V below at a 1:100 ratio, about where it sits now.
+     - ``hyadb:case:wta_settling`` and ``hyadb:predict:wta_settling`` in ``signoff/pending``, with the misses listed in ``tests/test_predict.py``.
+   * - H4
+     - The top segment's slope mirror (16 output fingers on 2 diode fingers of 8/8) settles alone in 22.3 us at tt after the step from the middle of segment 5 to that of segment 6, and segment 4's and 5's in 13.3 us and 10.7 us (segment outputs held at 0.35 V, ``python3 doc/studies/wta_handover.py --segments``). The mirror's gate holds (p + q) fingers of about 0.14 pF each and its diode carries a p-th of the output, so a high ratio is slow.
+     - medium
+     - Not mended. The fingers are sized for the slope sigma (2.66% predicted for segment 6 against its 1.02% share), and fewer or smaller fingers would trade the mismatch budget for speed. The step into segment 6 cannot meet 20 us at tt with these mirrors whatever the WTA does.
+     - ``hyadb.settling`` carries each mirror's gate capacitance and gm into its prediction.
+   * - H5
+     - The new WTA bias raised the sampled gain sigma at mid span at tt: 0.370 dB and 0.351 dB before (seeds 1 to 40 and 41 to 80), 0.435 dB and 0.451 dB after, and 0.438 dB with the new bias and the first design's pfet banks, so the bias moves it, not the banks. The prediction stays at 0.335 dB, 23% low. Mid span lies on the hand-over from segment 3 to segment 4, where the two cells' followers share the tail in a near tie. The mechanism is not found yet.
+     - medium
+     - Not mended. The stretch row gain_sigma still holds at 0.5 dB. A lower tail brings the banks and the hand-over back up (H1), so the trade must be measured at a few tails with the same seeds before the bias is chosen again.
+     - The gain_sigma row in ``signoff run``, and ``tests/test_predict.py``, which lists the prediction as a miss (``hyadb:predict:gain_sigma``).
+

@@ -102,7 +102,8 @@ bandwidth                1 / (2 pi R_out C) with 2 pF of load and 0.15 pF of nod
 thd                      harmonics of the pair's EKV law over one period, its inversion level fitted to gm/I_D against the table's weak-inversion plateau, with the input peak for 100 mVpp at the predicted mid-span gain (a^2 / 12 of tanh in weak inversion)
 noise                    sqrt(2 i_n^2) / gm, where i_n^2 is one output's noise current from the noise tables (pair, load, trim copies) and 4kT / R_L, over 20 Hz to 20 kHz
 gain sigma               the tail's 4:1 copy, the winning segment's knee (natives and JB, divided by vctrl above the knee) and slope mirror at mid span, and the pair's offset, each taken to dB through the gain's slope in ln I_T
-area                     drawn gate and resistor area, a lower bound and not the cell area
+area                     drawn gate, resistor and MIM area, a lower bound and not the cell area
+settling                 the hand-over model of ``hyadb.settling`` over the testbench's ten steps, held on the row's worst value
 ======================== ===================================================================================
 
 The table below and the figures after it were made on the offset form, with its control converter and the segments' input and offset copies, and are not redone for the line form yet. ``python3 -m hyadb.predict tt ss_cold ff_hot`` gave them, under the kit's ngspice start-up and with the dc testbench as a staircase. The same figures are held in ``pytest tests/test_predict.py``. The bandwidth and the ac gain are given at the five control points, from the bottom of the span to the top.
@@ -151,17 +152,45 @@ The gain sigma is held against 40 fixed-seed mismatch samples of the dc testbenc
 
 The figures below have no simulated counterpart.
 
-- The drawn gate and resistor area is 10453 um2, of which the compensation banks take 2688 um2 (42 units of 8/8). It is a lower bound, because a drawn cell measures several times its gate area (vga_wta about three times), and the top cell is not drawn.
-- The WTA's settling after a control step is not predicted. It is a large-signal slew of a losing cell's input node into its compensation bank.
-- The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. On the schematic of the offset form the common mode settled within 4.1 us (see "Testbenches of the block", section "Figures on the schematic").
-- These three rows stand on the pending list as ``hyadb:predict:wta_settling``, ``hyadb:predict:cm_settling`` and ``hyadb:predict:cm_ripple`` until they are predicted.
+- The drawn gate, resistor and capacitor area is 9233 um2, of which the MIM banks take 1404 um2 (39 units of 6/6). It is a lower bound, because a drawn cell measures several times its gate area (vga_wta about three times), and the top cell is not drawn. The MIM banks can sit over other circuits on metal 3 and 4.
+- The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. On the schematic of the offset form the common mode settled within 4.1 us (see "Testbenches of the block", section "Figures on the schematic"). Both rows stand on the pending list as ``hyadb:predict:cm_settling`` and ``hyadb:predict:cm_ripple``.
+
+The WTA's settling after a control step is predicted by ``hyadb.settling`` from the sizing alone. Each segment's output moves to its new value through its slope mirror, as a logistic with the diode's gm/I_D from the tables over the mirror's gate capacitance (0.26 of Cox W L per 8/8 finger, from ngspice at tt). Each WTA input node charges with its segment's output less what its input device sinks, at vc in saturation and less in triode, into its bank and 20 fF plus 3 fF per output finger. vc is a soft maximum of the input nodes through the followers' gain about the final winner's point from the tables. The model is integrated from the static point before the step, and settle_us is read as the testbench reads it. It holds both parts of the hand-over, the slew of the new winner's node and the loop's approach to its point, and the segments' own settling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - predicted, ten steps (us)
+     - ngspice, ten steps (us)
+     - row's worst value
+   * - tt
+     - 43.1 61.0 39.3 49.6 36.6 42.5 28.0 34.5 24.9 39.3
+     - 35.9 52.2 26.6 45.0 26.7 43.1 25.8 32.0 27.9 50.1
+     - 61.0 against 52.2, +17%
+   * - ss_cold
+     - 138.9 35.1 135.5 95.4 163.8 51.9 129.3 55.3 109.1 73.4
+     - 93.2 36.3 65.9 59.2 67.9 39.2 79.9 22.2 74.0 63.2
+     - 163.8 against 93.2, +76%
+   * - ff_hot
+     - 10.6 97.8 214.4 39.5 107.9 72.9 60.9 65.6 2.7 4.4
+     - 68.7 51.9 58.5 52.7 65.6 28.8 49.7 61.9 15.8 25.9
+     - 214.4 against 68.7, +212%
+
+The ngspice figures are the emitted step testbench's under the kit's start-up (``hyadb.predict.simulate``). ``tests/test_predict.py`` holds the row's worst value at tt within 20%, and lists ss_cold and ff_hot as misses (``hyadb:predict:wta_settling``). At tt the single steps lie within -22% and +48%. Away from tt the testbench's steps end within a few percent of a tie of two segments, where the time goes as one over that margin, and the sizing's corner curves do not place the ties that well (design review H3).
 
 WTA compensation
 ----------------
 
-The winning WTA cell closes a loop from its input node through its pfet and nfet followers to vc and back through its input device. vc carries the gates of the core's tail, so it sets a pole near 150 kHz, and without compensation the loop crossed unity at 1.6 MHz to 3.2 MHz with no phase margin left. The whole block then oscillated with an 18 us period at the bottom of the span (tt).
+The winning WTA cell closes a loop from its input node through its pfet and nfet followers to vc and back through its input device. The input node has the loop's only high impedance, so its bank sets the dominant pole. vc carries the gates of all six input devices, the output copy and the core's five tail devices (about 1.8 pF at tt), and the winner's nfet follower drives it, so its pole is the follower's gm plus gmbs over that capacitance. The pfet follower drives the nfet follower's gates and sets a second, higher pole.
 
-vga_comp places a bank of pfet_01v8_lvt capacitors (8/8, nf = 8, gate on the input node) on each WTA input. The bank makes the input node the dominant pole, and the loop crosses unity near gm * 0.65 / C, with gm of the input device at the largest current that the cell passes at any corner. Hyadb sizes each bank for a crossing at 70 kHz, which gives 1, 2, 3, 6, 11 and 19 units from segment 1 to segment 6 in the default design. ``tests/test_stability.py`` breaks the loop at the winning follower's gate and holds at least 45 degrees at the middle and three quarters along every segment and at the top of the span, at tt, ss_cold and ff_hot. ``python3 -m hyadb.stability`` prints every point. On the offset form the margin fell with the cell's current and with the corner's speed, from 83.6 degrees (ff_hot, segment 2) to 54.3 degrees at ss_cold three quarters along segment 6, and 50.4 degrees at the top of the span (ss_cold, a separate run of the same loop at that form's top of 0.51 V). The margins are not redone for the line form yet.
+Every capacitor on an input node slows the hand-over, because a new winner's node must rise into it with only the few nA that its segment has over the old winner (the testbench notes, section Hand-over settling). The banks are therefore sized to the loop's need and no larger, and the tail current is set high enough that the need is small.
+
+- The WTA's tail is 400 nA and its cell bias 40 nA (``hyadb.sizing.WTA_TAIL``, ``WTA_CELL``). At tt this puts the vc pole near 1.0 MHz and the follower-gate pole near 2.0 MHz in the sizing's model, against 1.04 MHz and 2.59 MHz from ngspice's operating point at the middle of segment 4.
+- For each cell and corner the sizing takes the cell's largest current, its input device's gm, both poles from the tables at the corner's bias (gm and gmbs of each follower, 0.57 of Cox W L for every gate on vc and on the follower's gate) and the followers' gain. The loop crosses unity near gain * gm / (2 pi C), and C is chosen so that the crossing falls where the two poles leave 45 degrees (``hyadb.sizing.compensation``). The corner that asks the most sets the bank.
+- The banks are MIM capacitors (cap_mim_m3_1, 6/6 units of 75.6 fF), top plate on the input node and bottom plate on vdd. A pfet bank with its gate on the node loses half its capacitance at a winner's node and keeps all of it near vss (design review H2).
+
+The default design gets 1, 2, 3, 5, 10 and 18 units, 2.95 pF in all, against 22 pF of pfet units before. ``tests/test_stability.py`` breaks the loop at the winning follower's gate and holds at least 45 degrees at the middle and three quarters along every segment and at the top of the span at tt, ss_cold and ff_hot, and at three quarters along every segment and at the top at sf and fs at -20 C and 85 C, each point with the cell that wins there in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. In our runs of the built banks the least margin was 51.3 degrees (ff_cold, three quarters along segment 1) over the seven corners of the specification and 50.9 degrees (fs at -20 C, top of the span) at the mixed process corners. The two-pole model reads 3 to 9 degrees low against ngspice at the top cells and is a little optimistic at the bottom cell, where the banks are one unit anyway.
 
 Checks
 ------

@@ -22,6 +22,8 @@ CM_STEP = 0.05        # V, common-mode input step
 THD_OUTPUT = 0.1      # V peak to peak, differential output
 THD_SAMPLES = 256     # per cycle of 1 kHz
 THD_ORDERS = 10       # highest harmonic counted
+STEP_AT = 10e-6       # s, control step of each step run
+STEP_EDGE = 10e-9     # s, its rise
 STEP_STOP = 300e-6    # s, end of each control step run
 SEGMENT = 4           # the middle segment, the cell of the seg rows
 SEG_HOLD = 1e-3       # s, vctrl held at the idle point
@@ -48,6 +50,8 @@ class Conditions:
     thd_samples: int = THD_SAMPLES
     thd_step: str = f"{1e3 / THD_SAMPLES:.5f}u"  # a period of 1 kHz over THD_SAMPLES
     thd_orders: int = THD_ORDERS
+    step_at: str = f"{STEP_AT * 1e6:g}u"
+    step_edge: str = f"{(STEP_AT + STEP_EDGE) * 1e6:g}u"
     step_stop: str = f"{STEP_STOP * 1e6:g}u"
 
     @property

@@ -79,3 +79,17 @@ def read(path=LIMITS):
             raise ValueError(f"{path}: corner {corner.name!r} is given twice")
         found[corner.name] = corner
     return found
+
+
+# CROSSINGS
+# Combinations that the specification's corner list leaves out, run beside it:
+# the mixed process corners with typical passives, and passives against
+# transistors.
+CROSSINGS = {
+    "sf_cold": Corner("sf_cold", "sf", -20.0, 1.2, NOMINAL, NOMINAL),
+    "sf_hot": Corner("sf_hot", "sf", 85.0, 1.2, NOMINAL, NOMINAL),
+    "fs_cold": Corner("fs_cold", "fs", -20.0, 1.2, NOMINAL, NOMINAL),
+    "fs_hot": Corner("fs_hot", "fs", 85.0, 1.2, NOMINAL, NOMINAL),
+    "ss_fastrc_cold": Corner("ss_fastrc_cold", "ss", -20.0, 1.2, "low", "low"),
+    "ff_slowrc_hot": Corner("ff_slowrc_hot", "ff", 85.0, 1.2, "high", "high"),
+}

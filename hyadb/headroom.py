@@ -62,8 +62,8 @@ def starved(margins, limit=LIMIT):
 # WHOLE BLOCK
 
 def corner_setup(name, limits=corners.LIMITS):
-    """Model lines and temperature of one corner of the specification, resistor corner included."""
-    known = corners.read(limits)
+    """Model lines and temperature of one corner of the specification or one crossing, resistor corner included."""
+    known = {**corners.CROSSINGS, **corners.read(limits)}
     if name not in known:
         raise ValueError(f"no corner {name!r}; known: {', '.join(known)}")
     corner = known[name]

@@ -10,6 +10,7 @@ KIT_MINIMUM = {               # (least W per finger, least L) in um
     "nfet_03v3_nvt": (0.42, 0.5),
 }
 RESISTOR_LEAST_L = 0.5        # um, xhigh_po body
+MIM_LEAST = 1.0               # um, least side of a cap_mim_m3_1 (capm.1)
 DEVICE_LINE = re.compile(r"^(X\S+)\s+(.*?)\s+sky130_fd_pr__(\S+)\s+(.*)$")
 VALUE = re.compile(r"\b(L|W|nf)=([^\s']+)")
 
@@ -77,6 +78,11 @@ def size_faults(text):
             if not _on_grid(device.length) or device.length < RESISTOR_LEAST_L:
                 faults.append(f"{label}: resistor L = {device.length} um")
             continue
+        if device.model == "cap_mim_m3_1":
+            sides = (device.width, device.length)
+            if not all(_on_grid(side) for side in sides) or min(sides) < MIM_LEAST - 1e-9:
+                faults.append(f"{label}: MIM capacitor W = {device.width} um, L = {device.length} um")
+            continue
         if device.model not in KIT_MINIMUM:
             faults.append(f"{label}: {device.model} is not a device of this design")
             continue
@@ -125,24 +131,22 @@ def winning_cell(point, segments):
 def roles(text, point, segments):
     """(judged, exempt) at a point: path -> kind, and path -> the reason it is not judged.
 
-    The losing WTA cells sit in triode with their followers off, idle segments
-    carry no current in their diode, and the compensation capacitors conduct no
-    current, all by design. Everything else carries signal or bias and is judged.
+    The losing WTA cells sit in triode with their followers off, and idle
+    segments carry no current in their diode, both by design. Everything else
+    that is a transistor carries signal or bias and is judged.
     """
     winner = winning_cell(point, segments)
     judged, exempt = {}, {}
     found = devices(text)
     # the devices of a series stack other than the one at its drain sit in triode by design
-    feeds = {(d.cell, d.model, d.nodes[1], d.nodes[2]) for d in found}
+    feeds = {(d.cell, d.model, d.nodes[1], d.nodes[2]) for d in found if d.model in KINDS}
     for device in found:
         if device.cell == "vga" or device.model not in KINDS:
             continue
         path = instance_path(device)
         segment = SEGMENT.match(device.cell)
         cell = WTA_CELL_DEVICE.match(device.name) if device.cell == "vga_wta" else None
-        if device.cell == "vga_comp":
-            exempt[path] = "compensation capacitor, source and drain on vdd"
-        elif (device.cell, device.model, device.nodes[1], device.nodes[0]) in feeds:
+        if (device.cell, device.model, device.nodes[1], device.nodes[0]) in feeds:
             exempt[path] = "inner device of a series stack"
         elif cell and int(cell.group(1) or cell.group(2)) != winner:
             exempt[path] = "losing WTA cell"

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import benches, core, corners, emit, headroom, lineform, matching, pwl, report, sizing, tables
+from hyadb import benches, core, corners, emit, headroom, lineform, matching, pwl, report, settling, sizing, tables
 from hyadb.ngspice import model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +18,7 @@ NOISE_BAND = (20.0, 20e3)        # Hz, as in the noise testbench
 DB_LIMIT = 1.0                   # dB, absolute
 RELATIVE_LIMIT = 0.20            # of the simulated figure
 
-# figure -> (row, testbench, dB or relative)
+# figure -> (row, testbench, dB, relative, or relative on the largest value)
 FIGURES = {
     "range_db": ("gain_range", "dc", "db"),
     "lin_err_db": ("lin_err", "dc", "db"),
@@ -30,22 +30,23 @@ FIGURES = {
     "bw_khz": ("bandwidth", "ac", "relative"),
     "thd_pct": ("thd", "thd", "relative"),
     "vn_in_uvrms": ("noise", "noise", "relative"),
+    "settle_us": ("wta_settling", "step", "largest"),
     "gain_sigma_db": ("gain_sigma", "mismatch", "relative"),
     "lin_err_worst_db": ("lin_err_mismatch", "mismatch", "db"),
     "area_um2": ("area", "layout", "relative"),
 }
 
-# figures each testbench prints, with their count
+# figures each testbench prints, with their count; None where the design sets it
 PRINTED = {
     "dc": {"range_db": 1, "lin_err_db": 1, "idd_max_ua": 1, "gain_mid_db": 1, "vocm_min_v": 1, "vocm_max_v": 1},
     "ac": {"gain_db": benches.AC_POINTS, "bw_khz": benches.AC_POINTS, "cm_settle_us": 2, "cm_ripple_mv": 2},
     "noise": {"vn_in_uvrms": 1},
     "thd": {"thd_pct": 1, "swing_mvpp": 1},
+    "step": {"settle_us": None},
 }
 
 # rows that are given no prediction, and why
 UNPREDICTED = {
-    "wta_settling": "large-signal slewing of a losing WTA input into its compensation bank at a hand-over",
     "cm_settling": "needs a model of the CMFB loop's poles, which the sizing does not hold",
     "cm_ripple": "needs a model of the CMFB loop's poles, which the sizing does not hold",
 }
@@ -270,6 +271,7 @@ def predict(design, corner):
     figures.update(ac_figures(design, corner))
     figures["thd_pct"] = thd_pct(design, corner)
     figures["vn_in_uvrms"] = vn_in_uvrms(design, corner)
+    figures["settle_us"] = settling.predicted(design, corner)
     figures["gain_sigma_db"] = gain_sigma_db(design, "tt")[0]
     # the law's own error at tt plus the mismatch term, as if both peaked at one point
     figures["lin_err_worst_db"] = design.split["corners"]["tt"] + design.split["mismatch"]
@@ -279,13 +281,23 @@ def predict(design, corner):
 
 # SIMULATION
 
-def read_bench(text, bench):
+def printed(design, bench):
+    """Figure -> how often the testbench prints it for this design."""
+    counts = dict(PRINTED[bench])
+    if bench == "step":
+        counts["settle_us"] = len(settling.steps(design))
+    return counts
+
+
+def read_bench(text, bench, expected=None):
     """Figures of one testbench's output, each a list in printed order.
 
     Every figure the testbench prints must be there exactly as often as it
     prints it, and finite.
     """
-    expected = PRINTED[bench]
+    expected = expected or PRINTED[bench]
+    if any(count is None for count in expected.values()):
+        raise ValueError(f"{bench}: the count of a figure depends on the design, so it must be given")
     found = {name: [] for name in expected}
     for line in text.splitlines():
         match = core.FIGURE.match(line.strip())
@@ -340,7 +352,7 @@ def sampled_dc(design, samples=40, first_seed=1, workers=2):
 
 def simulate(design, bench, corner):
     """Run one emitted testbench at a corner in ngspice and read its figures."""
-    return read_bench(run(bench_deck(design, bench, corner), timeout=600), bench)
+    return read_bench(run(bench_deck(design, bench, corner), timeout=600), bench, printed(design, bench))
 
 
 def first_error(text):
@@ -388,7 +400,9 @@ def compare(predicted, simulated, figures):
     """One Comparison per figure, at its worst point.
 
     dB figures are held to DB_LIMIT absolute, the others to RELATIVE_LIMIT of
-    the simulated figure. A missing, non-finite or unknown figure raises.
+    the simulated figure. A figure judged on its largest value, as its row
+    is, compares the largest predicted value with the largest simulated one.
+    A missing, non-finite or unknown figure raises.
     """
     if not figures:
         raise ValueError("no figures to compare")
@@ -400,6 +414,14 @@ def compare(predicted, simulated, figures):
         guess, truth = _values(predicted, figure, "predicted"), _values(simulated, figure, "simulated")
         if guess.size != truth.size:
             raise ValueError(f"{figure}: {guess.size} predicted values against {truth.size} simulated")
+        if kind == "largest":
+            worst = int(np.argmax(truth))
+            if truth[worst] <= 0:
+                raise ValueError(f"simulated {figure} is nowhere above zero, so no relative difference")
+            difference = (guess.max() - truth[worst]) / abs(truth[worst])
+            results.append(Comparison(row, figure, float(guess.max()), float(truth[worst]), float(difference),
+                                      RELATIVE_LIMIT, worst))
+            continue
         if kind == "db":
             differences, limit = guess - truth, DB_LIMIT
         else:

@@ -2,8 +2,8 @@ import re
 
 from hyadb import emit, lineform
 from hyadb.invariants import devices
-from hyadb.sizing import (BRANCHES, COMP, COMP_UNITY, CORNERS, FOLLOWER_FLOOR, RANGE_MARGIN_DB, TAIL_UNITS,
-                          first_points, follower_drops, idle_leakage)
+from hyadb.sizing import (BRANCHES, COMP, CORNERS, FOLLOWER_FLOOR, LOOP_MARGIN, RANGE_MARGIN_DB, TAIL_UNITS,
+                          comp_unit, first_points, follower_drops, idle_leakage)
 
 SEGMENT_CELL = "vga_seg{}"
 
@@ -83,11 +83,13 @@ def render(design):
     rows.append(("total", f"{sum(drawn.values()):.0f}", f"{spec.area.limit_um2:g}"))
     lines += _table(("cells", "gate and body", "share"), rows)
 
-    lines += ["", f"WTA COMPENSATION (pfet banks of {COMP['w']:g}/{COMP['l']:g} nf={COMP['nf']} on each input, "
-                  f"loop crossing near {COMP_UNITY / 1e3:g} kHz)"]
-    rows = [(f"cell {k}", f"{row['current'] * 1e9:.1f}", f"{row['gm'] * 1e6:.3f}", f"{row['capacitance'] * 1e12:.2f}",
-             str(row["units"])) for k, row in enumerate(design.compensation, 1)]
-    lines += _table(("input", "largest nA", "gm uS", "needs pF", "units"), rows)
+    lines += ["", f"WTA COMPENSATION (banks of {COMP['w']:g}/{COMP['l']:g} MIM units of {comp_unit() * 1e15:.1f} fF "
+                  f"on each input, crossing where the vc and follower-gate poles leave {LOOP_MARGIN:g} degrees)"]
+    rows = [(f"cell {k}", row["corner"], f"{row['current'] * 1e9:.1f}", f"{row['gm'] * 1e6:.3f}",
+             f"{row['vc_pole'] / 1e3:.0f}", f"{row['gate_pole'] / 1e3:.0f}", f"{row['crossing'] / 1e3:.0f}",
+             f"{row['capacitance'] * 1e12:.3f}", str(row["units"])) for k, row in enumerate(design.compensation, 1)]
+    lines += _table(("input", "corner", "largest nA", "gm uS", "vc pole kHz", "gate pole kHz", "crossing kHz",
+                     "needs pF", "units"), rows)
 
     lines += ["", "BRANCH TABLE AT THE TOP OF THE SPAN (uA)"]
     header = ("branch", *CORNERS)

@@ -24,21 +24,31 @@ MOST_MULTIPLE = 2             # a slope's p and q may be repeated up to this man
 # WTA, in um
 WTA = dict(in_w=4.0, in_l=8.0, out_w=4.0, out_l=8.0, fp_w=4.0, fp_l=2.0, fn_w=4.0, fn_l=2.0, fn_count=2,
            cb_w=2.0, cb_l=4.0, tail_w=2.0, tail_l=4.0, bp_w=2.0, bp_l=4.0)
-WTA_TAIL = 100e-9             # A into ibn
+WTA_TAIL = 400e-9             # A into ibn
+WTA_CELL = 40e-9              # A out of ibp
 
 # The winning cell closes a loop from its input node through both followers
-# and vc back to its input device. vc carries the gates of the core's tail, so
-# its pole sits near 150 kHz, and the loop would cross unity at 1.6 MHz to
-# 3.2 MHz with a negative phase margin (ngspice, tt). A MOS capacitor on each
-# input node makes that node the dominant pole and puts the crossing at
-# COMP_UNITY for the largest current that the cell passes at any corner.
-COMP_UNITY = 70e3             # Hz
-FOLLOWER_GAIN = 0.65          # V/V from the input node to vc, both followers
-COMP = dict(w=8.0, l=8.0, nf=8)  # pfet_01v8_lvt unit, gate on the input node, the rest on vdd
-COX = 8.2e-15                 # F/um2 of pfet_01v8_lvt gate oxide in inversion
-WTA_CELL = 20e-9              # A out of ibp
+# and vc back to its input device. A capacitor bank on each input node makes
+# that node the dominant pole. vc carries the gates of every input
+# device, the output copy and the core's tail, and the winner's nfet follower
+# drives it, so its pole is the follower's conductance over those gates. The
+# pfet follower drives the nfet follower's gates. Each bank is sized to cross
+# unity where these two poles leave LOOP_MARGIN, and no larger, because a new
+# winner's input node must rise into its bank at a hand-over with only the few
+# nA that its segment has over the old winner. Four times the tail current of
+# the first design moved the vc pole from near 290 kHz to 1.04 MHz (ngspice,
+# tt, middle of segment 4) and cut the banks from 22 pF to 2.95 pF.
+LOOP_MARGIN = 45.0            # degrees left by the vc and follower-gate poles
+GATE_SHARE = 0.57             # gate capacitance on vc against Cox W L (ngspice, tt, mid span)
+COX = 8.2e-15                 # F/um2 of gate oxide in inversion
+# A pfet bank from the input node to vdd loses half its capacitance at a
+# winner's input node (0.5 V at ss_cold), where the loop needs it, and keeps
+# all of it near vss, where a new winner must charge it. The banks are
+# therefore MIM capacitors, whose value does not move with the node.
+COMP = dict(w=6.0, l=6.0)     # cap_mim_m3_1 unit, top plate on the input node, bottom plate on vdd
+MIM_DENSITY = 2.0e-15         # F/um2 of cap_mim_m3_1 at the nominal capacitor corner
+MIM_GROWTH = 0.15             # um added to W and to L by the kit's model
 WINNER_NODE = 0.45            # V, input node of a winning WTA cell near 100 nA
-LOSER_NODE = 0.05             # V, input node of a losing WTA cell, which its device pulls near vss
 
 
 @dataclass
@@ -408,29 +418,91 @@ BRANCHES = (
 )
 
 
+def follower_conductance(model, length, width, current, vds, vsb, corner):
+    """gm and gmbs of a source follower at its current, in S, from the tables.
+
+    gmbs is the slope of the logarithm of the current in V_SB at the
+    follower's V_GS, taken over 50 mV either side within the table.
+    """
+    table = tables.load(model, length, corner)
+    gate = table.vgs_at(current / width, vds=vds, vsb=vsb)
+    gm = table("gm_id", gate, vds, vsb) * current
+    low = max(vsb - 0.05, float(table.axes[0][0]))
+    high = min(vsb + 0.05, float(table.axes[0][-1]))
+    if high <= low:
+        raise tables.OutOfTable(f"{model} L={length:g} at {corner} has no V_SB span about {vsb:g} V")
+    fall = math.log(table("id_per_um", gate, vds, low)) - math.log(table("id_per_um", gate, vds, high))
+    return gm, fall / (high - low) * current
+
+
+def loop_poles(current, corner, wta, scale=1.0, tail_units=TAIL_UNITS):
+    """vc pole and follower-gate pole in Hz, and the gain from the input node to vc, with current winning.
+
+    The followers carry the tail and the cell bias at the bias cell's output
+    (scale against tt). vc carries every input device, the output copy and the
+    core's tail units with their reference, each at GATE_SHARE of its oxide.
+    """
+    vc, _ = winner_nodes(current, corner, scale)
+    gm_n, gmbs_n = follower_conductance("nfet_01v8_lvt", wta["fn_l"], wta["fn_count"] * wta["fn_w"],
+                                        scale * WTA_TAIL, VDD - vc, vc, corner)
+    follower_gate = vc + tables.load("nfet_01v8_lvt", wta["fn_l"], corner).vgs_at(
+        scale * WTA_TAIL / (wta["fn_count"] * wta["fn_w"]), vds=VDD - vc, vsb=vc)
+    gm_p, gmbs_p = follower_conductance("pfet_01v8_lvt", wta["fp_l"], wta["fp_w"],
+                                        scale * WTA_CELL * wta["cb_w"] / wta["bp_w"], follower_gate,
+                                        VDD - follower_gate, corner)
+    unit = wta["in_w"] * wta["in_l"]
+    gates = wta["cells"] * unit + wta["out_w"] * wta["out_l"] + (tail_units + 1) * unit
+    on_vc = COX * GATE_SHARE * gates
+    on_gate = COX * GATE_SHARE * wta["fn_count"] * wta["fn_w"] * wta["fn_l"]
+    gain = gm_p / (gm_p + gmbs_p) * gm_n / (gm_n + gmbs_n)
+    return (gm_n + gmbs_n) / (2 * math.pi * on_vc), (gm_p + gmbs_p) / (2 * math.pi * on_gate), gain
+
+
+def crossing(first, second, margin=LOOP_MARGIN):
+    """Frequency at which two real poles take 90 degrees less margin of phase."""
+    if not (first > 0 and second > 0) or not 0 < margin < 90:
+        raise ValueError(f"poles {first!r} Hz and {second!r} Hz with a margin of {margin!r} degrees")
+    # tan(atan(f / p1) + atan(f / p2)) = cot(margin), a quadratic in f
+    cot = 1 / math.tan(math.radians(margin))
+    a, b = cot / (first * second), 1 / first + 1 / second
+    return (-b + math.sqrt(b * b + 4 * a * cot)) / (2 * a)
+
+
+def comp_unit():
+    """Capacitance of one bank unit in F."""
+    return MIM_DENSITY * (COMP["w"] + MIM_GROWTH) * (COMP["l"] + MIM_GROWTH)
+
+
 def compensation(design):
-    """Per WTA input: the largest current it passes, its input device's gm there, and the capacitor units.
+    """Per WTA input: the capacitance its loop needs, the corner that sets it, and the bank's units.
 
     Each cell's largest current is its segment's output at the segment's right
-    breakpoint, or at the top of the span for the last, at the corner that
-    gives the most. The loop crosses unity near gm * FOLLOWER_GAIN / C.
+    breakpoint, or at the top of the span for the last. At every corner the
+    loop crosses unity near gain * gm / (2 pi C), which must fall at the
+    crossing that the two poles leave LOOP_MARGIN at.
     """
     ends = segment_ends(design.law, design.slope, design.span)
-    unit = COX * COMP["w"] * COMP["l"]
+    unit = comp_unit()
     rows = []
     for k, gate in enumerate(ends):
-        current, gm = 0.0, 0.0
+        found = None
         for corner in CORNERS:
-            output = generator_at(design, gate, corner)[1][k]
-            if output <= 0:
+            current = generator_at(design, gate, corner)[1][k]
+            if current <= 0:
                 continue
-            current = max(current, output)
-            gm = max(gm, output * matching.gm_id("nfet_01v8_lvt", WTA["in_w"], WTA["in_l"], output, corner,
-                                                 vds=WINNER_NODE))
-        if gm <= 0:
+            scale = bias_scale(design.bias, corner)
+            _, node = winner_nodes(current, corner, scale)
+            gm = current * matching.gm_id("nfet_01v8_lvt", WTA["in_w"], WTA["in_l"], current, corner, vds=node)
+            vc_pole, gate_pole, gain = loop_poles(current, corner, design.wta, scale)
+            frequency = crossing(vc_pole, gate_pole, LOOP_MARGIN)
+            need = gain * gm / (2 * math.pi * frequency)
+            if found is None or need > found["capacitance"]:
+                found = {"current": current, "gm": gm, "capacitance": need, "corner": corner,
+                         "vc_pole": vc_pole, "gate_pole": gate_pole, "crossing": frequency}
+        if found is None:
             raise ValueError(f"segment {k + 1} passes no current at its right end at any corner")
-        need = gm * FOLLOWER_GAIN / (2 * math.pi * COMP_UNITY)
-        rows.append({"current": current, "gm": gm, "capacitance": need, "units": max(1, math.ceil(need / unit))})
+        found["units"] = max(1, math.ceil(found["capacitance"] / unit))
+        rows.append(found)
     return rows
 
 

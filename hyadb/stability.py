@@ -130,6 +130,49 @@ def check_points(design, corner):
     return points
 
 
+def winners_deck(netlist, corner, gates, cells):
+    """One operating point of the block at each vctrl in gates, printing every WTA input node."""
+    models, vdd = headroom.corner_setup(corner)
+    lines = ["* vga_wta winners", *models, netlist, f"VDD vdd 0 {vdd}", "VCM cm 0 0.7", "VCTRL vctrl 0 0",
+             "VMON imon 0 0.6", "CP outp 0 2p", "CN outn 0 2p", "XDUT vdd 0 cm cm outp outn vctrl imon vga",
+             ".control"]
+    for number, gate in enumerate(gates):
+        lines += [f"alter vctrl dc = {gate:.4f}", "op",
+                  *(f"echo node {number} {k} $&v(xdut.in{k})" for k in range(1, cells + 1))]
+    return "\n".join(lines + [".endc", ".end"])
+
+
+def parse_winners(text, count, cells):
+    """The cell whose input node sits highest at each of count points."""
+    nodes = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] == "node":
+            try:
+                nodes[int(fields[1]), int(fields[2])] = float(fields[3])
+            except ValueError:
+                raise ValueError(f"unparsed line {line!r}") from None
+    missing = [(n, k) for n in range(count) for k in range(1, cells + 1) if (n, k) not in nodes]
+    if missing:
+        raise ValueError(f"no input node printed for point {missing[0][0]}, cell {missing[0][1]}")
+    return [max(range(1, cells + 1), key=lambda k: nodes[n, k]) for n in range(count)]
+
+
+def crossing_points(design, netlist, corner):
+    """vctrl three quarters along each segment's stretch at tt and at the top, each with its winner in ngspice.
+
+    The sizing holds no line curves at a crossing, so the winner at each
+    point is the cell whose input node sits highest in an operating point of
+    the block. The three-quarter points and the top carry each cell's largest
+    currents, where its loop crosses highest.
+    """
+    gates = [vctrl for number, (vctrl, _) in enumerate(check_points(design, "tt")) if number % 2 == 1]
+    gates.append(design.span[1])
+    winners = parse_winners(ngspice.run(winners_deck(netlist, corner, gates, design.segment_count)), len(gates),
+                            design.segment_count)
+    return list(zip(gates, winners))
+
+
 def main(corners=("tt", "ss_cold", "ff_hot")):
     from concurrent.futures import ThreadPoolExecutor
 

@@ -13,6 +13,7 @@ TIMEOUT = 120  # s, for xschem and netgen
 NMOS = (("D", 20, -30), ("G", -20, 0), ("S", 20, 30), ("B", 20, 0))
 PMOS = (("D", 20, 30), ("G", -20, 0), ("S", 20, -30), ("B", 20, 0))
 RESISTOR = (("M", 0, 30), ("P", 0, -30), ("B", -20, 0))
+MIM = (("c0", 0, -30), ("c1", 0, 30))
 KIT_PINS = {
     "nfet_01v8_lvt": NMOS,
     "nfet_03v3_nvt": NMOS,
@@ -22,7 +23,10 @@ KIT_PINS = {
     "res_xhigh_po_1p41": RESISTOR,
     "res_xhigh_po_2p85": RESISTOR,
     "res_xhigh_po_5p73": RESISTOR,
+    "cap_mim_m3_1": MIM,
 }
+# the property from which each kit symbol writes m
+MULTIPLIER = {"cap_mim_m3_1": "MF"}
 
 # drawing grid of the generated views
 DEVICE_WIDTH = 320
@@ -320,8 +324,10 @@ def placement(device, cells):
         if len(pins) != len(device.nodes):
             raise ValueError(f"{device.name}: {len(device.nodes)} nodes on a {len(pins)}-pin {model}")
         parameters = dict(device.parameters)
-        if parameters.pop("m", parameters.get("mult")) != parameters.get("mult"):
-            raise ValueError(f"{device.name}: m and mult differ, and the kit's symbol writes both from mult")
+        multiplier = MULTIPLIER.get(model, "mult")
+        if parameters.pop("m", parameters.get(multiplier)) != parameters.get(multiplier):
+            raise ValueError(f"{device.name}: m and {multiplier} differ, and the kit's symbol writes both "
+                             f"from {multiplier}")
         values = " ".join(f"{key}={quoted(value)}" for key, value in parameters.items())
         properties = f"name={device.name[1:]} {values} model={model} spiceprefix=X"
         connections = [(node, x, y) for node, (_, x, y) in zip(device.nodes, pins)]

@@ -126,6 +126,29 @@ def test_bench_winners_match_the_design(design):
     check_bench_winners(*design.exp_range)
 
 
+def bench_bias(text=None):
+    """The WTA bench's tail and cell bias sources, in A."""
+    text = text if text is not None else (ROOT / "benches/wta.sp").read_text()
+    found = {}
+    for name, pattern in (("ibn", r"^IBN vdd ibn (\S+)\s*$"), ("ibp", r"^IBP ibp 0 (\S+)\s*$")):
+        values = re.findall(pattern, text, re.M)
+        if len(values) != 1:
+            raise ValueError(f"{len(values)} {name} sources in the WTA bench, expected one")
+        found[name] = spice_number(values[0])
+    return found
+
+
+def test_bench_bias_matches_the_sizing():
+    assert bench_bias() == pytest.approx({"ibn": sizing.WTA_TAIL, "ibp": sizing.WTA_CELL}, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["IBN vdd ibn 400n\n", "IBN vdd ibn 400n\nIBP ibp 0 4O0n\n",
+                                  "IBN vdd ibn 400n\nIBN vdd ibn 400n\nIBP ibp 0 40n\n"])
+def test_bench_bias_missing_or_garbled_fails(text):
+    with pytest.raises(ValueError):
+        bench_bias(text)
+
+
 # SEGMENT OF THE SEGMENT BENCH
 
 SEGMENT_VALUE = re.compile(r"^let (tap_voltage|line_slope|knee|first|last) = (\S+)\s*$", re.M)

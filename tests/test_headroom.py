@@ -1,6 +1,6 @@
 import pytest
 
-from hyadb import corners
+from hyadb import corners, sizing
 from hyadb.headroom import LIMIT, corner_setup, operating_margins, parse_margins, starved
 from benchrun import ROOT
 
@@ -27,8 +27,8 @@ def wta_circuit(winner):
     return "\n".join([
         WTA,
         "VDD vdd 0 1.2",
-        "IBN vdd ibn 100n",
-        "IBP ibp 0 20n",
+        f"IBN vdd ibn {sizing.WTA_TAIL:g}",
+        f"IBP ibp 0 {sizing.WTA_CELL:g}",
         sources,
         "VOUT out 0 0.6",
         "XDUT vdd 0 in1 in2 in3 in4 in5 in6 out ibn ibp vc vga_wta",

@@ -99,6 +99,14 @@ def test_resistor_off_the_grid_fails():
     assert invariants.size_faults(cell(good.replace("62.365", "62.367")))
 
 
+@pytest.mark.parametrize("w, l, faulted", [(1.0, 6.0, False), (6.0, 1.0, False), (0.995, 6.0, True),
+                                            (6.0, 0.995, True), (6.002, 6.0, True)])
+def test_mim_capacitor_at_and_past_its_limits(w, l, faulted):
+    line = f"XC1 a vdd sky130_fd_pr__cap_mim_m3_1 W={w:g} L={l:g} MF=1 m=1"
+    faults = invariants.size_faults(cell(line))
+    assert bool(faults) is faulted and (not faults or "MIM capacitor" in faults[0]), faults
+
+
 def test_unknown_device_fails():
     line = LINE.format(l=0.5, w=1, nf=1).replace("nfet_01v8_lvt", "nokit_nfet")
     assert "not a device of this design" in invariants.size_faults(cell(line))[0]

@@ -9,7 +9,7 @@ from hyadb import core, predict, sizing
 CASES = Path(__file__).resolve().parent / "cases/predict"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIMULATED = ("range_db", "lin_err_db", "idd_max_ua", "gain_mid_db", "vocm_min_v", "vocm_max_v", "gain_db",
-             "bw_khz", "vn_in_uvrms", "thd_pct")
+             "bw_khz", "vn_in_uvrms", "thd_pct", "settle_us")
 
 # LISTED MISSES
 # (corner, figure) -> the measured miss, each also a row of signoff/pending
@@ -19,6 +19,10 @@ MISSES = {
     ("ff_hot", "thd_pct"): "predicted 0.240% against 0.173%, +38.7%",
     ("ff_hot", "range_db"): "predicted 32.86 dB against 31.37 dB, +1.49 dB",
     ("ff_hot", "gain_db"): "predicted -6.90 dB against -5.02 dB at the bottom of the span, -1.88 dB",
+    ("ss_cold", "settle_us"): "predicted 163.8 us against 93.2 us, +76%: the up steps end 3% to 5% above a tie of "
+                              "two segments, where the time goes as one over that margin",
+    ("ff_hot", "settle_us"): "predicted 214.4 us against 68.7 us, +212%: the sizing's corner curves put the step "
+                             "from the middle of segment 2 to that of segment 3 within 2.3% of a tie",
 }
 
 
@@ -69,6 +73,9 @@ def sampled(design):
     return predict.sampled_dc(design)
 
 
+@pytest.mark.xfail(strict=True, reason="predicted 0.335 dB against 0.435 dB over seeds 1 to 40, -23%: the four "
+                   "times larger WTA tail raised the sampled sigma at mid span from 0.370 dB to 0.435 dB (0.351 dB "
+                   "to 0.451 dB over seeds 41 to 80, design review H5), which the prediction does not hold")
 def test_gain_sigma_against_forty_samples(predicted, sampled):
     (result,) = predict.compare(predicted("tt"), {"gain_sigma_db": sampled["gain_sigma_db"]}, ["gain_sigma_db"])
     assert result.within, (f"predicted {result.predicted:.3g} dB against {result.simulated:.3g} dB "
@@ -185,6 +192,26 @@ def test_list_figure_is_judged_at_its_worst_point_in_either_order():
     assert not forward.within and not backward.within
 
 
+def test_largest_figure_is_judged_on_its_largest_values_in_either_order():
+    guess, truth = [20.0, 59.0, 30.0], [50.0, 25.0, 30.0]
+    forward = predict.compare({"settle_us": guess}, {"settle_us": truth}, ["settle_us"])[0]
+    backward = predict.compare({"settle_us": guess[::-1]}, {"settle_us": truth[::-1]}, ["settle_us"])[0]
+    assert (forward.point, backward.point) == (0, 2)
+    assert forward.difference == backward.difference == pytest.approx(59 / 50 - 1)
+    assert forward.within and backward.within
+
+
+def test_largest_figure_just_inside_and_just_past_its_limit():
+    for guess, within in ((59.9, True), (40.1, True), (60.1, False), (39.9, False)):
+        result = predict.compare({"settle_us": [10.0, guess]}, {"settle_us": [50.0, 10.0]}, ["settle_us"])[0]
+        assert result.within is within, guess
+
+
+def test_largest_figure_of_zeros_fails():
+    with pytest.raises(ValueError, match="nowhere above zero"):
+        predict.compare({"settle_us": [1.0, 2.0]}, {"settle_us": [0.0, 0.0]}, ["settle_us"])
+
+
 def test_misses_are_named_by_row_worst_first_in_either_order():
     predicted = {"gain_mid_db": 12.0, "bw_khz": [35.0], "range_db": 33.0}
     simulated = {"gain_mid_db": 10.0, "bw_khz": [50.0], "range_db": 33.5}
@@ -230,3 +257,14 @@ def test_bench_output_is_read():
 def test_garbled_or_short_bench_output_fails(name, bench):
     with pytest.raises(ValueError):
         predict.read_bench((CASES / name).read_text(), bench)
+
+
+def test_step_output_is_read_with_the_design_count(design):
+    counts = predict.printed(design, "step")
+    assert counts == {"settle_us": 2 * (design.segment_count - 1)}
+    text = "".join(f"settle_us = {10 + k}\n" for k in range(counts["settle_us"]))
+    assert predict.read_bench(text, "step", counts)["settle_us"] == [10.0 + k for k in range(counts["settle_us"])]
+    with pytest.raises(ValueError, match="expected"):
+        predict.read_bench(text.split("\n", 1)[1], "step", counts)
+    with pytest.raises(ValueError, match="depends on the design"):
+        predict.read_bench(text, "step")

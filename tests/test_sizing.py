@@ -63,6 +63,55 @@ def test_winner_node_rises_with_the_winner():
     assert high > low + 0.05
 
 
+# WTA COMPENSATION
+
+def test_crossing_against_hand_calculation():
+    # Poles at 1 MHz and 2 MHz take 45 degrees where (f + f / 2) / (1 - f^2 / 2) = 1
+    # (f in MHz), so f^2 + 3 f - 2 = 0 and f = (sqrt(17) - 3) / 2 = 0.5616 MHz.
+    assert sizing.crossing(1e6, 2e6, 45.0) == pytest.approx(0.5616e6, rel=1e-3)
+    # one pole far out leaves the other alone: 90 - 45 degrees at f = p
+    assert sizing.crossing(1e6, 1e12, 45.0) == pytest.approx(1e6, rel=1e-4)
+
+
+@pytest.mark.parametrize("first, second, margin", [(0.0, 1e6, 45.0), (1e6, -1.0, 45.0), (1e6, 1e6, 90.0),
+                                                   (1e6, 1e6, 0.0)])
+def test_crossing_refuses_a_garbled_loop(first, second, margin):
+    with pytest.raises(ValueError):
+        sizing.crossing(first, second, margin)
+
+
+def test_follower_conductance_against_an_operating_point():
+    # the nfet follower of vga_wta, 2 x 4/2, at 400 nA with its source at 0.4 V (tt)
+    from hyadb.ngspice import model_library, run
+
+    wta = sizing.WTA
+    width = wta["fn_count"] * wta["fn_w"]
+    gm, gmbs = sizing.follower_conductance("nfet_01v8_lvt", wta["fn_l"], width, 400e-9, 0.8, 0.4, "tt")
+    gate = 0.4 + sizing.tables.load("nfet_01v8_lvt", wta["fn_l"], "tt").vgs_at(400e-9 / width, vds=0.8, vsb=0.4)
+    deck = "\n".join(["* follower", f".lib {model_library()} tt", ".temp 27", "VDD d 0 1.2", f"VG g 0 {gate:.4f}",
+                      "ISRC s 0 400n", f"XM d g s 0 sky130_fd_pr__nfet_01v8_lvt L={wta['fn_l']:g} W={width:g}",
+                      ".control", "op",
+                      "print @m.xm.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xm.msky130_fd_pr__nfet_01v8_lvt[gmbs]",
+                      "print v(s)", ".endc", ".end"])
+    text = run(deck)
+    values = {name: float(text.split(f"[{name}] =")[1].split()[0]) for name in ("gm", "gmbs")}
+    source = float(text.split("v(s) =")[1].split()[0])
+    # the source must sit near the 0.4 V the tables were read at
+    assert source == pytest.approx(0.4, abs=0.02), source
+    assert gm == pytest.approx(values["gm"], rel=0.05)
+    assert gmbs == pytest.approx(values["gmbs"], rel=0.1)
+
+
+def test_compensation_takes_the_neediest_corner_in_either_order(design, monkeypatch):
+    found = sizing.compensation(design)
+    monkeypatch.setattr(sizing, "CORNERS", tuple(reversed(sizing.CORNERS)))
+    assert sizing.compensation(design) == found
+    needs = [row["capacitance"] for row in found]
+    assert needs == sorted(needs), "a higher segment passes more current, so its bank must not be smaller"
+    for row in found:
+        assert row["units"] * sizing.comp_unit() >= row["capacitance"] > (row["units"] - 1) * sizing.comp_unit()
+
+
 # LAW TARGET
 
 def test_law_target_makes_the_gain_straight_in_vctrl():

@@ -7,6 +7,7 @@ import pytest
 from hyadb import emit, stability
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
+CROSSINGS = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
 
 
 @pytest.fixture(scope="module")
@@ -31,6 +32,49 @@ def test_every_winning_loop_keeps_its_phase_margin(margins):
 def test_every_test_point_has_its_cell_winning(margins):
     lost = [label for label, unity, margin in margins if margin is None]
     assert lost == []
+
+
+# THE CROSSINGS
+# The sizing holds no line curves at the mixed process corners, so each point
+# takes the cell that wins there in an operating point of the block.
+
+@pytest.fixture(scope="module")
+def crossing_margins(design):
+    netlist = emit.assembled(design)
+    jobs = [(corner, vctrl, cell) for corner in CROSSINGS
+            for vctrl, cell in stability.crossing_points(design, netlist, corner)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(lambda job: stability.winning_loop(netlist, *job), jobs))
+    return [(f"{corner} vctrl={vctrl:.3f} cell {cell}", *result) for (corner, vctrl, cell), result in zip(jobs, results)]
+
+
+def test_every_winning_loop_keeps_its_phase_margin_at_the_crossings(crossing_margins):
+    label, unity, margin = stability.worst(crossing_margins)
+    assert margin >= stability.LEAST_MARGIN, f"{label}: {margin:.1f} degrees at {unity / 1e3:.0f} kHz"
+
+
+@pytest.mark.xfail(strict=True, reason="at sf and 85 C and vctrl 0.135 V no cell closes a winning loop: the "
+                   "bottom of the law is lost there (hyadb:case:crossing_sf)")
+def test_every_crossing_point_has_a_winning_loop(crossing_margins):
+    lost = [label for label, unity, margin in crossing_margins if margin is None]
+    assert lost == []
+
+
+def test_winners_are_the_highest_input_nodes_in_either_order():
+    text = "\n".join(f"node 0 {k} {v}" for k, v in zip(range(1, 4), (0.01, 0.35, 0.02)))
+    text += "\n" + "\n".join(f"node 1 {k} {v}" for k, v in zip(range(1, 4), (0.36, 0.02, 0.01)))
+    assert stability.parse_winners(text, 2, 3) == [2, 1]
+    reordered = "\n".join(reversed(text.splitlines()))
+    assert stability.parse_winners(reordered, 2, 3) == [2, 1]
+
+
+@pytest.mark.parametrize("text, words", [
+    ("node 0 1 0.3\nnode 0 2 0.1\n", "point 0, cell 3"),
+    ("node 0 1 0.3\nnode 0 2 0.1\nnode 0 3 high\n", "unparsed"),
+])
+def test_missing_or_garbled_winner_nodes_fail(text, words):
+    with pytest.raises(ValueError, match=words):
+        stability.parse_winners(text, 1, 3)
 
 
 # PHASE MARGIN BY HAND

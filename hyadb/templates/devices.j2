@@ -8,3 +8,6 @@ X{{ name }} {{ drain }} {{ gate }} {{ source }} {{ body }} sky130_fd_pr__{{ mode
 {%- macro res(name, plus, minus, body, w, l) -%}
 X{{ name }} {{ plus }} {{ minus }} {{ body }} sky130_fd_pr__res_xhigh_po_{{ w | res_width }} L={{ l | um }} mult=1 m=1
 {%- endmacro %}
+{%- macro mim(name, top, bottom, w, l) -%}
+X{{ name }} {{ top }} {{ bottom }} sky130_fd_pr__cap_mim_m3_1 W={{ w | um }} L={{ l | um }} MF=1 m=1
+{%- endmacro %}

@@ -5,8 +5,8 @@
 
 {% for count in units %}
 {% set k = loop.index %}
-{% for finger in range(1, count + 1) %}
-{{ dev.fet("C%d_%d" % (k, finger), "vdd", "in%d" % k, "vdd", "vdd", "pfet_01v8_lvt", unit.w, unit.l, unit.nf) }}
+{% for number in range(1, count + 1) %}
+{{ dev.mim("C%d_%d" % (k, number), "in%d" % k, "vdd", unit.w, unit.l) }}
 {% endfor %}
 {% endfor %}
 .ends

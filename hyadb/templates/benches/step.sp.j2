@@ -1,10 +1,10 @@
 {% import "benches/common.j2" as common %}
 {% set first = b.middles[0] %}
-{{ common.fixture(b, 'dc %g pwl(0 %g 10u %g 10.01u %g %s %g)' % (first, first, first, first, b.step_stop, first)) }}
+{{ common.fixture(b, 'dc %g pwl(0 %g %s %g %s %g %s %g)' % (first, first, b.step_at, first, b.step_edge, first, b.step_stop, first)) }}
 .control
 * CONTROL STEP ACROSS EVERY HAND-OVER, UP AND DOWN
-* imon must stay within 1% of its final value. The new winner's input node
-* slews up from near vss with its compensation capacitor, so the run is long.
+* imon must stay within 1% of its final value. A step that ends near a tie of
+* two segments at a corner resolves slowly, so the run is long.
 set middles = ( {% for v in b.middles %}{{ v }} {% endfor %})
 let count = {{ b.middles | length }}
 let k = 1
@@ -18,13 +18,13 @@ while k < count
       set from = "$middles[$&next]"
       set to = "$middles[$&k]"
     end
-    alter @vctrl[pwl] = [ 0 $from 10u $from 10.01u $to {{ b.step_stop }} $to ]
+    alter @vctrl[pwl] = [ 0 $from {{ b.step_at }} $from {{ b.step_edge }} $to {{ b.step_stop }} $to ]
     tran 1u {{ b.step_stop }}
     let current = -i(vmon)
     meas tran final find current at={{ b.step_stop }}
     let outside = abs(current - final) gt 0.01 * abs(final)
     let last_out = vecmax(outside * time)
-    let settle = (last_out - 10u + abs(last_out - 10u)) / 2 * 1e6
+    let settle = (last_out - {{ b.step_at }} + abs(last_out - {{ b.step_at }})) / 2 * 1e6
     echo "settle_us = $&settle"
   end
   let k = k + 1

@@ -9,7 +9,7 @@ Every cell is sized by Hyadb and netlisted from its templates. Sizes, the gain l
 | cell | contents | state |
 |---|---|---|
 | vga_wta | six-input NMOS WTA II (super-source follower), shared tail, output copy into imon, common node vc | netlist, layout, testbench |
-| vga_comp | a bank of pfet capacitors on each WTA input, which keeps the winning cell's loop stable | netlist |
+| vga_comp | a bank of MIM capacitor units on each WTA input, sized to the winning cell's loop | netlist |
 | vga_seg1 to vga_seg6 | one segment each, in the line form: natives FA (gate on vctrl) and FB (gate on the segment's tap) at the ends of an xhigh_po line R, FB held by a flipped follower (MS, ML, JL, and JB as a stack of pfets), and the slope mirror, p pfet output fingers on q diode fingers into the segment's WTA input | netlist, layout; vga_seg4 has the testbench |
 | vga_core | subthreshold nfet pair, tail of four vc-gated units, PMOS loads with a replica-held reference, xhigh_po loads, CMFB trimming the outputs | netlist |
 | vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA and the CMFB, and the segments' follower bias: jbg (a diode stack like JB, fed by a sunk copy) and jlg (JL's diodes) | netlist |
@@ -28,7 +28,7 @@ On a fresh machine, from a clone of this repository:
 
 ## The tool
 
-`hyadb size DESIGN` reads a design input such as `designs/vga.toml` (gain range, segment count or `auto`, linear-in-dB error limit and its split, supply budget, load, output common mode, area and its split) and writes every view of the block. It runs ngspice to characterise a unit segment's line at every corner, so a run of the default design takes about a minute (61 s in our last run).
+`hyadb size DESIGN` reads a design input such as `designs/vga.toml` (gain range, segment count or `auto`, linear-in-dB error limit and its split, supply budget, load, output common mode, area and its split) and writes every view of the block. It runs ngspice to characterise a unit segment's line at every corner, so a run of the default design takes about a minute (53 s in our last run).
 
 | module | role | state |
 |---|---|---|
@@ -39,7 +39,7 @@ On a fresh machine, from a clone of this repository:
 | hyadb/follower.py, hyadb/control.py | native follower with body effect, which places the bias cell's reference, and the sizing of the bias cell (string, taps, reference, mirrors, jbg and jlg) | built |
 | hyadb/matching.py | current sigma of a ratio pair from the tabled A_VT and gm/I_D | built |
 | hyadb/lineform.py | the line of a unit segment characterised in ngspice at every corner (a vctrl ramp), and its matching terms: each line's knee, slope mirror and tail copy, their targets, the gain sigma and the worst of 40 | built |
-| hyadb/sizing.py | the whole block: generator range, law in line units, span, taps, natives, segments, bias, branch table, error budget, matching terms | built |
+| hyadb/sizing.py | the whole block: generator range, law in line units, span, taps, natives, segments, bias, WTA compensation from the loop's poles, branch table, error budget, matching terms | built |
 | hyadb/rules.py, hyadb/corners.py | the grid and resistor widths that the sizing and the views share, and the one reader of the specification's corner list | built |
 | hyadb/emit.py, hyadb/xschem.py | jinja2 templates in `hyadb/templates/` for the netlists, the testbenches, `layout/params.tcl` and the datasheet, and the xschem schematic and symbol of every cell drawn from those netlists | built |
 | hyadb/report.py, hyadb/views.py | the sizing report `doc/sizing.txt`, and the writer of every view of a sized design | built |
@@ -50,7 +50,8 @@ On a fresh machine, from a clone of this repository:
 | hyadb/benches.py | the five testbenches of the block (dc, ac, thd, noise, step), written from templates with the sized span and control points | built |
 | hyadb/predict.py | a predicted figure for every row that the testbenches print, held against ngspice to 1 dB or 20% | built |
 | hyadb/transfer.py | the analytic PWL error from the breakpoints against the simulated imon transfer, and each segment's slope and knee fitted from it | built |
-| hyadb/stability.py | phase margin of the WTA's winning loop, broken at its follower's gate | built |
+| hyadb/stability.py | phase margin of the WTA's winning loop, broken at its follower's gate, at the specification's corners and at sf and fs | built |
+| hyadb/settling.py | the WTA's hand-over after a control step, from the segments' slope mirrors and the WTA's input nodes, as the step testbench reads it | built |
 
 The xschem views are drawn from Hyadb's own netlists, with the kit's symbols and a lab_pin label on every pin in place of wires, and the generator note stands on the first line, inside the `v {}` header. xschem keeps the note when a view is saved, though it moves it to the header's second line. `tests/test_xschem.py` netlists every schematic with xschem in batch and holds it to Hyadb's netlist of the cell, with the ports in the same order and every instance with the same model, nodes and parameters, and netgen must match the two with no property error. The bias template writes no pin directions, so every port of vga_bias is drawn as an iopin.
 
