@@ -20,30 +20,30 @@ The dc testbench
 
 Sign-off starts ngspice with the kit's init file, whose ``ngbehavior=hsa`` puts ngspice in HSPICE compatibility. In that mode a dc analysis solves every point afresh from its junction guesses, as an operating point, rather than from the point before. The block's operating point does not converge from those guesses within ngspice's 100 iterations, so a dc sweep went through gmin stepping at every one of its 84 points (46 s at tt), and at ff_hot one stepping ran the xhigh_po body expression out of range and voided the run.
 
-The dc testbench therefore reaches its points as a staircase in one transient run. vctrl steps by 10 mV every 10 ms, and the differential input is +5 mV for the first 5 ms of each step and -5 mV for the second. ``linearize`` reads the outputs at the end of every half, so only the first point is solved from junction guesses and every other point starts from the last, as a dc sweep does in ngspice's default mode. A half of 5 ms is far longer than the slowest hand-over (about 160 us). The run uses Gear integration, because the trapezoidal rule rings on the long time steps of the flat halves and moved the gain by up to 0.04 dB.
+The dc testbench therefore reaches its points as a staircase in one transient run. vctrl steps by 10 mV every 10 ms, and the differential input is +5 mV for the first 5 ms of each step and -5 mV for the second. ``linearize`` reads the outputs at the end of every half, so only the first point is solved from junction guesses and every other point starts from the last, as a dc sweep does in ngspice's default mode. A half of 5 ms is far longer than the slowest hand-over (about 130 us). The run uses Gear integration, because the trapezoidal rule rings on the long time steps of the flat halves and moved the gain by up to 0.04 dB.
 
 At tt, ss_cold and ff_hot the staircase gives the same six figures, to the digits printed, as ngspice's dc sweep of the same netlist under the kit's start-up (at ff_hot with ``.option itl1=1000 itl2=1000``, which lets the sweep finish in 52 s). ``tests/test_dc_staircase.py`` holds the staircase to such a sweep at tt in CI. A dc run under ``signoff sim`` takes 6.6 s at tt, against 50.6 s for the sweep, and all 40 sampled runs at tt give their figures.
 
 Figures on the schematic
 ------------------------
 
-``signoff sim signoff/vga.toml BENCH --schematic --samples 0`` for each bench, under the kit's ngspice start-up and with the dc staircase, gave the figures below at the seven corners of the specification. The worst corner of each row is named.
+``signoff sim signoff/vga.toml BENCH --schematic --samples 0`` for each bench, under the kit's ngspice start-up and with the dc staircase, gave the figures below at the seven corners of the specification, on the line form with the WTA's tail at 400 nA and its MIM banks. The worst corner of each row is named.
 
 ============================ ==================== ========================== ==============
 row                          limit                seven corners              worst
 ============================ ==================== ========================== ==============
-gain_range (dB)              at least 30          32.92 to 33.85             ff_cold
-lin_err (dB)                 at most 2            0.34 to 0.78               ss_cold
-supply_current (uA)          at most 10           4.25 to 7.82               ff_hot
-bandwidth (kHz)              at least 20          38.0 to 64.3               ss_cold, bottom
-thd (%)                      at most 1            0.32 to 0.39               ss_cold
-vocm_min, vocm_max (V)       0.65 to 0.75         0.695 to 0.699             ss_cold
-cm_settling (us)             at most 100          0 to 4.1                   ss_cold
-cm_ripple (mV)               at most 2            under 2e-7                 tt_cold
-noise (uVrms, stretch)       at most 20           8.43 to 12.95              ss_hot
+gain_range (dB)              at least 30          31.42 to 32.92             ff_hot
+lin_err (dB)                 at most 2            0.35 to 1.26               ff_hot
+supply_current (uA)          at most 10           3.16 to 6.92               ff_hot
+bandwidth (kHz)              at least 20          38.1 to 63.6               ss_cold, bottom
+thd (%)                      at most 1            0.18 to 0.51               ss_cold
+vocm_min, vocm_max (V)       0.65 to 0.75         0.696 to 0.699             ss_cold
+cm_settling (us)             at most 100          0 to 3.6                   ss_cold
+cm_ripple (mV)               at most 2            under 1e-7                 ss_cold
+noise (uVrms, stretch)       at most 20           8.65 to 12.92              ss_hot
 ============================ ==================== ========================== ==============
 
-Over 40 fixed-seed mismatch samples at tt (``--corner tt --samples 40``) the gain at mid span has a sigma of 1.65 dB against the 0.5 dB stretch row, and lin_err reaches 4.56 dB on the worst sample, with 15 of 40 above the 2 dB row.
+Over 40 fixed-seed mismatch samples at tt (seeds 1 to 40) the gain at mid span has a sigma of 0.468 dB against the 0.5 dB stretch row, and lin_err reaches 1.04 dB on the worst sample (``python3 doc/studies/wta_handover.py --variants built --seeds 1,40``). The first line-form design gave 0.370 dB and 1.29 dB on the same seeds (design review H5).
 
 Hand-over settling
 ------------------
@@ -53,16 +53,16 @@ The step testbench steps vctrl from the middle of each segment to the middle of 
 ========= ======================= ======================== =====================================
 corner    worst step, schematic   least step, schematic    worst step, extracted vga_wta and segments
 ========= ======================= ======================== =====================================
-tt        52.2                    25.8                     62.4
-tt_cold   56.0                    23.1                     61.3
-tt_hot    88.7                    14.7                     105.4
-ss_cold   93.2                    22.2                     100.6
-ss_hot    115.8                   22.8                     126.4
-ff_cold   33.8                    19.0                     38.3
-ff_hot    68.7                    15.8                     78.3
+tt        53.1                    26.6                     62.4
+tt_cold   56.0                    26.1                     61.3
+tt_hot    103.6                   15.7                     118.3
+ss_cold   93.2                    25.2                     100.6
+ss_hot    120.8                   23.7                     126.4
+ff_cold   33.8                    22.0                     38.3
+ff_hot    70.6                    15.8                     78.3
 ========= ======================= ======================== =====================================
 
-All figures are in us. 65 of the 70 steps are outside the 20 us stretch row. The same bench on the first line-form design, with a 100 nA tail, a 20 nA cell bias and pfet banks of 0.5 pF to 10 pF, gave 100.9 us to 216.2 us at tt and 76.2 us to 263.9 us at ss_cold (``python3 doc/studies/wta_handover.py``, variant first).
+All figures are in us. 66 of the 70 steps are outside the 20 us stretch row. The same bench on the first line-form design, with a 100 nA tail, a 20 nA cell bias and pfet banks of 0.5 pF to 10 pF, gave 100.9 us to 216.2 us at tt and 76.2 us to 263.9 us at ss_cold (``python3 doc/studies/wta_handover.py``, variant first).
 
 A hand-over has three parts. The new winner's segment output moves through its slope mirror, which takes up to 22 us at tt for the top segment alone (outputs held at 0.35 V, ``python3 doc/studies/wta_handover.py --segments``). The new winner's input node then rises from its loser's level near vss to the winner's level, about 0.3 V, into its bank and its own capacitance, with only the difference between its segment's output and the old winner's. The old winner's node falls the same way until its follower lets go of vc. At tt the new winner leads by 13% to 21% at the end of each step. At other corners the knees move, and some steps end within 3% to 5% of a tie of two segments (up steps at ss_cold, down steps at the hot corners), where the time goes as one over that lead. The loop's own approach to its point takes a few us once the node has arrived. ``hyadb.settling`` predicts the steps from the sizing (the sizing notes, section Predicted figures).
 

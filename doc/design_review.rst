@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs, with the review of its change after them. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs and H6 to H9 from the review of that change. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -205,7 +205,7 @@ The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV 
 Findings of the WTA's hand-over
 -------------------------------
 
-The control step missed its 20 us stretch row at every corner, by 68 us to 156 us on the offset form and by 17.8 us to 263.9 us on the first line-form design (``signoff run`` at the commit "Take the bias cell's default JB current from the line cell's constant, and drop a redundant fallback in the knee reader"). We took the hand-over apart on the schematic (``python3 doc/studies/wta_handover.py``, with its variants first, tail4_ideal, tail8_ideal, tail4_pfet and built), changed the WTA's bias and its banks, and put the change to a reviewer who had no part in it, with the requirements and a description of the change. H1 to H5 are from our own runs, and the reviewer's findings follow them.
+The control step missed its 20 us stretch row at every corner, by 68 us to 156 us on the offset form and by 17.8 us to 263.9 us on the first line-form design (``signoff run`` at the commit "Take the bias cell's default JB current from the line cell's constant, and drop a redundant fallback in the knee reader"). We took the hand-over apart on the schematic (``python3 doc/studies/wta_handover.py``, with its variants first, tail4_ideal, tail8_ideal, tail4_pfet and built), changed the WTA's bias and its banks, and put the change to a reviewer who had no part in it, with the requirements and a description of the change. H1 to H5 are from our own runs, and H6 to H9 from the reviewer's.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ The control step missed its 20 us stretch row at every corner, by 68 us to 156 u
    * - H1
      - At a hand-over the new winner's input node rises from near vss to the winner's level, about 0.3 V, into its bank with only the 13% to 21% (tt) that its segment has over the old winner, and the old winner's node falls the same way through its own bank. The banks of the first design (pfet 8/8, 0.5 pF to 10 pF) were sized for a fixed 70 kHz crossing, 3.5 to 5 times what ngspice's loop runs asked for 50 degrees at tt (0.10 pF to 2.8 pF with linear capacitors). With them the ten steps took 100.9 us to 216.2 us at tt and 76.2 us to 263.9 us at ss_cold.
      - high
-     - The vc pole is the winning follower's gm plus gmbs over the gates on vc (1.79 pF at tt), so the WTA's tail goes from 100 nA to 400 nA, which moves it from about 290 kHz to 1.04 MHz at tt (ngspice operating point, middle of segment 4), and the cell bias from 20 nA to 40 nA, which puts the follower-gate pole at 2.59 MHz. Each bank is sized from both poles for a 45 degree crossing in the sizing's model, which ngspice reads as 51.3 to 78 degrees at the seven corners. The banks shrink from 22 pF to 2.95 pF. The worst step is now 52.2 us at tt and 33.8 us to 115.8 us over the seven corners, and the supply at the top of the span rises from 5.41 uA to 6.62 uA at ff_hot in the branch table. With linear banks at exactly the loop's need and eight times the first tail, tt and ss_cold still gave 37.2 us and 46.2 us (variant tail8_ideal).
+     - The vc pole is the winning follower's gm plus gmbs over the gates on vc (1.79 pF at tt), so the WTA's tail goes from 100 nA to 400 nA, which moves it from about 290 kHz to 1.04 MHz at tt (ngspice operating point, middle of segment 4), and the cell bias from 20 nA to 40 nA, which puts the follower-gate pole at 2.59 MHz. Each bank is sized from both poles for a 45 degree crossing in the sizing's model and counted at the low capacitor corner (H6), and ngspice reads 58.0 degrees or more at the seven corners (H7, H8). The banks shrink from 22 pF to 3.25 pF. The worst step is now 53.1 us at tt and 33.8 us to 120.8 us over the seven corners, and the supply at the top of the span rises from 5.41 uA to 6.62 uA at ff_hot in the branch table. With linear banks at exactly the loop's need and eight times the first tail, tt and ss_cold still gave 37.2 us and 46.2 us (variant tail8_ideal).
      - ``tests/test_stability.py`` at tt, ss_cold and ff_hot and at sf and fs at -20 C and 85 C. The step testbench in ``signoff run``, on the extracted vga_wta, and ``tests/test_predict.py``, which holds ``hyadb.settling``'s prediction of the row's worst value at tt. The row stands on the pending list as ``hyadb:case:wta_settling``.
    * - H2
      - A pfet bank with its gate on the input node and the rest on vdd, in 4/2 units sized by the same model for 50 degrees, left 36.5 degrees at ss_cold at the top of the span (variant tail4_pfet). The unit holds 60 fF at a loser's node near vss and 31 fF at a winner's node of 0.49 V (ss_cold operating point), so it has the most capacitance where a new winner must charge it and the least where the loop needs it.
@@ -227,7 +227,7 @@ The control step missed its 20 us stretch row at every corner, by 68 us to 156 u
      - The banks are MIM capacitors (cap_mim_m3_1, 6/6 units of 75.6 fF), whose value does not move with the node and only by 11% either way at the capacitor corners. The top plate is on the input node and the bottom plate, with its parasitic to the substrate, on vdd.
      - ``tests/test_stability.py``. vga_comp has no layout yet (``hyadb:cell:vga_comp``).
    * - H3
-     - The testbench steps between the segment middles of the law at tt. At the other corners the knees move, and some steps end 3% to 5% above a tie of two segments (the up steps at ss_cold, by the sizing's corner curves) or short of the hand-over (some down steps at tt_hot and ff_hot). The time to resolve a near tie goes as C dV / (margin I): 93.2 us at ss_cold and 115.8 us at ss_hot on the schematic, where tt's steps lead by 13% or more. The sizing's corner curves place such ties only to a few percent, so ``hyadb.settling`` reads 163.8 us against 93.2 us at ss_cold and 214.4 us against 68.7 us at ff_hot.
+     - The testbench steps between the segment middles of the law at tt. At the other corners the knees move, and some steps end 3% to 5% above a tie of two segments (the up steps at ss_cold, by the sizing's corner curves) or short of the hand-over (some down steps at tt_hot and ff_hot). The time to resolve a near tie goes as C dV / (margin I): 93.2 us at ss_cold and 120.8 us at ss_hot on the schematic, where tt's steps lead by 13% or more. The sizing's corner curves place such ties only to a few percent, so ``hyadb.settling`` reads 215.0 us against 93.2 us at ss_cold and 221.0 us against 70.6 us at ff_hot.
      - medium
      - Not mended. A WTA whose input nodes travel between the loser's and the winner's levels needs a time that grows without bound as the step ends nearer a tie, and every point between the middles is a possible end. Holding the losers near the winner's level would need a clamp whose leakage into the winner stays under 1% of it while it holds a loser short of the winner by the whole current, and in weak inversion that leaves the loser some 0.17 V below at a 1:100 ratio, about where it sits now.
      - ``hyadb:case:wta_settling`` and ``hyadb:predict:wta_settling`` in ``signoff/pending``, with the misses listed in ``tests/test_predict.py``.
@@ -237,8 +237,30 @@ The control step missed its 20 us stretch row at every corner, by 68 us to 156 u
      - Not mended. The fingers are sized for the slope sigma (2.66% predicted for segment 6 against its 1.02% share), and fewer or smaller fingers would trade the mismatch budget for speed. The step into segment 6 cannot meet 20 us at tt with these mirrors whatever the WTA does.
      - ``hyadb.settling`` carries each mirror's gate capacitance and gm into its prediction.
    * - H5
-     - The new WTA bias raised the sampled gain sigma at mid span at tt: 0.370 dB and 0.351 dB before (seeds 1 to 40 and 41 to 80), 0.435 dB and 0.451 dB after, and 0.438 dB with the new bias and the first design's pfet banks, so the bias moves it, not the banks. The prediction stays at 0.335 dB, 23% low. Mid span lies on the hand-over from segment 3 to segment 4, where the two cells' followers share the tail in a near tie. The mechanism is not found yet.
+     - The new WTA bias raised the sampled gain sigma at mid span at tt. The first design gave 0.370 dB and 0.351 dB (seeds 1 to 40 and 41 to 80), the built one 0.468 dB and 0.449 dB. With the first design's bias and the MIM banks it was 0.393 dB, and with the new bias and the first design's pfet banks 0.438 dB, so the bias moves it and the banks do not (``python3 doc/studies/wta_handover.py --seeds 1,40``, variants first, first_bias, tail4_first_banks and built). The kit draws mismatch per instance in netlist order, so each variant is a fresh draw of the same seeds. The prediction stays at 0.335 dB. Mid span lies on the hand-over from segment 3 to segment 4. The mechanism is not found yet.
      - medium
-     - Not mended. The stretch row gain_sigma still holds at 0.5 dB. A lower tail brings the banks and the hand-over back up (H1), so the trade must be measured at a few tails with the same seeds before the bias is chosen again.
+     - Not mended. The stretch row gain_sigma still holds at 0.5 dB, with little to spare. A lower tail brings the banks and the hand-over back up (H1), so the trade must be measured at a few tails with the same seeds before the bias is chosen again.
      - The gain_sigma row in ``signoff run``, and ``tests/test_predict.py``, which lists the prediction as a miss (``hyadb:predict:gain_sigma``).
+   * - H6
+     - Under mismatch at ss with fast passives at -20 C, a crossing that no run of ours covered, cell 4 just before its hand-over read 41.2, 42.5 and 43.6 degrees (seeds 2, 6 and 1 of the kit's mismatch section, 0.375 V, 83 nA, crossing near 507 kHz), and fs at -20 C 44.6 degrees. The banks had been counted with the nominal 75.6 fF unit, and the low capacitor corner gives 65.3 fF, so cell 4 had 326 fF against the 363 fF that the sizing asked for.
+     - medium
+     - The units are counted at the low capacitor corner (``hyadb.sizing.comp_unit``), which gives 6, 11 and 20 units on cells 4, 5 and 6. With the loop broken as in H8, seeds 1, 2 and 6 then leave 49.2, 49.6 and 52.8 degrees near the end of cell 4's stretch at that crossing.
+     - ``tests/test_stability.py`` at ss with fast passives at -20 C (nominal). The mismatch runs were made with the reviewer's script on the built netlist and are not in CI.
+   * - H7
+     - The check points missed the least margin. It lies 90% to 97% along each cell's winning stretch, just before the hand-over, and the middle and three-quarter points left it out: fs at -20 C, cell 4 read 48.9 degrees at 0.360 V against 56.5 degrees at its three-quarter point.
+     - medium
+     - The points are the middle and nine tenths along each stretch and the top of the span, and at each the loop is that of the cell whose input node sits highest in ngspice, so a point near a hand-over checks the cell that really wins. ss with fast passives at -20 C and ff with slow passives at 85 C join the crossings of the test.
+     - ``tests/test_stability.py``, which lists as a miss the points where ngspice's winner is not the sizing's (ff_hot, near the span bottom and before the hand-overs of cells 2 and 3).
+   * - H8
+     - The loop break at the follower's gate takes that gate's capacitance off the input node, and so read the bottom cell 6 to 7 degrees low: cell 1 at ss with fast passives at -20 C and 0.164 V, 44.95 degrees with the plain break and 52.1 degrees with a copy of the follower, its bias, the nfet followers and the tail hung on the input node.
+     - low
+     - ``hyadb.stability.loop_deck`` hangs that copy on the input node.
+     - ``tests/test_stability.py``.
+   * - H9
+     - The two-pole model is not conservative by design. From ngspice's stage transfers the vc pole is 0.75 MHz to 0.97 MHz against the model's 1.0 MHz to 1.16 MHz, the follower-gate pole 4.8 MHz to 5.0 MHz against 2.0 MHz to 2.2 MHz, and at cell 1's 6 nA to 8 nA the input device's gm over its gate capacitance (236 kHz to 313 kHz) lies at the crossing, where that stage lags 103 to 109 degrees against 90. The errors partly cancel, so the model read cell 6 at 44.9 degrees against ngspice's 54.9 (ff_cold) and cell 1 at 59.5 against 51.2.
+     - low
+     - Not mended. A third pole at the input device's gm over its gate capacitance sized cell 1 to three units against the one that ngspice finds enough, so it was not kept. The banks are held by the ngspice loop runs above, not by the model.
+     - ``tests/test_stability.py``.
+
+The reviewer ran the change's netlists under the kit's start-up and found the rest sound. Every WTA and bias device kept 50 mV past V_DSAT at the seven corners (least MB_6 at 104 mV, ss_cold, top of the span) and at the crossings (least MB_6 at 78 mV, ss with fast passives at -20 C). The supply at the top of the span at ff_hot is 6.92 uA in ngspice against 6.62 uA in the branch table, where the first design drew 5.66 uA, and the crossings stay at or below 5.81 uA. Supply ramps of 1 us, 100 us and 1 ms at tt, ss_cold, ff_hot and ss with fast passives at -20 C, at both ends of the span, reached the operating point with vc within 0.2 mV by 200 us after the ramp. The step testbench's worst steps reproduced, and imon at 300 us lay within 0.04% of its dc value. Not checked by the reviewer: extracted netlists, mismatch at the hot corners and at sf, ringing at a hand-over at the crossings, and supplies below 1.2 V.
 

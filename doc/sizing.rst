@@ -152,7 +152,7 @@ The gain sigma is held against 40 fixed-seed mismatch samples of the dc testbenc
 
 The figures below have no simulated counterpart.
 
-- The drawn gate, resistor and capacitor area is 9233 um2, of which the MIM banks take 1404 um2 (39 units of 6/6). It is a lower bound, because a drawn cell measures several times its gate area (vga_wta about three times), and the top cell is not drawn. The MIM banks can sit over other circuits on metal 3 and 4.
+- The drawn gate, resistor and capacitor area is 9377 um2, of which the MIM banks take 1548 um2 (43 units of 6/6). It is a lower bound, because a drawn cell measures several times its gate area (vga_wta about three times), and the top cell is not drawn. The MIM banks can sit over other circuits on metal 3 and 4.
 - The common-mode settling and ripple are not predicted, because the sizing holds no model of the CMFB loop's poles. On the schematic of the offset form the common mode settled within 4.1 us (see "Testbenches of the block", section "Figures on the schematic"). Both rows stand on the pending list as ``hyadb:predict:cm_settling`` and ``hyadb:predict:cm_ripple``.
 
 The WTA's settling after a control step is predicted by ``hyadb.settling`` from the sizing alone. Each segment's output moves to its new value through its slope mirror, as a logistic with the diode's gm/I_D from the tables over the mirror's gate capacitance (0.26 of Cox W L per 8/8 finger, from ngspice at tt). Each WTA input node charges with its segment's output less what its input device sinks, at vc in saturation and less in triode, into its bank and 20 fF plus 3 fF per output finger. vc is a soft maximum of the input nodes through the followers' gain about the final winner's point from the tables. The model is integrated from the static point before the step, and settle_us is read as the testbench reads it. It holds both parts of the hand-over, the slew of the new winner's node and the loop's approach to its point, and the segments' own settling.
@@ -165,32 +165,34 @@ The WTA's settling after a control step is predicted by ``hyadb.settling`` from 
      - ngspice, ten steps (us)
      - row's worst value
    * - tt
-     - 43.1 61.0 39.3 49.6 36.6 42.5 28.0 34.5 24.9 39.3
-     - 35.9 52.2 26.6 45.0 26.7 43.1 25.8 32.0 27.9 50.1
-     - 61.0 against 52.2, +17%
+     - 43.1 61.0 39.3 49.6 41.7 43.7 30.7 39.9 27.4 42.9
+     - 35.9 52.2 26.6 45.0 29.7 44.1 27.8 36.0 29.9 53.1
+     - 61.0 against 53.1, +15%
    * - ss_cold
-     - 138.9 35.1 135.5 95.4 163.8 51.9 129.3 55.3 109.1 73.4
-     - 93.2 36.3 65.9 59.2 67.9 39.2 79.9 22.2 74.0 63.2
-     - 163.8 against 93.2, +76%
+     - 158.6 41.1 151.8 106.5 215.0 60.7 162.0 98.8 137.0 85.9
+     - 93.2 36.3 65.9 59.2 77.9 40.2 86.9 25.2 80.0 64.2
+     - 215.0 against 93.2, +131%
    * - ff_hot
-     - 10.6 97.8 214.4 39.5 107.9 72.9 60.9 65.6 2.7 4.4
-     - 68.7 51.9 58.5 52.7 65.6 28.8 49.7 61.9 15.8 25.9
-     - 214.4 against 68.7, +212%
+     - 10.4 87.8 221.0 37.9 102.9 94.9 58.6 58.7 2.7 4.4
+     - 68.7 51.9 66.5 54.7 70.6 32.8 52.7 63.9 15.8 25.9
+     - 221.0 against 70.6, +213%
 
-The ngspice figures are the emitted step testbench's under the kit's start-up (``hyadb.predict.simulate``). ``tests/test_predict.py`` holds the row's worst value at tt within 20%, and lists ss_cold and ff_hot as misses (``hyadb:predict:wta_settling``). At tt the single steps lie within -22% and +48%. Away from tt the testbench's steps end within a few percent of a tie of two segments, where the time goes as one over that margin, and the sizing's corner curves do not place the ties that well (design review H3).
+The ngspice figures are the emitted step testbench's under the kit's start-up (``hyadb.predict.simulate``). ``tests/test_predict.py`` holds the row's worst value at tt within 20%, and lists ss_cold and ff_hot as misses (``hyadb:predict:wta_settling``). At tt the single steps lie within -19% and +48%. Away from tt the testbench's steps end within a few percent of a tie of two segments, where the time goes as one over that margin, and the sizing's corner curves do not place the ties that well (design review H3).
 
 WTA compensation
 ----------------
 
-The winning WTA cell closes a loop from its input node through its pfet and nfet followers to vc and back through its input device. The input node has the loop's only high impedance, so its bank sets the dominant pole. vc carries the gates of all six input devices, the output copy and the core's five tail devices (about 1.8 pF at tt), and the winner's nfet follower drives it, so its pole is the follower's gm plus gmbs over that capacitance. The pfet follower drives the nfet follower's gates and sets a second, higher pole.
+The winning WTA cell closes a loop from its input node through its pfet and nfet followers to vc and back through its input device. The input node has the loop's only high impedance, so its bank sets the dominant pole. vc carries the gates of all six input devices, the output copy and the core's five tail devices (about 1.8 pF at tt), and the winner's nfet follower drives it, so its pole is the follower's gm plus gmbs over that capacitance. The pfet follower drives the nfet follower's gate and sets a second, higher pole.
 
 Every capacitor on an input node slows the hand-over, because a new winner's node must rise into it with only the few nA that its segment has over the old winner (the testbench notes, section Hand-over settling). The banks are therefore sized to the loop's need and no larger, and the tail current is set high enough that the need is small.
 
-- The WTA's tail is 400 nA and its cell bias 40 nA (``hyadb.sizing.WTA_TAIL``, ``WTA_CELL``). At tt this puts the vc pole near 1.0 MHz and the follower-gate pole near 2.0 MHz in the sizing's model, against 1.04 MHz and 2.59 MHz from ngspice's operating point at the middle of segment 4.
+- The WTA's tail is 400 nA and its cell bias 40 nA (``hyadb.sizing.WTA_TAIL``, ``WTA_CELL``). At tt this puts the vc pole near 1.0 MHz in the sizing's model, against 1.04 MHz from ngspice's operating point at the middle of segment 4.
 - For each cell and corner the sizing takes the cell's largest current, its input device's gm, both poles from the tables at the corner's bias (gm and gmbs of each follower, 0.57 of Cox W L for every gate on vc and on the follower's gate) and the followers' gain. The loop crosses unity near gain * gm / (2 pi C), and C is chosen so that the crossing falls where the two poles leave 45 degrees (``hyadb.sizing.compensation``). The corner that asks the most sets the bank.
-- The banks are MIM capacitors (cap_mim_m3_1, 6/6 units of 75.6 fF), top plate on the input node and bottom plate on vdd. A pfet bank with its gate on the node loses half its capacitance at a winner's node and keeps all of it near vss (design review H2).
+- The banks are MIM capacitors (cap_mim_m3_1, 6/6 units of 75.6 fF), top plate on the input node and bottom plate on vdd. They are counted at the low capacitor corner (65.3 fF), which a crossing can pair with slow devices (design review H6). A pfet bank with its gate on the node loses half its capacitance at a winner's node and keeps all of it near vss (design review H2).
 
-The default design gets 1, 2, 3, 5, 10 and 18 units, 2.95 pF in all, against 22 pF of pfet units before. ``tests/test_stability.py`` breaks the loop at the winning follower's gate and holds at least 45 degrees at the middle and three quarters along every segment and at the top of the span at tt, ss_cold and ff_hot, and at three quarters along every segment and at the top at sf and fs at -20 C and 85 C, each point with the cell that wins there in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. In our runs of the built banks the least margin was 51.3 degrees (ff_cold, three quarters along segment 1) over the seven corners of the specification and 50.9 degrees (fs at -20 C, top of the span) at the mixed process corners. The two-pole model reads 3 to 9 degrees low against ngspice at the top cells and is a little optimistic at the bottom cell, where the banks are one unit anyway.
+The default design gets 1, 2, 3, 6, 11 and 20 units, 3.25 pF in all at the nominal corner, against 22 pF of pfet units before. The model is a rough one. Against ngspice's stage transfers its follower-gate pole reads about half, and it leaves out the input device's own lag at a few nA, so its errors partly cancel (design review H9). ngspice holds the margins instead.
+
+``tests/test_stability.py`` breaks the loop at the winning follower's gate, hangs a copy of the follower, its bias, the nfet followers and the tail on the input node in the follower's place, and holds at least 45 degrees. The points are the middle and nine tenths along every segment's winning stretch and the top of the span at tt, ss_cold and ff_hot, and nine tenths along every stretch and the top at sf and fs at -20 C and 85 C, at ss with fast passives at -20 C and at ff with slow passives at 85 C. At each point the loop is that of the cell whose input node sits highest in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. In our runs of the built banks the least margin was 58.0 degrees (ff_cold, top of the span) over the seven corners of the specification and 54.1 degrees (fs at -20 C, top of the span) at the crossings. Under mismatch at ss with fast passives at -20 C, near the end of segment 4's stretch, seeds 1, 2 and 6 of the kit's mismatch section left 49.2, 49.6 and 52.8 degrees.
 
 Checks
 ------

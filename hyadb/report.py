@@ -83,10 +83,10 @@ def render(design):
     rows.append(("total", f"{sum(drawn.values()):.0f}", f"{spec.area.limit_um2:g}"))
     lines += _table(("cells", "gate and body", "share"), rows)
 
-    lines += ["", f"WTA COMPENSATION (banks of {COMP['w']:g}/{COMP['l']:g} MIM units of {comp_unit() * 1e15:.1f} fF "
-                  f"on each input, crossing where the vc and follower-gate poles leave {LOOP_MARGIN:g} degrees)"]
+    lines += ["", f"WTA COMPENSATION (banks of {COMP['w']:g}/{COMP['l']:g} MIM units of {comp_unit('nominal') * 1e15:.1f} fF, "
+                  f"counted at {comp_unit('low') * 1e15:.1f} fF, crossing where the poles leave {LOOP_MARGIN:g} degrees)"]
     rows = [(f"cell {k}", row["corner"], f"{row['current'] * 1e9:.1f}", f"{row['gm'] * 1e6:.3f}",
-             f"{row['vc_pole'] / 1e3:.0f}", f"{row['gate_pole'] / 1e3:.0f}", f"{row['crossing'] / 1e3:.0f}",
+             *(f"{pole / 1e3:.0f}" for pole in row["poles"]), f"{row['crossing'] / 1e3:.0f}",
              f"{row['capacitance'] * 1e12:.3f}", str(row["units"])) for k, row in enumerate(design.compensation, 1)]
     lines += _table(("input", "corner", "largest nA", "gm uS", "vc pole kHz", "gate pole kHz", "crossing kHz",
                      "needs pF", "units"), rows)

@@ -113,9 +113,10 @@ def block_at(design, corner, final_winner):
     unit = tables.load("nfet_01v8_lvt", wta["in_l"], corner)
     sink_logs = np.log([wta["in_w"] * unit("id_per_um", gate, sizing.WINNER_NODE) for gate in SINK_GRID])
     vc, node = sizing.winner_nodes(final_winner, corner, scale)
-    gain = sizing.loop_poles(final_winner, corner, wta, scale)[2]
+    gain = sizing.loop_poles(final_winner, corner, wta, scale)[1]
+    capacitor = sizing.comp_unit({**corners.CROSSINGS, **corners.read()}[corner].cap)
     factor = 1.0 / (unit("gm_id", vc, sizing.WINNER_NODE) * thermal)
-    caps = np.array([row["units"] * sizing.comp_unit() + NODE_FIXED + NODE_PER_FINGER * segment["out_count"]
+    caps = np.array([row["units"] * capacitor + NODE_FIXED + NODE_PER_FINGER * segment["out_count"]
                      for row, segment in zip(design.compensation, design.segments)])
     mirror_caps = np.array([(s["out_count"] + s["diode_count"]) * FINGER_SHARE * sizing.COX * s["p_w"] * s["p_l"]
                             for s in design.segments])

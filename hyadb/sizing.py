@@ -29,25 +29,32 @@ WTA_CELL = 40e-9              # A out of ibp
 
 # The winning cell closes a loop from its input node through both followers
 # and vc back to its input device. A capacitor bank on each input node makes
-# that node the dominant pole. vc carries the gates of every input
-# device, the output copy and the core's tail, and the winner's nfet follower
-# drives it, so its pole is the follower's conductance over those gates. The
-# pfet follower drives the nfet follower's gates. Each bank is sized to cross
-# unity where these two poles leave LOOP_MARGIN, and no larger, because a new
+# that node the dominant pole. vc carries the gates of every input device, the
+# output copy and the core's tail, and the winner's nfet follower drives it,
+# so its pole is the follower's conductance over those gates. The pfet
+# follower drives the nfet follower's gate. Each bank is sized to cross unity
+# where these two poles leave LOOP_MARGIN, and no larger, because a new
 # winner's input node must rise into its bank at a hand-over with only the few
 # nA that its segment has over the old winner. Four times the tail current of
 # the first design moved the vc pole from near 290 kHz to 1.04 MHz (ngspice,
-# tt, middle of segment 4) and cut the banks from 22 pF to 2.95 pF.
-LOOP_MARGIN = 45.0            # degrees left by the vc and follower-gate poles
-GATE_SHARE = 0.57             # gate capacitance on vc against Cox W L (ngspice, tt, mid span)
+# tt, middle of segment 4). The follower-gate pole reads about half of
+# ngspice's, and the input device's own lag near its few nA is left out, so
+# the two errors partly cancel and ngspice holds the margins (design review,
+# H6 to H9).
+LOOP_MARGIN = 45.0            # degrees left by the two poles
+GATE_SHARE = 0.57             # gate capacitance against Cox W L of the vc devices (ngspice, tt, mid span)
 COX = 8.2e-15                 # F/um2 of gate oxide in inversion
 # A pfet bank from the input node to vdd loses half its capacitance at a
 # winner's input node (0.5 V at ss_cold), where the loop needs it, and keeps
 # all of it near vss, where a new winner must charge it. The banks are
-# therefore MIM capacitors, whose value does not move with the node.
+# therefore MIM capacitors, whose value does not move with the node. They are
+# counted at the low capacitor corner, which meets slow devices at a crossing.
 COMP = dict(w=6.0, l=6.0)     # cap_mim_m3_1 unit, top plate on the input node, bottom plate on vdd
-MIM_DENSITY = 2.0e-15         # F/um2 of cap_mim_m3_1 at the nominal capacitor corner
-MIM_GROWTH = 0.15             # um added to W and to L by the kit's model
+MIM = {                       # F/um2 and um added to W and to L, by the kit's capacitor corner
+    "low": (1.78e-15, 0.055),
+    "nominal": (2.0e-15, 0.15),
+    "high": (2.23e-15, 0.245),
+}
 WINNER_NODE = 0.45            # V, input node of a winning WTA cell near 100 nA
 
 
@@ -436,11 +443,12 @@ def follower_conductance(model, length, width, current, vds, vsb, corner):
 
 
 def loop_poles(current, corner, wta, scale=1.0, tail_units=TAIL_UNITS):
-    """vc pole and follower-gate pole in Hz, and the gain from the input node to vc, with current winning.
+    """The vc pole and the follower-gate pole of the winning loop in Hz, and the gain from the input node to vc.
 
     The followers carry the tail and the cell bias at the bias cell's output
     (scale against tt). vc carries every input device, the output copy and the
-    core's tail units with their reference, each at GATE_SHARE of its oxide.
+    core's tail units with their reference, and the follower's gate the nfet
+    follower, each at GATE_SHARE of its oxide.
     """
     vc, _ = winner_nodes(current, corner, scale)
     gm_n, gmbs_n = follower_conductance("nfet_01v8_lvt", wta["fn_l"], wta["fn_count"] * wta["fn_w"],
@@ -454,23 +462,30 @@ def loop_poles(current, corner, wta, scale=1.0, tail_units=TAIL_UNITS):
     gates = wta["cells"] * unit + wta["out_w"] * wta["out_l"] + (tail_units + 1) * unit
     on_vc = COX * GATE_SHARE * gates
     on_gate = COX * GATE_SHARE * wta["fn_count"] * wta["fn_w"] * wta["fn_l"]
-    gain = gm_p / (gm_p + gmbs_p) * gm_n / (gm_n + gmbs_n)
-    return (gm_n + gmbs_n) / (2 * math.pi * on_vc), (gm_p + gmbs_p) / (2 * math.pi * on_gate), gain
+    poles = ((gm_n + gmbs_n) / (2 * math.pi * on_vc), (gm_p + gmbs_p) / (2 * math.pi * on_gate))
+    return poles, gm_p / (gm_p + gmbs_p) * gm_n / (gm_n + gmbs_n)
 
 
-def crossing(first, second, margin=LOOP_MARGIN):
-    """Frequency at which two real poles take 90 degrees less margin of phase."""
-    if not (first > 0 and second > 0) or not 0 < margin < 90:
-        raise ValueError(f"poles {first!r} Hz and {second!r} Hz with a margin of {margin!r} degrees")
-    # tan(atan(f / p1) + atan(f / p2)) = cot(margin), a quadratic in f
-    cot = 1 / math.tan(math.radians(margin))
-    a, b = cot / (first * second), 1 / first + 1 / second
-    return (-b + math.sqrt(b * b + 4 * a * cot)) / (2 * a)
+def crossing(poles, margin=LOOP_MARGIN):
+    """Frequency at which real poles take 90 degrees less margin of phase."""
+    poles = list(poles)
+    if not poles or not all(pole > 0 for pole in poles) or not 0 < margin < 90:
+        raise ValueError(f"poles {poles!r} Hz with a margin of {margin!r} degrees")
+
+    def lag(frequency):
+        return sum(math.degrees(math.atan(frequency / pole)) for pole in poles)
+
+    low, high = 0.0, 1e3 * max(poles)
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if lag(middle) < 90 - margin else (low, middle)
+    return 0.5 * (low + high)
 
 
-def comp_unit():
-    """Capacitance of one bank unit in F."""
-    return MIM_DENSITY * (COMP["w"] + MIM_GROWTH) * (COMP["l"] + MIM_GROWTH)
+def comp_unit(cap="low"):
+    """Capacitance of one bank unit in F at a capacitor corner."""
+    density, growth = MIM[cap]
+    return density * (COMP["w"] + growth) * (COMP["l"] + growth)
 
 
 def compensation(design):
@@ -478,11 +493,11 @@ def compensation(design):
 
     Each cell's largest current is its segment's output at the segment's right
     breakpoint, or at the top of the span for the last. At every corner the
-    loop crosses unity near gain * gm / (2 pi C), which must fall at the
-    crossing that the two poles leave LOOP_MARGIN at.
+    loop crosses unity near gain * gm / (2 pi C), which must fall where the
+    two poles leave LOOP_MARGIN. The units are counted at the low capacitor
+    corner.
     """
     ends = segment_ends(design.law, design.slope, design.span)
-    unit = comp_unit()
     rows = []
     for k, gate in enumerate(ends):
         found = None
@@ -493,15 +508,15 @@ def compensation(design):
             scale = bias_scale(design.bias, corner)
             _, node = winner_nodes(current, corner, scale)
             gm = current * matching.gm_id("nfet_01v8_lvt", WTA["in_w"], WTA["in_l"], current, corner, vds=node)
-            vc_pole, gate_pole, gain = loop_poles(current, corner, design.wta, scale)
-            frequency = crossing(vc_pole, gate_pole, LOOP_MARGIN)
+            poles, gain = loop_poles(current, corner, design.wta, scale)
+            frequency = crossing(poles, LOOP_MARGIN)
             need = gain * gm / (2 * math.pi * frequency)
             if found is None or need > found["capacitance"]:
-                found = {"current": current, "gm": gm, "capacitance": need, "corner": corner,
-                         "vc_pole": vc_pole, "gate_pole": gate_pole, "crossing": frequency}
+                found = {"current": current, "gm": gm, "capacitance": need, "corner": corner, "poles": poles,
+                         "crossing": frequency}
         if found is None:
             raise ValueError(f"segment {k + 1} passes no current at its right end at any corner")
-        found["units"] = max(1, math.ceil(found["capacitance"] / unit))
+        found["units"] = max(1, math.ceil(found["capacitance"] / comp_unit("low")))
         rows.append(found)
     return rows
 

@@ -7,12 +7,33 @@ from hyadb import headroom, ngspice, sizing
 LEAST_MARGIN = 45.0  # degrees
 
 
+def replica(netlist, cell):
+    """Copies of the cell's pfet follower, its bias, its nfet followers and the tail, on nodes of their own.
+
+    The break takes the pfet follower's gate off the input node, so a copy of
+    the follower and of what it drives is hung on the input node in its place,
+    to load it as the follower does.
+    """
+    names = [f"XM2_{cell}", f"XMB_{cell}", "XMT", *sorted(set(re.findall(rf"^(XM3_{cell}[a-h]) ", netlist, re.M)))]
+    copies = []
+    for name in names:
+        found = re.search(rf"^{name} .*(?:\n\+.*)*", netlist, re.M)
+        if found is None:
+            raise ValueError(f"no {name} in the netlist to copy")
+        words = found.group(0).split("\n")
+        first = words[0].split()
+        nodes = [{f"vb{cell}": f"vbr{cell}", "vc": f"vcr{cell}"}.get(node, node) for node in first[1:5]]
+        copies.append("\n".join([" ".join([f"{name}R", *nodes, *first[5:]]), *words[1:]]))
+    return copies
+
+
 def loop_deck(netlist, corner, vctrl, cell):
     """The winning cell's loop broken at its follower's gate, with ac injected there."""
     models, vdd = headroom.corner_setup(corner)
     follower = re.compile(rf"^(XM2_{cell} \S+) in{cell} ", re.M)
     if not follower.search(netlist):
         raise ValueError(f"no follower XM2_{cell} on in{cell} in the netlist")
+    copies = replica(netlist, cell)
     broken = follower.sub(rf"\1 loop{cell} ", netlist)
     header = re.compile(r"^\.subckt vga_wta .*$", re.M)
     if not header.search(broken):
@@ -20,13 +41,12 @@ def loop_deck(netlist, corner, vctrl, cell):
 
     # the inductor carries the operating point, the capacitor the test signal
     broken = header.sub(lambda m: "\n".join([m.group(0), f"LBREAK in{cell} loop{cell} 1e12",
-                                             f"CINJECT loop{cell} inject 1", "VINJECT inject 0 dc 0 ac 1"]),
-                        broken)
+                                             f"CINJECT loop{cell} inject 1", "VINJECT inject 0 dc 0 ac 1",
+                                             *copies]), broken)
     return "\n".join([
         "* vga_wta loop gain", *models, broken,
         f"VDD vdd 0 {vdd}", "VCM cm 0 0.7", f"VCTRL vctrl 0 {vctrl:.4f}", "VMON imon 0 0.6",
-        "CP outp 0 2p", "CN outn 0 2p", "XDUT vdd 0 cm cm outp outn vctrl imon vga",
-        ".control", "ac dec 20 100 100meg",
+        "CP outp 0 2p", "CN outn 0 2p", "XDUT vdd 0 cm cm outp outn vctrl imon vga", ".control", "ac dec 20 100 100meg",
         f"let loop = -v(xdut.in{cell}) / v(xdut.xwta.loop{cell})",
         "set nobreak", "print real(loop) imag(loop)", ".endc", ".end"])
 
@@ -116,16 +136,17 @@ def winning_stretches(design, corner, count=401):
 
 
 def check_points(design, corner):
-    """vctrl in the middle of each segment, three quarters along it and at the top, with the cell that wins there.
+    """vctrl in the middle of each segment, nine tenths along it and at the top, with the cell that wins there.
 
-    The three-quarter point is near the cell's largest current. A segment
-    that wins nowhere in the span at the corner has no loop to check there.
+    The margin is least just before a cell hands over, where its current is
+    largest, so the second point sits nine tenths along. A segment that wins
+    nowhere in the span at the corner has no loop to check there.
     """
     points = []
     for k, stretch in enumerate(winning_stretches(design, corner), 1):
         if stretch is not None:
             low, high = stretch
-            points += [(round(0.5 * (low + high), 4), k), (round(low + 0.75 * (high - low), 4), k)]
+            points += [(round(0.5 * (low + high), 4), k), (round(low + 0.9 * (high - low), 4), k)]
     points.append((design.span[1], design.segment_count))
     return points
 
@@ -158,19 +179,22 @@ def parse_winners(text, count, cells):
     return [max(range(1, cells + 1), key=lambda k: nodes[n, k]) for n in range(count)]
 
 
+def winners_at(netlist, corner, gates, cells):
+    """The cell whose input node sits highest at each vctrl in gates, from operating points of the block."""
+    return parse_winners(ngspice.run(winners_deck(netlist, corner, gates, cells)), len(gates), cells)
+
+
 def crossing_points(design, netlist, corner):
-    """vctrl three quarters along each segment's stretch at tt and at the top, each with its winner in ngspice.
+    """vctrl nine tenths along each segment's stretch at tt and at the top, each with its winner in ngspice.
 
     The sizing holds no line curves at a crossing, so the winner at each
     point is the cell whose input node sits highest in an operating point of
-    the block. The three-quarter points and the top carry each cell's largest
-    currents, where its loop crosses highest.
+    the block. These points carry each cell's largest currents, where its loop
+    crosses highest.
     """
     gates = [vctrl for number, (vctrl, _) in enumerate(check_points(design, "tt")) if number % 2 == 1]
     gates.append(design.span[1])
-    winners = parse_winners(ngspice.run(winners_deck(netlist, corner, gates, design.segment_count)), len(gates),
-                            design.segment_count)
-    return list(zip(gates, winners))
+    return list(zip(gates, winners_at(netlist, corner, gates, design.segment_count)))
 
 
 def main(corners=("tt", "ss_cold", "ff_hot")):
@@ -181,15 +205,19 @@ def main(corners=("tt", "ss_cold", "ff_hot")):
 
     design = sizing.size(spec.load(DESIGN))
     netlist = emit.assembled(design)
-    jobs = [(corner, vctrl, cell) for corner in corners for vctrl, cell in check_points(design, corner)]
+    jobs = []
+    for corner in corners:
+        points = check_points(design, corner)
+        found = winners_at(netlist, corner, [vctrl for vctrl, _ in points], design.segment_count)
+        jobs += [(corner, vctrl, sized, winner) for (vctrl, sized), winner in zip(points, found)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: winning_loop(netlist, *job), jobs))
-    print(f"{'corner':8} {'vctrl V':>8} {'cell':>4} {'unity kHz':>10} {'margin deg':>10}")
-    for (corner, vctrl, cell), (unity, margin) in zip(jobs, results):
+        results = list(pool.map(lambda job: winning_loop(netlist, job[0], job[1], job[3]), jobs))
+    print(f"{'corner':8} {'vctrl V':>8} {'sized':>5} {'wins':>4} {'unity kHz':>10} {'margin deg':>10}")
+    for (corner, vctrl, sized, winner), (unity, margin) in zip(jobs, results):
         if margin is None:
-            print(f"{corner:8} {vctrl:8.4f} {cell:4d} {'not winning':>21}")
+            print(f"{corner:8} {vctrl:8.4f} {sized:5d} {winner:4d} {'no loop':>21}")
         else:
-            print(f"{corner:8} {vctrl:8.4f} {cell:4d} {unity / 1e3:10.1f} {margin:10.1f}")
+            print(f"{corner:8} {vctrl:8.4f} {sized:5d} {winner:4d} {unity / 1e3:10.1f} {margin:10.1f}")
 
 
 if __name__ == "__main__":

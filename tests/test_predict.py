@@ -19,9 +19,9 @@ MISSES = {
     ("ff_hot", "thd_pct"): "predicted 0.240% against 0.173%, +38.7%",
     ("ff_hot", "range_db"): "predicted 32.86 dB against 31.37 dB, +1.49 dB",
     ("ff_hot", "gain_db"): "predicted -6.90 dB against -5.02 dB at the bottom of the span, -1.88 dB",
-    ("ss_cold", "settle_us"): "predicted 163.8 us against 93.2 us, +76%: the up steps end 3% to 5% above a tie of "
+    ("ss_cold", "settle_us"): "predicted 215.0 us against 93.2 us, +131%: the up steps end 3% to 5% above a tie of "
                               "two segments, where the time goes as one over that margin",
-    ("ff_hot", "settle_us"): "predicted 214.4 us against 68.7 us, +212%: the sizing's corner curves put the step "
+    ("ff_hot", "settle_us"): "predicted 221.0 us against 70.6 us, +213%: the sizing's corner curves put the step "
                              "from the middle of segment 2 to that of segment 3 within 2.3% of a tie",
 }
 
@@ -73,9 +73,9 @@ def sampled(design):
     return predict.sampled_dc(design)
 
 
-@pytest.mark.xfail(strict=True, reason="predicted 0.335 dB against 0.435 dB over seeds 1 to 40, -23%: the four "
-                   "times larger WTA tail raised the sampled sigma at mid span from 0.370 dB to 0.435 dB (0.351 dB "
-                   "to 0.451 dB over seeds 41 to 80, design review H5), which the prediction does not hold")
+@pytest.mark.xfail(strict=True, reason="predicted 0.335 dB against 0.468 dB over seeds 1 to 40, -28%: the four "
+                   "times larger WTA tail raised the sampled sigma at mid span from 0.370 dB to 0.468 dB (0.351 dB "
+                   "to 0.449 dB over seeds 41 to 80, design review H5), which the prediction does not hold")
 def test_gain_sigma_against_forty_samples(predicted, sampled):
     (result,) = predict.compare(predicted("tt"), {"gain_sigma_db": sampled["gain_sigma_db"]}, ["gain_sigma_db"])
     assert result.within, (f"predicted {result.predicted:.3g} dB against {result.simulated:.3g} dB "

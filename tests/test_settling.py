@@ -119,6 +119,6 @@ def test_the_slew_sets_the_time_of_a_middle_step(design):
     after = settling.sizing.generator_at(design, high, "tt")[1]
     winner = int(np.argmax(after))
     rise = after[winner] - after[int(np.argmax(before))]
-    bank = design.compensation[winner]["units"] * settling.sizing.comp_unit()
+    bank = design.compensation[winner]["units"] * settling.sizing.comp_unit("nominal")
     slew = bank * 0.3 / rise * 1e6
     assert slew < settling.step_settling(design, "tt", low, high) < 2 * slew + 20

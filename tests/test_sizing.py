@@ -68,16 +68,20 @@ def test_winner_node_rises_with_the_winner():
 def test_crossing_against_hand_calculation():
     # Poles at 1 MHz and 2 MHz take 45 degrees where (f + f / 2) / (1 - f^2 / 2) = 1
     # (f in MHz), so f^2 + 3 f - 2 = 0 and f = (sqrt(17) - 3) / 2 = 0.5616 MHz.
-    assert sizing.crossing(1e6, 2e6, 45.0) == pytest.approx(0.5616e6, rel=1e-3)
+    assert sizing.crossing((1e6, 2e6), 45.0) == pytest.approx(0.5616e6, rel=1e-3)
+    assert sizing.crossing((2e6, 1e6), 45.0) == pytest.approx(0.5616e6, rel=1e-3)
     # one pole far out leaves the other alone: 90 - 45 degrees at f = p
-    assert sizing.crossing(1e6, 1e12, 45.0) == pytest.approx(1e6, rel=1e-4)
+    assert sizing.crossing((1e6, 1e12), 45.0) == pytest.approx(1e6, rel=1e-4)
+    # three equal poles take 30 degrees each where f = p tan(30) = 0.5774 p, which leaves 0 degrees,
+    # and 15 degrees each at f = 0.2679 p, which leaves 45
+    assert sizing.crossing((1e6, 1e6, 1e6), 45.0) == pytest.approx(0.2679e6, rel=1e-3)
 
 
-@pytest.mark.parametrize("first, second, margin", [(0.0, 1e6, 45.0), (1e6, -1.0, 45.0), (1e6, 1e6, 90.0),
-                                                   (1e6, 1e6, 0.0)])
-def test_crossing_refuses_a_garbled_loop(first, second, margin):
+@pytest.mark.parametrize("poles, margin", [((0.0, 1e6), 45.0), ((1e6, -1.0), 45.0), ((1e6, 1e6), 90.0),
+                                           ((1e6, 1e6), 0.0), ((), 45.0)])
+def test_crossing_refuses_a_garbled_loop(poles, margin):
     with pytest.raises(ValueError):
-        sizing.crossing(first, second, margin)
+        sizing.crossing(poles, margin)
 
 
 def test_follower_conductance_against_an_operating_point():
@@ -109,7 +113,15 @@ def test_compensation_takes_the_neediest_corner_in_either_order(design, monkeypa
     needs = [row["capacitance"] for row in found]
     assert needs == sorted(needs), "a higher segment passes more current, so its bank must not be smaller"
     for row in found:
-        assert row["units"] * sizing.comp_unit() >= row["capacitance"] > (row["units"] - 1) * sizing.comp_unit()
+        low = sizing.comp_unit("low")
+        assert row["units"] * low >= row["capacitance"] > (row["units"] - 1) * low or row["units"] == 1
+
+
+def test_mim_unit_against_the_kit_model():
+    # cap_mim_m3_1 takes sw_cap_mim_ca (W + dw) (L + dw): at the low corner
+    # 1.78 fF/um2 * 6.055^2 = 65.3 fF, nominal 2.0 fF/um2 * 6.15^2 = 75.6 fF
+    assert sizing.comp_unit("low") == pytest.approx(65.3e-15, rel=1e-3)
+    assert sizing.comp_unit("nominal") == pytest.approx(75.6e-15, rel=1e-3)
 
 
 # LAW TARGET

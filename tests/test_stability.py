@@ -7,30 +7,38 @@ import pytest
 from hyadb import emit, stability
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CROSSINGS = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
+CROSSINGS = ("sf_cold", "sf_hot", "fs_cold", "fs_hot", "ss_fastrc_cold", "ff_slowrc_hot")
 
 
 @pytest.fixture(scope="module")
 def margins(design):
+    """(label, unity, margin, sized cell, winning cell) at every check point, the loop being the winner's in ngspice."""
     netlist = emit.assembled(design)
-    jobs = [(corner, vctrl, cell) for corner in CORNERS for vctrl, cell in stability.check_points(design, corner)]
+    jobs = []
+    for corner in CORNERS:
+        points = stability.check_points(design, corner)
+        found = stability.winners_at(netlist, corner, [vctrl for vctrl, _ in points], design.segment_count)
+        jobs += [(corner, vctrl, sized, winner) for (vctrl, sized), winner in zip(points, found)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda job: stability.winning_loop(netlist, *job), jobs))
-    return [(f"{corner} vctrl={vctrl:.3f} cell {cell}", *result) for (corner, vctrl, cell), result in zip(jobs, results)]
+        results = list(pool.map(lambda job: stability.winning_loop(netlist, job[0], job[1], job[3]), jobs))
+    return [(f"{corner} vctrl={vctrl:.3f} cell {winner}", *result, sized, winner)
+            for (corner, vctrl, sized, winner), result in zip(jobs, results)]
 
 
 # THE SIZED BLOCK
 
 def test_every_winning_loop_keeps_its_phase_margin(margins):
-    label, unity, margin = stability.worst(margins)
+    label, unity, margin = stability.worst([row[:3] for row in margins])
     assert margin >= stability.LEAST_MARGIN, f"{label}: {margin:.1f} degrees at {unity / 1e3:.0f} kHz"
 
 
-@pytest.mark.xfail(strict=True, reason="at ff_hot and vctrl 0.110 V cell 1 does not win in ngspice, where the sizing "
-                   "has it win: the idle segments' outputs near the span bottom come within 1.6 times of the "
-                   "winner there (design review Z1)")
-def test_every_test_point_has_its_cell_winning(margins):
-    lost = [label for label, unity, margin in margins if margin is None]
+@pytest.mark.xfail(strict=True, reason="at ff_hot the sizing's winning stretches end before ngspice's: cell 1 does "
+                   "not win at 0.107 V and 0.112 V, where the idle segments' outputs come within 1.6 times of the "
+                   "winner (design review Z1), and cells 2 and 3 hand over before nine tenths of their stretches "
+                   "(0.176 V, 0.241 V)")
+def test_the_sizing_names_the_winner_at_every_point(margins):
+    lost = [f"{label} (sized {sized})" for label, unity, margin, sized, winner in margins
+            if sized != winner or margin is None]
     assert lost == []
 
 
@@ -53,7 +61,7 @@ def test_every_winning_loop_keeps_its_phase_margin_at_the_crossings(crossing_mar
     assert margin >= stability.LEAST_MARGIN, f"{label}: {margin:.1f} degrees at {unity / 1e3:.0f} kHz"
 
 
-@pytest.mark.xfail(strict=True, reason="at sf and 85 C and vctrl 0.135 V no cell closes a winning loop: the "
+@pytest.mark.xfail(strict=True, reason="at sf and 85 C and vctrl 0.143 V no cell closes a winning loop: the "
                    "bottom of the law is lost there (hyadb:case:crossing_sf)")
 def test_every_crossing_point_has_a_winning_loop(crossing_margins):
     lost = [label for label, unity, margin in crossing_margins if margin is None]
@@ -167,12 +175,14 @@ def straight_design(knees):
 def test_check_points_follow_each_corner():
     # At tt the lines are 0.5 (v - 0.08) and 2 (v - 0.14), which cross at
     # 0.16 V, so segment 1 wins 0.100 V to 0.1595 V on the 0.5 mV grid. At
-    # ff_hot both start 100 mV lower and segment 2 wins the whole span.
+    # ff_hot both start 100 mV lower and segment 2 wins the whole span. The
+    # points sit in the middle and nine tenths along each stretch:
+    # 0.1 + 0.9 * 0.0595 = 0.1536 V and 0.16 + 0.9 * 0.14 = 0.286 V.
     design = straight_design({"tt": -0.01, "ff_hot": -0.11})
     assert stability.winning_stretches(design, "tt") == [pytest.approx((0.1, 0.1595)), pytest.approx((0.16, 0.3))]
-    assert stability.check_points(design, "tt") == [(0.1298, 1), (0.1446, 1), (0.23, 2), (0.265, 2), (0.3, 2)]
+    assert stability.check_points(design, "tt") == [(0.1298, 1), (0.1536, 1), (0.23, 2), (0.286, 2), (0.3, 2)]
     assert stability.winning_stretches(design, "ff_hot")[0] is None
-    assert stability.check_points(design, "ff_hot") == [(0.2, 2), (0.25, 2), (0.3, 2)]
+    assert stability.check_points(design, "ff_hot") == [(0.2, 2), (0.28, 2), (0.3, 2)]
 
 
 def test_segment_that_wins_twice_fails():
