@@ -192,7 +192,7 @@ Every capacitor on an input node slows the hand-over, because a new winner's nod
 
 The default design gets 1, 2, 3, 6, 11 and 20 units, 3.25 pF in all at the nominal corner, against 22 pF of pfet units before. The model is a rough one. Against ngspice's stage transfers its follower-gate pole reads about half, and it leaves out the input device's own lag at a few nA, so its errors partly cancel (design review H9). ngspice holds the margins instead.
 
-``tests/test_stability.py`` breaks the loop at the winning follower's gate, hangs a copy of the follower, its bias, the nfet followers and the tail on the input node in the follower's place, and holds at least 45 degrees. The points are the middle and nine tenths along every segment's winning stretch and the top of the span at tt, ss_cold and ff_hot, and nine tenths along every stretch and the top at sf and fs at -20 C and 85 C, at ss with fast passives at -20 C and at ff with slow passives at 85 C. At each point the loop is that of the cell whose input node sits highest in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. In our runs of the built banks the least margin was 58.0 degrees (ff_cold, top of the span) over the seven corners of the specification and 54.1 degrees (fs at -20 C, top of the span) at the crossings. Under mismatch at ss with fast passives at -20 C, near the end of segment 4's stretch, seeds 1, 2 and 6 of the kit's mismatch section left 49.2, 49.6 and 52.8 degrees.
+``tests/test_stability.py`` breaks the loop at the winning follower's gate, hangs a copy of the follower, its bias, the nfet followers and the tail on the input node in the follower's place, and holds at least 45 degrees. The points are the middle and nine tenths along every segment's winning stretch and the top of the span at tt, ss_cold and ff_hot, and nine tenths along every stretch and the top at sf and fs at -20 C and 85 C, at ss with fast passives at -20 C and at ff with slow passives at 85 C. At each point the loop is that of the cell whose input node sits highest in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. Run with ``hyadb.stability.winning_loop`` at these points over all seven corners of the specification and the six crossings, the built banks left at least 58.0 degrees (ff_cold, top of the span, where the sizing's model reads 50.2) and 54.1 degrees (fs at -20 C, top of the span). Under mismatch at ss with fast passives at -20 C, near the end of segment 4's stretch, seeds 1, 2 and 6 of the kit's mismatch section left 49.2, 49.6 and 52.8 degrees.
 
 Checks
 ------

@@ -106,8 +106,9 @@ def thermal_voltage(corner):
     return BOLTZMANN_OVER_Q * (known[corner].temperature + 273.15)
 
 
-def block_at(design, corner, final_winner):
-    """The hand-over model of a sized design at a corner, about a final winner current in A."""
+def block_at(design, corner, outputs):
+    """The hand-over model of a sized design at a corner, about the segment outputs after the step, in A."""
+    final_winner = float(np.max(outputs))
     wta, scale = design.wta, sizing.bias_scale(design.bias, corner)
     thermal = thermal_voltage(corner)
     unit = tables.load("nfet_01v8_lvt", wta["in_l"], corner)
@@ -120,7 +121,7 @@ def block_at(design, corner, final_winner):
                      for row, segment in zip(design.compensation, design.segments)])
     mirror_caps = np.array([(s["out_count"] + s["diode_count"]) * FINGER_SHARE * sizing.COX * s["p_w"] * s["p_l"]
                             for s in design.segments])
-    return Block(caps, mirror_caps, thermal, factor, gain, (node, vc), sink_logs, np.zeros(len(design.segments)))
+    return Block(caps, mirror_caps, thermal, factor, gain, (node, vc), sink_logs, diode_gm(design, corner, outputs))
 
 
 def diode_gm(design, corner, outputs):
@@ -152,8 +153,7 @@ def step_settling(design, corner, start, end, stop=benches.STEP_STOP, step=bench
     """Predicted settle_us of a control step from start to end volts, as the step testbench reads it."""
     before = np.array(sizing.generator_at(design, start, corner)[1])
     after = np.array(sizing.generator_at(design, end, corner)[1])
-    block = block_at(design, corner, float(after.max()))
-    block.diode_gm = diode_gm(design, corner, after)
+    block = block_at(design, corner, after)
     nodes = loser_nodes(design, corner, before, block)
     times, output, _ = trajectory(block, before, after, nodes, step, stop)
     return settling_us(times, output, step)

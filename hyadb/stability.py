@@ -184,6 +184,13 @@ def winners_at(netlist, corner, gates, cells):
     return parse_winners(ngspice.run(winners_deck(netlist, corner, gates, cells)), len(gates), cells)
 
 
+def judged_points(design, netlist, corner):
+    """(vctrl, the sizing's winner, ngspice's winner) at every check point of a corner."""
+    points = check_points(design, corner)
+    found = winners_at(netlist, corner, [vctrl for vctrl, _ in points], design.segment_count)
+    return [(vctrl, sized, winner) for (vctrl, sized), winner in zip(points, found)]
+
+
 def crossing_points(design, netlist, corner):
     """vctrl nine tenths along each segment's stretch at tt and at the top, each with its winner in ngspice.
 
@@ -205,11 +212,7 @@ def main(corners=("tt", "ss_cold", "ff_hot")):
 
     design = sizing.size(spec.load(DESIGN))
     netlist = emit.assembled(design)
-    jobs = []
-    for corner in corners:
-        points = check_points(design, corner)
-        found = winners_at(netlist, corner, [vctrl for vctrl, _ in points], design.segment_count)
-        jobs += [(corner, vctrl, sized, winner) for (vctrl, sized), winner in zip(points, found)]
+    jobs = [(corner, *point) for corner in corners for point in judged_points(design, netlist, corner)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: winning_loop(netlist, job[0], job[1], job[3]), jobs))
     print(f"{'corner':8} {'vctrl V':>8} {'sized':>5} {'wins':>4} {'unity kHz':>10} {'margin deg':>10}")

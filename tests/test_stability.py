@@ -14,11 +14,7 @@ CROSSINGS = ("sf_cold", "sf_hot", "fs_cold", "fs_hot", "ss_fastrc_cold", "ff_slo
 def margins(design):
     """(label, unity, margin, sized cell, winning cell) at every check point, the loop being the winner's in ngspice."""
     netlist = emit.assembled(design)
-    jobs = []
-    for corner in CORNERS:
-        points = stability.check_points(design, corner)
-        found = stability.winners_at(netlist, corner, [vctrl for vctrl, _ in points], design.segment_count)
-        jobs += [(corner, vctrl, sized, winner) for (vctrl, sized), winner in zip(points, found)]
+    jobs = [(corner, *point) for corner in CORNERS for point in stability.judged_points(design, netlist, corner)]
     with ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(lambda job: stability.winning_loop(netlist, job[0], job[1], job[3]), jobs))
     return [(f"{corner} vctrl={vctrl:.3f} cell {winner}", *result, sized, winner)
