@@ -93,3 +93,8 @@ CROSSINGS = {
     "ss_fastrc_cold": Corner("ss_fastrc_cold", "ss", -20.0, 1.2, "low", "low"),
     "ff_slowrc_hot": Corner("ff_slowrc_hot", "ff", 85.0, 1.2, "high", "high"),
 }
+
+
+def known(path=LIMITS):
+    """Corner name -> Corner of the specification's corners and the crossings."""
+    return {**CROSSINGS, **read(path)}

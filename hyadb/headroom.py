@@ -63,7 +63,7 @@ def starved(margins, limit=LIMIT):
 
 def corner_setup(name, limits=corners.LIMITS):
     """Model lines and temperature of one corner of the specification or one crossing, resistor corner included."""
-    known = {**corners.CROSSINGS, **corners.read(limits)}
+    known = corners.known(limits)
     if name not in known:
         raise ValueError(f"no corner {name!r}; known: {', '.join(known)}")
     corner = known[name]

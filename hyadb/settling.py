@@ -102,8 +102,7 @@ def settling_us(times, output, step, band=BAND):
 # THE SIZED BLOCK
 
 def thermal_voltage(corner):
-    known = {**corners.CROSSINGS, **corners.read()}
-    return BOLTZMANN_OVER_Q * (known[corner].temperature + 273.15)
+    return BOLTZMANN_OVER_Q * (corners.known()[corner].temperature + 273.15)
 
 
 def block_at(design, corner, outputs):
@@ -115,7 +114,7 @@ def block_at(design, corner, outputs):
     sink_logs = np.log([wta["in_w"] * unit("id_per_um", gate, sizing.WINNER_NODE) for gate in SINK_GRID])
     vc, node = sizing.winner_nodes(final_winner, corner, scale)
     gain = sizing.loop_poles(final_winner, corner, wta, scale)[1]
-    capacitor = sizing.comp_unit({**corners.CROSSINGS, **corners.read()}[corner].cap)
+    capacitor = sizing.comp_unit(corners.known()[corner].cap)
     factor = 1.0 / (unit("gm_id", vc, sizing.WINNER_NODE) * thermal)
     caps = np.array([row["units"] * capacitor + NODE_FIXED + NODE_PER_FINGER * segment["out_count"]
                      for row, segment in zip(design.compensation, design.segments)])

@@ -98,3 +98,9 @@ def test_a_file_without_a_corner_list_fails(tmp_path, text, words):
     path = tmp_path / "limits.toml"
     path.write_text(text)
     refused(path, *words)
+
+
+def test_known_corners_hold_the_specification_and_the_crossings():
+    found = corners.known()
+    assert set(found) == set(corners.read()) | set(corners.CROSSINGS)
+    assert found["ss_fastrc_cold"].res == "low" and found["ss_cold"].res == "high"
