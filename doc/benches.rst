@@ -27,59 +27,76 @@ At tt, ss_cold and ff_hot the staircase gives the same six figures, to the digit
 Figures on the schematic
 ------------------------
 
-``signoff sim signoff/vga.toml BENCH --schematic --samples 0`` for each bench, under the kit's ngspice start-up and with the dc staircase, gave the figures below at the seven corners of the specification, on the line form with the WTA's tail at 400 nA and its MIM banks. The worst corner of each row is named.
+The spec check of ``signoff run signoff/vga.toml`` ran every bench on the schematic, under the kit's ngspice start-up and with the dc staircase, and gave the figures below at the seven corners of the specification, on the line form with the WTA's 8/1 pfet followers and the sinks on its inputs. The worst corner of each row is named.
 
 ============================ ==================== ========================== ==============
 row                          limit                seven corners              worst
 ============================ ==================== ========================== ==============
-gain_range (dB)              at least 30          31.42 to 32.92             ff_hot
-lin_err (dB)                 at most 2            0.35 to 1.26               ff_hot
-supply_current (uA)          at most 10           3.16 to 6.92               ff_hot
-bandwidth (kHz)              at least 20          38.1 to 63.6               ss_cold, bottom
-thd (%)                      at most 1            0.18 to 0.51               ss_cold
+gain_range (dB)              at least 30          32.01 to 33.33             ff_hot
+lin_err (dB)                 at most 2            0.33 to 1.15               ss_cold
+supply_current (uA)          at most 10           3.35 to 6.97               ff_hot
+bandwidth (kHz)              at least 20          38.1 to 63.7               ss_cold, bottom
+thd (%)                      at most 1            0.31 to 0.42               ss_cold
 vocm_min, vocm_max (V)       0.65 to 0.75         0.696 to 0.699             ss_cold
 cm_settling (us)             at most 100          0 to 3.6                   ss_cold
-cm_ripple (mV)               at most 2            under 1e-7                 ss_cold
-noise (uVrms, stretch)       at most 20           8.65 to 12.92              ss_hot
+cm_ripple (mV)               at most 2            under 2e-7                 ss_hot
+noise (uVrms, stretch)       at most 20           8.63 to 13.15              ss_hot
 ============================ ==================== ========================== ==============
 
-Over 40 fixed-seed mismatch samples at tt (seeds 1 to 40) the gain at mid span has a sigma of 0.468 dB against the 0.5 dB stretch row, and lin_err reaches 1.04 dB on the worst sample (``python3 doc/studies/wta_handover.py --variants built --seeds 1,40``). The first line-form design gave 0.370 dB and 1.29 dB on the same seeds (design review H5).
+Over 40 fixed-seed mismatch samples at tt (seeds 1 to 40) the gain at mid span has a sigma of 0.322 dB against the 0.5 dB stretch row, and lin_err reaches 1.14 dB on the worst sample (``signoff run``). The design before the 8/1 followers and the sinks gave 0.468 dB and 1.04 dB, and the first line-form design 0.370 dB and 1.29 dB on the same seeds (design review H5).
 
 Hand-over settling
 ------------------
 
-The step testbench steps vctrl from the middle of each segment to the middle of the next and back, with the middles of the sized law at tt, and reads how long imon takes to stay within 1% of its value at 300 us. The table gives the worst and the least of the ten steps on the schematic of the built block (``signoff sim signoff/vga.toml step --schematic``), and the worst with vga_wta and the six segments taken from their extraction in the last ``signoff run`` and the rest on the schematic (``python3 doc/studies/wta_handover.py --extracted --variants built``). vga_comp is not drawn yet, so its banks are the schematic's in both.
+The step testbench steps vctrl from the middle of each segment to the middle of the next and back, with the middles of the sized law at tt, and reads how long imon takes to stay within 1% of its value at 300 us. The table gives the worst and the least of the ten steps on the schematic of the built block (``signoff run``), and the worst with vga_wta and the six segments taken from their extraction in the last ``signoff run`` and the rest on the schematic (``python3 doc/studies/wta_handover.py --extracted --variants built``). vga_comp is not drawn yet, so its banks are the schematic's in both.
 
 ========= ======================= ======================== =====================================
 corner    worst step, schematic   least step, schematic    worst step, extracted vga_wta and segments
 ========= ======================= ======================== =====================================
-tt        53.1                    26.6                     62.4
-tt_cold   56.0                    26.1                     61.3
-tt_hot    103.6                   15.7                     118.3
-ss_cold   93.2                    25.2                     100.6
-ss_hot    120.8                   23.7                     126.4
-ff_cold   33.8                    22.0                     38.3
-ff_hot    70.6                    15.8                     78.3
+tt        40.9                    27.0                     45.3
+tt_cold   58.8                    12.1                     64.4
+tt_hot    53.9                    18.7                     60.4
+ss_cold   69.9                    5.9                      81.5
+ss_hot    54.1                    32.8                     60.4
+ff_cold   33.7                    13.0                     37.2
+ff_hot    43.9                    8.7                      49.2
 ========= ======================= ======================== =====================================
 
-All figures are in us. 66 of the 70 steps are outside the 20 us stretch row. The same bench on the first line-form design, with a 100 nA tail, a 20 nA cell bias and pfet banks of 0.5 pF to 10 pF, gave 100.9 us to 216.2 us at tt and 76.2 us to 263.9 us at ss_cold (``python3 doc/studies/wta_handover.py``, variant first).
+All figures are in us. 63 of the 70 steps are outside the 20 us stretch row. With the 4/2 followers and no sinks the worst steps were 53.1 us at tt and 33.8 us to 120.8 us on the schematic. The same bench on the first line-form design, with a 100 nA tail, a 20 nA cell bias and pfet banks of 0.5 pF to 10 pF, gave 100.9 us to 216.2 us at tt and 76.2 us to 263.9 us at ss_cold (``python3 doc/studies/wta_handover.py``, variant first).
 
-A hand-over has three parts. The new winner's segment output moves through its slope mirror, which takes up to 22 us at tt for the top segment alone (outputs held at 0.35 V, ``python3 doc/studies/wta_handover.py --segments``). The new winner's input node then rises from its loser's level near vss to the winner's level, about 0.3 V, into its bank and its own capacitance, with only the difference between its segment's output and the old winner's. The old winner's node falls the same way until its follower lets go of vc. At tt the new winner leads by 13% to 21% at the end of each step. At other corners the knees move, and some steps end within 3% to 5% of a tie of two segments (up steps at ss_cold, down steps at the hot corners), where the time goes as one over that lead. The loop's own approach to its point takes a few us once the node has arrived. ``hyadb.settling`` predicts the steps from the sizing (the sizing notes, section Predicted figures).
+A hand-over has three parts. The new winner's segment output moves through its slope mirror, which takes up to 22 us at tt for the top segment alone (outputs held at 0.35 V, ``python3 doc/studies/wta_handover.py --segments``). The new winner's input node then rises from its loser's level near vss to the winner's level, about 0.3 V, into its bank and its own capacitance, with only the difference between its segment's output and the old winner's. The old winner's node falls the same way until its follower lets go of vc. At tt the new winner leads by 13% to 21% at the end of each step. At other corners the knees move, and some steps end within 3% to 5% of a tie of two segments (up steps at ss_cold, down steps at the hot corners), where the time goes as one over that lead. The loop's own approach to its point takes a few us once the node has arrived. The figures of this paragraph are from the design before the 8/1 followers and the sinks, and were not run again. ``hyadb.settling`` predicts the steps from the sizing (the sizing notes, section Predicted figures).
 
 Crossings
 ---------
 
-``python3 doc/studies/crossing.py`` runs the dc and ac testbenches once, outside CI, at the crossings that the specification's corners leave out: ss with fast passives at -20 C, ff with slow passives at 85 C, and the mixed process corners sf and fs at -20 C and 85 C with typical passives.
+``python3 doc/studies/crossing.py`` runs the dc and ac testbenches outside sign-off at the crossings that the specification's corners leave out: ss with fast passives at -20 C, ff with slow passives at 85 C, and the mixed process corners sf and fs at -20 C and 85 C with typical passives. In this kit sf has fast nfets, natives included, and slow pfets, and fs the reverse. The study also runs the WTA testbench at sf and fs, and the dc and ac testbenches at the six hot and cold corners of the specification with every xhigh_po body at its value at the corner's temperature (``hyadb.passives``), because ngspice leaves the body at its 25 C value. ``tests/test_crossings.py`` holds the binding rows of all twelve and the WTA goals at the four mixed corners.
 
-============================ =========== ============ ============== ============== ==========
-crossing                     range dB    lin_err dB   supply uA      bandwidth kHz  vocm V
-============================ =========== ============ ============== ============== ==========
-ss, fast passives, -20 C     33.94       0.81         5.61           51.5 to 63.1   0.695
-ff, slow passives, 85 C      33.11       0.30         5.94           38.4 to 46.6   0.698
-sf, -20 C                    30.00       0.72         5.39           44.1 to 53.8   0.696
-sf, 85 C                     22.78       3.81         6.81           44.4 to 53.0   0.697
-fs, -20 C                    34.83       0.94         4.70           43.7 to 54.1   0.698
-fs, 85 C                     30.68       2.19         5.82           43.8 to 52.4   0.699
-============================ =========== ============ ============== ============== ==========
+The figures below are from a run of the study on the schematic under the kit's ngspice start-up, at the commit that brought the WTA's 8/1 pfet followers and the sinks on the WTA inputs. The first figure of each pair is from a run of the same study on the commit before it (WTA followers 4/2, no sinks).
 
-These are from a run under the kit's ngspice start-up with the dc staircase (74 s). The passive crossings hold every row, and the common mode settles within 4.6 us at all six. The mixed process corners do not. At sf and -20 C the range is 30.00 dB, at the row itself. At sf and 85 C the bottom of the law is lost, and at fs and 85 C lin_err is 2.19 dB. An earlier run in ngspice's default mode found at sf and 85 C the converter's I_A at the bottom of the span at 124 nA against 77 nA at tt, and the winner at 16.4 nA against 4.1 nA, and at fs and 85 C an idle segment's WTA input (cell 6) at 0.47 V carrying the output at the bottom of the span. Both stand in ``signoff/pending`` as cases to mend.
+============================ ================ ================ ============ ==============
+crossing                     range dB         lin_err dB       supply uA    bandwidth kHz
+============================ ================ ================ ============ ==============
+ss, fast passives, -20 C     32.96 / 33.41    0.78 / 1.22      4.11 / 4.37  51.5 to 60.7
+ff, slow passives, 85 C      29.27 / 31.92    2.04 / 1.09      5.31 / 5.34  38.4 to 47.2
+sf, -20 C                    30.90 / 31.28    0.53 / 0.70      4.24 / 4.36  44.1 to 53.0
+sf, 85 C                     26.61 / 31.42    2.70 / 1.11      5.81 / 5.82  44.1 to 53.0
+fs, -20 C                    33.37 / 33.87    0.56 / 1.15      3.62 / 3.86  43.7 to 53.1
+fs, 85 C                     20.03 / 32.34    4.38 / 0.74      5.06 / 5.17  43.8 to 52.7
+============================ ================ ================ ============ ==============
+
+The bandwidth is of the design after the change, and it moved by less than 1 kHz. Before the change, the bottom of the law was lost at sf and 85 C, because the winner's input node fell to 0.02 V and the output copy read the smallest winner 131% high, and at fs and 85 C and at ff with slow passives at 85 C, because the idle segments' output fingers passed more current into their WTA inputs than the winner carried (design review, section Findings at the crossings).
+
+With the resistor's drift applied, every binding row holds at the six hot and cold corners. The supply at the top of the span rises from 6.97 uA to 7.87 uA at ff_hot, the lowest bandwidth falls from 38.1 kHz to 33.9 kHz at ss_cold, and the range stays between 32.03 dB and 33.29 dB.
+
+The WTA testbench at the mixed corners, with the 8/1 followers:
+
+============ ============== ================ ==============
+corner       copy_small %   copy_large %     copy_spread %
+============ ============== ================ ==============
+sf, -20 C    6.58           -2.50            9.08
+sf, 85 C     9.78           -2.25            12.02
+fs, -20 C    -6.02          -8.51            2.49
+fs, 85 C     -3.85          -6.71            2.85
+============ ============== ================ ==============
+
+The goals that sign-off holds at the seven corners are -5% to 10% on the copy and 3.1% to 6.1% on the spread. The spread misses at all four and the copy of the smallest winner at fs and -20 C, and these stand in ``signoff/pending``.

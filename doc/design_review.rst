@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs and H6 to H9 from the review of that change. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs and H6 to H9 from the review of that change. The crossings (Y4) and the idle segments' outputs (Q1) are from the review of the built block, and our own runs of them are in the section Findings at the crossings. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -197,7 +197,7 @@ The plan of the line form (``doc/generator.rst``, at commit 75da013) went to a r
      - Our own runs of the line cell (six lines, ideal bias sources, ``python3 doc/studies/generator_form.py``) at the crossings: at sf the top lines' FA leaves saturation at the span top, with 4 mV of V_DS at -20 C and 35 mV at 85 C. At 0.51 V and -20 C the first line's slope diode node sits at 0.499 V against 0.623 V at tt_cold, while FA's source sits at 0.496 V against 0.503 V, so the pfet diode, slow in this crossing, takes FA's headroom. The six slopes then spread by 90.5% at -20 C and 23.1% at 85 C (3.0% at tt_cold), and the top line's knee moves by 176 mV and 44 mV, which accounts for the prototype's range of 26.0 dB and 20.8 dB at sf. At sf and 85 C FB also keeps only 35 mV of V_DS. At fs the lines are sound (knees within 1 mV of each other, FA at 0.30 V of V_DS or more), so the prototype's 2.48 dB at fs and 85 C comes from outside the generator's lines.
      - high
      - Not met yet. In the prototype's own law (``python3 doc/studies/line_headroom.py``, commit c19b35a), FA's V_DS at the right end of the top segment's range is 58 mV at ss_cold, 3 mV at sf and -20 C and 21 mV at sf and 85 C. Moving the span and the taps down by 60 mV (FB's source sits above its tap at every corner, so the taps can go lower) and doubling both p and q raise it to 138 mV, 25 mV and 86 mV. At sf and -20 C FA's source follows vctrl almost exactly and the slope diode's V_SG is largest, so the top segment needs its slope diode at about a quarter of the prototype's density, fewer nA in its line (a longer R with more output fingers), or a lower span top, together with Z1 and Z4.
-     - The crossing study is not run on the built block (``hyadb:case:crossing_sf``, ``hyadb:case:crossing_fs``).
+     - The crossing study on the built block (Y4 and Q1 in the section Findings at the crossings). With the WTA's 8/1 followers and the sinks on its inputs every binding row holds at sf and fs at -20 C and 85 C (``tests/test_crossings.py``).
 
 
 The reviewer found the budget's arithmetic sound apart from Z2 (0.144 dB per mV at 60 mV above a knee, 0.086 dB per mV at 100 mV), counted the resistor's mismatch (0.53% for 0.35 by 220 um, 0.5% to 0.8% of slope sigma in the samples), and found one operating point: supply ramps of 100 us at tt, ss_cold and ff_hot, with vctrl at 0.10 V, 0.30 V and 0.51 V, ended within 0.1 nA of the slow sweep on every line. With transistor biases at ss_cold, MS kept 0.162 V of V_DS and the JB pfet 61 mV past V_DSAT. Not checked by the reviewer: the p/q of the law (the reviewer chose its own), the WTA, the core, extraction, mismatch at ss and ff, and the sf and fs corners. At ff_hot and the span bottom the two lines just above vctrl carry 1.3 nA and 3.5 nA into their inputs against a 5.0 nA winner, a near tie that the sizing must keep apart.
@@ -240,7 +240,7 @@ The control step missed its 20 us stretch row at every corner, by 68 us to 156 u
      - The new WTA bias raised the sampled gain sigma at mid span at tt. The first design gave 0.370 dB and 0.351 dB (seeds 1 to 40 and 41 to 80), the built one 0.468 dB and 0.449 dB. With the first design's bias and the MIM banks it was 0.393 dB, and with the new bias and the first design's pfet banks 0.438 dB, so the bias moves it and the banks do not (``python3 doc/studies/wta_handover.py --seeds 1,40``, variants first, first_bias, tail4_first_banks and built). The kit draws mismatch per instance in netlist order, so each variant is a fresh draw of the same seeds. The prediction stays at 0.335 dB. Mid span lies on the hand-over from segment 3 to segment 4. The mechanism is not found yet.
      - medium
      - Not mended. The stretch row gain_sigma still holds at 0.5 dB, with little to spare. A lower tail brings the banks and the hand-over back up (H1), so the trade must be measured at a few tails with the same seeds before the bias is chosen again.
-     - The gain_sigma row in ``signoff run``, and ``tests/test_predict.py``, which lists the prediction as a miss (``hyadb:predict:gain_sigma``).
+     - The gain_sigma row in ``signoff run``, and ``tests/test_predict.py``. With the WTA's 8/1 pfet followers and the sinks on its inputs (Y4, Q1) the sigma over seeds 1 to 40 fell to 0.322 dB (``signoff run``), within 20% of the 0.286 dB that the sizing now predicts, and the test holds it. What moved it either way is still not found.
    * - H6
      - Under mismatch at ss with fast passives at -20 C, a crossing that no run of ours covered, cell 4 just before its hand-over read 41.2, 42.5 and 43.6 degrees (seeds 2, 6 and 1 of the kit's mismatch section, 0.375 V, 83 nA, crossing near 507 kHz), and fs at -20 C 44.6 degrees. The banks had been counted with the nominal 75.6 fF unit, and the low capacitor corner gives 65.3 fF, so cell 4 had 326 fF against the 363 fF that the sizing asked for.
      - medium
@@ -263,4 +263,40 @@ The control step missed its 20 us stretch row at every corner, by 68 us to 156 u
      - ``tests/test_stability.py``.
 
 The reviewer ran the change's netlists under the kit's start-up and found the rest sound. Every WTA and bias device kept 50 mV past V_DSAT at the seven corners (least MB_6 at 104 mV, ss_cold, top of the span) and at the crossings (least MB_6 at 78 mV, ss with fast passives at -20 C). The supply at the top of the span at ff_hot is 6.92 uA in ngspice against 6.62 uA in the branch table, where the first design drew 5.66 uA, and the crossings stay at or below 5.81 uA. Supply ramps of 1 us, 100 us and 1 ms at tt, ss_cold, ff_hot and ss with fast passives at -20 C, at both ends of the span, reached the operating point with vc within 0.2 mV by 200 us after the ramp. The step testbench's worst steps reproduced, and imon at 300 us lay within 0.04% of its dc value. Not checked by the reviewer: extracted netlists, mismatch at the hot corners and at sf, ringing at a hand-over at the crossings, and supplies below 1.2 V.
+
+
+Findings at the crossings
+-------------------------
+
+The review found the block failing at the mixed process corners at 85 C (Y4) and the idle segments' outputs above the smallest winner at 85 C (Q1). We ran the crossing study (``python3 doc/studies/crossing.py``) on the built line form at the commit "Read the specification's corners and the crossings through one function in hyadb.corners", took the failing points apart with operating points of the block, and ran ``python3 doc/studies/idle_outputs.py`` for the slope fingers. In this kit sf has fast nfets, natives included, and slow pfets, and fs the reverse (the kit's fs section raises the lvt nfet's threshold by 27 mV and takes 155 mV off the lvt pfet's). Each crossing's figures before and after are in the testbench notes, section Crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - Y4
+     - At sf and 85 C the block gave 26.61 dB of range and 2.70 dB of lin_err. At the span bottom the 5.1 nA winner's input node sat at 0.02 V, so its input device was in triode while the output copy was not, and imon read 11.1 nA. The WTA testbench read the copy of the 3.83 nA winner 131% high at sf and 85 C and 12.5% high at sf and -20 C. The winner's node sits at the V_GS of its input device and of its nfet follower less the V_SG of its pfet follower, so it is lowest where nfets are fast and pfets slow.
+     - high
+     - The pfet follower is 8/1 instead of 4/2, with the same gate area on the input node. Its V_SG falls by about n U_T ln 8, which lifts the winner's node by about 0.1 V (0.54 V at tt for 100 nA, 0.09 V at sf and 85 C for the 5.1 nA winner at the span bottom). The block gives 31.42 dB and 1.11 dB at sf and 85 C, and the copy of the smallest winner reads 9.78% high there. The copy spread that the sizing carries into the chord target falls from 6.0% to 4.6% at tt, and its goal follows it with the same width (3.1% to 6.1%). The spread is 4.64% to 5.71% at the seven corners on the schematic. A 16/1 follower read 5.47% at sf and 85 C but -6.75% at fs and -20 C, beyond the -5% goal. The review's own case (extracted vga_wta, output held at 0.6 V, rivals of 5, 3, 2, 1 and 1 nA), run on the extracted cell of this change with its 400 nA tail and 40 nA cell bias, reads a 10 nA winner's copy +9.2% high with its node at 0.167 V at sf and 85 C, where the review read +66.2% at 0.028 V with a 100 nA tail, 20 nA cell bias and 4/2 followers. At sf and -20 C it reads +11.3% at 10 nA and +1.0% at 1 uA, and at fs -0.3% to -3.3%. The extracted cell and the schematic give the WTA testbench's figures alike to the digits printed.
+     - ``tests/test_crossings.py`` holds range, lin_err, supply and bandwidth at the six crossings and the WTA testbench at sf and fs at both temperatures. ``tests/test_bench_figures.py`` holds the spread goal on what the sizing carries.
+   * - Y4
+     - With the 8/1 follower the WTA testbench (ideal bias, schematic) reads the copy spread at 9.08% and 12.02% at sf, -20 C and 85 C, and at 2.49% and 2.85% at fs, against the 3.1% to 6.1% goal, and the copy of the smallest winner at -6.02% at fs and -20 C against -5%. At the block's level these corners meet every binding row.
+     - medium
+     - Not mended. The copy's error is the difference in V_DS between the winner's input device and the copy, and the winner's node moves by about 0.5 V between sf and fs with two nfet V_GS and one pfet V_SG in it. Moving the node up or down trades one mixed corner for the other (16/1 above). A copy whose drain follows the winner's node would need a replica of that node beside the core's tail.
+     - ``hyadb:case:crossing_wta_copy`` in ``signoff/pending``, listed in ``tests/test_crossings.py``.
+   * - Q1
+     - At fs and 85 C, at the span bottom, the idle top segment's sixteen 8/8 output fingers put 23.8 nA into its WTA input and segments 4 and 5 12.7 nA and 10.9 nA, against 5.3 nA from segment 1, so cell 6 won and the gain was flat over the bottom third (20.03 dB of range, 4.38 dB of lin_err). At ff with slow passives at 85 C segment 6 gave 7.2 nA against 5.0 nA (29.27 dB, 2.04 dB). An idle slope diode carries no current, so its output fingers sit at V_SG = 0. A 1/8 lvt pfet there passes 463 pA at fs and 85 C and 136 pA at ff and 85 C (``python3 doc/studies/idle_outputs.py``).
+     - high
+     - On its WTA input, each segment above the first has a sink of two bias units in series (nfet 1/4 on the bias cell's nref) for each of its output fingers, 2.5 nA each at tt, in vga_comp. An idle segment's off current goes into its sinks. Each such segment's tap is lowered by m q times the sink over S (15 mV to 38 mV), so that its chord stays in place at tt. The sinks follow the bias cell's reference, from 0.58 (ss_cold) to 1.62 (ff_hot) times their tt value. A replica of the off current (the generator notes, section The built block) would take out 1.5 nA a finger at fs and 85 C and almost nothing at -20 C, from active segments as well, so no one tap could hold the chords at both, where a bias sink is moved into the law once. The block gives 32.34 dB and 0.74 dB at fs and 85 C and 31.92 dB and 1.09 dB at ff with slow passives at 85 C, and every corner and crossing meets the binding rows. Three attempts without sinks, with the slope fingers reshaped at the same counts (the same study): 8/8 as built, 4/16 (28.88 dB at fs and 85 C, 29.18 dB at sf and -20 C) and 2/20 (33.02 dB at fs and 85 C, but 26.07 dB and 3.31 dB at sf and -20 C, where the top segment's FA leaves saturation). At one current density the finger's V_SG is about 0.5 V lower at fs and 85 C than at sf and -20 C (0.062 V against 0.575 V at 10 nA per square), so a finger dense enough to cut its off current at the first corner takes FA's headroom at the second, and no lvt finger shape meets both.
+     - ``tests/test_crossings.py`` holds the first segment as the winner at the span bottom at the seven corners and the six crossings, and the fault ``idle_sinks_removed`` of ``signoff run`` must fail it. ``tests/test_sizing.py`` holds the sink, the tap shifts and the net outputs against hand calculations and the sink's current against ngspice. vga_comp has no layout yet (``hyadb:cell:vga_comp``), and the segment testbench reads a segment without its sinks (``hyadb:case:idle_segments``).
+   * - Y4
+     - ngspice applies no temperature coefficient to the xhigh_po body: 87.755 um of it passes 0.7727 uA at 0.5 V at -20 C, 27 C and 85 C alike. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 times the sheet resistance per K and tc2 = 2.7e-6 per K squared from 25 C, so on silicon the body is 0.862 of its 25 C value at 85 C and 1.117 at -20 C, at the typical sheet.
+     - medium
+     - ``hyadb.passives`` reads the coefficients, the sheet resistance of the corner and the body's length offset from the kit's files, and scales every body's length to its value at a temperature. The dc and ac testbenches at the six hot and cold corners with the drift meet every binding row: range 32.03 dB to 33.29 dB, lin_err up to 1.13 dB, supply up to 7.87 uA (ff_hot, 6.97 uA without the drift) and bandwidth down to 33.9 kHz (ss_cold).
+     - ``tests/test_passives.py`` holds one 87.755 um body at 85 C to a hand calculation of its current (0.8969 uA at 0.5 V) within 0.2%, and ``tests/test_crossings.py`` holds the binding rows at the six corners with the drift.
 

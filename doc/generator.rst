@@ -387,7 +387,7 @@ The gain at mid span is read at vctrl = 0.285 V, which is the hand-over from seg
 
 Still open in the built block:
 
-- The idle outputs at ff_hot (design review Z1): the sizing gives 3.61 nA from the line below its knee against a 5.76 nA winner at the span bottom, a ratio of 1.60. No replica is drawn.
-- The loop of FB, ML and MS (Z5) is not checked by a test, and the crossings sf and fs (Z8) are not run on the built block.
+- The idle outputs (design review Z1 and Q1) now go into sinks on the WTA inputs, two bias units in series for each output finger of every segment above the first, and each such segment's tap is lowered so that its chord stays in place (the sizing notes, section Control path and span). The segment testbench reads a segment without its sinks, so its seg_idle figure is unchanged.
+- The loop of FB, ML and MS (Z5) is not checked by a test. The crossings sf and fs (Z8) are run on the built block (design review, section Findings at the crossings).
 - The quantized law's ripple is 0.535 dB against its 0.5 dB term, because the top chord asks for a slope above 8/1.
 

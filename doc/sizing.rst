@@ -22,7 +22,8 @@ Each segment forms its own line from vctrl less its tap, so there is no control 
 - The span top walks down from 0.55 V in 10 mV steps, and the law is refitted at each step. The sizing takes the first top at which every segment's FA keeps 100 mV of V_DS at its segment's right end (the span top for the last segment) at every corner, read from the corner curves. FA's V_DS is read from a transient, which gives no V_DSAT, so the floor is set in V_DS. The figure is conservative, because FA's source sits higher in a segment than in the characterisation, so the model underestimates its V_GS, which the body effect lifts.
 - The slope diode's V_SG takes FA's headroom, most at ss_cold. A segment that misses the floor has its p and q repeated, at most twice, which halves the current per diode finger and keeps the slope.
 - The top lands at 0.470 V. Segment 6 sets it: its 8/1 is drawn as 16/2, and its FA keeps 102 mV at the span top (report, segment table). In our run, a top of 0.48 V left it 92 mV with p and q repeated twice. FA's V_DS at the right ends falls from 474 mV in segment 1 to 157 mV in segment 5.
-- Each chord with offset X0 puts its tap at span bottom + X0 / S less the knee. A line's knee moves by a few mV with its tap, through the natives' body effect, so the taps are then set twice from curves taken at the taps themselves. The taps run from 0.0503 V to 0.3806 V. The bias string gives no tap below 0.02 V, and a design whose bottom tap falls lower is refused.
+- Each chord with offset X0 puts its tap at span bottom + X0 / S less the knee. A line's knee moves by a few mV with its tap, through the natives' body effect, so the taps are then set twice from curves taken at the taps themselves.
+- Every segment above the first has on its WTA input a sink of two bias units in series for each of its output fingers (2.5 nA at tt), which takes an idle segment's off current out (design review Q1). Its segment gives m p / (m q) of its line less m p sinks, so its tap is lowered by a further m q sinks over S, 15 mV to 38 mV. The taps run from 0.0494 V to 0.3647 V. The bias string gives no tap below 0.02 V, and a design whose bottom tap falls lower is refused.
 - The corner curves are taken once more at the final taps, and every later figure of the sizing (branch table, compensation, lin_err at each corner, idle leakage) reads them.
 
 Law and segments
@@ -187,12 +188,13 @@ The winning WTA cell closes a loop from its input node through its pfet and nfet
 Every capacitor on an input node slows the hand-over, because a new winner's node must rise into it with only the few nA that its segment has over the old winner (the testbench notes, section Hand-over settling). The banks are therefore sized to the loop's need and no larger, and the tail current is set high enough that the need is small.
 
 - The WTA's tail is 400 nA and its cell bias 40 nA (``hyadb.sizing.WTA_TAIL``, ``WTA_CELL``). At tt this puts the vc pole near 1.0 MHz in the sizing's model, against 1.04 MHz from ngspice's operating point at the middle of segment 4.
+- The pfet followers are 8/1. The winner's input node sits at the V_GS of its input device and nfet follower less the V_SG of its pfet follower, and with 4/2 followers it fell to 0.02 V for the smallest winner at sf and 85 C (design review Y4). With 8/1 it sits at 0.54 V at tt for 100 nA (``hyadb.sizing.WINNER_NODE``).
 - For each cell and corner the sizing takes the cell's largest current, its input device's gm, both poles from the tables at the corner's bias (gm and gmbs of each follower, 0.57 of Cox W L for every gate on vc and on the follower's gate) and the followers' gain. The loop crosses unity near gain * gm / (2 pi C), and C is chosen so that the crossing falls where the two poles leave 45 degrees (``hyadb.sizing.compensation``). The corner that asks the most sets the bank.
 - The banks are MIM capacitors (cap_mim_m3_1, 6/6 units of 75.6 fF), top plate on the input node and bottom plate on vdd. They are counted at the low capacitor corner (65.3 fF), which a crossing can pair with slow devices (design review H6). A pfet bank with its gate on the node loses half its capacitance at a winner's node and keeps all of it near vss (design review H2).
 
-The default design gets 1, 2, 3, 6, 11 and 20 units, 3.25 pF in all at the nominal corner, against 22 pF of pfet units before. The model is a rough one. Against ngspice's stage transfers its follower-gate pole reads about half, and it leaves out the input device's own lag at a few nA, so its errors partly cancel (design review H9). ngspice holds the margins instead.
+The default design gets 1, 2, 4, 7, 11 and 20 units, 3.40 pF in all at the nominal corner, against 22 pF of pfet units in the first design. The model is a rough one. Against ngspice's stage transfers its follower-gate pole reads about half, and it leaves out the input device's own lag at a few nA, so its errors partly cancel (design review H9). ngspice holds the margins instead.
 
-``tests/test_stability.py`` breaks the loop at the winning follower's gate, hangs a copy of the follower, its bias, the nfet followers and the tail on the input node in the follower's place, and holds at least 45 degrees. The points are the middle and nine tenths along every segment's winning stretch and the top of the span at tt, ss_cold and ff_hot, and nine tenths along every stretch and the top at sf and fs at -20 C and 85 C, at ss with fast passives at -20 C and at ff with slow passives at 85 C. At each point the loop is that of the cell whose input node sits highest in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. Run with ``hyadb.stability.winning_loop`` at these points over all seven corners of the specification and the six crossings, the built banks left at least 58.0 degrees (ff_cold, top of the span, where the sizing's model reads 50.2) and 54.1 degrees (fs at -20 C, top of the span). Under mismatch at ss with fast passives at -20 C, near the end of segment 4's stretch, seeds 1, 2 and 6 of the kit's mismatch section left 49.2, 49.6 and 52.8 degrees.
+``tests/test_stability.py`` breaks the loop at the winning follower's gate, hangs a copy of the follower, its bias, the nfet followers and the tail on the input node in the follower's place, and holds at least 45 degrees. The points are the middle and nine tenths along every segment's winning stretch and the top of the span at tt, ss_cold and ff_hot, and nine tenths along every stretch and the top at sf and fs at -20 C and 85 C, at ss with fast passives at -20 C and at ff with slow passives at 85 C. At each point the loop is that of the cell whose input node sits highest in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. Run with ``hyadb.stability.winning_loop`` at these points over all seven corners of the specification and the six crossings, with the 8/1 pfet followers and the sinks on the inputs, the built banks left at least 58.9 degrees (ff_cold, cell 1 at 0.149 V) and 55.3 degrees (ss with fast passives at -20 C, cell 1 at 0.148 V). At fs and -20 C two of the points fall on hand-overs where two cells share the win, and no loop closes there (``tests/test_stability.py`` lists them). Under mismatch at ss with fast passives at -20 C, near the end of segment 4's stretch, seeds 1, 2 and 6 of the kit's mismatch section left 49.2, 49.6 and 52.8 degrees on the design before the followers and sinks, and this was not run again.
 
 Checks
 ------

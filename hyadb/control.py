@@ -127,6 +127,7 @@ SOURCED = ("ibn", "icm")
 LINE_KEYS = ("source_w", "source_l", "source_count", "sink_w", "sink_l")
 MIRROR = Fet("pfet_01v8_lvt", 1, 1.0, 4.0)
 SINK = Fet("nfet_01v8_lvt", 1, 1.0, 4.0)
+REFERENCE = 25e-9                 # A, the reference follower's current and the mirror unit
 EXACT = 0.01                      # relative, a copy ratio of whole fingers
 SOURCE_STEPS = (0.0, 0.01, -0.01, 0.02, -0.02, 0.03, -0.03)   # V, tried on the reference follower's source
 TAP_CLEARANCE = 0.005             # V between the reference tap and a control tap
@@ -147,7 +148,7 @@ def _fingers(ratio, most=16):
     return count
 
 
-def _sink_ratio(current, unit, most=8):
+def sink_ratio(current, unit, most=8):
     """pfet fingers into the ibp diode, diode fingers and copy fingers, least current first."""
     for feed in range(1, most + 1):
         for diode in range(1, most + 1):
@@ -157,7 +158,7 @@ def _sink_ratio(current, unit, most=8):
     raise ValueError(f"no finger ratio up to {most} gives {current:g} A from {unit:g} A units")
 
 
-def size_bias(taps, currents=None, reference=25e-9, reference_source=0.2, string_current=0.15e-6,
+def size_bias(taps, currents=None, reference=REFERENCE, reference_source=0.2, string_current=0.15e-6,
               vref=0.70, follower_size=None, resistor_width=0.35, mirror=MIRROR, sink=SINK, line=None,
               corner=TYPICAL):
     """Reference string, reference follower and mirrors of vga_bias.
@@ -201,7 +202,7 @@ def size_bias(taps, currents=None, reference=25e-9, reference_source=0.2, string
                          f"{reference_source + max(SOURCE_STEPS):g} V")
 
     units = {name: _fingers(currents[name] / reference) for name in SOURCED}
-    feed, diode_fingers, copy = _sink_ratio(currents["ibp"], reference)
+    feed, diode_fingers, copy = sink_ratio(currents["ibp"], reference)
     units["ibp"] = feed
     units["jb"] = _fingers(currents["jb"] / (feed * reference / diode_fingers))
 

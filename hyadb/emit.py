@@ -1,5 +1,5 @@
 from hyadb import core, lineform
-from hyadb.sizing import COMP
+from hyadb.sizing import COMP, SINK_STACK
 from hyadb.templating import TEMPLATES, environment, render  # noqa: F401
 
 
@@ -32,7 +32,9 @@ def netlists(design):
     texts = {
         "vga_bias": render_bias(design.bias),
         "vga_wta": render("vga_wta.spice.j2", wta=design.wta),
-        "vga_comp": render("vga_comp.spice.j2", units=[row["units"] for row in design.compensation], unit=COMP),
+        "vga_comp": render("vga_comp.spice.j2", units=[row["units"] for row in design.compensation], unit=COMP,
+                           sinks=[segment["sink_count"] for segment in design.segments], sink=design.bias.sink,
+                           stack=SINK_STACK),
         "vga_core": render_core(design.core),
     }
     for k, seg in zip(segments, design.segments):

@@ -107,6 +107,7 @@ def size_faults(text):
 INSTANCES = {"vga_bias": "xbias", "vga_wta": "xwta", "vga_core": "xcore", "vga_comp": "xcomp"}
 KINDS = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p", "nfet_03v3_nvt": "nvt"}
 WTA_CELL_DEVICE = re.compile(r"^XM(?:1|2|B)_(\d+)$|^XM3_(\d+)[a-h]$")
+INPUT_SINK = re.compile(r"^XJK(\d+)_\d+[a-h]$")
 SEGMENT = re.compile(r"^vga_seg(\d+)$")
 
 
@@ -131,9 +132,10 @@ def winning_cell(point, segments):
 def roles(text, point, segments):
     """(judged, exempt) at a point: path -> kind, and path -> the reason it is not judged.
 
-    The losing WTA cells sit in triode with their followers off, and idle
-    segments carry no current in their diode, both by design. Everything else
-    that is a transistor carries signal or bias and is judged.
+    The losing WTA cells sit in triode with their followers off, with the
+    sinks on their inputs, and idle segments carry no current in their diode,
+    all by design. Everything else that is a transistor carries signal or bias
+    and is judged.
     """
     winner = winning_cell(point, segments)
     judged, exempt = {}, {}
@@ -146,10 +148,13 @@ def roles(text, point, segments):
         path = instance_path(device)
         segment = SEGMENT.match(device.cell)
         cell = WTA_CELL_DEVICE.match(device.name) if device.cell == "vga_wta" else None
+        sink = INPUT_SINK.match(device.name) if device.cell == "vga_comp" else None
         if (device.cell, device.model, device.nodes[1], device.nodes[0]) in feeds:
             exempt[path] = "inner device of a series stack"
         elif cell and int(cell.group(1) or cell.group(2)) != winner:
             exempt[path] = "losing WTA cell"
+        elif sink and int(sink.group(1)) != winner:
+            exempt[path] = "sink on a losing WTA input"
         elif segment and int(segment.group(1)) != winner:
             exempt[path] = "idle or passed-over segment"
         else:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from hyadb import benches, core, corners, emit, headroom, lineform, matching, pwl, report, settling, sizing, tables
+from hyadb import benches, core, corners, emit, headroom, lineform, matching, passives, pwl, report, settling, sizing, tables
 from hyadb.ngspice import model_library, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,7 +43,10 @@ PRINTED = {
     "noise": {"vn_in_uvrms": 1},
     "thd": {"thd_pct": 1, "swing_mvpp": 1},
     "step": {"settle_us": None},
+    "wta": {"wta_err_pct": 4, "wta_err_cell1_pct": 1, "handover_err_pct": 2, "handover_err_cell1_pct": 1,
+            "copy_small_err_pct": 1, "copy_large_err_pct": 1, "copy_spread_pct": 1},
 }
+CELL_BENCHES = {"wta": ("benches/wta.sp", "vga_wta")}   # hand-written cell testbenches and their cells
 
 # rows that are given no prediction, and why
 UNPREDICTED = {
@@ -317,16 +320,34 @@ def read_bench(text, bench, expected=None):
 
 
 def bench_deck(design, bench, corner):
-    """An emitted testbench with the corner's models, vdd and the block's schematic netlist."""
+    """A testbench with the corner's models, vdd and the block's schematic netlist, or its cell's for a cell bench."""
+    if bench in CELL_BENCHES:
+        return cell_deck(design, bench, corner)
     models, vdd = headroom.corner_setup(corner)
     return deck_with(design, bench, models, vdd)
 
 
-def deck_with(design, bench, models, vdd):
+def deck_with(design, bench, models, vdd, netlist=None):
     """An emitted testbench with the given model lines (temperature included), vdd and the schematic netlist."""
     text = benches.render(design, "hyadb size designs/vga.toml")[bench]
     title, body = text.split("\n", 1)
-    return "\n".join([title, *models, f".param vdd={vdd}", emit.assembled(design), body])
+    return "\n".join([title, *models, f".param vdd={vdd}", netlist or emit.assembled(design), body])
+
+
+def drifted_deck(design, bench, corner):
+    """bench_deck with every xhigh_po body at its value at the corner's temperature, which ngspice leaves at 25 C."""
+    models, vdd = headroom.corner_setup(corner)
+    found = corners.known()[corner]
+    netlist = passives.at_temperature(emit.assembled(design), found.temperature, found.res)
+    return deck_with(design, bench, models, vdd, netlist)
+
+
+def cell_deck(design, bench, corner):
+    """A cell testbench of the repository with the corner's models, vdd and the cell's schematic netlist."""
+    path, cell = CELL_BENCHES[bench]
+    models, vdd = headroom.corner_setup(corner)
+    title, body = (ROOT / path).read_text().split("\n", 1)
+    return "\n".join([title, *models, f".param vdd={vdd}", emit.netlists(design)[cell], body])
 
 
 def sampled_deck(design, seed):

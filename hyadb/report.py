@@ -40,10 +40,11 @@ def render(design):
         p, q = law.ratios[k]
         seg = design.segments[k]
         rows.append((k + 1, f"{law.breakpoints[k] * 1e9:.1f}", f"{law.breakpoints[k + 1] * 1e9:.1f}",
-                     f"{p}/{q}", f"{seg['out_count']}/{seg['diode_count']}", f"{law.offsets[k] * 1e9:.2f}",
+                     f"{p}/{q}", f"{seg['out_count']}/{seg['diode_count']}", seg["sink_count"],
+                     f"{law.offsets[k] * 1e9:.2f}",
                      f"{design.taps[k]:.4f}", f"{design.points[f'segment{k + 1}']:.4f}",
                      f"{firsts[k] * 1e3:.1f}", f"{drops[k] * 1e3:.0f}", f"{law.peaks_db[k]:.3f}"))
-    lines += _table(("segment", "x from nA", "to nA", "slope", "fingers", "X0 nA", "tap V", "middle V",
+    lines += _table(("segment", "x from nA", "to nA", "slope", "fingers", "sinks", "X0 nA", "tap V", "middle V",
                      "first mV", "FA V_DS mV", "peak dB"), rows)
 
     lines += ["", "LINEAR-IN-dB BUDGET (dB)"]
@@ -62,10 +63,11 @@ def render(design):
     lines += _table(("corner", "predicted lin_err dB"),
                     [(corner, f"{value:.3f}") for corner, value in design.split["corners"].items()])
 
-    smallest, leak, ratio = idle_leakage(design)
-    lines += ["", f"At ff_hot and the bottom of the span the winner carries {smallest * 1e9:.2f} nA. A segment whose "
-              f"line lies below its knee still sources up to {leak * 1e9:.2f} nA into its own losing WTA input, "
-              f"{ratio:.2f} times less."]
+    smallest, leak, taken = idle_leakage(design)
+    lines += ["", f"At ff_hot and the bottom of the span the winner carries {smallest * 1e9:.2f} nA. The output "
+              f"fingers of a segment whose line lies below its knee pass up to {leak * 1e9:.2f} nA into its own "
+              f"losing WTA input, and its sinks take out {taken * 1e9:.2f} nA there "
+              f"({design.sink * 1e9:.2f} nA for each output finger at tt)."]
 
     lines += ["", "MISMATCH TERMS (sigma at each segment's first point at tt, %, and the target of an equal share)"]
     rows = [(name, f"{predicted:.2f}", "taken as it is" if target is None else f"{target:.2f}")

@@ -21,8 +21,24 @@ MARGIN = 0.050                # V past V_DSAT
 # a transient. ngspice puts FA's V_DSAT near 42 mV at ss_cold in the top line.
 FOLLOWER_FLOOR = 0.10         # V, FA's least V_DS at its segment's right end
 MOST_MULTIPLE = 2             # a slope's p and q may be repeated up to this many times to ease its diode
+# An idle segment's slope diode carries no current, so its output fingers sit
+# at V_SG = 0 and pass their off current into the segment's WTA input. At fs
+# and 85 C that is 1.5 nA for each 8/8 finger, and the top segment's sixteen
+# fingers gave 24 nA against a 5 nA winner at the bottom of the span. No
+# finger shape in lvt both cuts this and leaves FA its headroom at sf and
+# -20 C (design review Y4). Every segment above the first therefore has a
+# sink of SINK_STACK bias units in series for each output finger on its WTA
+# input, which takes the off current out, and its tap is lowered so that its
+# chord stays in place.
+SINK_STACK = 2                # sunk bias units (control.SINK) in series for each output finger
 # WTA, in um
-WTA = dict(in_w=4.0, in_l=8.0, out_w=4.0, out_l=8.0, fp_w=4.0, fp_l=2.0, fn_w=4.0, fn_l=2.0, fn_count=2,
+# The winner's input node sits at V_GS of its input device and of the nfet
+# follower less V_SG of the pfet follower, so it is lowest at sf (fast nfets,
+# slow pfets) and highest at fs. With a 4/2 pfet follower it fell to 0.02 V
+# at sf and 85 C for the smallest winner, and the output copy read 131% high
+# (crossing study). The follower is therefore 8/1, which lifts the node by
+# about 0.1 V and keeps the copy spread of the seven corners inside its goal.
+WTA = dict(in_w=4.0, in_l=8.0, out_w=4.0, out_l=8.0, fp_w=8.0, fp_l=1.0, fn_w=4.0, fn_l=2.0, fn_count=2,
            cb_w=2.0, cb_l=4.0, tail_w=2.0, tail_l=4.0, bp_w=2.0, bp_l=4.0)
 WTA_TAIL = 400e-9             # A into ibn
 WTA_CELL = 40e-9              # A out of ibp
@@ -55,7 +71,7 @@ MIM = {                       # F/um2 and um added to W and to L, by the kit's c
     "nominal": (2.0e-15, 0.15),
     "high": (2.23e-15, 0.245),
 }
-WINNER_NODE = 0.45            # V, input node of a winning WTA cell near 100 nA
+WINNER_NODE = 0.54            # V, input node of a winning WTA cell near 100 nA (ngspice, tt)
 
 
 @dataclass
@@ -85,6 +101,7 @@ class Design:
     sigma: dict = field(default_factory=dict)     # term -> (predicted %, target %)
     fingers: int = MAX_FINGERS  # most fingers on either side of a slope
     compensation: list = field(default_factory=list)  # per WTA input: largest current, gm, capacitor units
+    sink: float = 0.0         # A taken out of a WTA input for each output finger of its segment, at tt
 
     @property
     def segment_count(self):
@@ -202,9 +219,38 @@ def line_of(cell):
 
 
 def segment_sizes(law, cell, multiples=None):
-    """Template values of each segment: slope p/q as m p output fingers on m q diode fingers."""
+    """Template values of each segment: slope p/q as m p output fingers on m q diode fingers, and its sinks."""
     multiples = multiples or [1] * len(law.ratios)
-    return [{**cell, "diode_count": m * q, "out_count": m * p} for (p, q), m in zip(law.ratios, multiples)]
+    return [{**cell, "diode_count": m * q, "out_count": m * p, "sink_count": m * p if k else 0}
+            for k, ((p, q), m) in enumerate(zip(law.ratios, multiples))]
+
+
+# IDLE SINKS
+
+def idle_sink(core_sizes):
+    """Current of one output finger's sink at tt, in A: a stack of SINK_STACK sunk bias units."""
+    reference = control.REFERENCE
+    feed, diode, _ = control.sink_ratio(bias_currents(core_sizes)["ibp"], reference)
+    return feed * reference / diode / SINK_STACK
+
+
+def sink_shift(number, ratio, multiple, sink, slope):
+    """vctrl by which a segment's tap is lowered so that its sink leaves its chord in place.
+
+    The segment gives m p / (m q) of its line less m p sinks, which is zero
+    where the line carries m q sinks, so the knee moves up by m q sink / S.
+    The first segment has no sink.
+    """
+    return 0.0 if number == 0 else multiple * ratio[1] * sink / slope
+
+
+def sink_shifts(law, multiples, sink, slope):
+    return [sink_shift(k, ratio, m, sink, slope) for k, (ratio, m) in enumerate(zip(law.ratios, multiples))]
+
+
+def lowered(taps, law, multiples, sink, slope):
+    """taps, each lowered by its segment's sink_shift."""
+    return [tap - shift for tap, shift in zip(taps, sink_shifts(law, multiples, sink, slope))]
 
 
 def middle_points(law, inputs, gates):
@@ -253,19 +299,23 @@ def follower_drops(law, taps, slope, span, curves, multiples=None):
     return drops
 
 
-def diode_multiples(law, taps, slope, span, curves):
+def diode_multiples(law, taps, slope, span, curves, sink=0.0):
     """Per segment, the fewest repeats of its p and q that keep FA FOLLOWER_FLOOR of V_DS at every corner.
 
     The slope diode's V_SG takes FA's headroom at the top of its segment, most
     at ss_cold, and repeating the fingers lowers its current density without
-    changing the slope. None where MOST_MULTIPLE does not suffice.
+    changing the slope. Each repeat also adds sinks, whose current the line
+    must carry as well (sink_shift). None where MOST_MULTIPLE does not suffice.
     """
     found = []
     for number in range(len(taps)):
         for m in range(1, MOST_MULTIPLE + 1):
             multiples = [1] * len(taps)
             multiples[number] = m
-            if follower_drops(law, taps, slope, span, curves, multiples)[number] >= FOLLOWER_FLOOR:
+            moved = list(taps)
+            if sink:
+                moved[number] -= sink_shift(number, law.ratios[number], m, sink, slope)
+            if follower_drops(law, moved, slope, span, curves, multiples)[number] >= FOLLOWER_FLOOR:
                 found.append(m)
                 break
         else:
@@ -273,10 +323,11 @@ def diode_multiples(law, taps, slope, span, curves):
     return found
 
 
-def span_fit(winners, gains, curves, segments):
+def span_fit(winners, gains, curves, segments, sink=0.0):
     """Law, taps, span and finger repeats with the highest span top at which every FA keeps its headroom.
 
-    The span top walks down from SPAN_TOP in SPAN_STEP.
+    The span top walks down from SPAN_TOP in SPAN_STEP. The taps returned are
+    lowered for the segments' sinks.
     """
     refusals = []
     for step in range(int(round((SPAN_TOP - SPAN_LOW) / SPAN_STEP)) - 1):
@@ -286,10 +337,11 @@ def span_fit(winners, gains, curves, segments):
         if min(taps) < LEAST_TAP:
             raise ValueError(f"the bottom line's tap falls at {min(taps):.3f} V, below the {LEAST_TAP:g} V that the "
                              "bias string gives: ask fewer segments or a smaller gain.range_db")
-        multiples = diode_multiples(law, taps, slope, span, curves)
+        multiples = diode_multiples(law, taps, slope, span, curves, sink)
         if multiples:
-            return span, fit, multiples
-        drops = follower_drops(law, taps, slope, span, curves, [MOST_MULTIPLE] * len(taps))
+            return span, (law, lowered(taps, law, multiples, sink, slope), *fit[2:]), multiples
+        most = [MOST_MULTIPLE] * len(taps)
+        drops = follower_drops(law, lowered(taps, law, most, sink, slope), slope, span, curves, most)
         worst = int(np.argmin(drops))
         refusals.append(f"{span[1]:.2f} V: FA of segment {worst + 1} keeps {drops[worst] * 1e3:.0f} mV")
     raise ValueError(f"no span top keeps every FA {FOLLOWER_FLOOR * 1e3:.0f} mV of V_DS at every corner:\n"
@@ -323,15 +375,18 @@ def corner_curves(cell, bias, taps=lineform.TAPS):
             for corner in CORNERS}
 
 
-def own_taps(cell, law, taps, slope, span):
+def own_taps(cell, law, taps, slope, span, shifts=None):
     """Taps moved so that each line's own knee at tt, not the characterised line's, lies on its chord.
 
     A line's knee moves by a few mV with its tap through the natives' body
     effect, so the taps are set from curves taken at the taps themselves, twice.
+    shifts lowers each tap further for its segment's sinks (sink_shifts).
     """
+    shifts = shifts or [0.0] * len(taps)
     for _ in range(2):
         curve = lineform.characterise(cell, TYPICAL, 1.0, WINNER_NODE, taps)
-        taps = [float(span[0] + offset / slope - curve.knee_and_slope(k)[0]) for k, offset in enumerate(law.offsets)]
+        taps = [float(span[0] + offset / slope - curve.knee_and_slope(k)[0] - shift)
+                for k, (offset, shift) in enumerate(zip(law.offsets, shifts))]
     return taps
 
 
@@ -367,6 +422,7 @@ def size(spec):
     core_sizes, range_db, exp_low, compression = generator_range(spec, exp_top)
     winners, tails, _, gains = tail_curve(core_sizes, exp_low, exp_top)
     segments = spec.gain.segments
+    sink = idle_sink(core_sizes)
 
     # the bias cell's reference is a native follower, so JB and every output move with the corner
     cell = dict(lineform.CELL)
@@ -375,7 +431,8 @@ def size(spec):
         law, taps, slope, knee, _, _ = fit_law(winners, gains, tt, (SPAN_LOW, SPAN_TOP), segments)
         bias = control_bias([max(tap, LEAST_TAP) for tap in taps], core_sizes, cell)
         curves = corner_curves(cell, bias)
-        span, (law, taps, slope, knee, target, line_axis), multiples = span_fit(winners, gains, curves, segments)
+        span, (law, taps, slope, knee, target, line_axis), multiples = span_fit(winners, gains, curves, segments,
+                                                                               sink)
         area, _ = native_goal(spec, law, taps, slope, knee, exp_low)
         width, fingers = lineform.native_width(area)
         if width == cell["native_w"]:
@@ -384,13 +441,13 @@ def size(spec):
     else:
         raise ValueError("the natives' width does not settle")
     span_curves = curves
-    taps = own_taps(cell, law, taps, slope, span)
+    taps = own_taps(cell, law, taps, slope, span, sink_shifts(law, multiples, sink, slope))
     curves = corner_curves(cell, control_bias(taps, core_sizes, cell), taps)
 
     design = Design(
         spec=spec, core=core_sizes, cell=cell, curves=curves, span_curves=span_curves, bias=None, wta={**WTA, "cells": segments},
         segments=segment_sizes(law, cell, multiples), law=law, span=span, slope=slope, knee=knee,
-        exp_range=(exp_low, exp_top), range_db=range_db, compression_db=compression, taps=taps,
+        exp_range=(exp_low, exp_top), range_db=range_db, compression_db=compression, taps=taps, sink=sink,
     )
     design.target, design.control_curve, design.tail_curve = target, line_axis, (winners, tails)
     design.points = middle_points(law, line_axis[1], line_axis[0])
@@ -522,10 +579,16 @@ def compensation(design):
 
 
 def generator_at(design, gate, corner):
-    """Every line's current, every segment's output and the winner at one vctrl and corner, from the curves."""
+    """Every line's current, every segment's output less its sinks and the winner at one vctrl and corner.
+
+    The lines come from the corner's curve, and the sinks follow the bias
+    cell's reference. An output that its sinks take out whole is zero.
+    """
     curve = design.curves[corner]
     lines = [float(curve.current(gate - tap, k)) for k, tap in enumerate(design.taps)]
-    outputs = [p / q * line for (p, q), line in zip(design.law.ratios, lines)]
+    sink = design.sink * (bias_scale(design.bias, corner) if design.bias else 1.0)
+    outputs = [max(0.0, p / q * line - segment["sink_count"] * sink)
+               for (p, q), line, segment in zip(design.law.ratios, lines, design.segments)]
     return lines, outputs, max(outputs)
 
 
@@ -536,7 +599,8 @@ def branch_currents(design, corner):
     outputs follow its native reference (bias_scale), and so do JB and JL,
     the WTA's tail and cell bias and the CMFB, which they feed.
     """
-    lines, outputs, winner = generator_at(design, design.span[1], corner)
+    lines, _, winner = generator_at(design, design.span[1], corner)
+    outputs = [p / q * line for (p, q), line in zip(design.law.ratios, lines)]
     passive = corners.read()[corner].res
     sheet = core.SHEET["nominal"] / core.SHEET[passive]
     scale = bias_scale(design.bias, corner)
@@ -646,14 +710,23 @@ def error_split(design):
 # IDLE SEGMENTS
 
 def idle_leakage(design, corner="ff_hot"):
-    """Smallest winner, the largest output of an idle segment at the bottom of the span, and their ratio.
+    """Smallest winner, and the largest off current of an idle segment's output fingers with its sinks, in A.
 
-    A segment is idle where vctrl lies below its line's knee.
+    A segment is idle where vctrl lies below its line's knee. The curve is of
+    one output finger on one diode finger, and where it lies deepest below its
+    knee in the span (the top line at the span bottom) it gives one finger's
+    off current. A segment passes that once for each output finger, and the
+    rest of its line through its slope.
     """
-    lines, outputs, smallest = generator_at(design, design.span[0], corner)
+    lines, _, smallest = generator_at(design, design.span[0], corner)
     curve = design.curves[corner]
-    idle = [output for k, (output, tap) in enumerate(zip(outputs, design.taps))
+    sink = design.sink * bias_scale(design.bias, corner)
+    floor = float(curve.current(design.span[0] - design.taps[-1], len(design.taps) - 1))
+    idle = [((p / q) * max(0.0, line - floor) + segment["out_count"] * floor, segment["sink_count"] * sink)
+            for k, (line, tap, segment, (p, q)) in enumerate(zip(lines, design.taps, design.segments,
+                                                                  design.law.ratios))
             if design.span[0] - tap < curve.knee_and_slope(k)[0]]
     if not idle:
         raise ValueError("no segment is idle at the bottom of the span")
-    return smallest, max(idle), smallest / max(idle)
+    leak, taken = max(idle)
+    return smallest, leak, taken

@@ -7,8 +7,8 @@ set wta(in_w) 4          ;# M1, input device of each cell
 set wta(in_l) 8
 set wta(out_w) 4         ;# MO, output copy into imon
 set wta(out_l) 8
-set wta(fp_w) 4          ;# M2, pfet follower
-set wta(fp_l) 2
+set wta(fp_w) 8          ;# M2, pfet follower
+set wta(fp_l) 1
 set wta(fn_w) 4          ;# M3, nfet follower
 set wta(fn_l) 2
 set wta(fn_count) 2

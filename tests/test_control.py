@@ -33,7 +33,7 @@ def deck(bias, corner):
         ".option abstol=1e-15",
         emit.render_bias(bias),
         "VBDD bdd 0 1.2",
-        f"XB bdd 0 {' '.join(f'b{k}' for k in range(1, count + 1))} bref ibn ibp icm jbg jlg vga_bias",
+        f"XB bdd 0 {' '.join(f'b{k}' for k in range(1, count + 1))} bref ibn ibp icm jbg jlg nref vga_bias",
         *(f"V{name.upper()} {name} 0 {value}" for name, value in LOADS.items()),
         # one section of the string against the resistor model
         f"XRCHECK chk 0 0 sky130_fd_pr__res_xhigh_po_0p35 L={check.length:g} mult=1 m=1",

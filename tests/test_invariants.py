@@ -140,13 +140,12 @@ def test_roles_exempt_losing_cells_and_idle_segments(netlist, design):
     assert exempt["xvga.xseg3.xjb1"] == "inner device of a series stack"
     assert exempt["xvga.xbias.xpbd_1"] == "inner device of a series stack" and "xvga.xbias.xpbd_8" in judged
     assert "xvga.xwta.xmo" in judged and "xvga.xbias.xfr" in judged and "xvga.xcore.xmt1" in judged
+    assert "xvga.xcomp.xjk3_1a" in judged and exempt["xvga.xcomp.xjk4_1a"] == "sink on a losing WTA input"
+    assert exempt["xvga.xcomp.xjk3_1b"] == "inner device of a series stack"
     assert not set(judged) & set(exempt)
 
 
-MARGIN_MISSES = {
-    "ff_hot": "the WTA input device of cell 1 keeps 20 mV past V_DSAT at the span bottom, where the idle segments' "
-              "outputs come within 1.6 times of the 5.8 nA winner (design review Z1)",
-}
+MARGIN_MISSES = {}
 
 
 @pytest.mark.parametrize("corner", [pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=MARGIN_MISSES[c]))

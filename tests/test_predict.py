@@ -13,16 +13,19 @@ SIMULATED = ("range_db", "lin_err_db", "idd_max_ua", "gain_mid_db", "vocm_min_v"
 
 # LISTED MISSES
 # (corner, figure) -> the measured miss, each also a row of signoff/pending
+SINKS = ("; the model takes each output net of its whole sink, but a new winner's sink is in triode while its node "
+         "is near vss, which no run has checked")
 MISSES = {
-    ("tt", "thd_pct"): "predicted 0.456% against 0.331%, +37.5%",
-    ("ss_cold", "thd_pct"): "predicted 0.664% against 0.507%, +30.8%",
-    ("ff_hot", "thd_pct"): "predicted 0.240% against 0.173%, +38.7%",
-    ("ff_hot", "range_db"): "predicted 32.86 dB against 31.37 dB, +1.49 dB",
-    ("ff_hot", "gain_db"): "predicted -6.90 dB against -5.02 dB at the bottom of the span, -1.88 dB",
-    ("ss_cold", "settle_us"): "predicted 215.0 us against 93.2 us, +131%: the up steps end 3% to 5% above a tie of "
-                              "two segments, where the time goes as one over that margin",
-    ("ff_hot", "settle_us"): "predicted 221.0 us against 70.6 us, +213%: the sizing's corner curves put the step "
-                             "from the middle of segment 2 to that of segment 3 within 2.3% of a tie",
+    ("tt", "thd_pct"): "predicted 0.458% against 0.366%, +25.2%",
+    ("ss_cold", "thd_pct"): "predicted 0.547% against 0.416%, +31.5%",
+    ("ff_hot", "thd_pct"): "predicted 0.383% against 0.314%, +21.9%",
+    ("ff_hot", "gain_db"): "predicted -7.15 dB against -6.13 dB at the bottom of the span, -1.02 dB",
+    ("ss_cold", "gain_db"): "predicted -9.14 dB against -8.08 dB at the bottom of the span, -1.06 dB",
+    ("tt", "settle_us"): "predicted 63.85 us against 40.93 us, +56%" + SINKS,
+    ("ss_cold", "settle_us"): "predicted 102.3 us against 69.94 us, +46%: the up steps end a few percent above a "
+                              "tie of two segments, where the time goes as one over that margin" + SINKS,
+    ("ff_hot", "settle_us"): "predicted 190.85 us against 43.9 us, +335%: the sizing's corner curves put one step "
+                             "within a few percent of a tie" + SINKS,
 }
 
 
@@ -73,9 +76,6 @@ def sampled(design):
     return predict.sampled_dc(design)
 
 
-@pytest.mark.xfail(strict=True, reason="predicted 0.335 dB against 0.468 dB over seeds 1 to 40, -28%: the four "
-                   "times larger WTA tail raised the sampled sigma at mid span from 0.370 dB to 0.468 dB (0.351 dB "
-                   "to 0.449 dB over seeds 41 to 80, design review H5), which the prediction does not hold")
 def test_gain_sigma_against_forty_samples(predicted, sampled):
     (result,) = predict.compare(predicted("tt"), {"gain_sigma_db": sampled["gain_sigma_db"]}, ["gain_sigma_db"])
     assert result.within, (f"predicted {result.predicted:.3g} dB against {result.simulated:.3g} dB "

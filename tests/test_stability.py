@@ -28,10 +28,6 @@ def test_every_winning_loop_keeps_its_phase_margin(margins):
     assert margin >= stability.LEAST_MARGIN, f"{label}: {margin:.1f} degrees at {unity / 1e3:.0f} kHz"
 
 
-@pytest.mark.xfail(strict=True, reason="at ff_hot the sizing's winning stretches end before ngspice's: cell 1 does "
-                   "not win at 0.107 V and 0.112 V, where the idle segments' outputs come within 1.6 times of the "
-                   "winner (design review Z1), and cells 2 and 3 hand over before nine tenths of their stretches "
-                   "(0.176 V, 0.241 V)")
 def test_the_sizing_names_the_winner_at_every_point(margins):
     lost = [f"{label} (sized {sized})" for label, unity, margin, sized, winner in margins
             if sized != winner or margin is None]
@@ -57,8 +53,9 @@ def test_every_winning_loop_keeps_its_phase_margin_at_the_crossings(crossing_mar
     assert margin >= stability.LEAST_MARGIN, f"{label}: {margin:.1f} degrees at {unity / 1e3:.0f} kHz"
 
 
-@pytest.mark.xfail(strict=True, reason="at sf and 85 C and vctrl 0.143 V no cell closes a winning loop: the "
-                   "bottom of the law is lost there (hyadb:case:crossing_sf)")
+@pytest.mark.xfail(strict=True, reason="at fs and -20 C the points at 0.148 V and 0.287 V fall on hand-overs, where "
+                   "two cells share the win (6.07 nA in cells 1 and 2, 32.8 nA in cells 3 and 4, operating points), "
+                   "so a loop broken at one cell's follower does not close while the other holds vc")
 def test_every_crossing_point_has_a_winning_loop(crossing_margins):
     lost = [label for label, unity, margin in crossing_margins if margin is None]
     assert lost == []
@@ -165,7 +162,8 @@ def straight_design(knees):
     curves = {corner: types.SimpleNamespace(current=lambda above, tap_index=None, knee=knee: 1e-6 * max(above - knee, 0.0))
               for corner, knee in knees.items()}
     law = types.SimpleNamespace(ratios=((1, 2), (2, 1)))
-    return types.SimpleNamespace(law=law, curves=curves, taps=[0.09, 0.15], span=(0.1, 0.3), segment_count=2)
+    return types.SimpleNamespace(law=law, curves=curves, taps=[0.09, 0.15], span=(0.1, 0.3), segment_count=2,
+                                 segments=[{"sink_count": 0}, {"sink_count": 0}], sink=0.0, bias=None)
 
 
 def test_check_points_follow_each_corner():

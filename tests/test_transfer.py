@@ -15,7 +15,7 @@ def sweep(design):
 
 # INVARIANT AT TT
 
-@pytest.mark.xfail(strict=True, reason="0.444 dB at vctrl 0.288 V against 0.3 dB on the line form: the law is "
+@pytest.mark.xfail(strict=True, reason="0.392 dB at vctrl 0.348 V against 0.3 dB on the line form: the law is "
                    "fitted to straight lines, and the lines bend below their chords near each knee")
 def test_analytic_pwl_error_agrees_with_the_simulated_transfer(design, sweep):
     difference = transfer.compare(sweep.vctrl, sweep.imon, transfer.analytic(design, sweep.vctrl))
@@ -24,8 +24,8 @@ def test_analytic_pwl_error_agrees_with_the_simulated_transfer(design, sweep):
     assert np.all(np.abs(difference.simulated - difference.analytic) <= LIMIT)
 
 
-@pytest.mark.xfail(strict=True, reason="seven fits outside their bounds on the line form (segment 1's slope "
-                   "+11.04% against 10%), because imon carries the WTA copy and the lines bend near their knees")
+@pytest.mark.xfail(strict=True, reason="nine fits outside their bounds on the line form (segment 1's slope "
+                   "+10.34% against 10%), because imon carries the WTA copy and the lines bend near their knees")
 def test_segment_slopes_and_knees_from_imon(design, sweep, record_property):
     text = transfer.report(design, sweep)
     print("\n" + text)
@@ -38,7 +38,7 @@ def test_segment_slopes_and_knees_from_imon(design, sweep, record_property):
 
 
 @pytest.mark.xfail(strict=True, reason="twelve fits more than 0.5 point from the sizing's own generator on the line "
-                   "form (segment 1's slope +4.53% against -0.40%), because the sizing scales one unit line "
+                   "form (segment 1's slope +6.29% against +1.70%), because the sizing scales one unit line "
                    "by p/q into every segment")
 def test_winning_segment_against_the_sized_generator(design, sweep):
     # each segment's own output and the sizing's own model of it, both fitted over the sweep's regions
@@ -140,7 +140,8 @@ def fake_design():
                                 ratios=((1, 2), (2, 1)), breakpoints=np.array([0.0, 60e-9, 200e-9]))
     return types.SimpleNamespace(law=law, control_curve=(np.array([0.1, 0.3]), np.array([0.0, 200e-9])),
                                  span=(0.1, 0.3), slope=1e-6, segment_count=2, taps=[0.09, 0.15],
-                                 curves={"tt": straight_curve(-0.01), "ff_hot": straight_curve(-0.02)})
+                                 curves={"tt": straight_curve(-0.01), "ff_hot": straight_curve(-0.02)},
+                                 segments=[{"sink_count": 0}, {"sink_count": 0}], sink=0.0, bias=None)
 
 
 def test_analytic_curve_by_hand():

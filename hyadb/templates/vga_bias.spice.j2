@@ -14,7 +14,7 @@
 {{ d.fet(name ~ "_" ~ k, drain if loop.last else name | lower ~ "_" ~ k, gate, rail if loop.first else name | lower ~ "_" ~ (k - 1), rail, model, w, l) }}
 {% endfor %}
 {%- endmacro %}
-.subckt vga_bias vdd vss {% for i in range(1, taps + 1) %}t{{ i }} {% endfor %}vref ibn ibp icm jbg jlg
+.subckt vga_bias vdd vss {% for i in range(1, taps + 1) %}t{{ i }} {% endfor %}vref ibn ibp icm jbg jlg nref
 
 * REFERENCE STRING
 {% for upper, lower, r in string %}

@@ -9,10 +9,10 @@ Every cell is sized by Hyadb and netlisted from its templates. Sizes, the gain l
 | cell | contents | state |
 |---|---|---|
 | vga_wta | six-input NMOS WTA II (super-source follower), shared tail, output copy into imon, common node vc | netlist, layout, testbench |
-| vga_comp | a bank of MIM capacitor units on each WTA input, sized to the winning cell's loop | netlist |
+| vga_comp | a bank of MIM capacitor units on each WTA input, sized to the winning cell's loop, and on the input of every segment above the first a sink of two bias units in series for each of its output fingers, which takes an idle segment's off current out | netlist |
 | vga_seg1 to vga_seg6 | one segment each, in the line form: natives FA (gate on vctrl) and FB (gate on the segment's tap) at the ends of an xhigh_po line R, FB held by a flipped follower (MS, ML, JL, and JB as a stack of pfets), and the slope mirror, p pfet output fingers on q diode fingers into the segment's WTA input | netlist, layout; vga_seg4 has the testbench |
 | vga_core | subthreshold nfet pair, tail of four vc-gated units, PMOS loads with a replica-held reference, xhigh_po loads, CMFB trimming the outputs | netlist |
-| vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA and the CMFB, and the segments' follower bias: jbg (a diode stack like JB, fed by a sunk copy) and jlg (JL's diodes) | netlist |
+| vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA and the CMFB, nref for the sinks in vga_comp, and the segments' follower bias: jbg (a diode stack like JB, fed by a sunk copy) and jlg (JL's diodes) | netlist |
 | vga | top cell | netlist and the five testbenches of the specification on the schematic; not drawn yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, which CI prints.
@@ -41,6 +41,7 @@ On a fresh machine, from a clone of this repository:
 | hyadb/lineform.py | the line of a unit segment characterised in ngspice at every corner (a vctrl ramp), and its matching terms: each line's knee, slope mirror and tail copy, their targets, the gain sigma and the worst of 40 | built |
 | hyadb/sizing.py | the whole block: generator range, law in line units, span, taps, natives, segments, bias, WTA compensation from the loop's poles, branch table, error budget, matching terms | built |
 | hyadb/rules.py, hyadb/corners.py | the grid and resistor widths that the sizing and the views share, and the one reader of the specification's corner list | built |
+| hyadb/passives.py | the xhigh_po body's temperature coefficients from the kit's model, which ngspice leaves out, and a netlist with every body scaled to its value at a temperature | built |
 | hyadb/emit.py, hyadb/xschem.py | jinja2 templates in `hyadb/templates/` for the netlists, the testbenches, `layout/params.tcl` and the datasheet, and the xschem schematic and symbol of every cell drawn from those netlists | built |
 | hyadb/report.py, hyadb/views.py | the sizing report `doc/sizing.txt`, and the writer of every view of a sized design | built |
 | hyadb/ngspice.py | the one runner of ngspice, which starts every run with the kit's own init file, as sign-off does | built |
@@ -60,7 +61,7 @@ The datasheet is written in CACE's format 5.2. It names each row with its testbe
 - CACE scales a limit to SI by its unit before it compares, so the units are written in its notation (`µA`, `µm²`) and each figure must be handed to CACE in SI, not as the testbench prints it.
 - CACE has no sigma among its calculations, so the `gain_sigma` row names a `gain_mid_db_sigma` result that the runner must compute from the samples.
 
-`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core, `doc/control.rst` the offset form's control converter, kept as its record, `doc/generator.rst` the line form of the generator with its studies, `doc/sizing.rst` the whole sizing with its predictions, and `doc/benches.rst` the testbenches with their figures on the schematic.
+`python3 -m hyadb.pwl` prints Table 2.6 and Table 2.8 of the thesis "A CMOS Automatic Gain Control design based on Piece-wise Linear circuits" beside Hyadb's own figures, as a comparison only. `doc/tables.rst` describes the tables, `doc/pwl.rst` the PWL law, `doc/core.rst` the core, `doc/control.rst` the offset form's control converter, kept as its record, `doc/generator.rst` the line form of the generator with its studies, `doc/sizing.rst` the whole sizing with its predictions, and `doc/benches.rst` the testbenches with their figures on the schematic and at the crossings. The studies in `doc/studies/` run outside CI.
 
 ## Tools
 
