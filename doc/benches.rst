@@ -86,6 +86,8 @@ fs, 85 C                     20.03 / 32.34    4.38 / 0.74      5.06 / 5.17  43.8
 
 The bandwidth is of the design after the change, and it moved by less than 1 kHz. Before the change, the bottom of the law was lost at sf and 85 C, because the winner's input node fell to 0.02 V and the output copy read the smallest winner 131% high, and at fs and 85 C and at ff with slow passives at 85 C, because the idle segments' output fingers passed more current into their WTA inputs than the winner carried (design review, section Findings at the crossings).
 
+``python3 doc/studies/crossing.py --samples 40`` runs the dc testbench over seeds 1 to 40 of the kit's mismatch section at fs and at sf at 85 C. Every sample meets range and lin_err at both: 31.42 dB to 33.44 dB and up to 1.37 dB at fs, and 30.37 dB to 32.47 dB and up to 1.68 dB at sf, which leaves the least margin on range.
+
 With the resistor's drift applied, every binding row holds at the six hot and cold corners. The supply at the top of the span rises from 6.97 uA to 7.87 uA at ff_hot, the lowest bandwidth falls from 38.1 kHz to 33.9 kHz at ss_cold, and the range stays between 32.03 dB and 33.29 dB.
 
 The WTA testbench at the mixed corners, with the 8/1 followers:

@@ -292,7 +292,7 @@ The review found the block failing at the mixed process corners at 85 C (Y4) and
    * - Q1
      - At fs and 85 C, at the span bottom, the idle top segment's sixteen 8/8 output fingers put 23.8 nA into its WTA input and segments 4 and 5 12.7 nA and 10.9 nA, against 5.3 nA from segment 1, so cell 6 won and the gain was flat over the bottom third (20.03 dB of range, 4.38 dB of lin_err). At ff with slow passives at 85 C segment 6 gave 7.2 nA against 5.0 nA (29.27 dB, 2.04 dB). An idle slope diode carries no current, so its output fingers sit at V_SG = 0. A 1/8 lvt pfet there passes 463 pA at fs and 85 C and 136 pA at ff and 85 C (``python3 doc/studies/idle_outputs.py``).
      - high
-     - On its WTA input, each segment above the first has a sink of two bias units in series (nfet 1/4 on the bias cell's nref) for each of its output fingers, 2.5 nA each at tt, in vga_comp. An idle segment's off current goes into its sinks. Each such segment's tap is lowered by m q times the sink over S (15 mV to 38 mV), so that its chord stays in place at tt. The sinks follow the bias cell's reference, from 0.58 (ss_cold) to 1.62 (ff_hot) times their tt value. A replica of the off current (the generator notes, section The built block) would take out 1.5 nA a finger at fs and 85 C and almost nothing at -20 C, from active segments as well, so no one tap could hold the chords at both, where a bias sink is moved into the law once. The block gives 32.34 dB and 0.74 dB at fs and 85 C and 31.92 dB and 1.09 dB at ff with slow passives at 85 C, and every corner and crossing meets the binding rows. Three attempts without sinks, with the slope fingers reshaped at the same counts (the same study): 8/8 as built, 4/16 (28.88 dB at fs and 85 C, 29.18 dB at sf and -20 C) and 2/20 (33.02 dB at fs and 85 C, but 26.07 dB and 3.31 dB at sf and -20 C, where the top segment's FA leaves saturation). At one current density the finger's V_SG is about 0.5 V lower at fs and 85 C than at sf and -20 C (0.062 V against 0.575 V at 10 nA per square), so a finger dense enough to cut its off current at the first corner takes FA's headroom at the second, and no lvt finger shape meets both.
+     - On its WTA input, each segment above the first has a sink of two bias units in series (nfet 1/4 on the bias cell's nref) for each of its output fingers, 2.5 nA each at tt, in vga_comp. An idle segment's off current goes into its sinks. Each such segment's tap is lowered by m q times the sink over S (15 mV to 38 mV), so that its chord stays in place at tt. The sinks follow the bias cell's reference, from 0.58 (ss_cold) to 1.62 (ff_hot) times their tt value. A replica of the off current (the generator notes, section The built block) would take out 1.5 nA a finger at fs and 85 C and almost nothing at -20 C, from active segments as well, so no one tap could hold the chords at both, where a bias sink is moved into the law once. The block gives 32.34 dB and 0.74 dB at fs and 85 C and 31.92 dB and 1.09 dB at ff with slow passives at 85 C, and every corner and crossing meets the binding rows. Over seeds 1 to 40 of the kit's mismatch sections every sample meets both dc rows at fs and 85 C (31.42 dB to 33.44 dB, lin_err up to 1.37 dB) and at sf and 85 C (30.37 dB to 32.47 dB, up to 1.68 dB), ``python3 doc/studies/crossing.py --samples 40``. Three attempts without sinks, with the slope fingers reshaped at the same counts (the same study): 8/8 as built, 4/16 (28.88 dB at fs and 85 C, 29.18 dB at sf and -20 C) and 2/20 (33.02 dB at fs and 85 C, but 26.07 dB and 3.31 dB at sf and -20 C, where the top segment's FA leaves saturation). At one current density the finger's V_SG is about 0.5 V lower at fs and 85 C than at sf and -20 C (0.062 V against 0.575 V at 10 nA per square), so a finger dense enough to cut its off current at the first corner takes FA's headroom at the second, and no lvt finger shape meets both.
      - ``tests/test_crossings.py`` holds the first segment as the winner at the span bottom at the seven corners and the six crossings, and the fault ``idle_sinks_removed`` of ``signoff run`` must fail it. ``tests/test_sizing.py`` holds the sink, the tap shifts and the net outputs against hand calculations and the sink's current against ngspice. vga_comp has no layout yet (``hyadb:cell:vga_comp``), and the segment testbench reads a segment without its sinks (``hyadb:case:idle_segments``).
    * - Y4
      - ngspice applies no temperature coefficient to the xhigh_po body: 87.755 um of it passes 0.7727 uA at 0.5 V at -20 C, 27 C and 85 C alike. The kit's model gives the body tc1 = -1.47e-3 - 5e-7 times the sheet resistance per K and tc2 = 2.7e-6 per K squared from 25 C, so on silicon the body is 0.862 of its 25 C value at 85 C and 1.117 at -20 C, at the typical sheet.
