@@ -342,6 +342,25 @@ def drifted_deck(design, bench, corner):
     return deck_with(design, bench, models, vdd, netlist)
 
 
+def crossing_jobs(drifted=()):
+    """(kind, bench, corner) of the dc and ac testbenches at every crossing, of the WTA testbench at the mixed
+    process corners, and of the dc and ac testbenches with the resistor's drift at the corners in drifted."""
+    jobs = [("crossing", bench, name) for name in corners.CROSSINGS for bench in ("dc", "ac")]
+    jobs += [("crossing", "wta", name) for name, found in corners.CROSSINGS.items() if found.process in ("sf", "fs")]
+    return jobs + [("drifted", bench, name) for name in drifted for bench in ("dc", "ac")]
+
+
+def run_jobs(design, jobs, workers=2):
+    """The figures of each (kind, bench, corner) job, kind drifted taking drifted_deck and any other bench_deck."""
+    def one(job):
+        kind, bench, name = job
+        deck = drifted_deck(design, bench, name) if kind == "drifted" else bench_deck(design, bench, name)
+        return read_bench(run(deck, timeout=900), bench, printed(design, bench))
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))
+
+
 def cell_deck(design, bench, corner):
     """A cell testbench of the repository with the corner's models, vdd and the cell's schematic netlist."""
     path, cell = CELL_BENCHES[bench]
@@ -350,12 +369,18 @@ def cell_deck(design, bench, corner):
     return "\n".join([title, *models, f".param vdd={vdd}", emit.netlists(design)[cell], body])
 
 
-def sampled_deck(design, seed):
-    """The emitted dc testbench at tt with the kit's mismatch section and one seed."""
-    models, vdd = headroom.corner_setup("tt")
-    if models[0] != f".lib {model_library()} tt":
-        raise ValueError(f"tt loads {models[0]!r}, not the kit's tt section")
-    return deck_with(design, "dc", [f".lib {model_library()} tt_mm", *models[1:], f".option seed={seed}"], vdd)
+def sampled_deck(design, seed, corner="tt"):
+    """The emitted dc testbench at a corner with the kit's mismatch section of its process and one seed.
+
+    Only a corner that loads its process section alone has such a section,
+    not one whose passives are swapped in.
+    """
+    models, vdd = headroom.corner_setup(corner)
+    process = corners.known()[corner].process
+    if models[0] != f".lib {model_library()} {process}":
+        raise ValueError(f"{corner} loads {models[0]!r}, not the kit's {process} section")
+    return deck_with(design, "dc", [f".lib {model_library()} {process}_mm", *models[1:], f".option seed={seed}"],
+                     vdd)
 
 
 def sampled_dc(design, samples=40, first_seed=1, workers=2):

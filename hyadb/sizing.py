@@ -578,6 +578,11 @@ def compensation(design):
     return rows
 
 
+def sink_at(design, corner):
+    """A sink's current at a corner, A: its tt value following the bias cell's reference."""
+    return design.sink * (bias_scale(design.bias, corner) if design.bias else 1.0)
+
+
 def generator_at(design, gate, corner):
     """Every line's current, every segment's output less its sinks and the winner at one vctrl and corner.
 
@@ -586,7 +591,7 @@ def generator_at(design, gate, corner):
     """
     curve = design.curves[corner]
     lines = [float(curve.current(gate - tap, k)) for k, tap in enumerate(design.taps)]
-    sink = design.sink * (bias_scale(design.bias, corner) if design.bias else 1.0)
+    sink = sink_at(design, corner)
     outputs = [max(0.0, p / q * line - segment["sink_count"] * sink)
                for (p, q), line, segment in zip(design.law.ratios, lines, design.segments)]
     return lines, outputs, max(outputs)
@@ -720,7 +725,7 @@ def idle_leakage(design, corner="ff_hot"):
     """
     lines, _, smallest = generator_at(design, design.span[0], corner)
     curve = design.curves[corner]
-    sink = design.sink * bias_scale(design.bias, corner)
+    sink = sink_at(design, corner)
     floor = float(curve.current(design.span[0] - design.taps[-1], len(design.taps) - 1))
     idle = [((p / q) * max(0.0, line - floor) + segment["out_count"] * floor, segment["sink_count"] * sink)
             for k, (line, tap, segment, (p, q)) in enumerate(zip(lines, design.taps, design.segments,

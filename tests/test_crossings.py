@@ -1,12 +1,10 @@
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from hyadb import corners, emit, stability
-from hyadb.ngspice import run
-from hyadb.predict import bench_deck, drifted_deck, printed, read_bench
+from hyadb.predict import crossing_jobs, run_jobs
 
 CONFIGURATION = Path(__file__).resolve().parent.parent / "signoff/vga.toml"
 MIXED = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
@@ -56,17 +54,8 @@ def listed(kind, corner, name):
 
 @pytest.fixture(scope="module")
 def figures(design):
-    jobs = [("crossing", bench, name) for name in corners.CROSSINGS for bench in ("dc", "ac")]
-    jobs += [("drifted", bench, name) for name in DRIFTED for bench in ("dc", "ac")]
-    jobs += [("wta", "wta", name) for name in MIXED]
-
-    def simulate(job):
-        kind, bench, name = job
-        deck = drifted_deck(design, bench, name) if kind == "drifted" else bench_deck(design, bench, name)
-        return read_bench(run(deck, timeout=900), bench, printed(design, bench))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(simulate, jobs))
+    jobs = crossing_jobs(DRIFTED)
+    results = run_jobs(design, jobs)
     found = {}
     for (kind, _, name), result in zip(jobs, results):
         found.setdefault((kind, name), {}).update(result)
@@ -86,7 +75,7 @@ def test_binding_rows_hold_at_the_crossings_and_with_the_resistor_drift(figures,
                                                   for figure in COPIES])
 def test_wta_copy_holds_its_goals_at_the_mixed_corners(figures, kind, corner, figure):
     least, most = goals()[COPIES[figure]]
-    values = figures[(kind, corner)][figure]
+    values = figures[("crossing", corner)][figure]
     assert inside(values, least, most), f"{figure} at {corner}: {values[0]:.3g}% against {least} to {most}"
 
 

@@ -98,6 +98,12 @@ def test_sampled_deck_refuses_one_sample(design):
         predict.sampled_dc(design, samples=1)
 
 
+def test_sampled_deck_takes_the_process_mismatch_section_and_refuses_swapped_passives(design):
+    assert "sky130.lib.spice fs_mm\n.temp 85\n.option seed=3\n" in predict.sampled_deck(design, 3, "fs_hot")
+    with pytest.raises(ValueError, match="not the kit's ff section"):
+        predict.sampled_deck(design, 3, "ff_hot")
+
+
 # HAND CALCULATIONS
 
 def test_mid_gain_against_hand_calculation(predicted):

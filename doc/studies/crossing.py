@@ -2,31 +2,19 @@ import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from hyadb import corners, headroom, sizing, spec
-from hyadb.ngspice import model_library, run
-from hyadb.predict import DESIGN, bench_deck, deck_with, drifted_deck, printed, read_bench
+from hyadb import corners, sizing, spec
+from hyadb.ngspice import run
+from hyadb.predict import DESIGN, crossing_jobs, read_bench, run_jobs, sampled_deck
 
-BENCHES = ("dc", "ac")
-MIXED = ("sf_cold", "sf_hot", "fs_cold", "fs_hot")
 DRIFTED = ("tt_cold", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-
-
 SAMPLED = ("fs_hot", "sf_hot")    # crossings with typical passives, whose process has a mismatch section
 
 
 def sampled(design, name, samples, workers):
     """range and lin_err of the dc testbench over fixed-seed mismatch samples at a crossing."""
-    models, vdd = headroom.corner_setup(name)
-    process = corners.CROSSINGS[name].process
-    if models[0] != f".lib {model_library()} {process}":
-        raise ValueError(f"{name} does not load the kit's {process} section alone")
-
-    def one(seed):
-        lines = [f".lib {model_library()} {process}_mm", *models[1:], f".option seed={seed}"]
-        return read_bench(run(deck_with(design, "dc", lines, vdd), timeout=900), "dc")
-
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(one, range(1, samples + 1)))
+        return list(pool.map(lambda seed: read_bench(run(sampled_deck(design, seed, name), timeout=900), "dc"),
+                             range(1, samples + 1)))
 
 
 def shown(figures):
@@ -54,17 +42,9 @@ def main(argv=None):
             print(f"{name:16s} {arguments.samples} samples: range_db {min(ranges):.4g} to {max(ranges):.4g}, "
                   f"lin_err_db {min(errors):.4g} to {max(errors):.4g}, {meeting} meet both rows")
         return 0
-    jobs = [("crossing", bench, name) for name in corners.CROSSINGS for bench in BENCHES]
-    jobs += [("crossing", "wta", name) for name in MIXED]
-    jobs += [("drifted", bench, name) for name in DRIFTED for bench in BENCHES]
 
-    def simulate(job):
-        kind, bench, name = job
-        deck = drifted_deck(design, bench, name) if kind == "drifted" else bench_deck(design, bench, name)
-        return read_bench(run(deck, timeout=900), bench, printed(design, bench))
-
-    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-        results = list(pool.map(simulate, jobs))
+    jobs = crossing_jobs(DRIFTED)
+    results = run_jobs(design, jobs, arguments.workers)
     known = corners.known()
     for (kind, bench, name), figures in zip(jobs, results):
         corner = known[name]
