@@ -6,7 +6,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 
 SEGMENT_COUNT := $(shell sed -n 's/^set seg(count)[[:space:]]*\([0-9]*\).*/\1/p' layout/params.tcl)
 SEGMENT_CELLS = $(if $(SEGMENT_COUNT),$(addprefix vga_seg,$(shell seq 1 $(SEGMENT_COUNT))))
-CELLS = vga_wta $(SEGMENT_CELLS)
+CELLS = vga_core vga_bias vga_wta $(SEGMENT_CELLS)
 LAYOUTS = $(CELLS:%=build/layout/%.mag)
 
 .PHONY: all layout netlist views tables test signoff clean

@@ -135,3 +135,67 @@ set seg6(p_w) 8            ;# PD and PO fingers
 set seg6(p_l) 8
 set seg6(diode_count) 2
 set seg6(out_count) 16
+
+# vga_core, each device drawn as count fingers of the unit size
+set core(k) 4
+set core(unit_w) 4
+set core(unit_l) 8
+set core(pair_w) 1
+set core(pair_l) 4
+set core(pair_count) 16
+set core(replica_count) 8
+set core(load_w) 1
+set core(load_l) 8
+set core(diode_count) 4
+set core(load_count) 8
+set core(res_w) 0.35
+set core(res_l) 62.365
+set core(res_segments) 4
+set core(cm_bias_w) 1
+set core(cm_bias_l) 8
+set core(cm_tail_count) 1
+set core(cm_pair_w) 1
+set core(cm_pair_l) 4
+set core(cm_mirror_w) 1
+set core(cm_mirror_l) 8
+set core(cm_sink_w) 1
+set core(cm_sink_l) 8
+set core(trim_count) 2
+
+# vga_bias
+# string: one group per line of upper net, lower net, section length (um) and sections
+set bias(res_w) 0.35
+set bias(string) {
+    {vdd vref 90.415 5}
+    {vref t6 75.785 4}
+    {t6 t5 59.84 1}
+    {t5 t4 80.335 1}
+    {t4 t3 52.815 1}
+    {t3 tref 26.515 1}
+    {tref t2 31.395 1}
+    {t2 t1 34.245 1}
+    {t1 vss 44.715 1}
+}
+set bias(ref_l) 98.63         ;# RR, ref_sections in series from sref to vss
+set bias(ref_sections) 11
+set bias(native_w) 1      ;# FR, nfet_03v3_nvt
+set bias(native_l) 0.905
+set bias(native_nf) 1
+set bias(diode_w) 1       ;# PR
+set bias(diode_l) 4
+set bias(mirror_w) 1      ;# PN, PM and PP units
+set bias(mirror_l) 4
+set bias(sink_w) 1        ;# ND, NP and NJ units
+set bias(sink_l) 4
+set bias(ibn_count) 16       ;# PN
+set bias(icm_count) 2       ;# PM
+set bias(ibp_count) 1       ;# PP
+set bias(nref_count) 5      ;# ND
+set bias(np_count) 8        ;# NP
+set bias(jb_count) 4        ;# NJ
+set bias(source_w) 2      ;# PBD and PBC, source_count in series each
+set bias(source_l) 8
+set bias(source_count) 8
+set bias(line_sink_w) 1   ;# NLD
+set bias(line_sink_l) 8
+set bias(line_sink_count) 2

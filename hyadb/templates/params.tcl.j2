@@ -42,3 +42,40 @@ set seg{{ k }}(p_l) {{ seg.p_l | um }}
 set seg{{ k }}(diode_count) {{ seg.diode_count }}
 set seg{{ k }}(out_count) {{ seg.out_count }}
 {% endfor %}
+
+# vga_core, each device drawn as count fingers of the unit size
+{% for key in core_keys %}
+set core({{ key }}) {{ core[key] | um if core[key] is float else core[key] }}
+{% endfor %}
+
+# vga_bias
+# string: one group per line of upper net, lower net, section length (um) and sections
+set bias(res_w) {{ bias.resistor.width | um }}
+set bias(string) {
+{% for upper, lower, r in bias.string %}
+    {{ '{' }}{{ upper }} {{ lower }} {{ r.length | um }} {{ r.sections }}{{ '}' }}
+{% endfor %}
+}
+set bias(ref_l) {{ bias.resistor.length | um }}         ;# RR, ref_sections in series from sref to vss
+set bias(ref_sections) {{ bias.resistor.sections }}
+set bias(native_w) {{ bias.follower.width | um }}      ;# FR, {{ bias.follower.model }}
+set bias(native_l) {{ bias.follower.drawn_length | um }}
+set bias(native_nf) {{ bias.follower.fingers }}
+set bias(diode_w) {{ bias.diode.width | um }}       ;# PR
+set bias(diode_l) {{ bias.diode.drawn_length | um }}
+set bias(mirror_w) {{ bias.mirror.width | um }}      ;# PN, PM and PP units
+set bias(mirror_l) {{ bias.mirror.drawn_length | um }}
+set bias(sink_w) {{ bias.sink.width | um }}        ;# ND, NP and NJ units
+set bias(sink_l) {{ bias.sink.drawn_length | um }}
+set bias(ibn_count) {{ bias.units.ibn }}       ;# PN
+set bias(icm_count) {{ bias.units.icm }}       ;# PM
+set bias(ibp_count) {{ bias.units.ibp }}       ;# PP
+set bias(nref_count) {{ bias.sink_fingers[0] }}      ;# ND
+set bias(np_count) {{ bias.sink_fingers[1] }}        ;# NP
+set bias(jb_count) {{ bias.units.jb }}        ;# NJ
+set bias(source_w) {{ bias.line.source_w | um }}      ;# PBD and PBC, source_count in series each
+set bias(source_l) {{ bias.line.source_l | um }}
+set bias(source_count) {{ bias.line.source_count }}
+set bias(line_sink_w) {{ bias.line.sink_w | um }}   ;# NLD
+set bias(line_sink_l) {{ bias.line.sink_l | um }}
+set bias(line_sink_count) {{ sink_diodes }}
