@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from hyadb import benches, core, datasheet, emit, lineform, report, xschem
+from hyadb import benches, core, corebench, datasheet, emit, lineform, report, xschem
 
 
 def write(design, root, command="hyadb size designs/vga.toml"):
@@ -33,6 +33,9 @@ def write(design, root, command="hyadb size designs/vga.toml"):
         path = folder / f"{name}.sp"
         path.write_text(text)
         written.append(path)
+    path = folder / "core.predicted.csv"
+    path.write_text(corebench.render_table(design, command))
+    written.append(path)
 
     notes = root / "doc" / "sizing.txt"
     notes.parent.mkdir(parents=True, exist_ok=True)
