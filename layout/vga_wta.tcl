@@ -129,10 +129,10 @@ for {set index 1} {$index <= $wta(cells)} {incr index} {
     }
 
     # Pfet follower and bias source
-    set bias [expr {$input + [diffusion_half $wta(fp_l)] + $diff_gap + [diffusion_half $wta(cb_l)]}]
+    set bias_x [expr {$input + [diffusion_half $wta(fp_l)] + $diff_gap + [diffusion_half $wta(cb_l)]}]
     device_at $pfet $input [expr {$row_c + $wta(fp_w) / 2.0}] \
         [list {*}$finger_options w $wta(fp_w) l $wta(fp_l) viadrn 100 viasrc 0 viagate 0]
-    device_at $pfet $bias [expr {$row_c + $wta(cb_w) / 2.0}] \
+    device_at $pfet $bias_x [expr {$row_c + $wta(cb_w) / 2.0}] \
         [list {*}$finger_options w $wta(cb_w) l $wta(cb_l) viadrn 0 viasrc 100 viagate 0]
 
     # Input run to the pfet follower gate
@@ -144,22 +144,22 @@ for {set index 1} {$index <= $wta(cells)} {incr index} {
     # Follower gate node
     set contact_b [expr {$row_b + $follower_w + $reach}]
     set node_left [expr {$input + [terminal_offset $wta(fp_l)] - 0.085}]
-    set node_right [expr {$bias - [terminal_offset $wta(cb_l)] + 0.085}]
+    set node_right [expr {$bias_x - [terminal_offset $wta(cb_l)] + 0.085}]
     set bar_left [expr {min($left - $follower_l / 2.0, $node_left)}]
     set bar_right [expr {max($right + $follower_l / 2.0, $node_right)}]
     track $bar_left $bar_right $contact_b $li_width locali
     rect locali $node_left [expr {$contact_b - 0.085}] $node_right [expr {$row_c + 0.1}]
 
     # Bias source gate and supply
-    mcon_pad $bias $ibp_y
-    via_pad $bias $ibp_y $pad_width
-    riser [expr {$bias + [terminal_offset $wta(cb_l)]}] $row_c $vdd_y 0.23
+    mcon_pad $bias_x $ibp_y
+    via_pad $bias_x $ibp_y $pad_width
+    riser [expr {$bias_x + [terminal_offset $wta(cb_l)]}] $row_c $vdd_y 0.23
 
     # Follower drain to vss
     via_pad [expr {$input - [terminal_offset $wta(fp_l)]}] $vss_y $pad_width
     if {$index == 1} {
         set vss_left [expr {$input - [terminal_offset $wta(fp_l)] - 0.2}]
-        set ibp_left [expr {$bias - 0.2}]
+        set ibp_left [expr {$bias_x - 0.2}]
         set vdd_left [expr {$vss_left - 0.3 - 0.4}]
     }
 }
