@@ -383,3 +383,115 @@ proc port_label {name index layer x y {size 0}} {
     label $name c $layer
     port make $index
 }
+
+# RESISTOR COLUMNS
+# Strips of one column may differ in length, so each length is drawn by the kit as a single strip
+# in a scratch cell of its own and measured for a strip that runs along x: half span, and the end
+# pads' half height and inner and outer offsets from the strip's centre.
+proc resistor_strip {kind length} {
+    global device
+    set key [list $kind $length]
+    if {[dict exists $device(drawn) $key]} {
+        return [dict get $device(drawn) $key]
+    }
+    set parent [cellname list self]
+    set name ${parent}_strip[expr {[dict size $device(drawn)] + 1}]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] [list l $length nx 1 guard 0]]
+
+    lassign [extent xpc] left bottom right top
+    set centre_x [expr {($left + $right) / 2.0}]
+    set centre_y [expr {($bottom + $top) / 2.0}]
+    lassign [extent metal1 [list $left $centre_y $right [expr {$top + 1}]]] pad_left pad_low pad_right pad_high
+    set device($name,centre) [list $centre_x $centre_y]
+    set device($name,half_span) [expr {($top - $bottom) / 2.0}]
+    set device($name,pad_half) [expr {($pad_right - $pad_left) / 2.0}]
+    set device($name,inner) [expr {$pad_low - $centre_y}]
+    set device($name,outer) [expr {$pad_high - $centre_y}]
+    dict set device(drawn) $key $name
+    lappend device(names) $name
+    load $parent
+    return $name
+}
+
+# The kit's own pitch between the strips of one resistor, from a scratch pair
+proc resistor_pitch {kind} {
+    global device
+    if {[info exists device($kind,pitch)]} {
+        return $device($kind,pitch)
+    }
+    set parent [cellname list self]
+    set name ${parent}_pitch
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    set parameters [dict merge [sky130::sky130_fd_pr__${kind}_defaults] [list l 2 nx 2 guard 0]]
+    sky130::sky130_fd_pr__${kind}_draw $parameters
+    lassign [extent xpc] left _ right
+    set device($kind,pitch) [expr {$right - $left - [dict get $parameters w]}]
+    set device($kind,width) [dict get $parameters w]
+    lappend device(names) $name
+    load $parent
+    return $device($kind,pitch)
+}
+
+# A column holds strips of the given lengths from the bottom row up, at the kit's pitch, with a
+# dummy of its neighbour's length below and above. The strips line up on their left ends at
+# edge_x, or on their right ends for align right. Neighbours in the list are joined at alternate
+# ends, the first pair on the side away from start, and a link between strips of unequal length
+# drops from the outer pad and runs along the other row. The dummies are shorted end to end in li.
+# The result gives each row's y and the x spans of its left and right pads, dummies included.
+proc resistor_column {kind lengths edge_x edge_y align start} {
+    global device
+    set pitch [resistor_pitch $kind]
+    set rows_lengths [concat [lindex $lengths 0] $lengths [lindex $lengths end]]
+    set ys {}
+    set lefts {}
+    set rights {}
+    set row 0
+    foreach length $rows_lengths {
+        set name [resistor_strip $kind $length]
+        set half $device($name,half_span)
+        set x [expr {$align eq "right" ? $edge_x - $half : $edge_x + $half}]
+        set y [expr {$edge_y + $device($kind,width) / 2.0 + $row * $pitch}]
+        device_place $name $x $y 90
+        lappend ys $y
+        lappend lefts [list [expr {$x - $device($name,outer)}] [expr {$x - $device($name,inner)}]]
+        lappend rights [list [expr {$x + $device($name,inner)}] [expr {$x + $device($name,outer)}]]
+        set pad_half $device($name,pad_half)
+        incr row
+    }
+
+    # links
+    set side [expr {$start eq "left" ? "right" : "left"}]
+    set count [llength $lengths]
+    for {set row 1} {$row < $count} {incr row} {
+        set spans [expr {$side eq "left" ? $lefts : $rights}]
+        set here [lindex $spans $row]
+        set next [lindex $spans [expr {$row + 1}]]
+        set y_here [lindex $ys $row]
+        set y_next [lindex $ys [expr {$row + 1}]]
+        # the outer pad lies further from the column's centre on this side
+        set here_outer [expr {$side eq "left" ? [lindex $here 0] <= [lindex $next 0] : [lindex $here 1] >= [lindex $next 1]}]
+        if {$here_outer} {
+            lassign [list $here $y_here $next $y_next] outer outer_y other other_y
+        } else {
+            lassign [list $next $y_next $here $y_here] outer outer_y other other_y
+        }
+        rect metal1 [lindex $outer 0] [expr {min($outer_y, $other_y) - $pad_half}] \
+            [lindex $outer 1] [expr {max($outer_y, $other_y) + $pad_half}]
+        rect metal1 [expr {min([lindex $outer 0], [lindex $other 0])}] [expr {$other_y - $pad_half}] \
+            [expr {max([lindex $outer 1], [lindex $other 1])}] [expr {$other_y + $pad_half}]
+        set side [expr {$side eq "left" ? "right" : "left"}]
+    }
+
+    # dummies
+    set li_half [expr {[rule contact_size] / 2.0}]
+    foreach row [list 0 [expr {$count + 1}]] {
+        set y [lindex $ys $row]
+        rect locali [lindex $lefts $row 0] [expr {$y - $li_half}] [lindex $rights $row 1] [expr {$y + $li_half}]
+    }
+    return [dict create rows $ys left $lefts right $rights pad_half $pad_half]
+}
