@@ -73,6 +73,8 @@ set rail_inset 0.2
 set track_pitch 0.6
 set gate_via 50              ;# gate mcon as a share of the poly contact, so risers pass beside it
 set tap_well_space 0.5       ;# p tap to n-well
+set well_space 0.34          ;# n diffusion to n-well
+set spine_inset 0.18         ;# vss spine from the outer end of the resistor pads
 set clearance 1.0            ;# FR's thick oxide and the resistors' implants to thin-oxide shapes
 set column_gap 1.0           ;# between the two resistor columns
 set strip_max 50             ;# longest xhigh_po strip before a section is folded
@@ -128,8 +130,8 @@ foreach net {nref_n ibp jbg nref_p icm ibn pref} {
 }
 set drain_track [dict create ND nref_n NP ibp NJ jbg PR pref PN ibn PM icm PP nref_p]
 
-# The link between the two nref tracks and pref's way up to FR pass the first slot, where
-# only the dummies' metal1 lies.
+# The metal2 link between the two nref tracks and pref's riser up to FR cross the first slot,
+# where only the dummies' metal1 lies.
 set link_x [expr {[slot_x 0] + $device(bias_mirror,terminal) / 4.0}]
 foreach net {nref_n ibp jbg nref_p icm ibn pref} {
     set span($net) {}
@@ -138,6 +140,7 @@ lappend span(nref_n) $link_x
 lappend span(nref_p) $link_x
 lappend span(pref) $link_x
 
+# pfet_finger draws any unit whose source and dummy ties run to one rail, nfets included.
 set slot 0
 foreach name $order(nfet) {
     set x [slot_x $slot]
@@ -181,8 +184,8 @@ set low_y [expr {$supply_top + $rail_gap(low) + $device(bias_stack_low,half_heig
 set high_y [expr {$low_y + $device(bias_stack_low,low,polycont) - $device(bias_stack_high,low,polycont)}]
 set strap_y [expr {$low_y + ($device(bias_stack_low,low,polycont) + $device(bias_stack_low,high,polycont)) / 2.0}]
 set rail_gap(high) [expr {max($diff_space, $device(bias_stack_high,high,poly) - $device(bias_stack_high,half_height) + $diff_poly_space)}]
-set upper_y [expr {$high_y + $device(bias_stack_high,half_height) + $rail_gap(high)}]
-set upper_top [expr {$upper_y + $rail}]
+set upper_supply_y [expr {$high_y + $device(bias_stack_high,half_height) + $rail_gap(high)}]
+set upper_supply_top [expr {$upper_supply_y + $rail}]
 
 set stack_x [expr {$pfet_right - $device(bias_stack_low,width) / 2.0}]
 set stack_left [expr {$stack_x - $device(bias_stack_low,width) / 2.0}]
@@ -192,12 +195,12 @@ device_place bias_stack_high $stack_x $high_y
 gate_strap bias_stack_low $stack_x $low_y
 set stack_vdd [lindex $columns(stack) end]
 set stack_out [lindex $columns(stack) 0]
-riser $stack_vdd $supply_y $upper_top $stub
+riser $stack_vdd $supply_y $upper_supply_top $stub
 
 # jbg comes up past the pfet row's last dummy and lands on the strap at the last gate.
 set jbg_x [expr {$stack_vdd - $device(bias_stack_low,pitch) / 2.0}]
 set pfet_tracks_end [tcl::mathfunc::max {*}[concat $span(pref) $span(ibn) $span(icm) $span(nref_p)]]
-if {$jbg_x - $pad < $pfet_tracks_end + $pad / 2.0 + $metal_space} {
+if {$jbg_x - $pad / 2.0 < $pfet_tracks_end + $pad / 2.0 + $metal_space} {
     error "$top: the jbg riser at $jbg_x um meets the pfet row's tracks"
 }
 lappend span(jbg) $jbg_x
@@ -220,14 +223,14 @@ foreach net {nref_n ibp jbg nref_p icm ibn pref} {
 riser $link_x $track(nref_n) $track(nref_p) $pad metal2
 
 # RAILS AND WELL
-set well_top [expr {$upper_top + $well_surround}]
-set ground2_y [expr {$well_top + $tap_well_space}]
+set well_top [expr {$upper_supply_top + $well_surround}]
+set upper_ground_y [expr {$well_top + $tap_well_space}]
 tap_rail psd psc [list $implant_surround $ground_y [expr {$cell_width - $implant_surround}] $ground_top] \
     $rail_inset $rail_inset [list 0 $ground_y $cell_width $ground_top]
 tap_rail nsd nsc [list $well_surround $supply_y [expr {$cell_width - $well_surround}] $supply_top] \
     $rail_inset $rail_inset [list 0 $supply_y $cell_width $supply_top]
-tap_rail nsd nsc [list $stack_left $upper_y [expr {$cell_width - $well_surround}] $upper_top] \
-    $rail_inset $rail_inset [list $stack_left $upper_y $cell_width $upper_top]
+tap_rail nsd nsc [list $stack_left $upper_supply_y [expr {$cell_width - $well_surround}] $upper_supply_top] \
+    $rail_inset $rail_inset [list $stack_left $upper_supply_y $cell_width $upper_supply_top]
 rect nwell 0 $well_bottom $cell_width [expr {$supply_top + $well_surround}]
 rect nwell [expr {$stack_left - $well_surround}] $supply_y $cell_width $well_top
 
@@ -242,9 +245,8 @@ set line_pitch [expr {$device(bias_line,width) + $diff_space}]
 set line_top [expr {$line_y + $device(bias_line,half_height)}]
 set native_y $line_gate
 set native_gate [expr {$native_y + $device(bias_native,gate)}]
-set native_top [expr {$native_gate + [rule contact_size] / 2.0 + [rule poly_surround]}]
-set ground2_y [expr {max($ground2_y, $line_top + $rail_gap(sink), $native_y + $device(bias_native,half_height) + $clearance)}]
-set ground2_top [expr {$ground2_y + $rail}]
+set upper_ground_y [expr {max($upper_ground_y, $line_top + $rail_gap(sink), $native_y + $device(bias_native,half_height) + $clearance)}]
+set upper_ground_top [expr {$upper_ground_y + $rail}]
 if {$native_y - $device(bias_native,half_height) - $clearance < $supply_top + $well_surround} {
     error "$top: FR comes within $clearance um of the vdd rail"
 }
@@ -252,13 +254,13 @@ if {$native_y - $device(bias_native,half_height) - $clearance < $supply_top + $w
 set line_gates {}
 for {set index 0} {$index < $bias(line_sink_count)} {incr index} {
     set x [expr {$line_first + $index * $line_pitch}]
-    set drain_x [pfet_finger bias_line $x $line_y $line_gate $ground2_y $stub $pad 0]
+    set drain_x [pfet_finger bias_line $x $line_y $line_gate $upper_ground_y $stub $pad 0]
     riser $drain_x $line_y $line_gate $stub
     rect metal1 [expr {$drain_x - $stub / 2.0}] [expr {$line_gate - $pad / 2.0}] $x [expr {$line_gate + $pad / 2.0}]
     lappend line_gates $x
 }
 set line_right [expr {[lindex $line_gates end] + $device(bias_line,width) / 2.0}]
-if {$line_right + 0.34 > $stack_left - $well_surround} {
+if {$line_right + $well_space > $stack_left - $well_surround} {
     error "$top: NLD runs into the stacks' well"
 }
 track [expr {[lindex $line_gates 0] - $pad / 2.0}] $stack_out $line_gate $pad
@@ -271,8 +273,8 @@ via_pad $native_drain $native_y $pad $pad
 via_pad $native_x $native_gate $pad $pad
 riser $native_drain $track(pref) $native_y $pad metal2
 
-tap_rail psd psc [list $implant_surround $ground2_y [expr {$cell_width - $implant_surround}] $ground2_top] \
-    $rail_inset $rail_inset [list 0 $ground2_y $cell_width $ground2_top]
+tap_rail psd psc [list $implant_surround $upper_ground_y [expr {$cell_width - $implant_surround}] $upper_ground_top] \
+    $rail_inset $rail_inset [list 0 $upper_ground_y $cell_width $upper_ground_top]
 
 # REFERENCE STRING AND RR
 # RR and the string make one chain from sref through vss to vdd, cut into strips of at most
@@ -294,7 +296,6 @@ foreach group [lreverse $bias(string)] {
         lappend chain $strip [expr {$index == $count ? $upper : ""}]
     }
 }
-set strips [expr {[llength $chain] / 2}]
 set fold [expr {[lsearch -exact $chain tref] / 2 + 1}]
 if {$fold % 2 == 0} {
     error "$top: tref falls after strip $fold, which leaves the left column on its left end"
@@ -312,7 +313,7 @@ foreach side {left right} {
 }
 set block_right [expr {$width(left) + $column_gap + $width(right)}]
 set cell_width [expr {max($cell_width, $block_right)}]
-set block_y [expr {$ground2_top + $clearance}]
+set block_y [expr {$upper_ground_top + $clearance}]
 set shift [expr {($fold - $right_count) * $pitch}]
 set left_y [expr {$block_y + max(0, -$shift)}]
 set right_y [expr {$left_y + $shift}]
@@ -355,19 +356,19 @@ rect metal1 [lindex [dict get $column(left) right] $fold 0] [expr {$tref_y - $pa
 # vss spines
 # The left spine runs in metal2 over the left pads from the bottom rail to the top dummy. The
 # right spine joins the right column's dummies and drops to the upper vss rail.
-set spine_left [expr {[lindex [dict get $column(left) left] 0 0] + $pad / 2.0 + 0.18}]
+set spine_left [expr {[lindex [dict get $column(left) left] 0 0] + $pad / 2.0 + $spine_inset}]
 set left_rows [dict get $column(left) rows]
 riser $spine_left [expr {$ground_y + $rail / 2.0}] [lindex $left_rows end] $pad metal2
 via_pad $spine_left [expr {$ground_y + $rail / 2.0}] $pad $pad
-via_pad $spine_left [expr {$ground2_y + $rail / 2.0}] $pad $pad
+via_pad $spine_left [expr {$upper_ground_y + $rail / 2.0}] $pad $pad
 via_pad $spine_left [lindex $left_rows 0] $pad $pad
 via_pad $spine_left [lindex $left_rows end] $pad $pad
 set right_rows [dict get $column(right) rows]
-set spine_right [expr {[lindex [dict get $column(right) right] 0 1] - $pad / 2.0 - 0.18}]
+set spine_right [expr {[lindex [dict get $column(right) right] 0 1] - $pad / 2.0 - $spine_inset}]
 riser $spine_right [lindex $right_rows 0] [lindex $right_rows end] $pad metal2
 via_pad $spine_right [lindex $right_rows 0] $pad $pad
 via_pad $spine_right [lindex $right_rows end] $pad $pad
-riser $spine_right $ground2_top [lindex $right_rows 0] $stub
+riser $spine_right $upper_ground_top [lindex $right_rows 0] $stub
 
 # NODES
 set labels {}
@@ -384,14 +385,14 @@ foreach {length node} $chain {
             via_pad $spine_left $y $pad $pad
         }
         vdd {
-            # down over the stacks to their upper rail
-            set vdd_x [expr {$side eq "right" ? $x - 0.6 : $x}]
+            # down over the stacks to their upper rail, beside the right spine if on that side
+            set vdd_x [expr {$side eq "right" ? $spine_right - $pad - $metal_space : $x}]
             if {$vdd_x < $stack_left + 0.5} {
                 error "$top: the string's vdd end at $vdd_x um lies off the stacks"
             }
             via_pad $vdd_x $y $pad $pad
-            riser $vdd_x [expr {$upper_y + $rail / 2.0}] $y $pad metal2
-            via_pad $vdd_x [expr {$upper_y + $rail / 2.0}] $pad $pad
+            riser $vdd_x [expr {$upper_supply_y + $rail / 2.0}] $y $pad metal2
+            via_pad $vdd_x [expr {$upper_supply_y + $rail / 2.0}] $pad $pad
         }
         tref {}
         default {
@@ -406,8 +407,9 @@ foreach {length node} $chain {
 set sref_y [lindex $left_rows 1]
 via_pad $native_source $sref_y $pad $pad
 riser $native_source $native_y $sref_y $pad metal2
-if {abs($native_source - $spine_left) < $pad + $metal_space} {
-    error "$top: sref runs into the vss spine"
+lassign [lindex [dict get $column(left) left] 1] sref_outer sref_inner
+if {$native_source - $pad / 2.0 < $spine_left + $pad / 2.0 + $metal_space || $native_source + $pad / 2.0 > $sref_inner} {
+    error "$top: FR's source at $native_source um misses the sref pad beside the vss spine"
 }
 
 # tref down the fold and across to FR's gate
@@ -415,12 +417,7 @@ via_pad $tref_x $tref_y $pad $pad
 riser $tref_x $native_gate $tref_y $pad metal2
 track $native_x $tref_x $native_gate $pad
 
-# CELL OUTLINE
-set cell_top [expr {max([lindex $left_rows end], [lindex $right_rows end]) + $bias(res_w) / 2.0}]
-set cell_top [expr {$cell_top + 0.3}]
-
 # PORTS
-set label_x [expr {$rail_inset + $pad}]
 port_label vdd [expr {[lsearch -exact $ports vdd] + 1}] metal1 [expr {$cell_width / 2.0}] [expr {$supply_y + $rail / 2.0}] $contact
 port_label vss [expr {[lsearch -exact $ports vss] + 1}] metal1 [expr {$cell_width / 2.0}] [expr {$ground_y + $rail / 2.0}] $contact
 foreach {node x y} $labels {
@@ -434,5 +431,8 @@ port_label jlg [expr {[lsearch -exact $ports jlg] + 1}] metal2 \
     [expr {([lindex $line_gates end] + $stack_out) / 2.0}] $line_gate
 
 # SAVE
-puts [format "%s: %.3f x %.3f um, %.0f um2" $top $cell_width $cell_top [expr {$cell_width * $cell_top}]]
+lassign [extent *] left bottom right top_edge
+set cell_width [expr {$right - $left}]
+set cell_height [expr {$top_edge - $bottom}]
+puts [format "%s: %.3f x %.3f um, %.0f um2" $top $cell_width $cell_height [expr {$cell_width * $cell_height}]]
 cell_save $top
