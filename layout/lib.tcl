@@ -383,3 +383,160 @@ proc port_label {name index layer x y {size 0}} {
     label $name c $layer
     port make $index
 }
+
+# FINGER ROWS AND SPINES
+# A row of single fingers takes its drains and sources down to metal2 tracks below it and its
+# gates up to tracks above it. Nets that share a track level keep apart along x, and tracks of
+# one net at different heights are joined by metal3 spines.
+
+# Centres of devices laid side by side from left, with gap between their diffusions
+proc row_centres {cells left gap} {
+    global device
+    set centres {}
+    set edge $left
+    foreach cell $cells {
+        lappend centres [expr {$edge + $device($cell,width) / 2.0}]
+        set edge [expr {$edge + $device($cell,width) + $gap}]
+    }
+    return $centres
+}
+
+# Nets given as {net {x ...}} are packed onto levels, counted from 0, first fit by left end.
+# A track runs reach past its outermost columns, and two tracks on a level keep gap apart.
+proc track_levels {columns reach gap} {
+    set spans {}
+    dict for {net xs} $columns {
+        lappend spans [list $net [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {[tcl::mathfunc::max {*}$xs] + $reach}]]
+    }
+    set ends {}
+    set levels {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net left right
+        set level 0
+        while {$level < [llength $ends] && [lindex $ends $level] + $gap > $left} {incr level}
+        if {$level == [llength $ends]} {lappend ends $right} else {lset ends $level $right}
+        dict set levels $net [list $level $left $right]
+    }
+    return $levels
+}
+
+# Magic's via2 takes in the 40 nm border around the 0.2 um cut. Metal2 reaches 45 nm further
+# along x, and metal3 25 nm on every side.
+proc via2_pad {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc spine {x heights {width 0.4}} {
+    set low [tcl::mathfunc::min {*}$heights]
+    set high [tcl::mathfunc::max {*}$heights]
+    riser $x [expr {$low - 0.2}] [expr {$high + 0.2}] $width metal3
+    foreach y $heights {via2_pad $x $y}
+}
+
+# One finger centred on (x, y), drain on the left column and source on the right. below and
+# above give the track height of each net, and rail is the net and height of the tap rail. A
+# terminal on the rail net runs to the rail. A gate on the rail net is tied in li to the drain,
+# which must be on the rail too (a dummy).
+proc finger_route {cell x y nets below above rail {stub 0.26}} {
+    global device
+    lassign $nets drain gate source
+    lassign $rail rail_net rail_y
+    device_place $cell $x $y
+    set offset $device($cell,terminal)
+    foreach net [list $drain $source] column [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+        if {$net eq $rail_net} {
+            riser $column $y $rail_y $stub
+            continue
+        }
+        set level [dict get $below $net]
+        riser $column $y $level $stub
+        via_pad $column $level
+    }
+
+    lassign $device($cell,strap) strap_left strap_bottom strap_right strap_top
+    if {$gate eq $rail_net} {
+        if {$drain ne $rail_net} {error "$cell at $x: a gate on $rail_net needs its drain there too"}
+        set column [expr {$x - $offset}]
+        set half [expr {[rule contact_size] / 2.0}]
+        rect locali [expr {$column - $half}] $y [expr {$column + $half}] [expr {$y + $strap_top}]
+        rect locali [expr {$column - $half}] [expr {$y + $strap_bottom}] [expr {$x + $strap_left + $half}] [expr {$y + $strap_top}]
+        return
+    }
+    set gate_y [expr {$y + ($device($cell,low,gate_metal) + $device($cell,high,gate_metal)) / 2.0}]
+    set level [dict get $above $gate]
+    riser $x $gate_y $level $stub
+    via_pad $x $level
+}
+
+# Two chains of equal strips share one block between its dummies. Rows count from the bottom,
+# the dummies being the first and the last, and row r belongs to chain a when r % 4 is 0 or 1
+# and to chain b otherwise, so that both chains have one centroid. Both chains start and end on
+# the left. Chain a jumps over b's pairs in metal2 on the right and turns in metal1 on the left,
+# and b the other way about. The dummies are shorted in li and joined in metal2 on the right.
+# The result gives each row's y, each chain's rows in order, the x of the outer via column on
+# either side, the pads' half height and the block's top and right edge.
+proc resistor_interleave {name edge_x edge_y} {
+    global device
+    set sections $device($name,sections)
+    if {$sections % 4} {
+        error "$name: two interleaved chains need a multiple of four strips, not $sections"
+    }
+    set strips [expr {$sections + 2}]
+    set pitch $device($name,pitch)
+    set pad_half $device($name,pad_half)
+    set inner $device($name,inner)
+    set outer $device($name,outer)
+    set x [expr {$edge_x + $device($name,span) / 2.0}]
+    set y [expr {$edge_y + $device($name,depth) / 2.0}]
+    device_place $name $x $y 90
+
+    set rows {}
+    for {set row 0} {$row < $strips} {incr row} {
+        lappend rows [expr {$y + ($row - ($strips - 1) / 2.0) * $pitch}]
+    }
+    set chains [dict create a {} b {}]
+    for {set row 1} {$row <= $sections} {incr row} {
+        dict lappend chains [expr {$row % 4 < 2 ? "a" : "b"}] $row
+    }
+
+    # Vias keep 0.26 um inside either end of a pad, the inner column for jumps.
+    set reach 0.26
+    set pad [dict create left [list [expr {$x - $outer}] [expr {$x - $inner}]] \
+        right [list [expr {$x + $inner}] [expr {$x + $outer}]]]
+    set via_inner [dict create left [expr {$x - $inner - $reach}] right [expr {$x + $inner + $reach}]]
+    set via_outer [dict create left [expr {$x - $outer + $reach}] right [expr {$x + $outer - $reach}]]
+
+    # turns and jumps
+    foreach chain {a b} turn_side {left right} jump_side {right left} {
+        set chain_rows [dict get $chains $chain]
+        foreach from [lrange $chain_rows 0 end-1] to [lrange $chain_rows 1 end] {
+            set from_y [lindex $rows $from]
+            set to_y [lindex $rows $to]
+            if {$to - $from == 1} {
+                lassign [dict get $pad $turn_side] left right
+                rect metal1 $left [expr {$from_y - $pad_half}] $right [expr {$to_y + $pad_half}]
+                continue
+            }
+            set via_x [dict get $via_inner $jump_side]
+            via_pad $via_x $from_y
+            via_pad $via_x $to_y
+            riser $via_x $from_y $to_y 0.32 metal2
+        }
+    }
+
+    # dummies
+    set li_half [expr {[rule contact_size] / 2.0}]
+    set tie_x [dict get $via_outer right]
+    foreach row [list 0 [expr {$strips - 1}]] {
+        set row_y [lindex $rows $row]
+        rect locali [expr {$x - $outer}] [expr {$row_y - $li_half}] [expr {$x + $outer}] [expr {$row_y + $li_half}]
+        via_pad $tie_x $row_y
+    }
+    riser $tie_x [lindex $rows 0] [lindex $rows end] 0.32 metal2
+
+    return [dict create rows $rows chains $chains pad_half $pad_half \
+        left [dict get $via_outer left] right [dict get $via_outer right] \
+        top [expr {$edge_y + $device($name,depth)}] edge [expr {$edge_x + $device($name,span)}]]
+}
