@@ -389,20 +389,35 @@ proc port_label {name index layer x y {size 0}} {
 # gates up to tracks above it. Nets that share a track level keep apart along x, and tracks of
 # one net at different heights are joined by metal3 spines.
 
-# Centres of devices laid side by side from left, with gap between their diffusions
-proc row_centres {cells left gap} {
+# A row is a list of slots {name cell x}, its devices laid side by side from left with gap
+# between their diffusions.
+proc row_slots {names cells left gap} {
     global device
-    set centres {}
+    set slots {}
     set edge $left
-    foreach cell $cells {
-        lappend centres [expr {$edge + $device($cell,width) / 2.0}]
+    foreach name $names cell $cells {
+        lappend slots [list $name $cell [expr {$edge + $device($cell,width) / 2.0}]]
         set edge [expr {$edge + $device($cell,width) + $gap}]
     }
-    return $centres
+    return $slots
 }
 
-# Nets given as {net {x ...}} are packed onto levels, counted from 0, first fit by left end.
-# A track runs reach past its outermost columns, and two tracks on a level keep gap apart.
+proc row_end {slots} {
+    global device
+    lassign [lindex $slots end] name cell x
+    return [expr {$x + $device($cell,width) / 2.0}]
+}
+
+# Centre of the index-th slot of a name
+proc slot_x {slots name {index 0}} {
+    set found [lsearch -all -inline -index 0 $slots $name]
+    if {$index >= [llength $found]} {error "no slot $index of $name in the row"}
+    return [lindex $found $index 2]
+}
+
+# Nets given as {net {x ...}} are packed onto levels, counted from 0, first fit by left end. A
+# track runs reach past its outermost columns, and two tracks on a level keep gap apart. Each
+# net gets {level left right}.
 proc track_levels {columns reach gap} {
     set spans {}
     dict for {net xs} $columns {
@@ -428,6 +443,7 @@ proc via2_pad {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# A spine runs 0.2 um past its outer vias.
 proc spine {x heights {width 0.4}} {
     set low [tcl::mathfunc::min {*}$heights]
     set high [tcl::mathfunc::max {*}$heights]
@@ -475,8 +491,8 @@ proc finger_route {cell x y nets below above rail {stub 0.26}} {
 # and to chain b otherwise, so that both chains have one centroid. Both chains start and end on
 # the left. Chain a jumps over b's pairs in metal2 on the right and turns in metal1 on the left,
 # and b the other way about. The dummies are shorted in li and joined in metal2 on the right.
-# The result gives each row's y, each chain's rows in order, the x of the outer via column on
-# either side, the pads' half height and the block's top and right edge.
+# The result gives each row's y, each chain's rows in order, the x span of the pads and of the
+# outer via column on either side, the pads' half height and the block's top and right edge.
 proc resistor_interleave {name edge_x edge_y} {
     global device
     set sections $device($name,sections)
@@ -536,7 +552,6 @@ proc resistor_interleave {name edge_x edge_y} {
     }
     riser $tie_x [lindex $rows 0] [lindex $rows end] 0.32 metal2
 
-    return [dict create rows $rows chains $chains pad_half $pad_half \
-        left [dict get $via_outer left] right [dict get $via_outer right] \
+    return [dict create rows $rows chains $chains pad_half $pad_half pads $pad vias $via_outer \
         top [expr {$edge_y + $device($name,depth)}] edge [expr {$edge_x + $device($name,span)}]]
 }

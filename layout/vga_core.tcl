@@ -24,7 +24,7 @@ foreach key [array names core *_\[wl\]] {
     }
 }
 
-# The two load strings are interleaved a strip at a time in pairs, which needs an even count.
+# Each load string takes res_segments strips of one block, where the two interleave in pairs.
 if {$core(res_segments) % 2} {
     error "$top: res_segments must be even, not $core(res_segments)"
 }
@@ -37,10 +37,15 @@ set rail_inset 0.2
 set level_pitch 0.5
 set level_gap 0.3            ;# between tracks on one level
 set reach 0.2                ;# track past its outermost via
+set rail_clear 0.4           ;# rail to the first track
+set row_clear 0.3            ;# via pad to the diffusion above it
+set gate_clear 0.35          ;# gate contact metal to the first gate track, last track to the band's top
 set slot_gap 0.3             ;# between diffusions in a row
 set spine_pitch 0.8
+set spine_offset 1.0         ;# spine beside the centre of the device it serves
 set edge 1.0                 ;# left of the rows, for the supply straps
 set strap 0.4
+set label_offset 0.6         ;# port label left of a track's first via
 set implant_surround 0.125
 set well_surround [rule sub_surround]
 
@@ -100,73 +105,52 @@ set order(cmfb) [concat MCB [lrepeat $core(cm_tail_count) MCT] MCM MCR MNF $sink
 set order(B) [centroid_order [list MIP $core(pair_count) MIN $core(pair_count) MX $core(replica_count)]]
 set order(C) [centroid_order [list MD $core(diode_count) MLP $core(load_count) MLN $core(load_count)]]
 set order(D) [concat MPS MPF MPR $trim]
-set dummy_cell [dict create tail core_unit B core_pair C core_load]
-
-proc slot_cells {names dummy} {
-    global group
-    return [lmap name $names {expr {$name eq "dummy" ? $dummy : [lindex [dict get $group $name] 0]}}]
+set dummy_cell [dict create tail core_unit cmfb {} B core_pair C core_load D {}]
+foreach row {tail cmfb B C D} {
+    set cells($row) [lmap name $order($row) {
+        expr {$name eq "dummy" ? [dict get $dummy_cell $row] : [lindex [dict get $group $name] 0]}
+    }]
 }
 
-# Slots are {name cell x}.
-proc slot_list {names cells left} {
-    global slot_gap
-    return [lmap name $names cell $cells x [row_centres $cells $left $slot_gap] {list $name $cell $x}]
-}
-
-proc row_right {slots} {
-    global device
-    lassign [lindex $slots end] name cell x
-    return [expr {$x + $device($cell,width) / 2.0}]
-}
-
-set cells [slot_cells $order(tail) [dict get $dummy_cell tail]]
-set slots(tail) [slot_list $order(tail) $cells $edge]
-set cells [slot_cells $order(cmfb) {}]
-set slots(cmfb) [slot_list $order(cmfb) $cells [expr {[row_right $slots(tail)] + 2 * $slot_gap}]]
+set slots(tail) [row_slots $order(tail) $cells(tail) $edge $slot_gap]
+set slots(cmfb) [row_slots $order(cmfb) $cells(cmfb) [expr {[row_end $slots(tail)] + 2 * $slot_gap}] $slot_gap]
 set slots(A) [concat $slots(tail) $slots(cmfb)]
 foreach band {B C} {
-    set slots($band) [slot_list $order($band) [slot_cells $order($band) [dict get $dummy_cell $band]] $edge]
+    set slots($band) [row_slots $order($band) $cells($band) $edge $slot_gap]
 }
 
 # channel between the CMFB nfets and the resistor block
-set spine_x(mid) [expr {[row_right $slots(cmfb)] + 0.6}]
+set spine_x(mid) [expr {[row_end $slots(cmfb)] + $spine_pitch}]
 set spine_x(outn) [expr {$spine_x(mid) + $spine_pitch}]
 set spine_x(outp) [expr {$spine_x(outn) + $spine_pitch}]
 set block_left [expr {$spine_x(outp) + $clearance}]
 
 # D ends over the channel, so that the trim pfets sit by the outputs.
-set cells [slot_cells $order(D) {}]
-set width_d [expr {[row_right [slot_list $order(D) $cells 0]]}]
-set slots(D) [slot_list $order(D) $cells [expr {$block_left - $width_d}]]
+set width_d [row_end [row_slots $order(D) $cells(D) 0 $slot_gap]]
+set slots(D) [row_slots $order(D) $cells(D) [expr {$block_left - $width_d}] $slot_gap]
 
-proc slot_x {band name {index 0}} {
-    global slots
-    return [lindex [lsearch -all -inline -index 0 $slots($band) $name] $index 2]
-}
-
-# SPINES
-# Each is {net x landings}, a landing being a band and its bank. The resistor's ends are added
-# once the block is placed.
+# SPINE POSITIONS
+# Each is {net x landings}, a landing being a band and its bank, or the resistor's ends.
 set spines [list \
-    [list tail [expr {[lindex $slots(tail) 2 2] + 1.0}] {A below B below}] \
-    [list rtail [expr {[slot_x A MR] + 1.0}] {A below B below}] \
-    [list icm [expr {[slot_x A MCB] + 1.0}] {A below A above}] \
-    [list sink [expr {[slot_x A MCM] + 1.0}] {A below D below D above}] \
-    [list source [expr {[slot_x A MCR] + 1.0}] {A below D below D above}] \
-    [list vref [expr {[slot_x A MCR] - 1.0}] {A above B above}] \
-    [list nsink [expr {[slot_x A MNF] + 1.0}] {A below A above D below}] \
-    [list outp [expr {[slot_x A MSP] + 1.0}] {A below B below}] \
-    [list outn [expr {[slot_x A MSN] + 1.0}] {A below B below}] \
-    [list mid $spine_x(mid) {A above}] \
-    [list outn $spine_x(outn) {B below C below D below}] \
-    [list outp $spine_x(outp) {B below C below D below}]]
+    [list tail [expr {[slot_x $slots(A) MT] + $spine_offset}] {A below B below}] \
+    [list rtail [expr {[slot_x $slots(A) MR] + $spine_offset}] {A below B below}] \
+    [list icm [expr {[slot_x $slots(A) MCB] + $spine_offset}] {A below A above}] \
+    [list sink [expr {[slot_x $slots(A) MCM] + $spine_offset}] {A below D below D above}] \
+    [list source [expr {[slot_x $slots(A) MCR] + $spine_offset}] {A below D below D above}] \
+    [list vref [expr {[slot_x $slots(A) MCR] - $spine_offset}] {A above B above}] \
+    [list nsink [expr {[slot_x $slots(A) MNF] + $spine_offset}] {A below A above D below}] \
+    [list outp [expr {[slot_x $slots(A) MSP] + $spine_offset}] {A below B below}] \
+    [list outn [expr {[slot_x $slots(A) MSN] + $spine_offset}] {A below B below}] \
+    [list mid $spine_x(mid) {res ends A above}] \
+    [list outn $spine_x(outn) {res ends B below C below D below}] \
+    [list outp $spine_x(outp) {res ends B below C below D below}]]
 
 # pb rises beside the first diode finger that is clear of the spines through B.
 foreach x [lmap slot [lsearch -all -inline -index 0 $slots(C) MD] {lindex $slot 2}] {
-    set taken [lmap item $spines {expr {abs([lindex $item 1] - $x - 1.0) < 2 * $spine_pitch}}]
+    set taken [lmap item $spines {expr {abs([lindex $item 1] - $x - $spine_offset) < 2 * $spine_pitch}}]
     if {1 ni $taken} break
 }
-lappend spines [list pb [expr {$x + 1.0}] {B below C below C above}]
+lappend spines [list pb [expr {$x + $spine_offset}] {B below C below C above}]
 
 # Ports on tracks take a free end left of their first column. outp and outn are labelled on their
 # spines beside the resistor block.
@@ -196,12 +180,14 @@ foreach band {A B C D} {
 }
 foreach item $spines {
     lassign $item net x landings
-    foreach {band bank} $landings {dict lappend columns($band,$bank) $net $x}
+    foreach {band bank} $landings {
+        if {$band ne "res"} {dict lappend columns($band,$bank) $net $x}
+    }
 }
 dict for {net port} $ports {
     lassign $port band bank
     set first [tcl::mathfunc::min {*}[dict get $columns($band,$bank) $net]]
-    set label_x($net) [expr {$first - 0.6}]
+    set label_x($net) [expr {$first - $label_offset}]
     dict lappend columns($band,$bank) $net $label_x($net)
 }
 foreach band {A B C D} {
@@ -218,24 +204,24 @@ foreach band {A B C D} {
 set bottom $implant_surround
 foreach band {A B C D} {
     set rail_y($band) $bottom
-    set first [expr {$bottom + $rail + 0.4}]
+    set first [expr {$bottom + $rail + $rail_clear}]
     set height($band,below) {}
     dict for {net level} $levels($band,below) {
         dict set height($band,below) $net [expr {$first + [lindex $level 0] * $level_pitch}]
     }
-    set diffusion [expr {$first + ($count($band,below) - 1) * $level_pitch + $pad / 2.0 + 0.3}]
+    set diffusion [expr {$first + ($count($band,below) - 1) * $level_pitch + $pad / 2.0 + $row_clear}]
     set gate_top $diffusion
     foreach slot $slots($band) {
         lassign $slot name cell x
         set gate_top [expr {max($gate_top, $diffusion + $device($cell,half_height) + $device($cell,high,gate_metal))}]
     }
     set row_bottom($band) $diffusion
-    set first [expr {$gate_top + 0.35}]
+    set first [expr {$gate_top + $gate_clear}]
     set height($band,above) {}
     dict for {net level} $levels($band,above) {
         dict set height($band,above) $net [expr {$first + [lindex $level 0] * $level_pitch}]
     }
-    set bottom [expr {$first + ($count($band,above) - 1) * $level_pitch + $pad / 2.0 + 0.35}]
+    set bottom [expr {$first + ($count($band,above) - 1) * $level_pitch + $pad / 2.0 + $gate_clear}]
     if {$band eq "A"} {
         set block_bottom [expr {$rail_y(A) + $rail + $clearance}]
         set bottom [expr {max($bottom, $block_bottom + $device(core_load_res,depth) + $clearance)}]
@@ -244,7 +230,7 @@ foreach band {A B C D} {
     set band_top($band) $bottom
 }
 set cell_top $band_top(D)
-set cell_width [expr {max($block_left + $device(core_load_res,span), [row_right $slots(B)], [row_right $slots(C)]) + 0.5}]
+set cell_width [expr {max($block_left + $device(core_load_res,span), [row_end $slots(B)], [row_end $slots(C)]) + 0.5}]
 
 # TAPS AND WELL
 foreach band {A B C D} {
@@ -297,21 +283,23 @@ foreach band {A B C D} {
 set block [resistor_interleave core_load_res $block_left $block_bottom]
 set res_rows [dict get $block rows]
 set pad_half [dict get $block pad_half]
-set exit_x [dict get $block left]
+set exit_x [dict get $block vias left]
+lassign [dict get $block pads left] pad_left pad_right
 lassign [dict get $block chains] - chain_a - chain_b
 set mid_y [lindex $res_rows [lindex $chain_a end]]
-set join_low [lindex $res_rows [lindex $chain_b end]]
-rect metal1 [expr {$exit_x - 0.26}] [expr {$join_low - $pad_half}] [expr {$exit_x + 1.0}] [expr {$mid_y + $pad_half}]
+set join_y [lindex $res_rows [lindex $chain_b end]]
+rect metal1 $pad_left [expr {$join_y - $pad_half}] $pad_right [expr {$mid_y + $pad_half}]
 
+set height(res,ends) {}
 foreach net {outp outn mid} row [list [lindex $chain_a 0] [lindex $chain_b 0] [lindex $chain_a end]] {
     set row_y [lindex $res_rows $row]
     via_pad $exit_x $row_y
     track [expr {$spine_x($net) - $reach}] $exit_x $row_y $pad
-    set resistor_end($net) $row_y
+    dict set height(res,ends) $net $row_y
 }
 
 # dummies to vss
-set tie_x [dict get $block right]
+set tie_x [dict get $block vias right]
 riser $tie_x [lindex $res_rows 0] [expr {$rail_y(A) + $rail / 2.0}] $stub
 
 # SPINES
@@ -321,7 +309,6 @@ foreach item $spines {
     lassign $item net x landings
     set heights {}
     foreach {band bank} $landings {lappend heights [dict get $height($band,$bank) $net]}
-    if {[info exists resistor_end($net)] && $x == $spine_x($net)} {lappend heights $resistor_end($net)}
     set low [expr {[tcl::mathfunc::min {*}$heights] - 0.2}]
     set high [expr {[tcl::mathfunc::max {*}$heights] + 0.2}]
     foreach other $drawn {
