@@ -374,16 +374,6 @@ proc via_pad {x y {width 0.32} {height 0.32}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# PORTS
-# A label with a size is drawn over a square of its layer.
-proc port_label {name index layer x y {size 0}} {
-    set half [expr {$size / 2.0}]
-    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
-    if {$size > 0} {paint $layer}
-    label $name c $layer
-    port make $index
-}
-
 # FINGER ROWS AND SPINES
 # A row of single fingers takes its drains and sources down to metal2 tracks below it and its
 # gates up to tracks above it. Nets that share a track level keep apart along x, and tracks of
@@ -554,4 +544,14 @@ proc resistor_interleave {name edge_x edge_y} {
 
     return [dict create rows $rows chains $chains pad_half $pad_half pads $pad vias $via_outer \
         top [expr {$edge_y + $device($name,depth)}] edge [expr {$edge_x + $device($name,span)}]]
+}
+
+# PORTS
+# A label with a size is drawn over a square of its layer.
+proc port_label {name index layer x y {size 0}} {
+    set half [expr {$size / 2.0}]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    if {$size > 0} {paint $layer}
+    label $name c $layer
+    port make $index
 }
