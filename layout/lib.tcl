@@ -39,6 +39,20 @@ proc extent {layer {region {}}} {
     return [lmap value $bounds {expr {$value * $grid}}]
 }
 
+# RULES AND SPACINGS
+set contact [rule contact_size]
+set diff_space [rule diff_spacing]
+set diff_poly_space [rule diff_poly_space]
+set well_surround [rule sub_surround]
+set metal_space [rule mmetal_spacing]
+set implant_surround 0.125
+set pad 0.32                 ;# metal1 and metal2 around via1
+set stub 0.26                ;# metal1 riser width
+set rail 0.48                ;# tap rail height
+set rail_inset 0.2
+set track_pitch 0.6
+set gate_via 50              ;# gate mcon as a share of the poly contact, so risers pass beside it
+
 # CELLS
 proc cell_open {name} {
     file mkdir build/layout
@@ -228,6 +242,22 @@ proc resistor_draw {name kind length sections} {
     load $parent
 }
 
+# A drawn block is turned to run along x with its lower left corner on (x, y). Returns the
+# block's centre x and the y of every strip, from the bottom.
+proc resistor_place {name edge_x edge_y} {
+    global device
+    set strips [expr {$device($name,sections) + 2}]
+    set x [expr {$edge_x + $device($name,span) / 2.0}]
+    set y [expr {$edge_y + $device($name,depth) / 2.0}]
+    device_place $name $x $y 90
+
+    set rows {}
+    for {set row 0} {$row < $strips} {incr row} {
+        lappend rows [expr {$y + ($row - ($strips - 1) / 2.0) * $device($name,pitch)}]
+    }
+    return [list $x $rows]
+}
+
 # The block is placed with its lower left corner on (x, y). Rows count from the bottom, the
 # dummies being the first and the last. Sections are joined in metal1 at alternate ends, so an
 # even count leaves both ends of the chain on the left. The dummies are shorted end to end in
@@ -237,18 +267,10 @@ proc resistor_fold {name edge_x edge_y} {
     global device
     set sections $device($name,sections)
     set strips [expr {$sections + 2}]
-    set pitch $device($name,pitch)
     set pad_half $device($name,pad_half)
     set inner $device($name,inner)
     set outer $device($name,outer)
-    set x [expr {$edge_x + $device($name,span) / 2.0}]
-    set y [expr {$edge_y + $device($name,depth) / 2.0}]
-    device_place $name $x $y 90
-
-    set rows {}
-    for {set row 0} {$row < $strips} {incr row} {
-        lappend rows [expr {$y + ($row - ($strips - 1) / 2.0) * $pitch}]
-    }
+    lassign [resistor_place $name $edge_x $edge_y] x rows
     set result [dict create rows $rows pad_half $pad_half top [expr {$edge_y + $device($name,depth)}] \
         left [list [expr {$x - $outer}] [expr {$x - $inner}]] right [list [expr {$x + $inner}] [expr {$x + $outer}]]]
 
@@ -490,18 +512,10 @@ proc resistor_interleave {name edge_x edge_y} {
         error "$name: two interleaved chains need a multiple of four strips, not $sections"
     }
     set strips [expr {$sections + 2}]
-    set pitch $device($name,pitch)
     set pad_half $device($name,pad_half)
     set inner $device($name,inner)
     set outer $device($name,outer)
-    set x [expr {$edge_x + $device($name,span) / 2.0}]
-    set y [expr {$edge_y + $device($name,depth) / 2.0}]
-    device_place $name $x $y 90
-
-    set rows {}
-    for {set row 0} {$row < $strips} {incr row} {
-        lappend rows [expr {$y + ($row - ($strips - 1) / 2.0) * $pitch}]
-    }
+    lassign [resistor_place $name $edge_x $edge_y] x rows
     set chains [dict create a {} b {}]
     for {set row 1} {$row <= $sections} {incr row} {
         dict lappend chains [expr {$row % 4 < 2 ? "a" : "b"}] $row

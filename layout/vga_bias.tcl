@@ -60,18 +60,6 @@ foreach node $nodes {
 }
 
 # RULES
-set contact [rule contact_size]
-set diff_space [rule diff_spacing]
-set diff_poly_space [rule diff_poly_space]
-set well_surround [rule sub_surround]
-set metal_space [rule mmetal_spacing]
-set implant_surround 0.125
-set pad 0.32                 ;# metal1 and metal2 around via1
-set stub 0.26                ;# metal1 riser width
-set rail 0.48                ;# tap rail height
-set rail_inset 0.2
-set track_pitch 0.6
-set gate_via 50              ;# gate mcon as a share of the poly contact, so risers pass beside it
 set tap_well_space 0.5       ;# p tap to n-well
 set well_space 0.34          ;# n diffusion to n-well
 set spine_inset 0.18         ;# vss spine from the outer end of the resistor pads

@@ -30,10 +30,6 @@ if {$core(res_segments) % 2} {
 }
 
 # RULES
-set stub 0.26                ;# metal1 riser width
-set pad 0.32                 ;# metal1 and metal2 around via1, and metal2 track width
-set rail 0.48                ;# tap rail height
-set rail_inset 0.2
 set level_pitch 0.5
 set level_gap 0.3            ;# between tracks on one level
 set reach 0.2                ;# track past its outermost via
@@ -46,8 +42,6 @@ set spine_offset 1.0         ;# spine beside the centre of the device it serves
 set edge 1.0                 ;# left of the rows, for the supply straps
 set strap 0.4
 set label_offset 0.6         ;# port label left of a track's first via
-set implant_surround 0.125
-set well_surround [rule sub_surround]
 
 # The resistor block keeps 0.525 um from N+ diffusion (rpm.3 + rpm.6 + nsd.5a) and 0.48 um
 # from other diffusion.
@@ -333,7 +327,6 @@ via2_pad $bridge_x $bridge_high
 riser $bridge_x [expr {$bridge_low - 0.2}] [expr {$bridge_high + 0.2}] 0.4 metal3
 
 # PORTS
-set contact [rule contact_size]
 port_label vdd 1 metal1 [expr {$strap / 2.0}] [expr {($rail_y(C) + $rail_y(D) + $rail) / 2.0}] $contact
 port_label vss 2 metal1 [expr {$strap / 2.0}] [expr {($rail_y(A) + $rail_y(B) + $rail) / 2.0}] $contact
 foreach net {outp outn} index {5 6} {

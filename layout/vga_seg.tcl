@@ -40,19 +40,7 @@ if {$seg(res_sections) % 2} {
 }
 
 # RULES
-set contact [rule contact_size]
-set diff_space [rule diff_spacing]
-set diff_poly_space [rule diff_poly_space]
-set well_surround [rule sub_surround]
-set metal_space [rule mmetal_spacing]
-set implant_surround 0.125
 set npc_surround 0.1
-set pad 0.32                 ;# metal1 and metal2 around via1
-set stub 0.26                ;# metal1 riser width
-set rail 0.48                ;# tap rail height
-set rail_inset 0.2
-set track_pitch 0.6
-set gate_via 50              ;# gate mcon as a share of the poly contact, so risers pass beside it
 set device_gap 0.6           ;# between thin-oxide devices in the nfet row
 set native_gap 0.6           ;# between native units
 
