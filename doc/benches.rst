@@ -15,6 +15,8 @@ step      vctrl stepped from the middle of each segment to the middle of the nex
 
 lin_err_db is the largest distance of the gain in dB from its own least-squares line against vctrl at that corner. The common-mode settling band is 1% of the 50 mV step, and the ripple is taken over the last 100 us of a 450 us run. The thd figure is a discrete Fourier sum over exactly four cycles with a rectangular window, which agreed with ngspice's ``fourier`` (0.3728% against 0.3729% at tt in a plain ngspice run of the emitted deck). settle_us is the time after the step until imon stays within 1% of its value at 300 us.
 
+Three more testbenches run a single extracted cell: ``benches/wta.sp`` (vga_wta), ``benches/seg.sp`` (vga_seg4) and ``benches/core.sp`` (vga_core). The core testbench is written by ``hyadb size`` with its prediction table, and its rows and figures are in the core notes (section Sign-off testbench).
+
 The dc testbench
 ----------------
 

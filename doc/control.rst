@@ -203,3 +203,12 @@ Limitations
 - With today's POM (2 fingers of W = 1 um, L = 8 um) the ss_cold span top is 0.44 V (0.46 V without the margin), so a span up to 0.55 V is refused. A wider and shorter diode in both PA and POM raises it (8 fingers of 1/4 give 0.62 V).
 - The reference current follows the native across corners, because its follower keeps only 0.2 V on its resistor. At ff_hot every bias output reads about 1.4 times its tt value.
 - Both cells see nominal resistors, since the kit's ss and ff sections carry no resistor corner and ngspice applies no temperature coefficient to the xhigh_po body.
+
+Layout of the bias cell
+-----------------------
+
+This section describes the cell as it is built now. ``layout/vga_bias.tcl`` draws vga_bias on the shared layout library from the ``bias(...)`` sizes in ``layout/params.tcl``. From the bottom up the cell holds a vss tap rail, the nfet mirror row (ND, NP and NJ units), the metal2 tracks of nref, ibp, jbg, icm, ibn and pref, the pfet mirror row (PR, PN, PM and PP units) under a vdd tap rail, a second vss rail and the resistors. Both mirror rows are in common-centroid order between two dummies, so PR sits in the middle of the pfet row. PBD and PBC are each drawn as one device of eight fingers in series, one above the other in the mirror row's n-well, with their gate contacts on one jbg strap. NLD and the native FR stand left of the stacks, FR 1 um from every thin-oxide shape.
+
+RR and the string form one xhigh_po chain from sref through vss up to vdd, at the kit's strip pitch of 0.83 um, with a dummy strip at each end of both columns. Each group of equal sections is cut into strips of at most 50 um, on the 5 nm grid, so a group's drawn length differs from its sum by at most 0.009% (t4 to t3, 52.82 um for 52.815 um). The chain climbs the left column (RR in 22 strips of 49.315 um, then the groups up to tref) and comes down the right one, so the fold between the columns is tref, which drops to FR's gate. The taps and vref are labelled on their metal1 links at the columns' edges.
+
+The cell is 107.2 um by 38.07 um, 4081 um2 against its 4500 um2 share of the area split (``signoff run``, figure ``vga_bias.area_um2``), and the resistors take about 107 um by 22 um of it. LVS matches 83 devices and 15 ports. No testbench runs the bias cell alone. Its outputs are judged in the block, whose benches still run on the schematic.

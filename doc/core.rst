@@ -85,11 +85,47 @@ The pair margin is V_DS less V_DSAT at minimum current. At maximum current the l
 
 The CM loop was stepped at tt, ss_cold and ff_hot at both ends of the span, with a 50 mV common-mode input step and with a 25 nA current step into both outputs, over 250 us. Every response was overdamped, with no overshoot and no ripple above 0.1 uV over the last 100 us. Settling to 0.5 mV (1% of the 50 mV step) took at most 2.3 us after the input step, which moves the output common mode by only 0.4 mV to 4.2 mV, and at most 5.2 us after the 20 mV to 24 mV current step. The tests run the tt case.
 
+Layout
+------
+
+``layout/vga_core.tcl`` draws the cell on the shared layout library from the ``core(...)`` sizes in ``layout/params.tcl``, in four bands stacked from the bottom, each over its own tap rail:
+
+- the tail units in a row with ``MR`` in the middle (dummy, MT, MT, MR, MT, MT, dummy), then the CMFB and trim nfets and the load resistor block;
+- the input pair and the replica units in one common-centroid row with a dummy at each end;
+- the load row, with ``MD``, ``MLP`` and ``MLN`` interleaved between two dummies, in an n-well tapped to vdd;
+- the CMFB and trim pfets, in the same n-well, over the output spines.
+
+Each 62.365 um load section is one strip of a single block of eight strips and two dummies. The two strings alternate in pairs (P N N P P N N P), so they share one centroid, and the dummies are tied to vss. The pair's common source meets the tail units' drains through one metal3 bridge, which the fault ``core_tail_open`` removes. The cell is 206.16 um by 25.67 um, 5291 um2 against its 12000 um2 share of the area split (``signoff run``, figure ``vga_core.area_um2``). The width is set by the pair row (42 slots) and the load row (22), and the top band leaves most of its width empty. LVS matches 89 devices and 9 ports, and extraction adds 758 fF of wiring capacitance.
+
+Sign-off testbench
+------------------
+
+``benches/core.sp``, which ``hyadb size`` writes, runs the extracted cell at the seven corners. vc comes from a WTA input device (4/8) carrying the winner current of the span's ends, 3.83 nA and 300 nA, so the tail carries 15.3 nA and 1.2 uA. vref, icm (50 nA) and the input common mode are ideal, and each output has 2 pF. At each end the testbench prints the output common mode, the differential offset, the gain at 1 Hz and the -3 dB bandwidth. A second core at the top of the span has both outputs held at vref, so its CMFB sits at balance and each holding source carries what the trim must take from that output. ``trim_pct`` is their mean against the trim range of one output (``trim_count * icm``, 100 nA). The post script ``python3 -m hyadb.corebench`` reads the run's figures and prints the gain error in dB and the bandwidth error in percent against Hyadb's prediction at the run's corner, which ``hyadb size`` writes to ``benches/core.predicted.csv``.
+
+The own rows, each with its reason in ``signoff/vga.toml``, are ``core_gain_low`` and ``core_gain_high`` (within 1 dB of the prediction), ``core_vocm`` (0.65 V to 0.75 V at both ends), ``core_bw_low`` and ``core_bw_high`` (within 20%), and ``core_trim``, which must stay within 80% of the range on each of 40 mismatch samples at tt. The figures below are from ``signoff run`` on the extracted vga_core, with the prediction beside each.
+
+======== =============== =============== ================ ================ ===============
+corner   gain min dB     gain max dB     bw min kHz       bw max kHz       vocm V
+         (sim / pred)    (sim / pred)    (sim / pred)     (sim / pred)
+======== =============== =============== ================ ================ ===============
+tt       -7.61 / -7.79   26.00 / 26.14   41.3 / 41.2      50.4 / 50.7      0.697 to 0.698
+tt_cold  -6.53 / -6.50   26.53 / 26.75   41.4 / 41.3      51.5 / 52.0      0.697 to 0.698
+tt_hot   -8.82 / -9.19   25.23 / 25.32   41.2 / 41.1      49.3 / 49.6      0.698
+ss_cold  -5.48 / -5.35   27.38 / 27.64   36.1 / 36.0      46.0 / 46.6      0.696 to 0.698
+ss_hot   -7.75 / -8.05   26.13 / 26.24   35.9 / 35.8      43.8 / 44.1      0.697 to 0.698
+ff_cold  -7.78 / -7.85   25.48 / 25.68   48.6 / 48.4      58.9 / 59.2      0.697 to 0.698
+ff_hot   -10.10 / -10.54 24.13 / 24.20   48.5 / 48.2      56.6 / 56.9      0.698 to 0.699
+======== =============== =============== ================ ================ ===============
+
+The worst gain error is +0.44 dB (ff_hot, bottom of the span), and the worst bandwidth error -1.1% (ss_cold, top). On the schematic the bandwidth read 5% to 7% above the prediction, and the wiring of the extracted cell brings it to within 1.1%, so the sizing's 0.15 pF of node capacitance now stands. Over 40 samples the trim ranges from -36.8% to +33.5% of its range, with a sigma of 15.6%, against the 16.2% (2.7% of the half tail) that ``hyadb.core.trim_need`` carries. The same samples on the schematic gave -50.4% to +33.5% and a sigma of 20.3%. The kit draws mismatch per instance in netlist order, and extraction renumbers the devices, so the two runs are different draws. The differential offset at the top of the span has a sigma of 24.3 mV on the schematic, which no row judges.
+
+``tests/test_corebench.py`` holds the post script's figures against a written log at two corners, refuses a missing or garbled figure, table or corner, and holds the predicted bottom bandwidth at tt against a hand calculation of R_L and 2.15 pF (40.24 kHz, predicted 41.17 kHz, the rest being the devices' r_o).
+
 Open items
 ----------
 
 - The tail reads 5.3% below k I_EXP at ss_cold and the top of the span (284 nA per unit against 300 nA), because the tail node falls to 0.16 V. The test keeps this case as a listed miss. The generator must carry it, or the WTA's unit sees the same V_DS in the top cell.
 - The tables hold no V_SB for the lvt devices, so the body effect on the pair is not modelled (see Gain law).
-- The minimum-gain bandwidth lands at 38 kHz at the high-resistor corners, not 35 kHz, because the assumed 0.15 pF of node capacitance is more than the simulation shows.
+- The minimum-gain bandwidth lands at 38 kHz at the high-resistor corners on the schematic, not 35 kHz, because the schematic has less than the assumed 0.15 pF of node capacitance. On the extracted cell it is 35.9 kHz at ss_hot.
 - The mid gain is 7.1 dB at ff_hot if the gain in dB is linear between the ends, so the +7 dB floor for THD has little margin at that corner.
-- The trim range is checked against three sigma from the tables' A_VT and gm/I_D. No mismatch samples of the core have been run.
+- The trim's sampled sigma (15.6% of the range on the extracted cell, 20.3% on the schematic) is close to what the sizing carries, and 40 samples are too few to hold its three-sigma figure.

@@ -11,8 +11,8 @@ Every cell is sized by Hyadb and netlisted from its templates. Sizes, the gain l
 | vga_wta | six-input NMOS WTA II (super-source follower), shared tail, output copy into imon, common node vc | netlist, layout, testbench |
 | vga_comp | a bank of MIM capacitor units on each WTA input, sized to the winning cell's loop, and on the input of every segment above the first a sink of two bias units in series for each of its output fingers, which takes an idle segment's off current out | netlist |
 | vga_seg1 to vga_seg6 | one segment each, in the line form: natives FA (gate on vctrl) and FB (gate on the segment's tap) at the ends of an xhigh_po line R, FB held by a flipped follower (MS, ML, JL, and JB as a stack of pfets), and the slope mirror, p pfet output fingers on q diode fingers into the segment's WTA input | netlist, layout; vga_seg4 has the testbench |
-| vga_core | subthreshold nfet pair, tail of four vc-gated units, PMOS loads with a replica-held reference, xhigh_po loads, CMFB trimming the outputs | netlist |
-| vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA and the CMFB, nref for the sinks in vga_comp, and the segments' follower bias: jbg (a diode stack like JB, fed by a sunk copy) and jlg (JL's diodes) | netlist |
+| vga_core | subthreshold nfet pair, tail of four vc-gated units, PMOS loads with a replica-held reference, xhigh_po loads, CMFB trimming the outputs | netlist, layout, testbench |
+| vga_bias | xhigh_po string with the taps and vref, native reference, mirrors for the WTA and the CMFB, nref for the sinks in vga_comp, and the segments' follower bias: jbg (a diode stack like JB, fed by a sunk copy) and jlg (JL's diodes) | netlist, layout |
 | vga | top cell | netlist and the five testbenches of the specification on the schematic; not drawn yet |
 
 Everything that is not built or not met yet is listed in `signoff/pending`, which CI prints.
@@ -24,7 +24,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m pip install -e . && make signoff              # sizes the default design, builds every netlist and layout, and signs it off
     python3 -m pip install -e ".[test]" && make test         # passes the tests
 
-`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `xschem/*.sch` and `*.sym`, `layout/params.tcl`, `doc/sizing.txt`, `cace/vga.yaml` and the testbenches in `benches/`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
+`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `xschem/*.sch` and `*.sym`, `layout/params.tcl`, `doc/sizing.txt`, `cace/vga.yaml`, the testbenches in `benches/` and the core testbench's prediction table `benches/core.predicted.csv`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
 
 ## The tool
 
@@ -48,7 +48,8 @@ On a fresh machine, from a clone of this repository:
 | hyadb/imports.py | the import graph of hyadb, which the tests hold free of cycles | built |
 | hyadb/datasheet.py | the CACE datasheet `cace/vga.yaml`: every row of the specification and the project's own rows with its limit, unit, testbench and conditions, taken from the sized design and the corner list | built; no CACE runner yet |
 | hyadb/invariants.py, hyadb/headroom.py | sizes on the grid and in the legal-size scan, V_DS past V_DSAT from ngspice operating points of the emitted netlist | built |
-| hyadb/benches.py | the five testbenches of the block (dc, ac, thd, noise, step), written from templates with the sized span and control points | built |
+| hyadb/benches.py | the five testbenches of the block (dc, ac, thd, noise, step), the segment testbench and the core testbench, written from templates with the sized span, control points and currents | built |
+| hyadb/corebench.py | the core testbench's prediction table at every corner, and its post script, which prints the gain and bandwidth errors of a run against it | built |
 | hyadb/predict.py | a predicted figure for every row that the testbenches print, held against ngspice to 1 dB or 20% | built |
 | hyadb/transfer.py | the analytic PWL error from the breakpoints against the simulated imon transfer, and each segment's slope and knee fitted from it | built |
 | hyadb/stability.py | phase margin of the WTA's winning loop, broken at its follower's gate, at the specification's corners and at sf and fs | built |
