@@ -96,11 +96,7 @@ set unit_pitch [expr {$device(bias_mirror,width) + $diff_space}]
 set unit_first [expr {$well_surround + $device(bias_mirror,width) / 2.0}]
 set order(pfet) [centroid_order [list PN $bias(ibn_count) PM $bias(icm_count) PP $bias(ibp_count) PR 1]]
 set order(nfet) [centroid_order [list ND $bias(nref_count) NP $bias(np_count) NJ $bias(jb_count)]]
-proc slot_x {slot} {
-    global unit_first unit_pitch
-    return [expr {$unit_first + $slot * $unit_pitch}]
-}
-set pfet_right [expr {[slot_x [expr {[llength $order(pfet)] - 1}]] + $device(bias_mirror,width) / 2.0}]
+set pfet_right [expr {$unit_first + ([llength $order(pfet)] - 1) * $unit_pitch + $device(bias_mirror,width) / 2.0}]
 set cell_width [expr {$pfet_right + $well_surround}]
 
 # NFET ROW
@@ -120,7 +116,7 @@ set drain_track [dict create ND nref_n NP ibp NJ jbg PR pref PN ibn PM icm PP nr
 
 # The metal2 link between the two nref tracks and pref's riser up to FR cross the first slot,
 # where only the dummies' metal1 lies.
-set link_x [expr {[slot_x 0] + $device(bias_mirror,terminal) / 4.0}]
+set link_x [expr {$unit_first + $device(bias_mirror,terminal) / 4.0}]
 foreach net {nref_n ibp jbg nref_p icm ibn pref} {
     set span($net) {}
 }
@@ -131,7 +127,7 @@ lappend span(pref) $link_x
 # pfet_finger draws any unit whose source and dummy ties run to one rail, nfets included.
 set slot 0
 foreach name $order(nfet) {
-    set x [slot_x $slot]
+    set x [expr {$unit_first + $slot * $unit_pitch}]
     set drain_x [pfet_finger bias_sink $x $sink_y $gate(sink) $ground_top $stub $pad [expr {$name eq "dummy"}]]
     incr slot
     if {$name eq "dummy"} continue
@@ -151,7 +147,7 @@ set well_bottom [expr {$mirror_y + $device(bias_mirror,low,nwell)}]
 
 set slot 0
 foreach name $order(pfet) {
-    set x [slot_x $slot]
+    set x [expr {$unit_first + $slot * $unit_pitch}]
     set cell [expr {$name eq "PR" ? "bias_diode" : "bias_mirror"}]
     set drain_x [pfet_finger $cell $x $mirror_y $track(pref) $supply_y $stub $pad [expr {$name eq "dummy"}]]
     incr slot
