@@ -17,6 +17,9 @@ def size(arguments):
     # imported here so that a rejected design input is reported without them
     from hyadb import sizing, views
 
+    if request.gain.auto_segments:
+        print(spec.auto_choice(request.gain))
+
     try:
         design = sizing.size(request)
         written = views.write(design, arguments.out)

@@ -1,8 +1,9 @@
 import re
 
 from hyadb import emit, lineform
+from hyadb import spec as spec_module
 from hyadb.invariants import devices
-from hyadb.sizing import (BRANCHES, COMP, CORNERS, FOLLOWER_FLOOR, LOOP_MARGIN, RANGE_MARGIN_DB, TAIL_UNITS,
+from hyadb.sizing import (BANDWIDTH_MARGIN, BRANCHES, COMP, CORNERS, FOLLOWER_FLOOR, LOOP_MARGIN, RANGE_MARGIN_DB, TAIL_UNITS,
                           comp_unit, first_points, follower_drops, idle_leakage)
 
 SEGMENT_CELL = "vga_seg{}"
@@ -20,6 +21,7 @@ def render(design):
     spec, law = design.spec, design.law
     cell = design.cell
     lines = ["GAIN LAW",
+             *([spec_module.auto_choice(spec.gain)] if spec.gain.auto_segments else []),
              f"generator range {design.range_db:.2f} dB (block {spec.gain.range_db:g} dB, worst compression "
              f"{max(design.compression_db.values()):.2f} dB, margin {RANGE_MARGIN_DB:g} dB)",
              f"winner current {design.exp_range[0] * 1e9:.2f} nA to {design.exp_range[1] * 1e9:.1f} nA, "
@@ -28,6 +30,10 @@ def render(design):
              f"{FOLLOWER_FLOOR * 1e3:.0f} mV of V_DS at its segment's right end at every corner",
              f"line slope S {design.slope * 1e6:.4f} uA/V and knee {design.knee * 1e3:+.2f} mV from its tap at tt; "
              "the law's x is S (vctrl - span bottom)",
+             f"load resistors {design.core['res_segments']} x {design.core['res_l']:g} um a side, for "
+             f"{BANDWIDTH_MARGIN * spec.output.bandwidth_min_khz:g} kHz into {spec.output.load_pf:g} pF at the "
+             f"high-resistor corner, {BANDWIDTH_MARGIN:g} times the asked bandwidth; a wider bandwidth or a larger "
+             "load shortens them and lowers every gain of the law by as much",
              f"natives {cell['native_w']:g}/{cell['native_l']:g} nf={cell['native_nf']}, R {cell['res_sections']} x "
              f"{cell['res_l']:g} um, JB {cell['source_count']} x {cell['source_w']:g}/{cell['source_l']:g} at "
              f"{lineform.LINE_BIAS * 1e9:g} nA, slope fingers {cell['p_w']:g}/{cell['p_l']:g}",

@@ -9,6 +9,11 @@ VDD = 1.2
 CORNERS = tuple(corners.read())
 TYPICAL = "tt"
 TAIL_TOP = 1.2e-6             # A, core tail at maximum gain
+# The load resistors are sized for this many times the asked bandwidth at the
+# high-resistor corner and the bottom of the span. The xhigh_po body runs 12%
+# above its 25 C value at -20 C, which ngspice leaves out, and the rest covers
+# the node's capacitance.
+BANDWIDTH_MARGIN = 1.75
 TAIL_UNITS = 4                # core tail devices per WTA input device
 RANGE_MARGIN_DB = 3.0         # generator range above the block's range and its worst compression
 SPAN_LOW = 0.10               # V, bottom of the vctrl span
@@ -323,6 +328,11 @@ def diode_multiples(law, taps, slope, span, curves, sink=0.0):
     return found
 
 
+def winner_range_db(winners):
+    """The range of the winner current in dB."""
+    return 20 * math.log10(winners[-1] / winners[0])
+
+
 def span_fit(winners, gains, curves, segments, sink=0.0):
     """Law, taps, span and finger repeats with the highest span top at which every FA keeps its headroom.
 
@@ -336,7 +346,8 @@ def span_fit(winners, gains, curves, segments, sink=0.0):
         law, taps, slope = fit[:3]
         if min(taps) < LEAST_TAP:
             raise ValueError(f"the bottom line's tap falls at {min(taps):.3f} V, below the {LEAST_TAP:g} V that the "
-                             "bias string gives: ask fewer segments or a smaller gain.range_db")
+                             f"bias string gives, with {segments} segments over {winner_range_db(winners):.1f} dB of "
+                             "winner current: ask fewer gain.segments or a wider gain.range_db")
         multiples = diode_multiples(law, taps, slope, span, curves, sink)
         if multiples:
             return span, (law, lowered(taps, law, multiples, sink, slope), *fit[2:]), multiples
@@ -357,7 +368,8 @@ def generator_range(spec, exp_top):
         exp_low = exp_top / 10 ** (range_db / 20)
         budget = core.Budget(k=TAIL_UNITS, i_exp_min=exp_low, i_exp_max=exp_top, unit_w=WTA["in_w"],
                              unit_l=WTA["in_l"], vref=spec.output.common_mode_v,
-                             vin_cm=spec.output.common_mode_v, c_load=spec.output.load_pf * 1e-12)
+                             vin_cm=spec.output.common_mode_v, c_load=spec.output.load_pf * 1e-12,
+                             bw_min_hz=BANDWIDTH_MARGIN * spec.output.bandwidth_min_khz * 1e3)
         core_sizes = core.size_core(budget)
         compression = {c: core.compression_db(core_sizes, c, TAIL_UNITS * exp_low, TAIL_UNITS * exp_top)
                        for c in CORNERS}
@@ -425,8 +437,12 @@ def size(spec):
     sink = idle_sink(core_sizes)
 
     # the bias cell's reference is a native follower, so JB and every output move with the corner
+    # The natives' width moves the law's fit, and the fit the width. Where the
+    # two alternate between widths, the wider one is kept, since it meets the
+    # knee's share at both.
     cell = dict(lineform.CELL)
-    for _ in range(3):
+    tried = []
+    for _ in range(6):
         tt = lineform.characterise(cell, TYPICAL, 1.0, WINNER_NODE)
         law, taps, slope, knee, _, _ = fit_law(winners, gains, tt, (SPAN_LOW, SPAN_TOP), segments)
         bias = control_bias([max(tap, LEAST_TAP) for tap in taps], core_sizes, cell)
@@ -437,6 +453,14 @@ def size(spec):
         width, fingers = lineform.native_width(area)
         if width == cell["native_w"]:
             break
+        if width in tried:
+            width = max(width, cell["native_w"])
+            if width == cell["native_w"]:
+                break
+            cell = {**cell, "native_w": width, "native_nf": fingers}
+            tried.append(width)
+            continue
+        tried.append(cell["native_w"])
         cell = {**cell, "native_w": width, "native_nf": fingers}
     else:
         raise ValueError("the natives' width does not settle")
@@ -460,7 +484,9 @@ def size(spec):
     total = sum(design.branches[worst].values()) * 1e6
     if total > spec.supply.worst_corner_ua:
         raise ValueError(f"{spec.source}: supply.worst_corner_ua of {spec.supply.worst_corner_ua:g} uA cannot be "
-                         f"met, the sized block draws {total:.2f} uA at {worst} at the top of the span")
+                         f"met, the sized block draws {total:.2f} uA at {worst} at the top of the span; raise it "
+                         f"to {math.ceil(total * 10) / 10:g} uA or more, since the core's top tail and the WTA's "
+                         "tail are fixed by the law and the hand-over")
     return design
 
 

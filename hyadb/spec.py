@@ -5,10 +5,58 @@ from pathlib import Path
 from hyadb.pwl import peak_error_db
 from hyadb.rules import read_toml
 
-COUNTS = range(2, 13)  # segment counts that "auto" may pick
 GENERATOR_EXTRA_DB = 10  # the generator spans about this much more than the block
 VDD_V = 1.2  # the device tables are extracted at this supply only
 SUM_TOLERANCE = 1e-9  # relative, so that 0.5 + 0.3 + 0.3 + 0.9 still meets 2
+
+
+# DESIGN SPACE
+# What Hyadb sizes. An input outside is refused with the reason that bounds it.
+
+@dataclass(frozen=True)
+class Bound:
+    least: float
+    most: float
+    low: str                      # what fails below least
+    high: str                     # what fails above most
+
+
+SPACE = {
+    "gain.range_db": Bound(
+        25, 33,
+        "the bottom segment must then carry the smallest winner at the span bottom, and its line's tap falls "
+        "under the bias string's lowest tap of 0.02 V (0.013 V at 22 dB)",
+        "the knee's share of the mismatch term asks for natives beyond the eight 8 um fingers that a segment "
+        "is drawn with (130 um2 at 40 dB)"),
+    "gain.segments": Bound(
+        5, 7,
+        "four segments over a generator of 35 dB or more leave a ripple of 0.54 dB or more, above the 0.5 dB "
+        "that the default split gives it, and the sizing has not been run with fewer",
+        "the finger ratios of eight or more segments, quantized to 8 fingers, put two neighbouring taps out of "
+        "order (0.050 V and 0.045 V at 30 dB)"),
+    "gain.lin_err_db": Bound(
+        1.5, 3,
+        "the sizing does not tighten the law below its ripple share, and the default law gives 1.15 dB at "
+        "ss_cold on the schematic before mismatch",
+        "the mismatch share then lets the knee's sigma pass the tail copy's, where the sizing stops shrinking "
+        "the natives, so a looser limit buys nothing"),
+    "output.load_pf": Bound(
+        1, 2,
+        "the core's own wiring (0.76 pF on the extracted vga_core) is then near the load, and the sizing takes "
+        "the node as 0.15 pF",
+        "the load resistors shrink with the load for the same bandwidth, and the mid-span gain with them, where "
+        "the default leaves the thd row no margin (7.1 dB at ff_hot against +7 dB)"),
+    "output.bandwidth_min_khz": Bound(
+        10, 20,
+        "the load resistors for it pass twice the default's length, and the core outgrows its area share",
+        "the load resistors shrink for it, and the mid-span gain with them, where the default leaves the thd row "
+        "no margin (7.1 dB at ff_hot against +7 dB)"),
+    "output.common_mode_v": Bound(
+        0.70, 0.70,
+        "the tables, the pair's V_DS margin at ff_hot and the CMFB are sized at 0.70 V only",
+        "the tables, the pair's V_DS margin at ff_hot and the CMFB are sized at 0.70 V only"),
+}
+COUNTS = range(int(SPACE["gain.segments"].least), int(SPACE["gain.segments"].most) + 1)  # what "auto" may pick
 
 
 # DESIGN INPUT
@@ -104,6 +152,12 @@ def smallest_count(range_db, ripple_limit_db):
     return None
 
 
+def auto_choice(gain):
+    """The line that reports the count that "auto" took."""
+    return (f'gain.segments = "auto" takes {gain.segments}, the fewest from {COUNTS[0]} to {COUNTS[-1]} whose ripple of '
+            f"{gain.ripple_db:.3f} dB meets gain.lin_err_split.ripple_db of {gain.lin_err_split.ripple_db:g} dB")
+
+
 # READER
 
 def _shown(value):
@@ -140,6 +194,7 @@ class _Table:
 
     def number(self, key, least=None, most=None, above=None, unit=""):
         value = self.take(key)
+        bound = SPACE.get(self.key(key))
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             self.fail(key, f"must be a number, got {_shown(value)}")
         if not math.isfinite(value):
@@ -155,7 +210,17 @@ class _Table:
             else:
                 bounds = f"from {least} to {most}"
             self.fail(key, f"must be {bounds}{unit}, got {value}")
+        if bound and not bound.least <= value <= bound.most:
+            self.fail(key, space_message(bound, value, unit.strip()))
         return float(value)
+
+
+def space_message(bound, value, unit=""):
+    """Refusal of a value outside the design space: where the space ends, and why."""
+    unit = f" {unit}" if unit else ""
+    shown = f"{bound.least:g}{unit}" if bound.least == bound.most else f"from {bound.least:g} to {bound.most:g}{unit}"
+    reason = bound.low if value < bound.least else bound.high
+    return f"of {value:g}{unit} is outside the design space ({shown}): {reason}"
 
 
 def _segments(table):
@@ -165,7 +230,7 @@ def _segments(table):
     if isinstance(value, bool) or not isinstance(value, int):
         table.fail("segments", f'must be a whole number or "auto", got {_shown(value)}')
     if value not in COUNTS:
-        table.fail("segments", f'must be from {COUNTS[0]} to {COUNTS[-1]} or "auto", got {value}')
+        table.fail("segments", space_message(SPACE[table.key("segments")], value))
     return value
 
 

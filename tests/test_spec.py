@@ -132,30 +132,27 @@ def test_not_finite_is_named(key, value):
 # RANGES
 
 # Each edge has a value just past it and one just inside, with the other keys
-# moved only as far as the edge needs to stay feasible.
-NARROW_RIPPLE = {"gain__lin_err_split": {"ripple_db": 0.1, "compression_db": 0, "corner_copy_db": 0,
-                                         "mismatch_db": 0}, "gain__segments": 11}
-WIDE_RIPPLE = {"gain__lin_err_db": 6, "gain__lin_err_split": {"ripple_db": 3, "compression_db": 0.3,
-                                                             "corner_copy_db": 0.3, "mismatch_db": 0.9}}
+# moved only as far as the edge needs to stay feasible. The design space's
+# edges (hyadb.spec.SPACE) come first.
 EDGES = [
-    ("gain__range_db", 9.99, 10, {}),
-    ("gain__range_db", 60.01, 60, {"gain__segments": 12}),
-    ("gain__segments", 1, 2, WIDE_RIPPLE),
-    ("gain__segments", 13, 12, {}),
-    ("gain__lin_err_db", 0.09, 0.1, NARROW_RIPPLE),
-    ("gain__lin_err_db", 6.01, 6, {}),
+    ("gain__range_db", 24.99, 25, {}),
+    ("gain__range_db", 33.01, 33, {}),
+    ("gain__segments", 4, 5, {}),
+    ("gain__segments", 8, 7, {}),
+    ("gain__lin_err_db", 1.49, 1.5, {"gain__lin_err_split__mismatch_db": 0.39}),
+    ("gain__lin_err_db", 3.01, 3, {}),
     ("supply__vdd_v", 1.19, 1.2, {}),
     ("supply__vdd_v", 1.21, 1.2, {}),
     ("supply__budget_ua", 0.99, 1, {"supply__worst_corner_ua": 0.85}),
     ("supply__budget_ua", 100.01, 100, {}),
     ("supply__worst_corner_ua", 0, 0.001, {}),
     ("supply__worst_corner_ua", 10.01, 10, {}),
-    ("output__load_pf", 0.099, 0.1, {}),
-    ("output__load_pf", 20.01, 20, {}),
-    ("output__common_mode_v", 0.399, 0.4, {}),
-    ("output__common_mode_v", 0.901, 0.9, {}),
-    ("output__bandwidth_min_khz", 0.99, 1, {}),
-    ("output__bandwidth_min_khz", 1000.1, 1000, {}),
+    ("output__load_pf", 0.99, 1, {}),
+    ("output__load_pf", 2.01, 2, {}),
+    ("output__common_mode_v", 0.699, 0.7, {}),
+    ("output__common_mode_v", 0.701, 0.7, {}),
+    ("output__bandwidth_min_khz", 9.99, 10, {}),
+    ("output__bandwidth_min_khz", 20.01, 20, {}),
     ("gain__lin_err_split__compression_db", -0.01, 0, {}),
     ("gain__lin_err_split__corner_copy_db", -0.01, 0, {}),
     ("gain__lin_err_split__mismatch_db", -0.01, 0, {}),
@@ -165,6 +162,17 @@ EDGES = [
     ("area__split__wta_um2", -1, 0, {}),
     ("area__limit_um2", 0, 1, {"area__split": dict.fromkeys(BASE["area"]["split"], 0)}),
 ]
+
+
+@pytest.mark.parametrize("key, bound, low, high", [
+    (key, bound, round(bound.least - 0.01, 3), round(bound.most + 0.01, 3)) for key, bound in spec.SPACE.items()])
+def test_refusal_outside_the_space_gives_its_reason(key, bound, low, high):
+    for value, reason in ((low, bound.low), (high, bound.high)):
+        if key == "gain.segments":
+            value = int(bound.least - 1 if value < bound.least else bound.most + 1)
+        others = {"gain__lin_err_split__mismatch_db": 0.3} if key == "gain.lin_err_db" and value < bound.least else {}
+        message = rejected(design(**others, **{key.replace(".", "__"): value}), key, "outside the design space")
+        assert reason in message
 
 
 @pytest.mark.parametrize("key, outside, inside, others", EDGES)
@@ -229,7 +237,7 @@ def test_auto_picks_five_for_the_default():
     assert spec.ripple_db(30, 4) == pytest.approx(0.707, abs=5e-4)
 
 
-@pytest.mark.parametrize("ripple, segments", [(0.5, 5), (0.3, 7), (0.8, 4), (0.1, 11)])
+@pytest.mark.parametrize("ripple, segments", [(0.5, 5), (0.44, 6), (0.3, 7)])
 def test_auto_picks_the_smallest_count_that_fits(ripple, segments):
     request = spec.parse(design(gain__segments="auto", gain__lin_err_db=3, gain__lin_err_split__ripple_db=ripple),
                          "case.toml")
@@ -245,21 +253,32 @@ def test_auto_at_the_edge_of_a_count():
     assert (at.gain.segments, below.gain.segments) == (5, 6)
 
 
+def test_auto_takes_the_fewest_of_the_space_for_a_loose_ripple_term():
+    # four segments would meet 0.8 dB over a 40 dB generator (0.707 dB), but the space starts at five
+    request = spec.parse(design(gain__segments="auto", gain__lin_err_db=3, gain__lin_err_split__ripple_db=0.8),
+                         "case.toml")
+    assert request.gain.segments == 5
+    assert spec.auto_choice(request.gain) == ('gain.segments = "auto" takes 5, the fewest from 5 to 7 whose ripple '
+                                              'of 0.455 dB meets gain.lin_err_split.ripple_db of 0.8 dB')
+
+
 def test_auto_follows_the_range():
-    small = spec.parse(design(gain__segments="auto", gain__range_db=10), "case.toml")
-    large = spec.parse(design(gain__segments="auto", gain__range_db=50), "case.toml")
-    assert (small.gain.segments, large.gain.segments) == (3, 8)
+    small = spec.parse(design(gain__segments="auto", gain__range_db=25), "case.toml")
+    large = spec.parse(design(gain__segments="auto", gain__range_db=33), "case.toml")
+    assert (small.gain.segments, large.gain.segments) == (5, 6)
 
 
 def test_auto_that_no_count_meets_names_the_ripple_term():
-    message = rejected(design(gain__segments="auto", gain__range_db=60, gain__lin_err_split__ripple_db=0.2),
+    message = rejected(design(gain__segments="auto", gain__range_db=33, gain__lin_err_split__ripple_db=0.2),
                        "gain.lin_err_split.ripple_db", "cannot be met")
-    assert "12 segments" in message
+    assert "7 segments" in message
 
 
 def test_fixed_count_past_the_ripple_term_names_it():
-    rejected(design(gain__segments=4), "gain.lin_err_split.ripple_db", "cannot be met", "4 segments")
-    assert spec.parse(design(gain__segments=5), "case.toml").gain.segments == 5
+    # five segments over a 43 dB generator give 0.525 dB, six 0.366 dB
+    rejected(design(gain__range_db=33, gain__segments=5), "gain.lin_err_split.ripple_db", "cannot be met",
+             "5 segments")
+    assert spec.parse(design(gain__range_db=33, gain__segments=6), "case.toml").gain.segments == 6
 
 
 def test_zero_ripple_term_cannot_be_met():
@@ -275,7 +294,7 @@ def test_zero_ripple_term_cannot_be_met():
     ("unknown_key.toml", ["output.bandwith_min_khz", "not a known key"]),
     ("bool_range.toml", ["gain.range_db", "must be a number, got true"]),
     ("nan_error.toml", ["gain.lin_err_db", "finite"]),
-    ("two_segments.toml", ["gain.lin_err_split.ripple_db", "cannot be met"]),
+    ("two_segments.toml", ["gain.segments", "outside the design space"]),
 ])
 def test_bad_file_is_rejected(name, words):
     with pytest.raises(ValueError) as error:
@@ -298,7 +317,7 @@ def test_default_root_holds_the_designs():
 @pytest.mark.parametrize("name, word", [
     ("garbled.toml", "garbled.toml"),
     ("unknown_key.toml", "output.bandwith_min_khz"),
-    ("two_segments.toml", "gain.lin_err_split.ripple_db"),
+    ("two_segments.toml", "gain.segments"),
     ("nofile.toml", "nofile.toml"),
 ])
 def test_size_rejects_with_exit_two(name, word, capsys):
