@@ -196,6 +196,42 @@ The default design gets 1, 2, 4, 7, 11 and 20 units, 3.40 pF in all at the nomin
 
 ``tests/test_stability.py`` breaks the loop at the winning follower's gate, hangs a copy of the follower, its bias, the nfet followers and the tail on the input node in the follower's place, and holds at least 45 degrees. The points are the middle and nine tenths along every segment's winning stretch and the top of the span at tt, ss_cold and ff_hot, and nine tenths along every stretch and the top at sf and fs at -20 C and 85 C, at ss with fast passives at -20 C and at ff with slow passives at 85 C. At each point the loop is that of the cell whose input node sits highest in ngspice. ``python3 -m hyadb.stability`` prints every point of the three corners. Run with ``hyadb.stability.winning_loop`` at these points over all seven corners of the specification and the six crossings, with the 8/1 pfet followers and the sinks on the inputs, the built banks left at least 58.9 degrees (ff_cold, cell 1 at 0.149 V) and 55.3 degrees (ss with fast passives at -20 C, cell 1 at 0.148 V). At fs and -20 C two of the points fall on hand-overs where two cells share the win, and no loop closes there (``tests/test_stability.py`` lists them). Under mismatch at ss with fast passives at -20 C, near the end of segment 4's stretch, seeds 1, 2 and 6 of the kit's mismatch section left 49.2, 49.6 and 52.8 degrees on the design before the followers and sinks, and this was not run again.
 
+Design space
+------------
+
+The keys that Hyadb sizes and their ranges are in the README (section Design space) and in ``hyadb.spec.SPACE``, each with the reason that bounds it. An input outside is refused when it is read, with the key, the range and that reason. Inside, the sizing makes two trades and says so in ``doc/sizing.txt``: the load resistors are sized for 1.75 times the asked bandwidth into the asked load at the high-resistor corner, so a wider bandwidth or a larger load costs gain, and ``segments = "auto"`` takes the fewest segments of the space whose ripple meets the ripple share, which ``hyadb size`` prints. A refusal after sizing names the key to change and by how much.
+
+``python3 doc/studies/design_space.py --workers 4`` runs the grid of ``hyadb.space.GRID``, 24 points that each move one or two keys of the default input. They take every key of the space to both of its ends, the corners of range against segment count among them, and one step past each end. A point is sized, refused with a key of the design input, or a defect. A sized point must pass the invariants at every corner (sizes on the grid and in the scan, every signal device 50 mV past V_DSAT at both span ends and in each segment's middle, every segment winning somewhere), its predicted dc and ac figures must hold against ngspice at tt and ss_cold within 1 dB or 20%, and the simulated range, lin_err, supply and lowest bandwidth at both corners must meet its own input. The figures below are from that run at commit a0d9987, under the kit's ngspice start-up; the later changes to the study and to the reasons of the space move no figure. ``tests/test_space.py`` holds the grid's reach over the space, the sorting of outcomes and the judgement against the input, but it sizes no point.
+
+==================== ================= ======== ============= ============ ========== ========= ===================================
+point                keys moved        outcome  range dB      lin_err dB   supply uA  lowest bw  verdict
+                                                (tt / ss_cold) (tt / ss_cold)           kHz
+==================== ================= ======== ============= ============ ========== ========= ===================================
+default              none              sized    32.69 / 33.33 0.33 / 1.15  4.81       38.1      ac gain at ss_cold (-1.06 dB)
+range25_seg5         25 dB, 5          sized    27.85 / 28.54 0.41 / 1.94  4.59       38.0      ac gain at ss_cold (-1.04 dB)
+range25_seg7         25 dB, 7          refused                                                  bottom tap at 0.010 V
+range33_seg5         33 dB, 5          refused                                                  ripple 0.525 dB against 0.5 dB
+range33_seg7         33 dB, 7          sized    35.36 / 36.43 0.35 / 1.28  4.93       38.2      ac gain at tt and ss_cold (-1.19 dB)
+range28_auto         28 dB, auto (5)   sized    31.01 / 32.08 0.40 / 1.44  4.49       38.0      ac gain at ss_cold (-1.01 dB)
+range33_auto         33 dB, auto (6)   sized    35.24 / 36.30 0.47 / 1.62  4.66       38.2      ac gain at tt and ss_cold (-1.19 dB)
+lin1.5               1.5 dB            sized    32.69 / 33.33 0.33 / 1.15  4.81       38.1      ac gain at ss_cold (-1.06 dB)
+lin3                 3 dB              sized    32.69 / 33.33 0.33 / 1.15  4.81       38.1      ac gain at ss_cold (-1.06 dB)
+load1                1 pF              sized    32.73 / 33.75 0.50 / 1.66  4.67       41.0      ac gain at tt and ss_cold (-1.20 dB)
+bw10                 10 kHz            sized    32.66 / 33.72 0.55 / 1.62  4.62       19.3      ac gain at tt and ss_cold (-1.22 dB)
+load1_bw10           1 pF, 10 kHz      defect                                                   ngspice voids the line characterisation
+supply_tight         6.5 uA, 6.0 uA    refused                                                  draws 6.72 uA at ff_hot
+==================== ================= ======== ============= ============ ========== ========= ===================================
+
+The other eleven points lie one step past an end of the space (range 24 dB and 34 dB, 4 and 8 segments, lin_err 1.4 dB and 3.1 dB, load 0.9 pF and 2.1 pF, bandwidth 9 kHz and 21 kHz, common mode 0.75 V), and each is refused when it is read, with its key and reason. In all, 9 points are sized, 14 refused and one is a defect. The supply column is the larger of the two corners.
+
+Every sized point passes the invariants at every corner and meets its own input at both corners. Every sized point also misses one prediction, the ac gain at the bottom of the span, by 1.01 dB to 1.22 dB against the 1 dB tolerance, always low (``hyadb:predict:ac_gain_bottom``, and the core notes, section Gain law, for the pair's body effect that the tables leave out). That is the worst predicted-against-simulated figure of the grid, -1.22 dB at bw10, and the dc figures all hold. The lin_err points size the default's law, because the sizing does not tighten the law below its ripple share and the natives stop at the tail copy's level at both ends.
+
+The points listed as misses, which the study keeps:
+
+- load1_bw10 is a defect. Its load resistors come to 3.7 times the default's, and during the line characterisation at -20 C ngspice voids the run with "Error: -7.6742e+156, 2 out of range for ^" in the xhigh_po body of a line resistor, the same overflow that a gmin stepping once gave in the dc testbench (testbench notes, section The dc testbench). The point is inside the space and is not sized.
+- range25_seg7 is refused from inside the sizing, by the bottom line's tap at 0.010 V. Its message names the keys to change (fewer segments or a wider range), but the space's corner is not sized.
+- Every sized point misses the ac gain prediction at the bottom of the span.
+
 Checks
 ------
 

@@ -33,7 +33,7 @@ def render(design):
              f"load resistors {design.core['res_segments']} x {design.core['res_l']:g} um a side, for "
              f"{BANDWIDTH_MARGIN * spec.output.bandwidth_min_khz:g} kHz into {spec.output.load_pf:g} pF at the "
              f"high-resistor corner, {BANDWIDTH_MARGIN:g} times the asked bandwidth; a wider bandwidth or a larger "
-             "load shortens them and lowers every gain of the law by as much",
+             "load shortens them and lowers every gain of the law by 20 log10 of the ratio",
              f"natives {cell['native_w']:g}/{cell['native_l']:g} nf={cell['native_nf']}, R {cell['res_sections']} x "
              f"{cell['res_l']:g} um, JB {cell['source_count']} x {cell['source_w']:g}/{cell['source_l']:g} at "
              f"{lineform.LINE_BIAS * 1e9:g} nA, slope fingers {cell['p_w']:g}/{cell['p_l']:g}",

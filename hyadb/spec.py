@@ -26,8 +26,8 @@ SPACE = {
         25, 33,
         "the bottom segment must then carry the smallest winner at the span bottom, and its line's tap falls "
         "under the bias string's lowest tap of 0.02 V (0.013 V at 22 dB)",
-        "the knee's share of the mismatch term asks for natives beyond the eight 8 um fingers that a segment "
-        "is drawn with (130 um2 at 40 dB)"),
+        "the knee's share of the mismatch term asks for natives towards and past the eight 8 um fingers that a "
+        "segment is drawn with (before this space was stated, 35 dB did not settle and 40 dB asked 130 um2)"),
     "gain.segments": Bound(
         5, 7,
         "four segments over a generator of 35 dB or more leave a ripple of 0.54 dB or more, above the 0.5 dB "
@@ -42,13 +42,14 @@ SPACE = {
         "the natives, so a looser limit buys nothing"),
     "output.load_pf": Bound(
         1, 2,
-        "the core's own wiring (0.76 pF on the extracted vga_core) is then near the load, and the sizing takes "
-        "the node as 0.15 pF",
+        "the node's own capacitance, which the sizing takes as 0.15 pF, is then a larger share of the pole, "
+        "and the grid has sized down to 1 pF only",
         "the load resistors shrink with the load for the same bandwidth, and the mid-span gain with them, where "
         "the default leaves the thd row no margin (7.1 dB at ff_hot against +7 dB)"),
     "output.bandwidth_min_khz": Bound(
         10, 20,
-        "the load resistors for it pass twice the default's length, and the core outgrows its area share",
+        "the load resistors pass twice the default's length, and at 10 kHz into 1 pF ngspice already voids "
+        "the line characterisation in an xhigh_po body",
         "the load resistors shrink for it, and the mid-span gain with them, where the default leaves the thd row "
         "no margin (7.1 dB at ff_hot against +7 dB)"),
     "output.common_mode_v": Bound(

@@ -59,7 +59,10 @@ def run_point(name):
         path = Path(folder) / f"{name}.toml"
         path.write_text(text)
         outcome = space.attempt(path, sizing.size)
-    row = {"name": name, "status": outcome.status, "message": outcome.message}
+    message = outcome.message
+    if message.count("\n") > 3:  # an ngspice log, told by its first error line
+        message = f"{message.splitlines()[0]} {predict.first_error(message)}"
+    row = {"name": name, "status": outcome.status, "message": message}
     if outcome.status != "sized":
         row["seconds"] = time.time() - started
         return row

@@ -70,14 +70,14 @@ Hyadb sizes a design input whose keys lie in the ranges below, and refuses any o
 
 | key | sized | what bounds it |
 |---|---|---|
-| gain.range_db | 25 dB to 33 dB | below, the bottom line's tap falls under the bias string's lowest tap of 0.02 V; above, the knee's share of the mismatch term asks for natives beyond eight 8 um fingers |
+| gain.range_db | 25 dB to 33 dB | below, the bottom line's tap falls under the bias string's lowest tap of 0.02 V; above, the knee's share of the mismatch term asks for natives towards and past eight 8 um fingers |
 | gain.segments | 5 to 7, or "auto" | below, the ripple of a 35 dB or wider generator passes 0.5 dB; above, the finger ratios put two neighbouring taps out of order |
 | gain.lin_err_db | 1.5 dB to 3 dB, its split adding up to it | below, the law before mismatch leaves too little (1.15 dB at ss_cold for the default); above, the natives stop shrinking at the tail copy's level |
 | supply.vdd_v | 1.2 V | the device tables |
 | supply.worst_corner_ua | up to supply.budget_ua (at most 100 uA), and at least the sized block's draw at its worst corner | the core's top tail and the WTA's tail are fixed by the law and the hand-over |
-| output.load_pf | 1 pF to 2 pF | below, the core's own wiring (0.76 pF extracted) is near the load; above, the load resistors and the mid-span gain shrink, and the default leaves the thd row no margin |
+| output.load_pf | 1 pF to 2 pF | below, the node's own capacitance is a larger share of the pole; above, the load resistors and the mid-span gain shrink, and the default leaves the thd row no margin |
 | output.common_mode_v | 0.70 V | the tables, the pair's V_DS margin and the CMFB are sized there |
-| output.bandwidth_min_khz | 10 kHz to 20 kHz | below, the load resistors pass twice the default's length; above, as for the load |
+| output.bandwidth_min_khz | 10 kHz to 20 kHz | below, the load resistors pass twice the default's length, and at 10 kHz into 1 pF ngspice voids the line characterisation; above, as for the load |
 | area.limit_um2 and area.split | the split adds up to the limit | Hyadb predicts the gate and body area only (`doc/sizing.txt`), not the drawn area |
 
 The load resistors are sized for 1.75 times the asked bandwidth into the asked load at the high-resistor corner, so a wider bandwidth or a larger load buys speed with gain, and `doc/sizing.txt` says so. With `segments = "auto"` Hyadb takes the fewest segments of the space whose ripple meets the ripple share, and prints the choice. `python3 doc/studies/design_space.py` sizes a grid of points over this space and holds every sized point to its own input (`doc/sizing.rst`, section Design space).
