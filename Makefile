@@ -59,8 +59,17 @@ tables:
 	$(PYTHON) -m hyadb.tables --jobs $(JOBS)
 
 # CHECKS
+# The tests run as two shards at once, one for each of CI's two cores. The
+# files below hold about half of the ngspice time between them.
+SLOW_TESTS = tests/test_predict.py tests/test_crossings.py tests/test_stability.py tests/test_tables.py
+
 test:
-	$(PYTHON) -m pytest -q
+	mkdir -p build
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(SLOW_TESTS) > build/test-slow.log 2>&1 & slow=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(addprefix --ignore=,$(SLOW_TESTS)); fast=$$?; \
+	wait $$slow; slow_status=$$?; \
+	echo "== $(SLOW_TESTS)"; cat build/test-slow.log; \
+	test $$fast -eq 0 && test $$slow_status -eq 0
 
 signoff: all
 	signoff run signoff/vga.toml

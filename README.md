@@ -24,7 +24,7 @@ On a fresh machine, from a clone of this repository:
     python3 -m pip install -e . && make signoff              # sizes the default design, builds every netlist and layout, and signs it off
     python3 -m pip install -e ".[test]" && make test         # passes the tests
 
-`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `xschem/*.sch` and `*.sym`, `layout/params.tcl`, `doc/sizing.txt`, `cace/vga.yaml`, the testbenches in `benches/` and the core testbench's prediction table `benches/core.predicted.csv`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`.
+`make signoff` runs `hyadb size designs/vga.toml` into `build/views/`, draws every layout with Magic and runs `signoff run signoff/vga.toml`. `make views` writes the sized views over the committed ones (`netlist/schematic/*.spice`, `xschem/*.sch` and `*.sym`, `layout/params.tcl`, `doc/sizing.txt`, `cace/vga.yaml`, the testbenches in `benches/` and the core testbench's prediction table `benches/core.predicted.csv`) after a change to the design input or the sizing. `make tables` re-extracts the device tables under `tests/cases/tables/` with ngspice (outside CI, `JOBS=N` runs N at once). `make layout` runs the Magic scripts in `layout/`, which take their sizes from `layout/params.tcl`. `make test` runs the tests as two pytest shards at once, the four files with most of the ngspice time in one (its output follows the other's), and fails if either fails.
 
 ## The tool
 
