@@ -135,6 +135,20 @@ def winning_stretches(design, corner, count=401):
     return stretches
 
 
+def corner_points(design, corner):
+    """Both span ends and the middle of the stretch where each segment wins at the corner.
+
+    The knees move with temperature, by some tens of mV at the hot corners,
+    so a segment's middle at tt can lie past its hand-over there. A segment
+    that wins nowhere at the corner has no point.
+    """
+    points = {"bottom": design.span[0], "top": design.span[1]}
+    for k, stretch in enumerate(winning_stretches(design, corner), 1):
+        if stretch is not None:
+            points[f"segment{k}"] = round(0.5 * sum(stretch), 4)
+    return points
+
+
 def check_points(design, corner):
     """vctrl in the middle of each segment, nine tenths along it and at the top, with the cell that wins there.
 

@@ -14,20 +14,6 @@ def netlist(design):
     return emit.assembled(design)
 
 
-def corner_points(design, corner):
-    """Both span ends and the middle of the stretch where each segment wins at the corner.
-
-    The knees move with temperature, by some tens of mV at the hot corners,
-    so a segment's middle at tt can lie past its hand-over there. A segment
-    that wins nowhere at the corner has no point.
-    """
-    points = {"bottom": design.span[0], "top": design.span[1]}
-    for k, stretch in enumerate(stability.winning_stretches(design, corner), 1):
-        if stretch is not None:
-            points[f"segment{k}"] = round(0.5 * sum(stretch), 4)
-    return points
-
-
 @pytest.fixture(scope="module")
 def margins(design, netlist):
     """corner -> point -> (margins of every device, supply current in uA), one ngspice run per corner."""
@@ -35,14 +21,14 @@ def margins(design, netlist):
     for point in design.points:
         everything.update(invariants.roles(netlist, point, design.segment_count)[0])
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {c: pool.submit(headroom.block_margins, netlist, everything, c, corner_points(design, c))
+        runs = {c: pool.submit(headroom.block_margins, netlist, everything, c, stability.corner_points(design, c))
                 for c in CORNERS}
         return {c: job.result() for c, job in runs.items()}
 
 
 def test_every_segment_wins_somewhere_at_every_corner(design):
     for corner in CORNERS:
-        assert len(corner_points(design, corner)) == 2 + design.segment_count, corner
+        assert len(stability.corner_points(design, corner)) == 2 + design.segment_count, corner
 
 
 # SIZES

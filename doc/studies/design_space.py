@@ -27,14 +27,6 @@ DC_FIGURES = ["range_db", "lin_err_db", "idd_max_ua", "gain_mid_db"]
 AC_FIGURES = ["gain_db", "bw_khz"]
 
 
-def corner_points(design, corner):
-    points = {"bottom": design.span[0], "top": design.span[1]}
-    for k, stretch in enumerate(stability.winning_stretches(design, corner), 1):
-        if stretch is not None:
-            points[f"segment{k}"] = round(0.5 * sum(stretch), 4)
-    return points
-
-
 def invariant_faults(design):
     netlist = emit.assembled(design)
     faults = list(invariants.size_faults(netlist))
@@ -42,10 +34,10 @@ def invariant_faults(design):
     for point in design.points:
         everything.update(invariants.roles(netlist, point, design.segment_count)[0])
     for corner in corners.read():
-        points = corner_points(design, corner)
+        points = stability.corner_points(design, corner)
         if len(points) != 2 + design.segment_count:
             faults.append(f"{corner}: a segment wins nowhere")
-        for point, (values, supply) in headroom.block_margins(netlist, everything, corner, points).items():
+        for point, (values, _) in headroom.block_margins(netlist, everything, corner, points).items():
             judged = invariants.roles(netlist, point, design.segment_count)[0]
             low = headroom.starved({path: values[path] for path in judged if path in values})
             faults += [f"{corner} {point} {path} {values[path] * 1e3:.0f} mV" for path in low]
