@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs and H6 to H9 from the review of that change. The crossings (Y4) and the idle segments' outputs (Q1) are from the review of the built block, and our own runs of them are in the section Findings at the crossings. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6 with D1 on the supply above the span, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs and H6 to H9 from the review of that change. The crossings (Y4) and the idle segments' outputs (Q1) are from the review of the built block, and our own runs of them are in the section Findings at the crossings. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
@@ -143,6 +143,11 @@ Findings of the sized block on its schematic
      - medium
      - The shared constants (grid, resistor widths) are in ``hyadb.rules``, below both sides. The control and core netlists are rendered by ``hyadb.emit``, the sizing report by ``hyadb.report`` and the views are written by ``hyadb.views``, so the sizing computes and the view writers render from a sized design. ``hyadb.corners`` is the one reader of the corner list, and it refuses a missing or garbled entry with its name.
      - ``tests/test_imports.py`` builds the import graph of hyadb, imports inside functions included, and holds it free of cycles, with its own cases of a planted cycle. ``tests/test_corners.py`` holds the reader against the locked corner list and against missing and garbled entries. Every view was written before and after and compared equal, and signoff's rebuilt check holds the committed views.
+   * - D1
+     - At ff_hot and vctrl 0.6 V, its rated top, the block draws over 10 uA.
+     - low
+     - The datasheet's vctrl note: the supply row holds over the sized span only.
+     - None; no testbench reads above the span.
 
 Findings of the generator's line form
 -------------------------------------

@@ -50,6 +50,10 @@ THD_FREQUENCY_KHZ = 1
 NOISE_BAND_HZ = (20, 20000)
 VCTRL_RANGE_V = (0.0, 0.6)
 IMON_V = 0.6                      # imon is held here, so it reads as a current
+# The rows are held over the sized span, and the pin is rated to VCTRL_RANGE_V.
+# The figure is of the default design; this writer does not simulate.
+ABOVE_SPAN = ("The supply_current row holds over the sized span only. Above the span the gain and the supply"
+              " current keep rising, and the default design draws more than 10 uA at ff_hot with vctrl at 0.6 V.")
 
 PORTS = {
     "vdd": ("power", "Supply"),
@@ -283,7 +287,7 @@ def pins(design):
         "inn": (None, None, f"Common mode {common:g} V in the testbenches"),
         "outp": (None, None, f"Common mode {common:g} V, {load:g} pF to ground in the testbenches"),
         "outn": (None, None, f"Common mode {common:g} V, {load:g} pF to ground in the testbenches"),
-        "vctrl": (*VCTRL_RANGE_V, f"Sized span {design.span[0]:.3f} V to {design.span[1]:.3f} V"),
+        "vctrl": (*VCTRL_RANGE_V, f"Sized span {design.span[0]:.3f} V to {design.span[1]:.3f} V. {ABOVE_SPAN}"),
         "imon": (IMON_V, IMON_V, f"Held at {IMON_V:g} V by the testbenches"),
     }
     found = {}

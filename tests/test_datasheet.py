@@ -187,6 +187,8 @@ def test_pins_take_their_direction_from_the_netlist(sheet, design):
         ["inout", "input", "output", "input", "output"]
     assert (pins["vdd"]["Vmin"], pins["vdd"]["Vmax"]) == (design.spec.supply.vdd_v,) * 2
     assert (pins["vctrl"]["Vmin"], pins["vctrl"]["Vmax"]) == (0, 0.6)
+    assert pins["vctrl"]["note"].startswith(f"Sized span {design.span[0]:.3f} V to {design.span[1]:.3f} V. ")
+    assert "supply_current row holds over the sized span only" in pins["vctrl"]["note"]
     assert pins["imon"]["Vmax"] == 0.6
     assert "2 pF" in pins["outp"]["note"]
 
