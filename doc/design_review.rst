@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6 with D1 on the supply above the span, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs and H6 to H9 from the review of that change. The crossings (Y4) and the idle segments' outputs (Q1) are from the review of the built block, and our own runs of them are in the section Findings at the crossings. Every row names the test or run that covers it. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
+The plan of the first release was broken by reviewers who had no part in it (R1 to R9), then read a second time against the specification (C1 and C2). Later findings from our own runs and from the review of the first cells are listed as W1, W2, S1, X1, X2 and X3, those of the review of the sized block on its schematic that are mended so far as Y1, Y2 and Y6, the supply above the span from a review of the datasheet as D1, those of the review of the generator's line form (``doc/generator.rst``) as Z1 to Z5, with Z6 to Z8 from our own runs of its prototype, and those of the WTA's hand-over as H1 to H5 from our own runs and H6 to H9 from the review of that change. The crossings (Y4) and the idle segments' outputs (Q1) are from the review of the built block, and our own runs of them are in the section Findings at the crossings. Every row names the test or run that covers it, or says that none does. A test that is still planned names the part that will hold it, and that part stands in ``signoff/pending``.
 
 Findings of the plan
 --------------------
